@@ -1,0 +1,25 @@
+// ============================================================================
+// dhp_seq_cosim.sv      dhp_seq with vector ports for d_cosim
+// ============================================================================
+
+`timescale 1ps / 1ps
+
+// vlnggen reorders scalar ports, so the sequencer is seen by ngspice
+// through one input vector and one output vector. d_cosim maps the first
+// node of each vector to its most significant bit.
+module dhp_seq_cosim (
+  input  logic [2:0] seq_in,     // {clk, rst_n, mode}
+  output logic [3:0] seq_out     // {rst_int, integ, strobe, mode_q}
+);
+
+  dhp_seq sequencer (
+    .clk     (seq_in[2]),
+    .rst_n   (seq_in[1]),
+    .mode    (seq_in[0]),
+    .rst_int (seq_out[3]),
+    .integ   (seq_out[2]),
+    .strobe  (seq_out[1]),
+    .mode_q  (seq_out[0])
+  );
+
+endmodule

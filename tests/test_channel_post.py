@@ -1,0 +1,126 @@
+# ============================================================================
+# test_channel_post.py   decision scoring on waveforms with known answers
+# ============================================================================
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import channel_post
+
+CASES = Path(__file__).parent / "cases"
+VDD = 1.8
+HEADER = "time v(xdut.int_p) v(xdut.int_n) v(xdut.vpre) v(strobe) v(dec) v(vdd)"
+
+
+def synthetic(symbols, diff_mv, decisions, droop_v, skip_strobe=()):
+    """Piecewise waveforms: a strobe pulse and a held differential per symbol."""
+    time = np.arange(0.0, 120e-9, 10e-12)
+    vpre = np.full_like(time, 1.55)
+    int_p = vpre.copy()
+    int_n = vpre.copy()
+    strobe = np.zeros_like(time)
+    dec = np.zeros_like(time)
+    start = 0.0
+    for symbol, diff, decision, droop in zip(symbols, diff_mv, decisions, droop_v):
+        window = (time >= start * 1e-9) & (time < symbol["end_ns"] * 1e-9)
+        int_p[window] = 1.55 - droop + diff * 0.5e-3
+        int_n[window] = 1.55 - droop - diff * 0.5e-3
+        if symbol["index"] not in skip_strobe:
+            strobe[(time >= symbol["strobe_ns"] * 1e-9) & (time < symbol["end_ns"] * 1e-9)] = VDD
+        dec[time >= symbol["end_ns"] * 1e-9 + 0.2e-9] = decision * VDD
+        start = symbol["end_ns"]
+    return {"time": time, "int_p": int_p, "int_n": int_n, "vpre": vpre,
+            "strobe": strobe, "dec": dec, "vdd": np.full_like(time, VDD)}
+
+
+def write(path, waves):
+    columns = [waves[k] for k in ("time", "int_p", "int_n", "vpre", "strobe", "dec", "vdd")]
+    np.savetxt(path, np.column_stack(columns), header=HEADER, comments="")
+
+
+@pytest.fixture
+def plan():
+    return channel_post.read_plan(CASES / "short.bits")
+
+
+def run(waves, symbols):
+    return channel_post.figures(channel_post.score(waves, symbols))
+
+
+def test_correct_decisions_known_figures(plan):
+    bits = [s["bit"] for s in plan]
+    diff = [8.0 if b else -8.0 for b in bits]
+    diff[2] = -5.0                      # bit 0, so +5 mV signed
+    result = run(synthetic(plan, diff, bits, [0.3, 0.3, 0.4, 0.2, 0.25]), plan)
+    assert result["errors"] == 0
+    assert result["fr_errors"] == 0
+    assert result["fr_min_diff_mv"] == pytest.approx(5.0, abs=0.05)
+    assert result["lp_min_diff_mv"] == pytest.approx(8.0, abs=0.05)
+    assert result["fr_droop_v"] == pytest.approx(0.4, abs=1e-3)
+    assert result["lp_droop_v"] == pytest.approx(0.25, abs=1e-3)
+
+
+def test_worst_found_in_either_order(plan):
+    bits = [s["bit"] for s in plan]
+    for first, second in ((3.0, 9.0), (9.0, 3.0)):
+        diff = [8.0, first, -second, 8.0, -8.0]
+        result = run(synthetic(plan, diff, bits, [0.1, 0.5, 0.2, 0.1, 0.3]), plan)
+        assert result["fr_min_diff_mv"] == pytest.approx(3.0, abs=0.05)
+    for first, second in ((0.5, 0.2), (0.2, 0.5)):
+        result = run(synthetic(plan, [8, 8, -8, 8, -8], bits, [0.1, first, second, 0.1, 0.1]), plan)
+        assert result["fr_droop_v"] == pytest.approx(0.5, abs=1e-3)
+
+
+def test_swapped_sign_counts_every_symbol_wrong(plan):
+    bits = [s["bit"] for s in plan]
+    flipped = [1 - b for b in bits]
+    diff = [-8.0 if b else 8.0 for b in bits]
+    result = run(synthetic(plan, diff, flipped, [0.3] * 5), plan)
+    assert result["errors"] == 4        # the warm-up symbol is not counted
+    assert result["fr_errors"] == 2
+    assert result["fr_min_diff_mv"] == pytest.approx(-8.0, abs=0.05)
+
+
+def test_missing_strobe_and_undecided_level_are_wrong(plan):
+    bits = [s["bit"] for s in plan]
+    diff = [8.0 if b else -8.0 for b in bits]
+    waves = synthetic(plan, diff, bits, [0.3] * 5, skip_strobe=(1,))
+    result = run(waves, plan)
+    assert result["fr_errors"] == 1
+    waves = synthetic(plan, diff, bits, [0.3] * 5)
+    late = waves["time"] >= 100.5e-9
+    waves["dec"][late] = 0.5 * VDD     # symbol 4 is never decided
+    assert run(waves, plan)["errors"] == 1
+
+
+def test_files_round_trip(tmp_path, plan, capsys):
+    bits = [s["bit"] for s in plan]
+    write(tmp_path / "channel.txt", synthetic(plan, [8, 8, -8, 8, -8], bits, [0.3] * 5))
+    code = channel_post.main(["channel", "--dir", str(tmp_path), "--stim", str(CASES),
+                              "--plan", "short"])
+    out = capsys.readouterr().out
+    assert code == 0
+    assert "errors = 0" in out.splitlines()
+    assert "fr_errors = 0" in out.splitlines()
+
+
+def test_missing_and_garbled_inputs_fail(tmp_path, capsys):
+    assert channel_post.main(["channel", "--dir", str(tmp_path), "--stim", str(CASES),
+                              "--plan", "short"]) == 1
+    assert "missing" in capsys.readouterr().err
+    assert channel_post.main(["garbled", "--dir", str(CASES), "--stim", str(CASES),
+                              "--plan", "short"]) == 1
+    assert "garbled" in capsys.readouterr().err
+    with pytest.raises(channel_post.InputError, match="garbled"):
+        channel_post.read_plan(CASES / "garbled.bits")
+
+
+def test_run_shorter_than_plan_fails(tmp_path, plan):
+    bits = [s["bit"] for s in plan]
+    waves = synthetic(plan, [8, 8, -8, 8, -8], bits, [0.3] * 5)
+    cut = waves["time"] < 90e-9
+    short = {k: v[cut] for k, v in waves.items()}
+    with pytest.raises(channel_post.InputError, match="ends before"):
+        channel_post.score(short, plan)

@@ -1,0 +1,54 @@
+# ============================================================================
+# test_stimulus.py       symbol plans and pulse shape of the bench stimuli
+# ============================================================================
+
+import math
+
+import pytest
+
+import stimulus
+
+
+def pulse(x):
+    return ((((x * x - 28) * x * x + 210) * x * x * x * x - 420 * x * x + 105) / 105
+            * math.exp(-x * x / 2))
+
+
+def test_pulse_is_eighth_derivative_of_gaussian():
+    # He8(x) = x^8 - 28 x^6 + 210 x^4 - 420 x^2 + 105
+    for x in (0.0, 0.7, 1.3, 2.9):
+        he8 = x**8 - 28 * x**6 + 210 * x**4 - 420 * x**2 + 105
+        assert pulse(x) == pytest.approx(he8 / 105 * math.exp(-x * x / 2))
+    assert pulse(0.0) == 1.0
+    assert "dhp_pulse(x)" in stimulus.pulse_function()
+
+
+def test_prbs7_period_and_balance():
+    bits = stimulus.prbs7(254)
+    assert bits[:127] == bits[127:]
+    assert sum(bits[:127]) == 64
+
+
+def test_plan_timing_follows_the_sequencer():
+    symbols = stimulus.plan([("fr", 2, "fr"), ("lp", 2, "lp")])
+    first, second, third, fourth = symbols
+    assert first.start_ns == stimulus.FIRST_SYMBOL_NS
+    assert second.start_ns - first.start_ns == pytest.approx(10.0)
+    assert first.centre_ns - first.start_ns == pytest.approx(2.0 + 3.0 + stimulus.BRIDGE_DELAY_NS)
+    assert third.centre_ns - third.start_ns == pytest.approx(8.0 + 12.0 + stimulus.BRIDGE_DELAY_NS)
+    assert fourth.end_ns - fourth.start_ns == pytest.approx(40.0)
+    assert first.strobe_ns < first.end_ns
+
+
+def test_mode_pin_changes_once_inside_the_last_symbol_of_a_mode():
+    symbols = stimulus.plan([("fr", 3, "fr"), ("lp", 2, "lp"), ("fr", 1, "fr")])
+    edges = stimulus.mode_edges(symbols)
+    assert [mode for _, mode in edges] == ["lp", "fr"]
+    assert symbols[2].start_ns < edges[0][0] < symbols[3].start_ns
+    assert symbols[4].start_ns < edges[1][0] < symbols[5].start_ns
+
+
+def test_include_names_every_source():
+    text = stimulus.include_text(stimulus.plan(stimulus.PLANS["channel"]))
+    for name in ("vclk", "vrst", "vmode", "vbits", "btpl_p", "btpl_n", "brx_p", "brx_n", ".param tstop"):
+        assert name in text

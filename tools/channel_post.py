@@ -1,0 +1,170 @@
+#!/usr/bin/env python3
+# ============================================================================
+# channel_post.py        decisions, droop and differential of a channel run
+# ============================================================================
+"""Scores the decisions of a channel or ripple run against its symbol plan.
+
+Reads BENCH.txt (ngspice wrdata with wr_singlescale and wr_vecnames) from
+SIGNOFF_DIR and build/stim/PLAN.bits, and prints the figures as name = value.
+"""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+# Waveform columns written by the benches
+COLUMNS = {
+    "int_p": "v(xdut.int_p)",
+    "int_n": "v(xdut.int_n)",
+    "vpre": "v(xdut.vpre)",
+    "strobe": "v(strobe)",
+    "dec": "v(dec)",
+    "vdd": "v(vdd)",
+}
+
+DECISION_DELAY_NS = 0.8        # after the end of the strobe phase
+STROBE_SEARCH_NS = 1.0         # allowed distance of a strobe edge from plan
+VALID_FRACTION = 0.2           # dec within this share of a rail is valid
+
+
+class InputError(Exception):
+    pass
+
+
+def read_waveforms(path):
+    path = Path(path)
+    if not path.is_file():
+        raise InputError(f"waveform file {path} is missing")
+    with path.open() as handle:
+        header = handle.readline().split()
+        try:
+            data = np.loadtxt(handle, ndmin=2)
+        except ValueError as error:
+            raise InputError(f"waveform file {path} is garbled: {error}") from None
+    if not header or header[0] != "time":
+        raise InputError(f"waveform file {path} has no wr_vecnames header")
+    if data.size == 0 or data.shape[1] != len(header):
+        raise InputError(f"waveform file {path} has {data.shape[1] if data.size else 0} "
+                         f"columns for a header of {len(header)}")
+    waves = {"time": data[:, 0]}
+    for key, name in COLUMNS.items():
+        if name not in header:
+            raise InputError(f"waveform file {path} lacks {name}")
+        waves[key] = data[:, header.index(name)]
+    if np.any(np.diff(waves["time"]) < 0):
+        raise InputError(f"waveform file {path} has time running backwards")
+    return waves
+
+
+def read_plan(path):
+    path = Path(path)
+    if not path.is_file():
+        raise InputError(f"symbol plan {path} is missing")
+    symbols = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        fields = line.split()
+        if len(fields) != 8 or fields[1] not in ("fr", "lp") or fields[6] not in ("0", "1"):
+            raise InputError(f"symbol plan {path} line {number} is garbled")
+        symbols.append({
+            "index": int(fields[0]), "mode": fields[1],
+            "strobe_ns": float(fields[4]), "end_ns": float(fields[5]),
+            "bit": int(fields[6]), "group": fields[7],
+        })
+    if not symbols:
+        raise InputError(f"symbol plan {path} holds no symbol")
+    return symbols
+
+
+def value_at(waves, key, time_ns):
+    time = waves["time"]
+    if time_ns * 1e-9 < time[0] or time_ns * 1e-9 > time[-1]:
+        raise InputError(f"the run ends before {time_ns:.1f} ns")
+    return float(np.interp(time_ns * 1e-9, time, waves[key]))
+
+
+def strobe_edges_ns(waves):
+    high = waves["strobe"] > 0.5 * waves["vdd"]
+    rising = np.nonzero(~high[:-1] & high[1:])[0] + 1
+    return waves["time"][rising] * 1e9
+
+
+def score(waves, symbols):
+    edges = strobe_edges_ns(waves)
+    rows = []
+    for symbol in symbols:
+        near = edges[np.abs(edges - symbol["strobe_ns"]) <= STROBE_SEARCH_NS]
+        strobed = near.size > 0
+        strobe_ns = near[0] if strobed else symbol["strobe_ns"]
+        diff = value_at(waves, "int_p", strobe_ns) - value_at(waves, "int_n", strobe_ns)
+        common = 0.5 * (value_at(waves, "int_p", strobe_ns) + value_at(waves, "int_n", strobe_ns))
+        droop = value_at(waves, "vpre", strobe_ns) - common
+        sample_ns = symbol["end_ns"] + DECISION_DELAY_NS
+        dec = value_at(waves, "dec", sample_ns)
+        supply = value_at(waves, "vdd", sample_ns)
+        if dec > (1 - VALID_FRACTION) * supply:
+            decision = 1
+        elif dec < VALID_FRACTION * supply:
+            decision = 0
+        else:
+            decision = None
+        sign = 1 if symbol["bit"] else -1
+        rows.append({
+            **symbol,
+            "strobed": strobed,
+            "decision": decision,
+            "correct": strobed and decision == symbol["bit"],
+            "signed_diff_mv": 1e3 * sign * diff,
+            "droop_v": droop,
+        })
+    return rows
+
+
+def figures(rows):
+    counted = [r for r in rows if r["group"] in ("fr", "lp")]
+    result = {
+        "errors": sum(not r["correct"] for r in counted),
+        "fr_errors": sum(not r["correct"] for r in rows if r["group"] == "fr"),
+    }
+    returned = [r for r in rows if r["group"] == "return"]
+    if returned:
+        result["return_errors"] = sum(not r["correct"] for r in returned)
+    for mode in ("fr", "lp"):
+        group = [r for r in rows if r["group"] == mode]
+        if group:
+            result[f"{mode}_droop_v"] = max(r["droop_v"] for r in group)
+            result[f"{mode}_min_diff_mv"] = min(r["signed_diff_mv"] for r in group)
+    return result
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", help="bench name; its run wrote BENCH.txt")
+    parser.add_argument("--plan", default="channel", help="symbol plan in build/stim")
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."),
+                        help="run folder (default: SIGNOFF_DIR)")
+    parser.add_argument("--stim", default="build/stim", help="folder of the symbol plans")
+    args = parser.parse_args(argv)
+    try:
+        waves = read_waveforms(Path(args.dir) / f"{args.bench}.txt")
+        symbols = read_plan(Path(args.stim) / f"{args.plan}.bits")
+        rows = score(waves, symbols)
+    except InputError as error:
+        print(f"{args.bench}: {error}", file=sys.stderr)
+        return 1
+    for r in rows:
+        shown = "x" if r["decision"] is None else r["decision"]
+        print(f"symbol {r['index']:3d} {r['mode']} {r['group']:7s} bit {r['bit']} dec {shown} "
+              f"diff {r['signed_diff_mv']:8.2f} mV droop {r['droop_v']:.3f} V"
+              f"{'' if r['strobed'] else ' no strobe'}")
+    for name, value in figures(rows).items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
