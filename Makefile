@@ -8,8 +8,9 @@ COSIM   := $(BUILD)/cosim
 STIM    := $(BUILD)/stim
 CONFIG  := signoff/dhowpulse.toml
 
-SEQ_RTL := rtl/dhp_seq.sv rtl/dhp_seq_cosim.sv
-PLANS   := channel
+SEQ_RTL    := rtl/dhp_seq.sv rtl/dhp_seq_cosim.sv
+SEARCH_RTL := rtl/dhp_seq.sv rtl/dhp_trim_search.sv rtl/dhp_trim_search_cosim.sv
+PLANS      := channel trim power shift
 
 .PHONY: all cosim stim channel test signoff clean
 
@@ -18,16 +19,23 @@ all: cosim stim
 # ----------------------------------------------------------------------------
 # Sequencer for d_cosim
 # ----------------------------------------------------------------------------
-cosim: $(COSIM)/dhp_seq_cosim.so
+cosim: $(COSIM)/dhp_seq_cosim.so $(COSIM)/dhp_trim_search_cosim.so
 
 # vlnggen names its library after a .v source, so with .sv sources it
 # writes .so, which is renamed here.
+define vlnggen
+	rm -rf $(COSIM)/$(1) && mkdir -p $(COSIM)/$(1)
+	cd $(COSIM)/$(1) && ngspice vlnggen -- --top-module $(1) \
+	    $(addprefix $(CURDIR)/,$(2)) > vlnggen.log 2>&1
+	test -f $(COSIM)/$(1)/.so || { cat $(COSIM)/$(1)/vlnggen.log; exit 1; }
+	mv $(COSIM)/$(1)/.so $(COSIM)/$(1).so
+endef
+
 $(COSIM)/dhp_seq_cosim.so: $(SEQ_RTL)
-	rm -rf $(COSIM)/seq && mkdir -p $(COSIM)/seq
-	cd $(COSIM)/seq && ngspice vlnggen -- --top-module dhp_seq_cosim \
-	    $(addprefix $(CURDIR)/,$(SEQ_RTL)) > vlnggen.log 2>&1
-	test -f $(COSIM)/seq/.so || { cat $(COSIM)/seq/vlnggen.log; exit 1; }
-	mv $(COSIM)/seq/.so $@
+	$(call vlnggen,dhp_seq_cosim,$(SEQ_RTL))
+
+$(COSIM)/dhp_trim_search_cosim.so: $(SEARCH_RTL)
+	$(call vlnggen,dhp_trim_search_cosim,$(SEARCH_RTL))
 
 # ----------------------------------------------------------------------------
 # Bench stimuli

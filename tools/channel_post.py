@@ -68,13 +68,16 @@ def read_plan(path):
         if not line.strip() or line.startswith("#"):
             continue
         fields = line.split()
-        if len(fields) != 8 or fields[1] not in ("fr", "lp") or fields[6] not in ("0", "1"):
+        if len(fields) != 9 or fields[1] not in ("fr", "lp") or fields[6] not in ("0", "1"):
             raise InputError(f"symbol plan {path} line {number} is garbled")
-        symbols.append({
-            "index": int(fields[0]), "mode": fields[1],
-            "strobe_ns": float(fields[4]), "end_ns": float(fields[5]),
-            "bit": int(fields[6]), "group": fields[7],
-        })
+        try:
+            symbols.append({
+                "index": int(fields[0]), "mode": fields[1],
+                "strobe_ns": float(fields[4]), "end_ns": float(fields[5]),
+                "bit": int(fields[6]), "group": fields[7], "shift_ns": float(fields[8]),
+            })
+        except ValueError:
+            raise InputError(f"symbol plan {path} line {number} is garbled") from None
     if not symbols:
         raise InputError(f"symbol plan {path} holds no symbol")
     return symbols

@@ -1,0 +1,34 @@
+dhowpulse ripple: channel symbols with 100 mV p-p 37 MHz square supply ripple
+
+.include $ROOT/build/stim/channel.inc
+.include $ROOT/benches/sequencer.spice
+.include $ROOT/cells/dhp_core.spice
+.include $ROOT/cells/dhp_channel.spice
+.model dhp_seq_ctl d_cosim simulation="$ROOT/build/cosim/dhp_seq_cosim.so" delay=10p
+.include $ROOT/benches/rig.spice
+
+* ----------------------------------------------------------------------------
+* Supply and trim code
+* ----------------------------------------------------------------------------
+* 37 MHz square, 100 mV p-p, 200 ps edges
+vdd vdd_dc 0 {vdd}
+vripple vdd vdd_dc pulse(-50m 50m 3n 200p 200p 13.31n 27.027n)
+* code 0
+vcode4 t4 0 0
+vcode3 t3 0 0
+vcode2 t2 0 0
+vcode1 t1 0 0
+vcode0 t0 0 0
+
+.tran 20p {tstop}
+
+.control
+save v(xdut.int_p) v(xdut.int_n) v(xdut.vpre) v(strobe) v(dec) v(vdd)
+run
+set wr_singlescale
+set wr_vecnames
+wrdata ripple.txt v(xdut.int_p) v(xdut.int_n) v(xdut.vpre) v(strobe) v(dec) v(vdd)
+rusage
+.endc
+
+.end

@@ -1,0 +1,32 @@
+dhowpulse shift: correlation over template shifts of -3 to 3 ns, full-rate
+
+.include $ROOT/build/stim/shift.inc
+.include $ROOT/benches/sequencer.spice
+.include $ROOT/cells/dhp_core.spice
+.include $ROOT/cells/dhp_channel.spice
+.model dhp_seq_ctl d_cosim simulation="$ROOT/build/cosim/dhp_seq_cosim.so" delay=10p
+.include $ROOT/benches/rig.spice
+
+* ----------------------------------------------------------------------------
+* Supply and trim code
+* ----------------------------------------------------------------------------
+vdd vdd 0 {vdd}
+* code 0
+vcode4 t4 0 0
+vcode3 t3 0 0
+vcode2 t2 0 0
+vcode1 t1 0 0
+vcode0 t0 0 0
+
+.tran 20p {tstop}
+
+.control
+save v(xdut.int_p) v(xdut.int_n) v(xdut.vpre) v(strobe) v(dec) v(vdd)
+run
+set wr_singlescale
+set wr_vecnames
+wrdata shift.txt v(xdut.int_p) v(xdut.int_n) v(xdut.vpre) v(strobe) v(dec) v(vdd)
+rusage
+.endc
+
+.end

@@ -1,0 +1,44 @@
+dhowpulse trim: flip amplitude before and after a one-code trim, both modes
+
+.include $ROOT/build/stim/trim.inc
+.include $ROOT/benches/trim_search.spice
+.include $ROOT/cells/dhp_core.spice
+.include $ROOT/cells/dhp_channel.spice
+
+* ----------------------------------------------------------------------------
+* Supply
+* ----------------------------------------------------------------------------
+vdd vdd 0 {vdd}
+
+* ----------------------------------------------------------------------------
+* Sequencer and search controller in d_cosim
+* ----------------------------------------------------------------------------
+* The controller prints raw_flip_mv, code, flip_mv in each mode, and the LSB
+* in each mode from a second bisection at the next code.
+.model trim_search_ctl d_cosim simulation="$ROOT/build/cosim/dhp_trim_search_cosim.so"
++ delay=10p
+xsearch clk rst_n dec rst_int integ strobe mode_q amp t4 t3 t2 t1 t0 trim_search
+
+* ----------------------------------------------------------------------------
+* Template and received pulse through 50 ohm
+* ----------------------------------------------------------------------------
+rtpl_p tpl_src_p tpl_p 50
+rtpl_n tpl_src_n tpl_n 50
+rrx_p  rx_src_p  rx_p  50
+rrx_n  rx_src_n  rx_n  50
+
+* ----------------------------------------------------------------------------
+* Channel
+* ----------------------------------------------------------------------------
+xdut vdd 0 rx_p rx_n tpl_p tpl_n rst_int integ strobe mode_q t4 t3 t2 t1 t0 dec
++ dhp_channel
+
+.tran 20p {tstop}
+
+.control
+save v(dec)
+run
+rusage
+.endc
+
+.end

@@ -1,0 +1,8 @@
+* ============================================================================
+* dhp_core.spice     multiplier with its common-mode feedback
+* ============================================================================
+
+.subckt dhp_core vdd vss rx_p rx_n tpl_p tpl_n out_p out_n vcm_ref ib_mult ib_cmfb
+xmult vdd vss rx_p rx_n tpl_p tpl_n out_p out_n vgl ib_mult dhp_mult
+xcmfb vdd vss out_p out_n vcm_ref vgl ib_cmfb dhp_cmfb
+.ends dhp_core

@@ -1,0 +1,96 @@
+=====================================
+dhowpulse correlator: design review
+=====================================
+
+1 Plan review
+=============
+
+The plan was reviewed against the specification before any circuit was
+designed. Each finding below was shown with a worked case, and the plan
+was changed before sizing began. The last column names the bench or run
+that exercises the fix. Severity is written as the row of the
+specification that the fault would break.
+
+.. list-table:: Findings on the plan
+   :header-rows: 1
+   :widths: 5 35 14 26 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A MOS load of 3 to 4 kohm with a 0.55 V drop needs more than 138 uA,
+       more than the whole multiplier. At ss full-rate the load saturates
+       and the output pole falls to 250-435 MHz.
+     - bandwidth_fr
+     - Load drop 0.3 V at 120 uA a load (R_L about 3 kohm), output node
+       under 55 fF.
+     - bandwidth bench at tt, ss and ff; operating-point table
+   * - R2
+     - In low-power at 1/3 current with the same drop the load needs an
+       overdrive above 1.1 V and saturates at 1.62 V, which puts the pole
+       near 127 MHz.
+     - bandwidth_lp
+     - Every current falls to exactly 1/4, and vcm_ref moves so that the
+       load drop halves. R_L doubles and the load stays in triode.
+     - bandwidth bench, low-power, every corner; cmfb_loop in both modes
+   * - R3
+     - With one trim code for both modes, offsets that scale differently
+       from the trim current leave 6-12 mV sigma in low-power.
+     - trimmed_flip
+     - Currents 1/4 for a 4 times longer window, with the Gm degeneration
+       switched to 1/4, so every offset and the trim put the same charge
+       on C_int in both modes.
+     - trim bench, flip in each mode with one code
+   * - R4
+     - A 30 uA trim DAC over 15 units makes 48 mV received-equivalent an
+       LSB against an 8 mV limit.
+     - trimmed_flip
+     - LSB of 7 mV received-equivalent, about 0.3 uA a unit.
+     - trim bench prints the LSB in each mode
+   * - R5
+     - With the integrator precharged to VDD the trim cells start each
+       window in triode, and a supply step moves their charge by up to 34%.
+     - trimmed_flip, decisions_ripple on trimmed parts
+     - Precharge to vpre = VDD - 0.25 V.
+     - ripple runs on trimmed seeds (listed in signoff/pending)
+   * - R6
+     - A mode change in mid-window switches the bias while the timing stays
+       low-power, so the droop reaches 1.44 V and the symbol is lost.
+     - minor
+     - dhp_seq registers the mode pin and changes mode_q only at the start
+       of a reset phase. Every block follows mode_q.
+     - channel bench (full-rate to low-power and back)
+   * - R7
+     - At ss, 1.62 V and -10 C the squarer gate V_Z has no DC window once
+       body effect acts on the followers.
+     - every ss row
+     - Followers in their own wells tied to their sources, subtractors in
+       one well at V_S, one long tail device, followers at least 12 um wide.
+     - operating-point table at tt, ss and ff; bandwidth and channel at ss
+   * - R8
+     - The integrator droop is largest at ff, 0.71-0.89 V in low-power
+       against a budget placed at ss.
+     - decisions at ff
+     - Droop budgeted at ff, 0.6 V, equal in both modes; tail 50 uA.
+     - channel bench prints the droop at every corner
+   * - R9
+     - A trim bench built from amplitude ladders needs 248 CPU minutes for
+       20 seeds, and the whole run overruns the CI limit on 2 cores.
+     - CI time
+     - One transient a seed under a controller in d_cosim, bisecting the
+       amplitude and searching the code by successive approximation.
+     - CI prints the analysis time of each bench run
+   * - R10
+     - The pfet_01v8 pair mismatch is 8.3 mV um, so the PMOS subtractors
+       and followers dominate the pre-trim spread.
+     - trimmed_flip
+     - Pre-trim budget of 35 mV sigma, trim range +-105 mV in 7 mV steps.
+     - pretrim_spread and trimmed_flip on 20 seeds
+   * - R11
+     - Start-up is shown only for a 1 us supply ramp.
+     - minor
+     - Ramps of 10 ns and 1 ms are run outside CI before the corners close.
+     - not run yet (listed in signoff/pending)

@@ -1,0 +1,227 @@
+// ============================================================================
+// dhp_trim_search.sv     trim bench controller: flip bisection and SAR
+// ============================================================================
+
+`timescale 1ps / 1ps
+
+module dhp_trim_search #(
+  parameter int WARMUP     = 2,    // symbols ignored after reset
+  parameter int RAW_STEPS  = 9,    // +-128 mV in 0.5 mV units
+  parameter int FLIP_STEPS = 7,    // +-32 mV
+  parameter int LSB_STEPS  = 6,    // +-16 mV around the trimmed flip
+  parameter int SETTLE     = 1,    // low-power symbols skipped after the change
+  parameter int HALF_LSB   = 7     // SAR test amplitude, 0.5 mV units
+) (
+  input  logic              clk,
+  input  logic              rst_n,
+  input  logic              strobe,
+  input  logic              dec,
+  input  logic              mode_q,
+  output logic signed [9:0] amplitude,   // received amplitude, 0.5 mV units
+  output logic        [4:0] trim,        // {sign, magnitude}
+  output logic              mode
+);
+
+  typedef enum logic [3:0] {
+    WARM, RAW, SIGN, MAGNITUDE, FLIP_FR, LSB_FR, SWITCH, SETTLING, FLIP_LP, LSB_LP, DONE
+  } state_t;
+
+  state_t            state;
+  logic              strobe_seen;
+  logic              symbol_end;
+  logic [4:0]        count;
+  logic signed [9:0] low;
+  logic signed [9:0] high;
+  logic signed [9:0] flip_found;
+  logic              sign;
+  logic        [3:0] magnitude;
+  logic        [3:0] probe_bit;
+  logic              first_dec;
+  logic signed [5:0] code;
+  logic signed [5:0] lsb_code;
+
+  function automatic logic signed [9:0] middle(logic signed [9:0] a, logic signed [9:0] b);
+    logic signed [10:0] sum;
+    sum = 11'(a) + 11'(b);
+    return 10'(sum >>> 1);
+  endfunction
+
+  function automatic logic [4:0] encode(logic signed [5:0] value);
+    return value < 0 ? {1'b1, 4'(-value)} : {1'b0, 4'(value)};
+  endfunction
+
+  function automatic real millivolts(logic signed [9:0] a, logic signed [9:0] b);
+    return 0.25 * (real'(a) + real'(b));
+  endfunction
+
+  assign code = sign ? -$signed({2'b00, magnitude}) : $signed({2'b00, magnitude});
+
+  // The decision of a symbol is read half a clock after its strobe phase
+  // ends, early in the next reset phase, so the new amplitude is set while
+  // the pulse is still at its tail.
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) strobe_seen <= 1'b0;
+    else        strobe_seen <= strobe;
+  end
+  assign symbol_end = strobe_seen && !strobe;
+
+  // Bisection: a decision of 1 means the flip lies below the amplitude.
+  task automatic bisect_step();
+    if (dec) high <= amplitude;
+    else     low  <= amplitude;
+  endtask
+
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state     <= WARM;
+      count     <= '0;
+      low       <= -10'sd256;
+      high      <= 10'sd256;
+      amplitude <= '0;
+      trim      <= '0;
+      mode      <= 1'b1;
+      sign      <= 1'b0;
+      magnitude <= '0;
+      probe_bit <= '0;
+      first_dec <= 1'b0;
+      flip_found   <= '0;
+      lsb_code  <= '0;
+    end else if (symbol_end) begin
+      count <= count + 5'd1;
+      case (state)
+        WARM: if (count == 5'(WARMUP - 1)) begin
+          state     <= RAW;
+          count     <= '0;
+          amplitude <= '0;
+        end
+
+        RAW: begin
+          bisect_step();
+          if (count == 5'(RAW_STEPS - 1)) begin
+            $display("raw_flip_mv = %.2f", millivolts(dec ? low : amplitude, dec ? amplitude : high));
+            state     <= SIGN;
+            amplitude <= '0;
+          end else begin
+            amplitude <= dec ? middle(low, amplitude) : middle(amplitude, high);
+          end
+        end
+
+        // At zero amplitude, a decision of 1 needs a negative code. The
+        // magnitude is then searched half an LSB off zero, on the far side,
+        // so that the code kept leaves the flip nearest zero.
+        SIGN: begin
+          first_dec <= dec;
+          sign      <= dec;
+          magnitude <= 4'b1000;
+          probe_bit <= 4'b1000;
+          trim      <= {dec, 4'b1000};
+          amplitude <= dec ? 10'(HALF_LSB) : -10'(HALF_LSB);
+          state     <= MAGNITUDE;
+        end
+
+        MAGNITUDE: begin
+          logic [3:0] kept;
+          kept = (dec == first_dec) ? magnitude : (magnitude & ~probe_bit);
+          if (probe_bit == 4'b0001) begin
+            magnitude <= kept;
+            trim      <= {sign, kept};
+            state     <= FLIP_FR;
+            count     <= '0;
+            low       <= -10'sd64;
+            high      <= 10'sd64;
+            amplitude <= '0;
+          end else begin
+            magnitude <= kept | (probe_bit >> 1);
+            probe_bit <= probe_bit >> 1;
+            trim      <= {sign, kept | (probe_bit >> 1)};
+          end
+        end
+
+        FLIP_FR: begin
+          bisect_step();
+          if (count == 5'(FLIP_STEPS - 1)) begin
+            logic signed [9:0] flip;
+            flip = dec ? middle(low, amplitude) : middle(amplitude, high);
+            $display("code = %0d", code);
+            $display("flip_mv = %.2f", millivolts(dec ? low : amplitude, dec ? amplitude : high));
+            $display("fr_flip_mv = %.2f", millivolts(dec ? low : amplitude, dec ? amplitude : high));
+            flip_found   <= flip;
+            lsb_code  <= (code == 6'sd15) ? code - 6'sd1 : code + 6'sd1;
+            trim      <= encode((code == 6'sd15) ? code - 6'sd1 : code + 6'sd1);
+            state     <= LSB_FR;
+            count     <= '0;
+            low       <= flip - 10'sd32;
+            high      <= flip + 10'sd32;
+            amplitude <= flip;
+          end else begin
+            amplitude <= dec ? middle(low, amplitude) : middle(amplitude, high);
+          end
+        end
+
+        LSB_FR: begin
+          bisect_step();
+          if (count == 5'(LSB_STEPS - 1)) begin
+            real shifted;
+            shifted = millivolts(dec ? low : amplitude, dec ? amplitude : high);
+            $display("fr_lsb_mv = %.2f", (0.5 * real'(flip_found) - shifted) / real'(lsb_code - code));
+            trim      <= encode(code);
+            mode      <= 1'b0;
+            state     <= SWITCH;
+            amplitude <= '0;
+          end else begin
+            amplitude <= dec ? middle(low, amplitude) : middle(amplitude, high);
+          end
+        end
+
+        SWITCH: if (!mode_q) begin
+          state <= SETTLING;
+          count <= '0;
+        end
+
+        SETTLING: if (count == 5'(SETTLE - 1)) begin
+          state     <= FLIP_LP;
+          count     <= '0;
+          low       <= -10'sd64;
+          high      <= 10'sd64;
+          amplitude <= '0;
+        end
+
+        FLIP_LP: begin
+          bisect_step();
+          if (count == 5'(FLIP_STEPS - 1)) begin
+            logic signed [9:0] flip;
+            flip = dec ? middle(low, amplitude) : middle(amplitude, high);
+            $display("flip_mv = %.2f", millivolts(dec ? low : amplitude, dec ? amplitude : high));
+            $display("lp_flip_mv = %.2f", millivolts(dec ? low : amplitude, dec ? amplitude : high));
+            flip_found   <= flip;
+            trim      <= encode(lsb_code);
+            state     <= LSB_LP;
+            count     <= '0;
+            low       <= flip - 10'sd32;
+            high      <= flip + 10'sd32;
+            amplitude <= flip;
+          end else begin
+            amplitude <= dec ? middle(low, amplitude) : middle(amplitude, high);
+          end
+        end
+
+        LSB_LP: begin
+          bisect_step();
+          if (count == 5'(LSB_STEPS - 1)) begin
+            real shifted;
+            shifted = millivolts(dec ? low : amplitude, dec ? amplitude : high);
+            $display("lp_lsb_mv = %.2f", (0.5 * real'(flip_found) - shifted) / real'(lsb_code - code));
+            trim      <= encode(code);
+            state     <= DONE;
+            amplitude <= '0;
+          end else begin
+            amplitude <= dec ? middle(low, amplitude) : middle(amplitude, high);
+          end
+        end
+
+        default: ;
+      endcase
+    end
+  end
+
+endmodule

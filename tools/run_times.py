@@ -1,0 +1,47 @@
+#!/usr/bin/env python3
+# ============================================================================
+# run_times.py           ngspice analysis time of each bench run
+# ============================================================================
+"""Sums the 'Total analysis time' that each deck's rusage prints, by bench."""
+
+import re
+import sys
+from pathlib import Path
+
+PATTERN = re.compile(r"^Total analysis time \(seconds\) = ([\d.eE+-]+)", re.M)
+
+
+def collect(folder):
+    """{bench: [seconds or None for each run]} from spec/BENCH/**/run.log."""
+    spec = Path(folder) / "spec"
+    if not spec.is_dir():
+        raise FileNotFoundError(f"{spec} is missing")
+    times = {}
+    for log in sorted(spec.glob("*/**/run.log")):
+        bench = log.relative_to(spec).parts[0]
+        found = PATTERN.findall(log.read_text(errors="replace"))
+        times.setdefault(bench, []).append(sum(map(float, found)) if found else None)
+    return times
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1:
+        print("usage: run_times.py SIGNOFF_OUTPUT_FOLDER", file=sys.stderr)
+        return 2
+    try:
+        times = collect(argv[0])
+    except FileNotFoundError as error:
+        print(f"run_times: {error}", file=sys.stderr)
+        return 1
+    print(f"{'bench':12s} {'runs':>5s} {'total_s':>9s} {'longest_s':>10s} {'untimed':>8s}")
+    for bench, runs in times.items():
+        timed = [t for t in runs if t is not None]
+        total = sum(timed)
+        longest = max(timed, default=0.0)
+        print(f"{bench:12s} {len(runs):5d} {total:9.1f} {longest:10.1f} {len(runs) - len(timed):8d}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
