@@ -48,10 +48,14 @@ $(STIM)/%.inc: tools/stimulus.py
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
+# The channel bench at typical, with the decision of every symbol
 channel: all
 	signoff sim $(CONFIG) channel --corner tt
+	cat $(BUILD)/signoff/dhowpulse.sim.channel/spec/channel/tt/post.log
 
-test:
+test: cosim
+	$(PYTHON) -c "import pytest, numpy" 2>/dev/null || \
+	    $(PYTHON) -m pip install --quiet --no-cache-dir pytest numpy
 	$(PYTHON) -m pytest -q tests
 
 signoff: all

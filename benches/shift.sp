@@ -18,7 +18,9 @@ vcode2 t2 0 0
 vcode1 t1 0 0
 vcode0 t0 0 0
 
-.tran 20p {tstop}
+* A 10 ps step limit keeps ngspice clear of a time-step failure seen in
+* low-power at a clock edge.
+.tran 20p {tstop} 0 10p
 
 .control
 save v(xdut.int_p) v(xdut.int_n) v(xdut.vpre) v(strobe) v(dec) v(vdd)

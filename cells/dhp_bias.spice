@@ -70,57 +70,68 @@ xdpbb  pb       pb      vdd   vdd  sky130_fd_pr__pfet_01v8 w=4    l=2    ad=1.16
 * Sinking outputs, four equal units each
 * ----------------------------------------------------------------------------
 
-* Low-power keeps one unit of four, so the 1/4 ratio rests on matching alone.
-* The always-on unit has its own switch, tied on, to match the drop.
+* Low-power keeps one unit of four on the pin, so the 1/4 ratio rests on
+* matching alone. The other three are steered to vdd rather than cut, because
+* a unit that turns off returns its channel charge to nb, which then needs
+* about 100 ns to recover. The always-on unit has its own switch, tied on, to
+* match the drop.
 
 * ib_mult, 2.5 uA a unit
-xmu1a  ib_mult  nb      smu1  vss  sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NMOS unit
-xmu1b  ib_mult  nb      smu1  vss  sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NMOS unit
-xmu2a  ib_mult  nb      smu2  vss  sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NMOS unit
-xmu2b  ib_mult  nb      smu2  vss  sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NMOS unit
-xmu3a  ib_mult  nb      smu3  vss  sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NMOS unit
-xmu3b  ib_mult  nb      smu3  vss  sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NMOS unit
-xmu4a  ib_mult  nb      smu4  vss  sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NMOS unit
-xmu4b  ib_mult  nb      smu4  vss  sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NMOS unit
-xsu1   smu1     vdd     vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ drop under 1 mV
-xsu2   smu2     mode_f  vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ drop under 1 mV
-xsu3   smu3     mode_f  vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ drop under 1 mV
-xsu4   smu4     mode_f  vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ drop under 1 mV
+xmu1a  dmu1     nb      vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NMOS unit
+xmu1b  dmu1     nb      vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NMOS unit
+xmu2a  dmu2     nb      vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NMOS unit
+xmu2b  dmu2     nb      vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NMOS unit
+xmu3a  dmu3     nb      vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NMOS unit
+xmu3b  dmu3     nb      vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NMOS unit
+xmu4a  dmu4     nb      vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NMOS unit
+xmu4b  dmu4     nb      vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NMOS unit
+xsu1   ib_mult  vdd     dmu1  vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ pass, drop under 5 mV
+xsu2   ib_mult  mode_f  dmu2  vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ pass, drop under 5 mV
+xsu3   ib_mult  mode_f  dmu3  vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ pass, drop under 5 mV
+xsu4   ib_mult  mode_f  dmu4  vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ pass, drop under 5 mV
+xsu2d  vdd      mode_b  dmu2  vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ dump, equal to the pass
+xsu3d  vdd      mode_b  dmu3  vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ dump, equal to the pass
+xsu4d  vdd      mode_b  dmu4  vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ dump, equal to the pass
 
 * ib_cmfb, 1.25 uA a unit
-xmc1   ib_cmfb  nb      smc1  vss  sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NMOS unit
-xmc2   ib_cmfb  nb      smc2  vss  sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NMOS unit
-xmc3   ib_cmfb  nb      smc3  vss  sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NMOS unit
-xmc4   ib_cmfb  nb      smc4  vss  sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NMOS unit
-xsc1   smc1     vdd     vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ drop under 1 mV
-xsc2   smc2     mode_f  vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ drop under 1 mV
-xsc3   smc3     mode_f  vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ drop under 1 mV
-xsc4   smc4     mode_f  vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ drop under 1 mV
+* Not switched, so the CMFB loop keeps its full-rate speed in low-power. The
+* tied-on switches keep the layout of the other outputs.
+xmc1   dmc1     nb      vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NMOS unit
+xmc2   dmc2     nb      vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NMOS unit
+xmc3   dmc3     nb      vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NMOS unit
+xmc4   dmc4     nb      vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NMOS unit
+xsc1   ib_cmfb  vdd     dmc1  vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ pass, drop under 5 mV
+xsc2   ib_cmfb  vdd     dmc2  vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ tied on
+xsc3   ib_cmfb  vdd     dmc3  vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ tied on
+xsc4   ib_cmfb  vdd     dmc4  vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ tied on
 
 * ib_trim, 1.16 uA a unit
 * Each unit is two parallel stacks of two, four times the area for about the same
 * current, to hold the mode ratio of the trim DAC against mismatch. A stack
 * carries about 7 % less than half a plain unit.
-xmt1a  ib_trim  nb      mt1a  vss  sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NMOS unit, stacked
-xmt1as mt1a     nb      smt1  vss  sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NMOS unit, stacked
-xmt1b  ib_trim  nb      mt1b  vss  sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NMOS unit, stacked
-xmt1bs mt1b     nb      smt1  vss  sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NMOS unit, stacked
-xmt2a  ib_trim  nb      mt2a  vss  sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NMOS unit, stacked
-xmt2as mt2a     nb      smt2  vss  sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NMOS unit, stacked
-xmt2b  ib_trim  nb      mt2b  vss  sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NMOS unit, stacked
-xmt2bs mt2b     nb      smt2  vss  sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NMOS unit, stacked
-xmt3a  ib_trim  nb      mt3a  vss  sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NMOS unit, stacked
-xmt3as mt3a     nb      smt3  vss  sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NMOS unit, stacked
-xmt3b  ib_trim  nb      mt3b  vss  sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NMOS unit, stacked
-xmt3bs mt3b     nb      smt3  vss  sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NMOS unit, stacked
-xmt4a  ib_trim  nb      mt4a  vss  sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NMOS unit, stacked
-xmt4as mt4a     nb      smt4  vss  sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NMOS unit, stacked
-xmt4b  ib_trim  nb      mt4b  vss  sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NMOS unit, stacked
-xmt4bs mt4b     nb      smt4  vss  sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NMOS unit, stacked
-xsw1   smt1     vdd     vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ drop under 1 mV
-xsw2   smt2     mode_f  vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ drop under 1 mV
-xsw3   smt3     mode_f  vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ drop under 1 mV
-xsw4   smt4     mode_f  vss   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ drop under 1 mV
+xmt1a  dmt1     nb      mt1a  vss  sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NMOS unit, stacked
+xmt1as mt1a     nb      vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NMOS unit, stacked
+xmt1b  dmt1     nb      mt1b  vss  sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NMOS unit, stacked
+xmt1bs mt1b     nb      vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NMOS unit, stacked
+xmt2a  dmt2     nb      mt2a  vss  sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NMOS unit, stacked
+xmt2as mt2a     nb      vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NMOS unit, stacked
+xmt2b  dmt2     nb      mt2b  vss  sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NMOS unit, stacked
+xmt2bs mt2b     nb      vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NMOS unit, stacked
+xmt3a  dmt3     nb      mt3a  vss  sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NMOS unit, stacked
+xmt3as mt3a     nb      vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NMOS unit, stacked
+xmt3b  dmt3     nb      mt3b  vss  sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NMOS unit, stacked
+xmt3bs mt3b     nb      vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NMOS unit, stacked
+xmt4a  dmt4     nb      mt4a  vss  sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NMOS unit, stacked
+xmt4as mt4a     nb      vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NMOS unit, stacked
+xmt4b  dmt4     nb      mt4b  vss  sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NMOS unit, stacked
+xmt4bs mt4b     nb      vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NMOS unit, stacked
+xsw1   ib_trim  vdd     dmt1  vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ pass, drop under 5 mV
+xsw2   ib_trim  mode_f  dmt2  vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ pass, drop under 5 mV
+xsw3   ib_trim  mode_f  dmt3  vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ pass, drop under 5 mV
+xsw4   ib_trim  mode_f  dmt4  vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ pass, drop under 5 mV
+xsw2d  vdd      mode_b  dmt2  vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ dump, equal to the pass
+xsw3d  vdd      mode_b  dmt3  vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ dump, equal to the pass
+xsw4d  vdd      mode_b  dmt4  vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ dump, equal to the pass
 
 * ----------------------------------------------------------------------------
 * Sourcing output, ib_gm, 2.5 uA a unit
@@ -155,15 +166,17 @@ xctp   vcm_tpl  vss     sky130_fd_pr__cap_mim_m3_1 w=20 l=20  $ 0.8 pF, pole nea
 * CMFB reference, vdd - 0.30 V or vdd - 0.15 V
 * ----------------------------------------------------------------------------
 
-* Low-power drops one of the two 2.5 uA sinks, which halves the drop exactly.
-xrrf   vdd      vcm_ref vss  sky130_fd_pr__res_high_po w=0.35 l=56.0   $ 0.30 V at 5 uA
-xmr1a  vcm_ref  nb      srf1  vss  sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NMOS unit
-xmr1b  vcm_ref  nb      srf1  vss  sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NMOS unit
-xmr2a  vcm_ref  nb      srf2  vss  sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NMOS unit
-xmr2b  vcm_ref  nb      srf2  vss  sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NMOS unit
-xsr1   srf1     vdd     vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ drop under 1 mV
-xsr2   srf2     mode_f  vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ drop under 1 mV
-xcrf   vdd      vcm_ref sky130_fd_pr__cap_mim_m3_1 w=6 l=6    $ small, so vcm_ref steps fast
+* Low-power steers one of the two 2.5 uA sinks to vdd, which halves the drop
+* exactly.
+xrrf   vdd      vcm_ref vss  sky130_fd_pr__res_high_po w=0.35 l=56.9   $ 0.30 V at 5 uA
+xmr1a  drf1     nb      vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NMOS unit
+xmr1b  drf1     nb      vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NMOS unit
+xmr2a  drf2     nb      vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NMOS unit
+xmr2b  drf2     nb      vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NMOS unit
+xsr1   vcm_ref  vdd     drf1  vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ pass, a cascode at this level
+xsr2   vcm_ref  mode_f  drf2  vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ pass, a cascode at this level
+xsr2d  vdd      mode_b  drf2  vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ dump, equal to the pass
+xcrf   vdd      vcm_ref sky130_fd_pr__cap_mim_m3_1 w=4 l=4    $ small, so vcm_ref steps in a few ns
 
 * ----------------------------------------------------------------------------
 * Precharge level, vdd - 0.25 V

@@ -13,7 +13,9 @@ xrsn  out_n   cm      vss sky130_fd_pr__res_high_po w=0.35 l=54                 
 * ----------------------------------------------------------------------------
 * Bias
 * ----------------------------------------------------------------------------
-xmcb  ib_cmfb ib_cmfb vdd     vdd     sky130_fd_pr__pfet_01v8 w=4   l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58        $ unit, 5 uA
+* ib_cmfb is 5 uA in both modes, so the loop settles as fast after a change to
+* low-power as after a change to full-rate.
+xmcb  ib_cmfb ib_cmfb vdd     vdd     sky130_fd_pr__pfet_01v8 w=4   l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58        $ unit, 5 uA in both modes
 xmct  ct      ib_cmfb vdd     vdd     sky130_fd_pr__pfet_01v8 w=4   l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58  m=2   $ 10 uA tail
 xmcf  nc      ib_cmfb vdd     vdd     sky130_fd_pr__pfet_01v8 w=2   l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58        $ about 2.5 uA for the shift sinks
 xmcn  nc      nc      vss     vss     sky130_fd_pr__nfet_01v8 w=2   l=1    ad=0.58  as=0.58  pd=4.58  ps=4.58        $ sink reference
@@ -33,14 +35,14 @@ xmsb  refs    nc      vss     vss     sky130_fd_pr__nfet_01v8 w=2   l=1    ad=0.
 * Error amplifier
 * ----------------------------------------------------------------------------
 * A rise of the output common mode raises vgl, which turns the loads down.
-xmpa  da      cms     ct      ct      sky130_fd_pr__pfet_01v8 w=16  l=0.3  ad=4.64  as=4.64  pd=32.58 ps=32.58       $ 0.3 um limits the drain-induced offset
-xmpb  vgl     refs    ct      ct      sky130_fd_pr__pfet_01v8 w=16  l=0.3  ad=4.64  as=4.64  pd=32.58 ps=32.58       $ matched to xmpa
+xmpa  da      cms     ct      ct      sky130_fd_pr__pfet_01v8 w=6   l=0.3  ad=1.74  as=1.74  pd=12.58 ps=12.58       $ narrow, keeps the level-shift pole high
+xmpb  vgl     refs    ct      ct      sky130_fd_pr__pfet_01v8 w=6   l=0.3  ad=1.74  as=1.74  pd=12.58 ps=12.58       $ matched to xmpa
 xmna  da      da      vss     vss     sky130_fd_pr__nfet_01v8 w=4   l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58        $ long for output resistance
 xmnb  vgl     da      vss     vss     sky130_fd_pr__nfet_01v8 w=4   l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58        $ matched to xmna
 
 * The dominant pole sits on vgl, and the capacitor returns to vdd, so the load
 * gates follow the supply above the loop bandwidth.
-xcc   vdd     vgl     sky130_fd_pr__cap_mim_m3_1 w=20 l=20                                                  $ 0.8 pF, phase margin above 80 deg
+xcc   vdd     vgl     sky130_fd_pr__cap_mim_m3_1 w=9 l=9                                                    $ 0.17 pF, about 50 MHz unity gain
 
 * ----------------------------------------------------------------------------
 * Wiring

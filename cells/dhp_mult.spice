@@ -11,14 +11,16 @@
 * by width and mixed widths mirror with errors of 10 % or more.
 xmb   ib_mult ib_mult vdd     vdd     sky130_fd_pr__pfet_01v8 w=10  l=0.5  ad=2.9   as=2.9   pd=20.58 ps=20.58       $ wide unit, pin stays above 0.4 V at ss
 xmt   vs      ib_mult vdd     vdd     sky130_fd_pr__pfet_01v8 w=10  l=0.5  ad=2.9   as=2.9   pd=20.58 ps=20.58 m=14  $ 140 uA tail, sets the V_Z pole
-xmr   nb      ib_mult vdd     vdd     sky130_fd_pr__pfet_01v8 w=10  l=0.5  ad=2.9   as=2.9   pd=20.58 ps=20.58       $ one unit feeds the NMOS reference
-xmnd  nb      nb      vss     vss     sky130_fd_pr__nfet_01v8 w=5   l=0.5  ad=1.45  as=1.45  pd=10.58 ps=10.58       $ NMOS unit
+xmr   nb      ib_mult vdd     vdd     sky130_fd_pr__pfet_01v8 w=10  l=0.5  ad=2.9   as=2.9   pd=20.58 ps=20.58 m=2  $ two units, so nb settles fast in low-power
+xmnd  nb      nb      vss     vss     sky130_fd_pr__nfet_01v8 w=5   l=0.5  ad=1.45  as=1.45  pd=10.58 ps=10.58 m=2  $ NMOS unit, 10 uA each
 xmnt  vt      nb      vss     vss     sky130_fd_pr__nfet_01v8 w=5   l=0.5  ad=1.45  as=1.45  pd=10.58 ps=10.58 m=24  $ 240 uA squarer tail
 
-* The ib_mult gate follows vdd and nb follows vss above a few MHz, so the
-* supply does not modulate the tail currents.
-xcib  vdd     ib_mult vdd     vdd     sky130_fd_pr__pfet_01v8 w=10  l=10   ad=2.9   as=2.9   pd=20.58 ps=20.58       $ 0.8 pF gate capacitor
-xcnb  vss     nb      vss     vss     sky130_fd_pr__nfet_01v8 w=10  l=10   ad=2.9   as=2.9   pd=20.58 ps=20.58       $ 0.8 pF gate capacitor
+* The ib_mult gate follows vdd and nb follows vss at high frequency, so the
+* supply does not modulate the tail currents. The gate capacitors also set how
+* fast the tails follow a mode change, about 10 ns in low-power, so they are
+* no larger than the supply rejection needs.
+xcib  vdd     ib_mult vdd     vdd     sky130_fd_pr__pfet_01v8 w=6   l=6    ad=1.74  as=1.74  pd=12.58 ps=12.58       $ 0.3 pF gate capacitor
+xcnb  vss     nb      vss     vss     sky130_fd_pr__nfet_01v8 w=6   l=6    ad=1.74  as=1.74  pd=12.58 ps=12.58       $ 0.3 pF gate capacitor
 
 * ----------------------------------------------------------------------------
 * Subtractors, one well at vs

@@ -31,34 +31,35 @@ xb4n   sign     sign_n   vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15   
 * ----------------------------------------------------------------------------
 * Mirror and unit sources
 * ----------------------------------------------------------------------------
-* The unit is ib_trim/12 (0.42 uA full-rate). The multiplicity of xdiode is
-* the one ratio to change when the LSB is retuned.
-xdiode ib_trim  ib_trim  vdd      vdd  sky130_fd_pr__pfet_01v8 w=2     l=2    m=12 ad=0.58  as=0.58  pd=4.58   ps=4.58    $ 12 units
-xu3    unit3    ib_trim  vdd      vdd  sky130_fd_pr__pfet_01v8 w=2     l=2    m=8  ad=0.58  as=0.58  pd=4.58   ps=4.58    $ 8 units
-xu2    unit2    ib_trim  vdd      vdd  sky130_fd_pr__pfet_01v8 w=2     l=2    m=4  ad=0.58  as=0.58  pd=4.58   ps=4.58    $ 4 units
-xu1    unit1    ib_trim  vdd      vdd  sky130_fd_pr__pfet_01v8 w=2     l=2    m=2  ad=0.58  as=0.58  pd=4.58   ps=4.58    $ 2 units
-xu0    unit0    ib_trim  vdd      vdd  sky130_fd_pr__pfet_01v8 w=2     l=2         ad=0.58  as=0.58  pd=4.58   ps=4.58    $ unit, saturated at 0.25 V V_SD
+* The unit is ib_trim/3 (1.55 uA full-rate), about 8 mV received-equivalent.
+* The multiplicity of xdiode is the one ratio to change when the LSB is
+* retuned.
+xdiode ib_trim  ib_trim  vdd      vdd  sky130_fd_pr__pfet_01v8 w=4     l=2    m=3  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 3 units
+xu3    unit3    ib_trim  vdd      vdd  sky130_fd_pr__pfet_01v8 w=4     l=2    m=8  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 8 units
+xu2    unit2    ib_trim  vdd      vdd  sky130_fd_pr__pfet_01v8 w=4     l=2    m=4  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 4 units
+xu1    unit1    ib_trim  vdd      vdd  sky130_fd_pr__pfet_01v8 w=4     l=2    m=2  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 2 units
+xu0    unit0    ib_trim  vdd      vdd  sky130_fd_pr__pfet_01v8 w=4     l=2         ad=1.16   as=1.16   pd=8.58   ps=8.58   $ unit, 0.17 V overdrive, saturated at 0.25 V V_SD
 
 * ----------------------------------------------------------------------------
 * Magnitude switches
 * ----------------------------------------------------------------------------
 * An unselected bit is dumped to vss, so the supply current does not depend
 * on the code.
-xs3    sum      bit3_n   unit3    vdd  sky130_fd_pr__pfet_01v8 w=1     l=0.15      ad=0.29  as=0.29  pd=2.58   ps=2.58    $ 2.5 uA at a few mV drop
-xk3    vss      bit3     unit3    vdd  sky130_fd_pr__pfet_01v8 w=1     l=0.15      ad=0.29  as=0.29  pd=2.58   ps=2.58    $ 2.5 uA at a few mV drop
-xs2    sum      bit2_n   unit2    vdd  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15      ad=0.1218 as=0.1218 pd=1.42   ps=1.42    $ minimum
-xk2    vss      bit2     unit2    vdd  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15      ad=0.1218 as=0.1218 pd=1.42   ps=1.42    $ minimum
-xs1    sum      bit1_n   unit1    vdd  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15      ad=0.1218 as=0.1218 pd=1.42   ps=1.42    $ minimum
-xk1    vss      bit1     unit1    vdd  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15      ad=0.1218 as=0.1218 pd=1.42   ps=1.42    $ minimum
-xs0    sum      bit0_n   unit0    vdd  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15      ad=0.1218 as=0.1218 pd=1.42   ps=1.42    $ minimum
-xk0    vss      bit0     unit0    vdd  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15      ad=0.1218 as=0.1218 pd=1.42   ps=1.42    $ minimum
+xs3    sum      bit3_n   unit3    vdd  sky130_fd_pr__pfet_01v8 w=4     l=0.15      ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 12 uA at about 30 mV drop
+xk3    vss      bit3     unit3    vdd  sky130_fd_pr__pfet_01v8 w=4     l=0.15      ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 12 uA at about 30 mV drop
+xs2    sum      bit2_n   unit2    vdd  sky130_fd_pr__pfet_01v8 w=2     l=0.15      ad=0.58   as=0.58   pd=4.58   ps=4.58   $ 6 uA at about 30 mV drop
+xk2    vss      bit2     unit2    vdd  sky130_fd_pr__pfet_01v8 w=2     l=0.15      ad=0.58   as=0.58   pd=4.58   ps=4.58   $ 6 uA at about 30 mV drop
+xs1    sum      bit1_n   unit1    vdd  sky130_fd_pr__pfet_01v8 w=1     l=0.15      ad=0.29   as=0.29   pd=2.58   ps=2.58   $ 3 uA at about 30 mV drop
+xk1    vss      bit1     unit1    vdd  sky130_fd_pr__pfet_01v8 w=1     l=0.15      ad=0.29   as=0.29   pd=2.58   ps=2.58   $ 3 uA at about 30 mV drop
+xs0    sum      bit0_n   unit0    vdd  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15      ad=0.1218 as=0.1218 pd=1.42   ps=1.42    $ minimum, 1.5 uA
+xk0    vss      bit0     unit0    vdd  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15      ad=0.1218 as=0.1218 pd=1.42   ps=1.42    $ minimum, 1.5 uA
 cw_sum sum vss 1f  $ estimated wire load
 
 * ----------------------------------------------------------------------------
 * Sign switches
 * ----------------------------------------------------------------------------
-xgp    out_p    sign     sum      vdd  sky130_fd_pr__pfet_01v8 w=2     l=0.15      ad=0.58  as=0.58  pd=4.58   ps=4.58    $ 6 uA at under 20 mV drop
-xgn    out_n    sign_n   sum      vdd  sky130_fd_pr__pfet_01v8 w=2     l=0.15      ad=0.58  as=0.58  pd=4.58   ps=4.58    $ matched to xgp
+xgp    out_p    sign     sum      vdd  sky130_fd_pr__pfet_01v8 w=8     l=0.15      ad=2.32   as=2.32   pd=16.58  ps=16.58  $ 23 uA full scale at about 20 mV drop
+xgn    out_n    sign_n   sum      vdd  sky130_fd_pr__pfet_01v8 w=8     l=0.15      ad=2.32   as=2.32   pd=16.58  ps=16.58  $ matched to xgp
 
 * ----------------------------------------------------------------------------
 * Dummy array
@@ -66,20 +67,20 @@ xgn    out_n    sign_n   sum      vdd  sky130_fd_pr__pfet_01v8 w=2     l=0.15   
 * An unbiased copy of the sources and switches is steered to the other
 * output. Each output then carries the same capacitance for every code,
 * so the common-mode droop does not turn into a code-dependent offset.
-xv3    dummy3   vdd      vdd      vdd  sky130_fd_pr__pfet_01v8 w=2     l=2    m=8  ad=0.58  as=0.58  pd=4.58   ps=4.58    $ copy of xu3, off
-xv2    dummy2   vdd      vdd      vdd  sky130_fd_pr__pfet_01v8 w=2     l=2    m=4  ad=0.58  as=0.58  pd=4.58   ps=4.58    $ copy of xu2, off
-xv1    dummy1   vdd      vdd      vdd  sky130_fd_pr__pfet_01v8 w=2     l=2    m=2  ad=0.58  as=0.58  pd=4.58   ps=4.58    $ copy of xu1, off
-xv0    dummy0   vdd      vdd      vdd  sky130_fd_pr__pfet_01v8 w=2     l=2         ad=0.58  as=0.58  pd=4.58   ps=4.58    $ copy of xu0, off
-xds3   dsum     bit3_n   dummy3   vdd  sky130_fd_pr__pfet_01v8 w=1     l=0.15      ad=0.29  as=0.29  pd=2.58   ps=2.58    $ copy of xs3
-xdk3   vss      bit3     dummy3   vdd  sky130_fd_pr__pfet_01v8 w=1     l=0.15      ad=0.29  as=0.29  pd=2.58   ps=2.58    $ copy of xk3
-xds2   dsum     bit2_n   dummy2   vdd  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15      ad=0.1218 as=0.1218 pd=1.42   ps=1.42    $ copy of xs2
-xdk2   vss      bit2     dummy2   vdd  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15      ad=0.1218 as=0.1218 pd=1.42   ps=1.42    $ copy of xk2
-xds1   dsum     bit1_n   dummy1   vdd  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15      ad=0.1218 as=0.1218 pd=1.42   ps=1.42    $ copy of xs1
-xdk1   vss      bit1     dummy1   vdd  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15      ad=0.1218 as=0.1218 pd=1.42   ps=1.42    $ copy of xk1
+xv3    dummy3   vdd      vdd      vdd  sky130_fd_pr__pfet_01v8 w=4     l=2    m=8  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ copy of xu3, off
+xv2    dummy2   vdd      vdd      vdd  sky130_fd_pr__pfet_01v8 w=4     l=2    m=4  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ copy of xu2, off
+xv1    dummy1   vdd      vdd      vdd  sky130_fd_pr__pfet_01v8 w=4     l=2    m=2  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ copy of xu1, off
+xv0    dummy0   vdd      vdd      vdd  sky130_fd_pr__pfet_01v8 w=4     l=2         ad=1.16   as=1.16   pd=8.58   ps=8.58   $ copy of xu0, off
+xds3   dsum     bit3_n   dummy3   vdd  sky130_fd_pr__pfet_01v8 w=4     l=0.15      ad=1.16   as=1.16   pd=8.58   ps=8.58   $ copy of xs3
+xdk3   vss      bit3     dummy3   vdd  sky130_fd_pr__pfet_01v8 w=4     l=0.15      ad=1.16   as=1.16   pd=8.58   ps=8.58   $ copy of xk3
+xds2   dsum     bit2_n   dummy2   vdd  sky130_fd_pr__pfet_01v8 w=2     l=0.15      ad=0.58   as=0.58   pd=4.58   ps=4.58   $ copy of xs2
+xdk2   vss      bit2     dummy2   vdd  sky130_fd_pr__pfet_01v8 w=2     l=0.15      ad=0.58   as=0.58   pd=4.58   ps=4.58   $ copy of xk2
+xds1   dsum     bit1_n   dummy1   vdd  sky130_fd_pr__pfet_01v8 w=1     l=0.15      ad=0.29   as=0.29   pd=2.58   ps=2.58   $ copy of xs1
+xdk1   vss      bit1     dummy1   vdd  sky130_fd_pr__pfet_01v8 w=1     l=0.15      ad=0.29   as=0.29   pd=2.58   ps=2.58   $ copy of xk1
 xds0   dsum     bit0_n   dummy0   vdd  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15      ad=0.1218 as=0.1218 pd=1.42   ps=1.42    $ copy of xs0
 xdk0   vss      bit0     dummy0   vdd  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15      ad=0.1218 as=0.1218 pd=1.42   ps=1.42    $ copy of xk0
-xdgp   out_n    sign     dsum     vdd  sky130_fd_pr__pfet_01v8 w=2     l=0.15      ad=0.58  as=0.58  pd=4.58   ps=4.58    $ copy of xgp
-xdgn   out_p    sign_n   dsum     vdd  sky130_fd_pr__pfet_01v8 w=2     l=0.15      ad=0.58  as=0.58  pd=4.58   ps=4.58    $ copy of xgn
+xdgp   out_n    sign     dsum     vdd  sky130_fd_pr__pfet_01v8 w=8     l=0.15      ad=2.32   as=2.32   pd=16.58  ps=16.58  $ copy of xgp
+xdgn   out_p    sign_n   dsum     vdd  sky130_fd_pr__pfet_01v8 w=8     l=0.15      ad=2.32   as=2.32   pd=16.58  ps=16.58  $ copy of xgn
 cw_dsum dsum vss 1f  $ estimated wire load
 
 .ends dhp_trim

@@ -35,3 +35,107 @@ Mirrors built from devices of different widths mirrored with errors of
 10% or more, because the kit bins its models by width. Every mirror of
 dhp_bias is built from separate instances of one NMOS unit (2/2 um) and
 one PMOS unit (4/2 um). Run: dhp_bias output currents at tt, schematic.
+
+2 Multiplier and common-mode loop
+=================================
+
+2.1 No DC window for the squarer gates
+---------------------------------------
+
+With the squarer sources at vss, V_Z had to equal the squarers' V_GS (about
+0.8 V) while V_Z = vcm_rx + V_SG of a follower, which put vcm_rx near 0 V at
+tt and below it at ss. The four squarers now share a source node fed by an
+NMOS tail. For square-law devices the product term between the two loads
+does not depend on that node, and the tail takes up the common mode of the
+four V_Z, so vcm_rx sits at 0.28 V and the tail keeps 0.14 V or more across
+it at ff. Subtractors and followers are short (L = 0.15 um), because long
+PMOS have a |Vt| near 1 V here. Run: operating point of dhp_mult at tt, ss
+and ff, schematic.
+
+2.2 CMFB amplifier could not reach the load gates
+--------------------------------------------------
+
+A triode load with a 0.3 V drop needs its gate near 0.2 V at ss, which an
+NMOS-input five-transistor amplifier with inputs near VDD - 0.3 V cannot
+reach. Both the sensed common mode and vcm_ref are now shifted down by
+matched NMOS followers, and a PMOS pair with an NMOS mirror drives vgl,
+which reaches 0.275 V at ss in full-rate with the loads still in triode.
+Run: cmfb_loop and operating point at ss, schematic.
+
+2.3 Supply rejection below 30 dB
+---------------------------------
+
+The first core gives 23.1 dB at tt, 19.6 dB at ss and 26.1 dB at ff on the
+worst of 20 seeds, with low-power the worse mode. Below 10 MHz vcm_ref and
+ib_mult do not follow vdd closely enough. Near 200 MHz each output lags vdd
+through its load against its capacitance to ground, and mismatch turns the
+lag into a differential signal. With ideal bias outputs the worst seed is
+still 22.7 dB, so the cause is mostly in the core.
+
+Attempt 1 (supply_rejection): decoupling of the tail gate lines, a 1.8 pF
+MIM on V_S, a larger CMFB capacitor, larger loads, larger squarers and
+cascoded squarers were each tried in block decks at tt. None reached 30 dB.
+Run: psrr bench at tt, ss and ff, 20 seeds, schematic. The row is listed in
+signoff/pending.
+
+3 Integrator, latch and trim
+============================
+
+3.1 Precharge too slow at ss
+-----------------------------
+
+With 6 um precharge switches the integrator nodes were still 150 mV short
+of vpre at the end of the 2 ns reset phase at ss. The switches are 20 um,
+with a 4 um equaliser between int_p and int_n. Run: dhp_gmint block deck
+at ss, schematic.
+
+3.2 Latch offset and hysteresis
+--------------------------------
+
+A StrongARM tail of 4 to 8 um gave 6 to 7.5 mV offset sigma, because the
+input pair did not integrate long enough to outweigh the cross-coupled
+devices. A 2 um tail gives 3.4 mV on 20 seeds at tt. A NAND SR latch hung
+directly on the StrongARM outputs loaded them by state and added
+hysteresis; inverters now drive a NOR latch. Run: dhp_latch block deck,
+20 seeds at tt, schematic.
+
+3.3 Code-dependent capacitance of the trim DAC
+-----------------------------------------------
+
+The unit drains of the selected bits add about 50 fF to one integrator
+node, so the common-mode droop turned into an offset that followed the
+code and made full scale 1.5 times too large. An unbiased copy of the
+sources and switches is steered to the other output. Run: dhp_trim block
+deck at tt, schematic.
+
+3.4 Trim step too small for the multiplier gain
+------------------------------------------------
+
+The multiplier gain came out at 16.7 /V instead of the planned 4 /V, so a
+0.41 uA unit gave only about 2 mV received-equivalent a step and 30 mV of
+range, against a pre-trim spread of tens of mV. The unit is now
+ib_trim/3 (about 1.55 uA), with wider units and switches so that the
+sources stay saturated at 0.25 V. Run: trim bench at tt, 20 seeds,
+schematic.
+
+4 Benches
+=========
+
+4.1 Time-step failure in low-power
+-----------------------------------
+
+The power bench stopped with "timestep too small" at a clock edge in
+low-power, with any trim code. A 10 ps limit on the time step clears it
+and costs little time, so every transient channel bench uses it. Run:
+power bench at tt, schematic.
+
+4.2 Offset settling after a mode change
+----------------------------------------
+
+In the trim bench the integrator differential for a zero input drifted by
+about 90 mV over 560 ns after the change to low-power on one seed, so the
+low-power flip points and steps were wrong. The multiplier output common
+mode overshoots to 1.72 V against 1.65 V and creeps back with a time
+constant of 100 to 150 ns, and with mismatch the differential offset
+follows it. Run: trim bench seed 2 at tt with the integrator and
+multiplier outputs saved, schematic.

@@ -5,12 +5,12 @@
 `timescale 1ps / 1ps
 
 module dhp_trim_search #(
-  parameter int WARMUP     = 2,    // symbols ignored after reset
+  parameter int WARMUP     = 4,    // symbols ignored after reset
   parameter int RAW_STEPS  = 9,    // +-128 mV in 0.5 mV units
-  parameter int FLIP_STEPS = 7,    // +-32 mV
-  parameter int LSB_STEPS  = 6,    // +-16 mV around the trimmed flip
-  parameter int SETTLE     = 1,    // low-power symbols skipped after the change
-  parameter int HALF_LSB   = 7     // SAR test amplitude, 0.5 mV units
+  parameter int FLIP_STEPS = 6,    // +-16 mV
+  parameter int LSB_STEPS  = 4,    // +-8 mV around the expected next flip
+  parameter int SETTLE     = 2,    // low-power symbols skipped after the change
+  parameter int LSB        = 16    // expected step, 0.5 mV units
 ) (
   input  logic              clk,
   input  logic              rst_n,
@@ -48,6 +48,11 @@ module dhp_trim_search #(
 
   function automatic logic [4:0] encode(logic signed [5:0] value);
     return value < 0 ? {1'b1, 4'(-value)} : {1'b0, 4'(value)};
+  endfunction
+
+  // A code one step up moves the flip down by about one LSB.
+  function automatic logic signed [9:0] next_flip(logic signed [9:0] flip, logic signed [5:0] from);
+    return (from == 6'sd15) ? flip + 10'(LSB) : flip - 10'(LSB);
   endfunction
 
   function automatic real millivolts(logic signed [9:0] a, logic signed [9:0] b);
@@ -115,7 +120,7 @@ module dhp_trim_search #(
           magnitude <= 4'b1000;
           probe_bit <= 4'b1000;
           trim      <= {dec, 4'b1000};
-          amplitude <= dec ? 10'(HALF_LSB) : -10'(HALF_LSB);
+          amplitude <= dec ? 10'(LSB / 2) : -10'(LSB / 2);
           state     <= MAGNITUDE;
         end
 
@@ -127,8 +132,8 @@ module dhp_trim_search #(
             trim      <= {sign, kept};
             state     <= FLIP_FR;
             count     <= '0;
-            low       <= -10'sd64;
-            high      <= 10'sd64;
+            low       <= -10'sd32;
+            high      <= 10'sd32;
             amplitude <= '0;
           end else begin
             magnitude <= kept | (probe_bit >> 1);
@@ -145,14 +150,14 @@ module dhp_trim_search #(
             $display("code = %0d", code);
             $display("flip_mv = %.2f", millivolts(dec ? low : amplitude, dec ? amplitude : high));
             $display("fr_flip_mv = %.2f", millivolts(dec ? low : amplitude, dec ? amplitude : high));
-            flip_found   <= flip;
-            lsb_code  <= (code == 6'sd15) ? code - 6'sd1 : code + 6'sd1;
-            trim      <= encode((code == 6'sd15) ? code - 6'sd1 : code + 6'sd1);
-            state     <= LSB_FR;
-            count     <= '0;
-            low       <= flip - 10'sd32;
-            high      <= flip + 10'sd32;
-            amplitude <= flip;
+            flip_found <= flip;
+            lsb_code   <= (code == 6'sd15) ? code - 6'sd1 : code + 6'sd1;
+            trim       <= encode((code == 6'sd15) ? code - 6'sd1 : code + 6'sd1);
+            state      <= LSB_FR;
+            count      <= '0;
+            low        <= next_flip(flip, code) - 10'sd16;
+            high       <= next_flip(flip, code) + 10'sd16;
+            amplitude  <= next_flip(flip, code);
           end else begin
             amplitude <= dec ? middle(low, amplitude) : middle(amplitude, high);
           end
@@ -181,8 +186,8 @@ module dhp_trim_search #(
         SETTLING: if (count == 5'(SETTLE - 1)) begin
           state     <= FLIP_LP;
           count     <= '0;
-          low       <= -10'sd64;
-          high      <= 10'sd64;
+          low       <= -10'sd32;
+          high      <= 10'sd32;
           amplitude <= '0;
         end
 
@@ -193,13 +198,13 @@ module dhp_trim_search #(
             flip = dec ? middle(low, amplitude) : middle(amplitude, high);
             $display("flip_mv = %.2f", millivolts(dec ? low : amplitude, dec ? amplitude : high));
             $display("lp_flip_mv = %.2f", millivolts(dec ? low : amplitude, dec ? amplitude : high));
-            flip_found   <= flip;
-            trim      <= encode(lsb_code);
-            state     <= LSB_LP;
-            count     <= '0;
-            low       <= flip - 10'sd32;
-            high      <= flip + 10'sd32;
-            amplitude <= flip;
+            flip_found <= flip;
+            trim       <= encode(lsb_code);
+            state      <= LSB_LP;
+            count      <= '0;
+            low        <= next_flip(flip, code) - 10'sd16;
+            high       <= next_flip(flip, code) + 10'sd16;
+            amplitude  <= next_flip(flip, code);
           end else begin
             amplitude <= dec ? middle(low, amplitude) : middle(amplitude, high);
           end

@@ -52,3 +52,14 @@ def test_include_names_every_source():
     text = stimulus.include_text(stimulus.plan(stimulus.PLANS["channel"]))
     for name in ("vclk", "vrst", "vmode", "vbits", "btpl_p", "btpl_n", "brx_p", "brx_n", ".param tstop"):
         assert name in text
+
+
+def test_shifted_template_peaks_at_the_shifted_centre():
+    symbols = stimulus.plan([("fr", 3, "shift")], bits=[1, 1, 1], shifts=[0.0, 1.5, -2.0])
+    text = stimulus.shifted_template_pwl(symbols, symbols[-1].end_ns)
+    values = dict(zip(text.split()[0::2], map(float, text.split()[1::2])))
+    for symbol in symbols:
+        peak = round((symbol.centre_ns + symbol.shift_ns) / 0.02) * 0.02
+        assert values[f"{peak:.2f}n"] == pytest.approx(0.1, abs=2e-3)
+    # one sigma from a centre the pulse has its first negative lobe
+    assert values[f"{symbols[0].centre_ns + 1.0:.2f}n"] < -0.02

@@ -10,7 +10,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "tests" / "cases" / "trim_search_ideal.sp"
-STOP_NS = 910
+STOP_NS = 860
 
 
 def search(tmp_path, **params):
@@ -43,8 +43,8 @@ def test_known_offset_and_lsb(tmp_path, cosim_built):
     assert result["fr_flip_mv"][0] == pytest.approx(23.3 - 21.0, abs=0.5)
     assert result["lp_flip_mv"][0] == pytest.approx(23.3 - 18.0, abs=0.5)
     assert result["flip_mv"] == [result["fr_flip_mv"][0], result["lp_flip_mv"][0]]
-    assert result["fr_lsb_mv"][0] == pytest.approx(7.0, abs=0.6)
-    assert result["lp_lsb_mv"][0] == pytest.approx(6.0, abs=0.6)
+    assert result["fr_lsb_mv"][0] == pytest.approx(7.0, abs=0.8)
+    assert result["lp_lsb_mv"][0] == pytest.approx(6.0, abs=0.8)
 
 
 def test_negative_offset_takes_a_negative_code(tmp_path, cosim_built):
@@ -64,7 +64,7 @@ def test_out_of_range_offset_reports_the_bound(tmp_path, cosim_built):
     result = search(tmp_path, offset_fr="150m", offset_lp="150m")
     assert result["code"] == [15.0]
     assert result["raw_flip_mv"][0] > 127.0
-    assert result["fr_flip_mv"][0] > 31.0
+    assert result["fr_flip_mv"][0] > 15.0
 
 
 def test_inverted_channel_is_not_reported_as_trimmed(tmp_path, cosim_built):

@@ -9,6 +9,7 @@ symbol with its mode, window and expected decision for tools/channel_post.py.
 """
 
 import argparse
+import math
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -117,14 +118,32 @@ def segment_terms(symbols):
                first.centre_ns - first.start_ns, members[-1].end_ns)
 
 
-def pulse_expression(symbols, shifted=False):
+def pulse_expression(symbols):
     terms = []
-    delay = "-v(shift)*1n" if shifted else ""
     for mode, start, period, offset, end in segment_terms(symbols):
         sigma = PHASES[mode]["sigma_ns"]
-        phase = f"(time-{start}n-{period}n*floor((time-{start}n)/{period}n)-{offset:.3f}n{delay})"
+        phase = f"(time-{start}n-{period}n*floor((time-{start}n)/{period}n)-{offset:.3f}n)"
         terms.append(f"((time>={start}n)&&(time<{end}n) ? dhp_pulse({phase}/{sigma}n) : 0)")
     return " + ".join(terms)
+
+
+def shifted_template_pwl(symbols, stop_ns, step_ns=0.02):
+    """Template half with each symbol's pulse moved by its shift. Whole
+    pulses are summed, because a pulse cut at a symbol edge has a DC part
+    that the coupling capacitors would carry into the next window."""
+    points = []
+    for k in range(int(stop_ns / step_ns) + 1):
+        time = k * step_ns
+        value = 0.0
+        for symbol in symbols:
+            sigma = PHASES[symbol.mode]["sigma_ns"]
+            x = (time - symbol.centre_ns - symbol.shift_ns) / sigma
+            if abs(x) < 8:
+                x2 = x * x
+                value += ((((x2 - 28) * x2 + 210) * x2 * x2 - 420 * x2 + 105) / 105
+                          * math.exp(-x2 / 2))
+        points.append(f"{time:.2f}n {TEMPLATE_MV / 2000 * value:.6g}")
+    return " ".join(points)
 
 
 def step_pwl(symbols, level, edge_ns=0.1):
@@ -156,15 +175,13 @@ def include_text(symbols, received_mv=RECEIVED_MV, controlled=False):
             new = "{vdd}" if mode == "fr" else "0"
             mode_points.append(f"{time_ns:.2f}n {old} {time_ns + 0.05:.2f}n {new}")
         lines.append("vmode mode 0 pwl(" + " ".join(mode_points) + ")")
-    shifted = any(s.shift_ns for s in symbols)
     lines += ["", "* template and received pulse sources, differential halves"]
-    if shifted:
-        lines.append("vshift shift 0 pwl(" + step_pwl(symbols, lambda s: s.shift_ns) + ")")
-    lines += [
-        f"btpl_p tpl_src_p 0 v = {TEMPLATE_MV / 2000:.4f}*("
-        + pulse_expression(symbols, shifted) + ")",
-        "btpl_n tpl_src_n 0 v = -v(tpl_src_p)",
-    ]
+    if any(s.shift_ns for s in symbols):
+        lines.append("vtpl_p tpl_src_p 0 pwl(" + shifted_template_pwl(symbols, stop) + ")")
+    else:
+        lines.append(f"btpl_p tpl_src_p 0 v = {TEMPLATE_MV / 2000:.4f}*("
+                     + pulse_expression(symbols) + ")")
+    lines.append("btpl_n tpl_src_n 0 v = -v(tpl_src_p)")
     if controlled:
         lines.append("brx_p rx_src_p 0 v = 0.5*v(amp)*(" + pulse_expression(symbols) + ")")
     else:
@@ -195,19 +212,19 @@ def bits_text(symbols):
 
 # Symbol plans of the benches
 PLANS = {
-    "channel": [("fr", 2, "warmup"), ("fr", 32, "fr"), ("lp", 10, "lp"), ("fr", 4, "return")],
-    # dhp_trim_search: 2 warm-up, 27 search and 1 switching full-rate
-    # symbols, then 2 settling and 13 search low-power symbols
-    "trim": [("fr", 30, "search"), ("lp", 15, "search")],
-    "power": [("fr", 2, "warmup"), ("fr", 4, "fr"), ("lp", 2, "settle"), ("lp", 2, "lp")],
+    "channel": [("fr", 4, "warmup"), ("fr", 32, "fr"), ("lp", 10, "lp"), ("fr", 4, "return")],
+    # dhp_trim_search: 4 warm-up, 24 search and 1 switching full-rate
+    # symbols, then 3 settling and 10 search low-power symbols
+    "trim": [("fr", 29, "search"), ("lp", 13, "search")],
+    "power": [("fr", 8, "warmup"), ("fr", 4, "fr"), ("lp", 2, "settle"), ("lp", 2, "lp")],
 }
 CONTROLLED = {"trim"}
 
 # Template shifts of -3 to 3 ns, each with both received polarities
 SHIFTS_NS = [0.5 * step for step in range(-6, 7)]
-SHIFT_BITS = [1, 1] + [bit for _ in SHIFTS_NS for bit in (1, 0)]
-SHIFT_DELAYS = [0.0, 0.0] + [shift for shift in SHIFTS_NS for _ in (1, 0)]
-PLANS["shift"] = [("fr", 2, "warmup"), ("fr", 2 * len(SHIFTS_NS), "shift")]
+SHIFT_BITS = [1] * 4 + [bit for _ in SHIFTS_NS for bit in (1, 0)]
+SHIFT_DELAYS = [0.0] * 4 + [shift for shift in SHIFTS_NS for _ in (1, 0)]
+PLANS["shift"] = [("fr", 4, "warmup"), ("fr", 2 * len(SHIFTS_NS), "shift")]
 
 
 def main(argv=None):
