@@ -118,6 +118,27 @@ ib_trim/3 (about 1.55 uA), with wider units and switches so that the
 sources stay saturated at 0.25 V. Run: trim bench at tt, 20 seeds,
 schematic.
 
+Attempt 1 (trimmed_flip): with the retuned step the full-rate LSB is 6.5 to
+11.5 mV and the full-rate flip after trim lies within +-5.3 mV on 19 of 20
+seeds. The pre-trim spread is 59.6 mV sigma against the 35 mV budget, and
+one seed lies beyond the 15-step range. Run: trim bench at tt, 20 seeds,
+schematic.
+
+3.5 Low-power gain below the plan
+----------------------------------
+
+The plan doubles the signal charge in low-power, so that one trim code
+holds in both modes. In the first core the low-power differential at the
+strobe for 20 mV received is 22 mV against 38 mV in full-rate, while the
+trim charge per step is the same in both modes. The low-power LSB is
+therefore 8.5 to 15.5 mV received-equivalent, and a code found in
+full-rate leaves up to 16 mV in low-power. At 1/4 current the squarers
+run in weak inversion (29 mV overdrive at tt), where their quadratic term
+falls with the current, so K_m does not double as R_L does. A fix needs
+the squarers to stay in strong inversion in low-power, which moves V_Z and
+the full-rate operating point, and has not been made yet. Run: trim and
+channel benches at tt, schematic.
+
 4 Benches
 =========
 
@@ -139,3 +160,34 @@ mode overshoots to 1.72 V against 1.65 V and creeps back with a time
 constant of 100 to 150 ns, and with mismatch the differential offset
 follows it. Run: trim bench seed 2 at tt with the integrator and
 multiplier outputs saved, schematic.
+
+Three causes were found in block decks with mismatch on. The switched-off
+units of dhp_bias returned their channel charge to the mirror line, which
+took over 100 ns to recover and carried ib_mult, ib_trim and vcm_ref with
+it. The CMFB loop ran at 1/4 current in low-power, with a unity-gain
+frequency of 3 MHz and 2.5 uA to slew 0.8 pF by 0.26 V. The 0.8 pF gate
+capacitors on the mirror lines of dhp_mult were charged by 2.5 uA diodes.
+The switched units of ib_mult, ib_trim and the vcm_ref sink are now
+steered to a dump instead of being cut. ib_cmfb keeps 5 uA in both modes,
+and the CMFB compensation is 0.17 pF with a narrower input pair (unity
+gain at 40 to 63 MHz, phase margin 66 deg or more). The mirror gate
+capacitors of dhp_mult are 0.3 pF, with 20 uA in the NMOS reference. The
+offset and the common mode now settle within 2% in 48 to 63 ns going to
+low-power and in 26 to 37 ns going back, at tt, ss and ff. Low-power
+supply current rose by 36 uA. Run: mode-change deck of dhp_bias with
+dhp_core at tt, ss and ff, seeds 2 and 5, schematic.
+
+Attempt 2 (supply_rejection): the smaller mirror gate capacitors cost
+about 3.5 dB of the full-rate median, and with them restored full-rate
+settling misses 40 ns. The worst of 20 seeds at tt moved from 21.5 to
+23.4 dB in the block deck. Run: psrr deck at tt, 20 seeds, schematic.
+
+4.3 Power read before the bias had settled
+-------------------------------------------
+
+The first power bench averaged its full-rate window from 26 ns, while the
+supply current was still rising after the start. The sequencer's outputs
+are low at the operating point, so every run starts in low-power and
+changes to full-rate at the first clock edge. The power bench now skips
+eight full-rate symbols, and the channel, trim and shift benches skip
+four. Run: power bench at tt, schematic.

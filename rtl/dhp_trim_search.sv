@@ -7,9 +7,9 @@
 module dhp_trim_search #(
   parameter int WARMUP     = 4,    // symbols ignored after reset
   parameter int RAW_STEPS  = 9,    // +-128 mV in 0.5 mV units
-  parameter int FLIP_STEPS = 6,    // +-16 mV
+  parameter int FLIP_STEPS = 5,    // +-16 mV
   parameter int LSB_STEPS  = 4,    // +-8 mV around the expected next flip
-  parameter int SETTLE     = 2,    // low-power symbols skipped after the change
+  parameter int SETTLE     = 1,    // low-power symbols skipped after the change
   parameter int LSB        = 16    // expected step, 0.5 mV units
 ) (
   input  logic              clk,

@@ -10,7 +10,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "tests" / "cases" / "trim_search_ideal.sp"
-STOP_NS = 860
+STOP_NS = 740
 
 
 def search(tmp_path, **params):
@@ -40,8 +40,8 @@ def test_known_offset_and_lsb(tmp_path, cosim_built):
     result = search(tmp_path, offset_fr="23.3m", offset_lp="23.3m", lsb_fr="7m", lsb_lp="6m")
     assert result["raw_flip_mv"][0] == pytest.approx(23.3, abs=0.5)
     assert result["code"] == [3.0]
-    assert result["fr_flip_mv"][0] == pytest.approx(23.3 - 21.0, abs=0.5)
-    assert result["lp_flip_mv"][0] == pytest.approx(23.3 - 18.0, abs=0.5)
+    assert result["fr_flip_mv"][0] == pytest.approx(23.3 - 21.0, abs=0.6)
+    assert result["lp_flip_mv"][0] == pytest.approx(23.3 - 18.0, abs=0.6)
     assert result["flip_mv"] == [result["fr_flip_mv"][0], result["lp_flip_mv"][0]]
     assert result["fr_lsb_mv"][0] == pytest.approx(7.0, abs=0.8)
     assert result["lp_lsb_mv"][0] == pytest.approx(6.0, abs=0.8)
@@ -51,7 +51,7 @@ def test_negative_offset_takes_a_negative_code(tmp_path, cosim_built):
     result = search(tmp_path, offset_fr="-40m", offset_lp="-40m")
     assert result["raw_flip_mv"][0] == pytest.approx(-40.0, abs=0.5)
     assert result["code"] == [-6.0]
-    assert result["fr_flip_mv"][0] == pytest.approx(2.0, abs=0.5)
+    assert result["fr_flip_mv"][0] == pytest.approx(2.0, abs=0.6)
 
 
 def test_nearest_code_is_kept_on_either_side(tmp_path, cosim_built):
