@@ -12,7 +12,7 @@ SEQ_RTL    := rtl/dhp_seq.sv rtl/dhp_seq_cosim.sv
 SEARCH_RTL := rtl/dhp_seq.sv rtl/dhp_trim_search.sv rtl/dhp_trim_search_cosim.sv
 PLANS      := channel trim power shift
 
-.PHONY: all cosim stim channel test signoff clean
+.PHONY: all cosim stim channel oppoint test signoff clean
 
 all: cosim stim
 
@@ -52,6 +52,11 @@ $(STIM)/%.inc: tools/stimulus.py
 channel: all
 	signoff sim $(CONFIG) channel --corner tt
 	cat $(BUILD)/signoff/dhowpulse.sim.channel/spec/channel/tt/post.log
+
+# Operating point of the core in both modes at each corner; no row reads it,
+# so the sign-off run leaves it out.
+oppoint: all
+	for corner in tt ss ff; do signoff sim $(CONFIG) oppoint --corner $$corner || exit 1; done
 
 test: cosim
 	$(PYTHON) -c "import pytest, numpy" 2>/dev/null || \

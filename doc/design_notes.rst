@@ -124,10 +124,10 @@ seeds. The pre-trim spread is 59.6 mV sigma against the 35 mV budget, and
 one seed lies beyond the 15-step range. Run: trim bench at tt, 20 seeds,
 schematic.
 
-3.5 Low-power gain below the plan
-----------------------------------
+3.5 Low-power gain below its target
+-----------------------------------
 
-The plan doubles the signal charge in low-power, so that one trim code
+The architecture doubles the signal charge in low-power, so that one trim code
 holds in both modes. In the first core the low-power differential at the
 strobe for 20 mV received is 22 mV against 38 mV in full-rate, while the
 trim charge per step is the same in both modes. The low-power LSB is

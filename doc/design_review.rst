@@ -93,4 +93,63 @@ specification that the fault would break.
      - Start-up is shown only for a 1 us supply ramp.
      - minor
      - Ramps of 10 ns and 1 ms are run outside CI before the corners close.
-     - not run yet (listed in signoff/pending)
+     - block deck of dhp_bias at tt on its first version: 234 ns after a
+       10 ns ramp, settled by the end of a 1 ms ramp. Not yet repeated on
+       the present dhp_bias or at ss and ff (listed in signoff/pending)
+
+2 Second review
+===============
+
+A second reading of the plan and the specification raised four cases.
+Each was checked with the shortest run that shows it. The table gives
+the result and the bench or run that now covers the case.
+
+.. list-table:: Cases of the second review
+   :header-rows: 1
+   :widths: 5 35 14 26 20
+
+   * - No.
+     - Failing case
+     - Result
+     - Fix or reason for none
+     - Covered by
+   * - S1
+     - The multiplier cannot meet its matching budget, its bandwidth and
+       the trim range together at the planned current. PMOS mismatch on
+       V_Z alone approaches the 105 mV trim range.
+     - held
+     - Bandwidth is met at every corner, but the pre-trim spread is
+       59.6 mV sigma on 20 seeds against a 35 mV budget. The trim step was
+       enlarged to about 8 mV received-equivalent (range +-128 mV), which
+       still leaves one seed of 20 out of range. Matching is not closed.
+     - trim bench (pretrim_spread, trimmed_flip); listed in
+       signoff/pending
+   * - S2
+     - The ripple bench runs at trim code 0, so a trim current that
+       follows a supply step on a trimmed part is never seen.
+     - not run yet
+     - Ripple runs on seeds trimmed near codes +15 and -15, in both
+       modes, are still to be built.
+     - listed in signoff/pending (ripple-trimmed)
+   * - S3
+     - An NMOS-input five-transistor CMFB amplifier cannot pull the
+       triode load gates down to about 0.2 V at ss.
+     - held for the plan
+     - The sensed common mode and vcm_ref are shifted down by matched
+       NMOS followers, and a PMOS pair with an NMOS mirror drives the
+       load gates. vgl sits at 0.28 V at ss in full-rate with the loads
+       in triode.
+     - oppoint and cmfb_loop at tt, ss and ff; bandwidth at ss
+   * - S4
+     - Decisions after a mode change are invalid for an unstated time,
+       and the benches do not count them.
+     - held
+     - The offset drifted for over 400 ns after a change to low-power.
+       The bias now steers its switched units to a dump and the CMFB runs
+       at a mode-independent current, so the offset settles within 63 ns
+       going to low-power and 37 ns going back. Decisions of a 20 mV
+       pulse are valid from the first symbol after mode_q changes, in
+       both directions, and the channel bench counts them from there. The
+       valid flag belongs to the decision logic, which is not built yet.
+     - channel bench (low-power symbols and the return to full-rate) at
+       every corner; valid flag listed in signoff/pending (logic)

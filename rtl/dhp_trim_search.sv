@@ -23,7 +23,7 @@ module dhp_trim_search #(
 );
 
   typedef enum logic [3:0] {
-    WARM, RAW, SIGN, MAGNITUDE, FLIP_FR, LSB_FR, SWITCH, SETTLING, FLIP_LP, LSB_LP, DONE
+    WARM, RAW, SIGN, MAGNITUDE, FLIP, LSB_STEP, SWITCH, SETTLING, DONE
   } state_t;
 
   state_t            state;
@@ -37,6 +37,7 @@ module dhp_trim_search #(
   logic        [3:0] magnitude;
   logic        [3:0] probe_bit;
   logic              first_dec;
+  logic              low_power;
   logic signed [5:0] code;
   logic signed [5:0] lsb_code;
 
@@ -89,6 +90,7 @@ module dhp_trim_search #(
       magnitude <= '0;
       probe_bit <= '0;
       first_dec <= 1'b0;
+      low_power <= 1'b0;
       flip_found   <= '0;
       lsb_code  <= '0;
     end else if (symbol_end) begin
@@ -130,7 +132,7 @@ module dhp_trim_search #(
           if (probe_bit == 4'b0001) begin
             magnitude <= kept;
             trim      <= {sign, kept};
-            state     <= FLIP_FR;
+            state     <= FLIP;
             count     <= '0;
             low       <= -10'sd32;
             high      <= 10'sd32;
@@ -142,18 +144,24 @@ module dhp_trim_search #(
           end
         end
 
-        FLIP_FR: begin
+        FLIP: begin
           bisect_step();
           if (count == 5'(FLIP_STEPS - 1)) begin
             logic signed [9:0] flip;
-            flip = dec ? middle(low, amplitude) : middle(amplitude, high);
-            $display("code = %0d", code);
-            $display("flip_mv = %.2f", millivolts(dec ? low : amplitude, dec ? amplitude : high));
-            $display("fr_flip_mv = %.2f", millivolts(dec ? low : amplitude, dec ? amplitude : high));
+            real               found;
+            flip  = dec ? middle(low, amplitude) : middle(amplitude, high);
+            found = millivolts(dec ? low : amplitude, dec ? amplitude : high);
+            if (low_power) begin
+              $display("lp_flip_mv = %.2f", found);
+            end else begin
+              $display("code = %0d", code);
+              $display("fr_flip_mv = %.2f", found);
+            end
+            $display("flip_mv = %.2f", found);
             flip_found <= flip;
             lsb_code   <= (code == 6'sd15) ? code - 6'sd1 : code + 6'sd1;
             trim       <= encode((code == 6'sd15) ? code - 6'sd1 : code + 6'sd1);
-            state      <= LSB_FR;
+            state      <= LSB_STEP;
             count      <= '0;
             low        <= next_flip(flip, code) - 10'sd16;
             high       <= next_flip(flip, code) + 10'sd16;
@@ -163,16 +171,23 @@ module dhp_trim_search #(
           end
         end
 
-        LSB_FR: begin
+        LSB_STEP: begin
           bisect_step();
           if (count == 5'(LSB_STEPS - 1)) begin
-            real shifted;
-            shifted = millivolts(dec ? low : amplitude, dec ? amplitude : high);
-            $display("fr_lsb_mv = %.2f", (0.5 * real'(flip_found) - shifted) / real'(lsb_code - code));
+            real step;
+            step = (0.5 * real'(flip_found)
+                    - millivolts(dec ? low : amplitude, dec ? amplitude : high))
+                   / real'(lsb_code - code);
+            if (low_power) $display("lp_lsb_mv = %.2f", step);
+            else           $display("fr_lsb_mv = %.2f", step);
             trim      <= encode(code);
-            mode      <= 1'b0;
-            state     <= SWITCH;
             amplitude <= '0;
+            if (low_power) begin
+              state <= DONE;
+            end else begin
+              mode  <= 1'b0;
+              state <= SWITCH;
+            end
           end else begin
             amplitude <= dec ? middle(low, amplitude) : middle(amplitude, high);
           end
@@ -184,44 +199,12 @@ module dhp_trim_search #(
         end
 
         SETTLING: if (count == 5'(SETTLE - 1)) begin
-          state     <= FLIP_LP;
+          state     <= FLIP;
+          low_power <= 1'b1;
           count     <= '0;
           low       <= -10'sd32;
           high      <= 10'sd32;
           amplitude <= '0;
-        end
-
-        FLIP_LP: begin
-          bisect_step();
-          if (count == 5'(FLIP_STEPS - 1)) begin
-            logic signed [9:0] flip;
-            flip = dec ? middle(low, amplitude) : middle(amplitude, high);
-            $display("flip_mv = %.2f", millivolts(dec ? low : amplitude, dec ? amplitude : high));
-            $display("lp_flip_mv = %.2f", millivolts(dec ? low : amplitude, dec ? amplitude : high));
-            flip_found <= flip;
-            trim       <= encode(lsb_code);
-            state      <= LSB_LP;
-            count      <= '0;
-            low        <= next_flip(flip, code) - 10'sd16;
-            high       <= next_flip(flip, code) + 10'sd16;
-            amplitude  <= next_flip(flip, code);
-          end else begin
-            amplitude <= dec ? middle(low, amplitude) : middle(amplitude, high);
-          end
-        end
-
-        LSB_LP: begin
-          bisect_step();
-          if (count == 5'(LSB_STEPS - 1)) begin
-            real shifted;
-            shifted = millivolts(dec ? low : amplitude, dec ? amplitude : high);
-            $display("lp_lsb_mv = %.2f", (0.5 * real'(flip_found) - shifted) / real'(lsb_code - code));
-            trim      <= encode(code);
-            state     <= DONE;
-            amplitude <= '0;
-          end else begin
-            amplitude <= dec ? middle(low, amplitude) : middle(amplitude, high);
-          end
         end
 
         default: ;

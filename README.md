@@ -28,9 +28,77 @@ latch, and dhp_bias feeds every block.
  dhp_bias: beta multiplier, start-up, 1/4 current in low-power, vcm_rx, vcm_tpl, vcm_ref, vpre
 ```
 
+In low-power every bias current falls to 1/4, except that of the CMFB
+amplifier, which keeps its full-rate current so that the common-mode loop
+settles quickly after a mode change. The sequencer takes the mode pin only
+at a symbol boundary. Decisions of a 20 mV pulse are correct from the first
+symbol after mode_q changes, in either direction, and the multiplier offset
+settles within 2% in 2 low-power symbols after a change to low-power and in
+4 full-rate symbols after a change back (block deck of dhp_bias with dhp_core,
+mismatch seeds 2 and 5, schematic).
+
 ## 2 Results
 
-RESULTS_TABLE
+The table below gives every row of the specification with the worst figure
+over its corners, from one `signoff run signoff/dhowpulse.toml` of this
+revision (build/signoff/dhowpulse/spec/table.md). Every figure comes from
+the schematic: the core is not drawn yet, so the rows that name the
+extracted core ran on its schematic, with estimated wire loads. The verdict
+of that run is SIGNOFF OPEN, and signoff/pending lists what is not met or
+not built.
+
+| Row | Limit | Worst figure | Where | Source | Status |
+|-----|-------|--------------|-------|--------|--------|
+| function_tt: wrong or missing decisions, typical | 0 | 0 | tt | schematic | met |
+| decisions_extracted: wrong decisions, 32 full-rate symbols | 0 | 0 | every corner | schematic (core not drawn) | met on the schematic |
+| decisions_ripple: wrong decisions, 100 mV p-p 37 MHz ripple | 0 | 0 | every corner, 1.67 and 1.93 V | schematic | met |
+| bandwidth_fr: multiplier -3 dB bandwidth, full-rate | >= 600 MHz | 655 MHz | ss | schematic (core not drawn) | met on the schematic |
+| bandwidth_lp: multiplier -3 dB bandwidth, low-power | >= 200 MHz | 309 MHz | ss | schematic (core not drawn) | met on the schematic |
+| supply_rejection: worst of 20 seeds, 1 to 200 MHz | >= 30 dB | 19.6 dB | ss seed 16 | schematic (core not drawn) | missed |
+| trimmed_flip: flip after a one-code trim, both modes | +-8 mV | -15.5 mV | tt seed 3, low-power | schematic | missed |
+| power_fr: supply power, full-rate, trim at full scale | <= 1.2 mW | 1.055 mW | tt | schematic | met |
+| power_lp: supply power, low-power, trim at full scale | <= 0.4 mW | 0.378 mW | tt | schematic | met |
+| model_peak: model against transistors | <= 10% | none | | model not built | not built |
+| cmfb_stability: common-mode loop phase margin | >= 60 deg | 65.9 deg | ff | schematic | met |
+| bias_startup: reference start-up after a 1 us ramp | <= 1000 ns | 118.5 ns | ss | schematic | met |
+| logic_bench, flow_violations, flow_setup, flow_hold | | none | | logic bench and flow not built | not built |
+| pretrim_spread (stretch): flip spread before trim | | 59.6 mV sigma | tt, 20 seeds | schematic | printed |
+| bandwidth_1ghz (stretch): full-rate bandwidth, typical | >= 1000 MHz | 786 MHz | tt | schematic | missed |
+| shift_correlation (stretch): correlation over template shifts | <= 0.1 | 0.32 | tt | schematic | missed |
+
+Full-rate trimming works: the flip after trim lies within +-5.3 mV on 19 of
+20 seeds, and one seed lies beyond the 15-step range. In low-power the
+signal gain is about 0.6 of full-rate while the trim charge per step is the
+same, so a code found in full-rate leaves up to 16 mV in low-power. The
+supply rejection misses at every corner (worst seeds 21.6 dB at tt, 19.6 dB
+at ss and 23.4 dB at ff). Both are explained in doc/design_notes.rst.
+
+The operating point of the core follows, from `make oppoint` (the oppoint
+bench at each corner, schematic, no mismatch, inputs at their bias levels
+and the template without signal). Overdrives are V_GS - V_th of each
+device, so a negative figure marks weak inversion.
+
+| Quantity (V) | tt full-rate | tt low-power | ss full-rate | ss low-power | ff full-rate | ff low-power |
+|--------------|-------------:|-------------:|-------------:|-------------:|-------------:|-------------:|
+| vcm_rx | 0.280 | 0.280 | 0.251 | 0.251 | 0.316 | 0.316 |
+| vcm_tpl | 0.520 | 0.520 | 0.467 | 0.467 | 0.588 | 0.588 |
+| vcm_ref | 1.500 | 1.650 | 1.356 | 1.488 | 1.636 | 1.808 |
+| vpre | 1.592 | 1.595 | 1.439 | 1.442 | 1.741 | 1.743 |
+| V_S | 1.353 | 1.259 | 1.422 | 1.340 | 1.267 | 1.156 |
+| V_Z | 1.023 | 0.938 | 1.130 | 1.055 | 0.896 | 0.799 |
+| squarer source | 0.221 | 0.221 | 0.284 | 0.284 | 0.137 | 0.136 |
+| load gate vgl | 0.493 | 0.757 | 0.267 | 0.497 | 0.722 | 1.025 |
+| subtractor tail V_SD | 0.447 | 0.542 | 0.198 | 0.280 | 0.713 | 0.824 |
+| load drop V_SD | 0.306 | 0.147 | 0.277 | 0.138 | 0.342 | 0.160 |
+| overdrive, subtractor | 0.064 | -0.032 | 0.045 | -0.036 | 0.098 | -0.016 |
+| overdrive, follower | 0.065 | -0.031 | 0.040 | -0.041 | 0.107 | -0.010 |
+| overdrive, squarer | 0.084 | 0.003 | 0.062 | -0.011 | 0.112 | 0.020 |
+| overdrive, load | 0.552 | 0.271 | 0.463 | 0.222 | 0.679 | 0.347 |
+
+Each load keeps its overdrive above its drop, so it stays in triode at
+every corner. The tightest margin is the subtractor tail at ss, with
+0.20 V across it in full-rate.
+
 
 ## 3 Tools and set-up
 
@@ -48,8 +116,8 @@ make channel    # builds the sequencer model, runs the channel bench at typical 
 make test       # the project's own tests (installs pytest when it is missing)
 ```
 
-`make signoff` runs the whole sign-off, which takes about 25 minutes on 8
-cores. CI runs `.ci/run`, which builds everything, runs the sign-off, prints
+`make signoff` runs the whole sign-off, which took 21 minutes of wall time
+and 156 CPU minutes on 8 cores. CI runs `.ci/run`, which builds everything, runs the sign-off, prints
 signoff/pending and the analysis time of every bench run, and then runs
 `make test`.
 
