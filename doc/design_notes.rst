@@ -49,7 +49,7 @@ NMOS tail. For square-law devices the product term between the two loads
 does not depend on that node, and the tail takes up the common mode of the
 four V_Z, so vcm_rx sits at 0.28 V and the tail keeps 0.14 V or more across
 it at ff. Subtractors and followers are short (L = 0.15 um), because long
-PMOS have a |Vt| near 1 V here. Run: operating point of dhp_mult at tt, ss
+PMOS have a threshold near -1 V here. Run: operating point of dhp_mult at tt, ss
 and ff, schematic.
 
 2.2 CMFB amplifier could not reach the load gates

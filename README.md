@@ -117,9 +117,10 @@ make test       # the project's own tests (installs pytest when it is missing)
 ```
 
 `make signoff` runs the whole sign-off, which took 21 minutes of wall time
-and 156 CPU minutes on 8 cores. CI runs `.ci/run`, which builds everything, runs the sign-off, prints
-signoff/pending and the analysis time of every bench run, and then runs
-`make test`.
+and 156 CPU minutes on 8 cores, and `make oppoint` prints the operating
+point of the core at each corner. CI runs `.ci/run`, which builds
+everything, runs the sign-off, prints signoff/pending, the analysis time of
+every bench run and the operating point, and then runs `make test`.
 
 ## 4 Contents
 
