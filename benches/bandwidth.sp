@@ -118,6 +118,7 @@ if lp_rx_mhz > 0 and lp_tpl_mhz > 0
   let lp_mhz = min(lp_rx_mhz, lp_tpl_mhz)
   echo "lp_mhz = $&lp_mhz"
 end
+rusage
 .endc
 
 .end

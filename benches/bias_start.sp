@@ -142,6 +142,7 @@ echo "fr_vcm_ref_drop_mv = $&fr_vcm_ref_drop_mv"
 echo "lp_vcm_ref_drop_mv = $&lp_vcm_ref_drop_mv"
 echo "fr_vpre_drop_mv = $&fr_vpre_drop_mv"
 echo "lp_vpre_drop_mv = $&lp_vpre_drop_mv"
+rusage
 .endc
 
 .end

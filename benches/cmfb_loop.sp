@@ -93,6 +93,7 @@ if fr_ok > 0 and lp_ok > 0
   let phase_margin_deg = min(fr_pm_deg, lp_pm_deg)
   echo "phase_margin_deg = $&phase_margin_deg"
 end
+rusage
 .endc
 
 .end

@@ -61,6 +61,7 @@ if length(fr_db) > 0 and length(lp_db) > 0
   let worst_db = min(fr_db, lp_db)
   echo "worst_db = $&worst_db"
 end
+rusage
 .endc
 
 .end

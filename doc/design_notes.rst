@@ -191,3 +191,23 @@ are low at the operating point, so every run starts in low-power and
 changes to full-rate at the first clock edge. The power bench now skips
 eight full-rate symbols, and the channel, trim and shift benches skip
 four. Run: power bench at tt, schematic.
+
+4.4 Two Verilator libraries in one run
+---------------------------------------
+
+The first trim bench loaded the sequencer and the search controller as two
+d_cosim libraries, and ngspice crashed at the start, because both
+libraries define classes of the same name. The trim bench now runs one
+model, dhp_trim_search_cosim, which holds both. Run: trim search deck on an
+ideal comparator (tests/cases/trim_search_ideal.sp).
+
+4.5 Correlation over template shifts
+-------------------------------------
+
+The shift stretch row reads 0.32 against 0.1 at tt, and the measured curve
+is not symmetric in the shift (0.88 at -2.5 ns against 0.19 at +2.5 ns on
+the first core). A template cut at the symbol edges was ruled out: whole
+pulses from a PWL source gave the same figure. A window misplaced against
+the pulse does not fit the curve either. The cause is not found yet; the
+multiplier's response to the 200 mV template and the Gm stage's range are
+the next suspects. Run: shift bench at tt, schematic.

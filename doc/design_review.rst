@@ -102,7 +102,11 @@ specification that the fault would break.
 
 A second reading of the plan and the specification raised four cases.
 Each was checked with the shortest run that shows it. The table gives
-the result and the bench or run that now covers the case.
+the result and the bench or run that now covers the case. Every figure in
+it comes from the schematic: the pre-trim spread from the trim bench of
+the sign-off run (20 seeds at tt), vgl from make oppoint at ss, and the
+settling times from a block deck of dhp_bias with dhp_core (mismatch seeds
+2 and 5 at tt, ss and ff).
 
 .. list-table:: Cases of the second review
    :header-rows: 1

@@ -16,14 +16,10 @@ from pathlib import Path
 import numpy as np
 
 import channel_post
+from stimulus import pulse
 
 WINDOW_SIGMA = 3.0              # integrate window, +-3 sigma
 SIGMA_NS = 1.0                  # full-rate template width
-
-
-def pulse(x):
-    x2 = x * x
-    return (((x2 - 28) * x2 + 210) * x2 * x2 - 420 * x2 + 105) / 105 * np.exp(-x2 / 2)
 
 
 def ideal(shift_ns, points=6001):

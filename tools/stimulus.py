@@ -9,10 +9,11 @@ symbol with its mode, window and expected decision for tools/channel_post.py.
 """
 
 import argparse
-import math
 import sys
 from dataclasses import dataclass
 from pathlib import Path
+
+import numpy as np
 
 # Sequencer timing
 CLOCK_NS = 2.0
@@ -98,8 +99,14 @@ def mode_edges(symbols):
     return edges
 
 
+def pulse(x):
+    """Eighth derivative of a Gaussian, normalised to 1 at its centre."""
+    x2 = x * x
+    return (((x2 - 28) * x2 + 210) * x2 * x2 - 420 * x2 + 105) / 105 * np.exp(-x2 / 2)
+
+
 def pulse_function():
-    # Eighth derivative of a Gaussian, normalised to 1 at its centre
+    # the same pulse for ngspice B-sources
     return (".func dhp_pulse(x) = (((x*x-28)*x*x+210)*x*x*x*x-420*x*x+105)"
             "/105*exp(-x*x/2)")
 
@@ -139,9 +146,7 @@ def shifted_template_pwl(symbols, stop_ns, step_ns=0.02):
             sigma = PHASES[symbol.mode]["sigma_ns"]
             x = (time - symbol.centre_ns - symbol.shift_ns) / sigma
             if abs(x) < 8:
-                x2 = x * x
-                value += ((((x2 - 28) * x2 + 210) * x2 * x2 - 420 * x2 + 105) / 105
-                          * math.exp(-x2 / 2))
+                value += float(pulse(x))
         points.append(f"{time:.2f}n {TEMPLATE_MV / 2000 * value:.6g}")
     return " ".join(points)
 
