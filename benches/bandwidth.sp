@@ -33,7 +33,7 @@ xcore  vdd 0 rx_p rx_n tpl_p tpl_n out_p out_n vcm_ref ib_mult ib_cmfb dhp_core
 * droop
 eint   int   0   vpre 0 1
 vint   int_d int dc -0.3
-xgm    vdd 0 out_p out_n int_d int_d vpre 0 vdd mode ib_gm dhp_gmint
+xgm    vdd 0 out_p out_n int_d int_d vpre 0 vdd 0 mode ib_gm dhp_gmint
 .ends path
 
 xfr_rx  vdd fr fr_rx_p  fr_rx_n  path rx_ac=1 tpl_ac=0 rx_dc=0   tpl_dc=0.1

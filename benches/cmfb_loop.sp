@@ -35,7 +35,7 @@ vinj   inj  0    dc 0 ac 1
 * droop
 eint   int   0   vpre 0 1
 vint   int_d int dc -0.3
-xgm    vdd 0 out_p out_n int_d int_d vpre 0 vdd mode ib_gm dhp_gmint
+xgm    vdd 0 out_p out_n int_d int_d vpre 0 vdd 0 mode ib_gm dhp_gmint
 .ends loop
 
 xfr vdd fr fr_amp fr_gate loop

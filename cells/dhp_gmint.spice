@@ -2,7 +2,7 @@
 * dhp_gmint.spice    degenerated Gm integrator with precharge
 * ============================================================================
 
-.subckt dhp_gmint vdd vss in_p in_n int_p int_n vpre rst_int integ mode_q ib_gm
+.subckt dhp_gmint vdd vss in_p in_n int_p int_n vpre rst_int integ strobe mode_q ib_gm
 
 * ----------------------------------------------------------------------------
 * Logic buffers
