@@ -25,11 +25,11 @@ vcode0 t0 0 0
 .tran 20p {tstop} 0 10p
 
 .control
-save v(xdut.int_p) v(xdut.int_n) v(xdut.vpre) v(strobe) v(dec) v(vdd)
+save v(xdut.int_p) v(xdut.int_n) v(xdut.vpre) v(strobe) v(dec) v(vdd) v(xdut.xlatch.out_p) v(xdut.xlatch.out_n)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata ripple.txt v(xdut.int_p) v(xdut.int_n) v(xdut.vpre) v(strobe) v(dec) v(vdd)
+wrdata ripple.txt v(xdut.int_p) v(xdut.int_n) v(xdut.vpre) v(strobe) v(dec) v(vdd) v(xdut.xlatch.out_p) v(xdut.xlatch.out_n)
 rusage
 .endc
 

@@ -11,17 +11,25 @@ import channel_post
 
 CASES = Path(__file__).parent / "cases"
 VDD = 1.8
-HEADER = "time v(xdut.int_p) v(xdut.int_n) v(xdut.vpre) v(strobe) v(dec) v(vdd)"
+HEADER = ("time v(xdut.int_p) v(xdut.int_n) v(xdut.vpre) v(strobe) v(dec) v(vdd) "
+          "v(xdut.xlatch.out_p) v(xdut.xlatch.out_n)")
+KEYS = ("time", "int_p", "int_n", "vpre", "strobe", "dec", "vdd", "arm_p", "arm_n")
 
 
-def synthetic(symbols, diff_mv, decisions, droop_v, skip_strobe=()):
-    """Piecewise waveforms: a strobe pulse and a held differential per symbol."""
+def synthetic(symbols, diff_mv, decisions, droop_v, skip_strobe=(), no_split=()):
+    """Piecewise waveforms: a strobe pulse and a held differential per symbol.
+
+    During each strobe phase the StrongARM output on the losing side falls
+    to 0 V, 0.3 ns after the strobe rises, unless the symbol is in no_split.
+    """
     time = np.arange(0.0, 120e-9, 10e-12)
     vpre = np.full_like(time, 1.55)
     int_p = vpre.copy()
     int_n = vpre.copy()
     strobe = np.zeros_like(time)
     dec = np.zeros_like(time)
+    arm_p = np.full_like(time, VDD)
+    arm_n = np.full_like(time, VDD)
     start = 0.0
     for symbol, diff, decision, droop in zip(symbols, diff_mv, decisions, droop_v):
         window = (time >= start * 1e-9) & (time < symbol["end_ns"] * 1e-9)
@@ -29,15 +37,18 @@ def synthetic(symbols, diff_mv, decisions, droop_v, skip_strobe=()):
         int_n[window] = 1.55 - droop - diff * 0.5e-3
         if symbol["index"] not in skip_strobe:
             strobe[(time >= symbol["strobe_ns"] * 1e-9) & (time < symbol["end_ns"] * 1e-9)] = VDD
+            if symbol["index"] not in no_split:
+                split = (time >= (symbol["strobe_ns"] + 0.3) * 1e-9) & (time < symbol["end_ns"] * 1e-9)
+                (arm_n if decision else arm_p)[split] = 0.0
         dec[time >= symbol["end_ns"] * 1e-9 + 0.2e-9] = decision * VDD
         start = symbol["end_ns"]
     return {"time": time, "int_p": int_p, "int_n": int_n, "vpre": vpre,
-            "strobe": strobe, "dec": dec, "vdd": np.full_like(time, VDD)}
+            "strobe": strobe, "dec": dec, "vdd": np.full_like(time, VDD),
+            "arm_p": arm_p, "arm_n": arm_n}
 
 
 def write(path, waves):
-    columns = [waves[k] for k in ("time", "int_p", "int_n", "vpre", "strobe", "dec", "vdd")]
-    np.savetxt(path, np.column_stack(columns), header=HEADER, comments="")
+    np.savetxt(path, np.column_stack([waves[k] for k in KEYS]), header=HEADER, comments="")
 
 
 @pytest.fixture
@@ -93,6 +104,32 @@ def test_missing_strobe_and_undecided_level_are_wrong(plan):
     late = waves["time"] >= 100.5e-9
     waves["dec"][late] = 0.5 * VDD     # symbol 4 is never decided
     assert run(waves, plan)["errors"] == 1
+
+
+def test_symbol_that_never_splits_is_no_decision(plan):
+    bits = [s["bit"] for s in plan]
+    diff = [8.0 if b else -8.0 for b in bits]
+    # Symbol 2 repeats no bit, symbol 4 does; the SR latch would hold the
+    # right level for symbol 4 if the StrongARM never split.
+    held = list(bits)
+    held[4] = held[3]
+    waves = synthetic(plan, diff, held, [0.3] * 5, no_split=(4,))
+    rows = channel_post.score(waves, plan)
+    assert [r["split"] for r in rows] == [True, True, True, True, False]
+    assert channel_post.figures(rows)["errors"] == 1
+    half = synthetic(plan, diff, bits, [0.3] * 5)
+    during = (half["time"] > 24.9e-9) & (half["time"] < 26.5e-9)
+    half["arm_n"][during] = 0.5 * VDD  # symbol 1 stops halfway
+    assert run(half, plan)["fr_errors"] == 1
+
+
+def test_split_against_the_held_level_is_wrong(plan):
+    bits = [s["bit"] for s in plan]
+    diff = [8.0 if b else -8.0 for b in bits]
+    waves = synthetic(plan, diff, bits, [0.3] * 5)
+    during = (waves["time"] > 34.9e-9) & (waves["time"] < 36.5e-9)
+    waves["arm_p"][during], waves["arm_n"][during] = VDD, 0.0   # symbol 2 split to 1
+    assert run(waves, plan)["fr_errors"] == 1
 
 
 def test_files_round_trip(tmp_path, plan, capsys):

@@ -23,18 +23,22 @@ COLUMNS = {
     "strobe": "v(strobe)",
     "dec": "v(dec)",
     "vdd": "v(vdd)",
+    "arm_p": "v(xdut.xlatch.out_p)",
+    "arm_n": "v(xdut.xlatch.out_n)",
 }
 
 DECISION_DELAY_NS = 0.8        # after the end of the strobe phase
 STROBE_SEARCH_NS = 1.0         # allowed distance of a strobe edge from plan
-VALID_FRACTION = 0.2           # dec within this share of a rail is valid
+SPLIT_LEAD_NS = 0.05           # StrongARM read this long before strobe falls
+VALID_FRACTION = 0.2           # dec and StrongARM outputs within this share of a rail
 
 
 class InputError(Exception):
     pass
 
 
-def read_waveforms(path):
+def read_waveforms(path, columns=None):
+    columns = COLUMNS if columns is None else columns
     path = Path(path)
     if not path.is_file():
         raise InputError(f"waveform file {path} is missing")
@@ -50,7 +54,7 @@ def read_waveforms(path):
         raise InputError(f"waveform file {path} has {data.shape[1] if data.size else 0} "
                          f"columns for a header of {len(header)}")
     waves = {"time": data[:, 0]}
-    for key, name in COLUMNS.items():
+    for key, name in columns.items():
         if name not in header:
             raise InputError(f"waveform file {path} lacks {name}")
         waves[key] = data[:, header.index(name)]
@@ -93,32 +97,57 @@ def value_at(waves, key, time_ns):
 def strobe_edges_ns(waves):
     high = waves["strobe"] > 0.5 * waves["vdd"]
     rising = np.nonzero(~high[:-1] & high[1:])[0] + 1
-    return waves["time"][rising] * 1e9
+    falling = np.nonzero(high[:-1] & ~high[1:])[0] + 1
+    return waves["time"][rising] * 1e9, waves["time"][falling] * 1e9
+
+
+def level(value, supply):
+    """1 or 0 within VALID_FRACTION of a rail, None between."""
+    if value > (1 - VALID_FRACTION) * supply:
+        return 1
+    if value < VALID_FRACTION * supply:
+        return 0
+    return None
+
+
+def arm_decision(waves, time_ns):
+    """The StrongARM's decision at time_ns, or None unless its outputs have split.
+
+    The in_p side wins when int_p is above int_n: out_n falls and out_p
+    stays at vdd.
+    """
+    supply = value_at(waves, "vdd", time_ns)
+    high = level(value_at(waves, "arm_p", time_ns), supply)
+    low = level(value_at(waves, "arm_n", time_ns), supply)
+    if high is None or low is None or high == low:
+        return None
+    return high
 
 
 def score(waves, symbols):
-    edges = strobe_edges_ns(waves)
+    rising, falling = strobe_edges_ns(waves)
     rows = []
     for symbol in symbols:
-        near = edges[np.abs(edges - symbol["strobe_ns"]) <= STROBE_SEARCH_NS]
+        near = rising[np.abs(rising - symbol["strobe_ns"]) <= STROBE_SEARCH_NS]
         strobed = near.size > 0
         strobe_ns = near[0] if strobed else symbol["strobe_ns"]
+        ends = falling[falling > strobe_ns]
+        strobed = strobed and ends.size > 0
+
+        # The SR latch holds the previous decision, so a symbol counts only
+        # when the StrongARM outputs have split before the strobe phase ends.
+        arm = arm_decision(waves, ends[0] - SPLIT_LEAD_NS) if strobed else None
         diff = value_at(waves, "int_p", strobe_ns) - value_at(waves, "int_n", strobe_ns)
         common = 0.5 * (value_at(waves, "int_p", strobe_ns) + value_at(waves, "int_n", strobe_ns))
         droop = value_at(waves, "vpre", strobe_ns) - common
         sample_ns = symbol["end_ns"] + DECISION_DELAY_NS
-        dec = value_at(waves, "dec", sample_ns)
-        supply = value_at(waves, "vdd", sample_ns)
-        if dec > (1 - VALID_FRACTION) * supply:
-            decision = 1
-        elif dec < VALID_FRACTION * supply:
-            decision = 0
-        else:
-            decision = None
+        held = level(value_at(waves, "dec", sample_ns), value_at(waves, "vdd", sample_ns))
+        decision = held if arm is not None and held == arm else None
         sign = 1 if symbol["bit"] else -1
         rows.append({
             **symbol,
             "strobed": strobed,
+            "split": arm is not None,
             "decision": decision,
             "correct": strobed and decision == symbol["bit"],
             "signed_diff_mv": 1e3 * sign * diff,
@@ -163,7 +192,8 @@ def main(argv=None):
         shown = "x" if r["decision"] is None else r["decision"]
         print(f"symbol {r['index']:3d} {r['mode']} {r['group']:7s} bit {r['bit']} dec {shown} "
               f"diff {r['signed_diff_mv']:8.2f} mV droop {r['droop_v']:.3f} V"
-              f"{'' if r['strobed'] else ' no strobe'}")
+              f"{'' if r['strobed'] else ' no strobe'}"
+              f"{'' if r['split'] or not r['strobed'] else ' no split'}")
     for name, value in figures(rows).items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     return 0

@@ -222,6 +222,8 @@ PLANS = {
     # symbols, then 2 settling and 9 search low-power symbols
     "trim": [("fr", 28, "search"), ("lp", 11, "search")],
     "power": [("fr", 8, "warmup"), ("fr", 4, "fr"), ("lp", 2, "settle"), ("lp", 2, "lp")],
+    "trim_ripple": [("fr", 4, "warmup"), ("fr", 2, "fr_pos"), ("fr", 2, "fr_neg"),
+                    ("lp", 2, "settle"), ("lp", 2, "lp_pos"), ("lp", 2, "lp_neg")],
 }
 CONTROLLED = {"trim"}
 
@@ -231,6 +233,15 @@ SHIFT_BITS = [1] * 4 + [bit for _ in SHIFTS_NS for bit in (1, 0)]
 SHIFT_DELAYS = [0.0] * 4 + [shift for shift in SHIFTS_NS for _ in (1, 0)]
 PLANS["shift"] = [("fr", 4, "warmup"), ("fr", 2 * len(SHIFTS_NS), "shift")]
 
+# Each code group holds one symbol of each polarity, so the received gain
+# and the trim offset separate. Node code_sign is 1 where the code is -15.
+TRIM_RIPPLE_BITS = [1, 0] * 7
+
+
+def code_sign_line(symbols):
+    return ("vsign code_sign 0 pwl("
+            + step_pwl(symbols, lambda s: 1 if s.group.endswith("_neg") else 0) + ")\n")
+
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
@@ -239,10 +250,14 @@ def main(argv=None):
     args = parser.parse_args(argv)
     if args.plan == "shift":
         symbols = plan(PLANS["shift"], bits=SHIFT_BITS, shifts=SHIFT_DELAYS)
+    elif args.plan == "trim_ripple":
+        symbols = plan(PLANS["trim_ripple"], bits=TRIM_RIPPLE_BITS)
     else:
         symbols = plan(PLANS[args.plan])
     args.outdir.mkdir(parents=True, exist_ok=True)
     text = include_text(symbols, controlled=args.plan in CONTROLLED)
+    if args.plan == "trim_ripple":
+        text += code_sign_line(symbols)
     (args.outdir / f"{args.plan}.inc").write_text(text)
     (args.outdir / f"{args.plan}.bits").write_text(bits_text(symbols))
     return 0
