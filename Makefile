@@ -12,7 +12,7 @@ SEQ_RTL    := rtl/dhp_seq.sv rtl/dhp_seq_cosim.sv
 SEARCH_RTL := rtl/dhp_seq.sv rtl/dhp_trim_search.sv rtl/dhp_trim_search_cosim.sv
 PLANS      := channel trim power shift trim_ripple
 
-.PHONY: all cosim stim channel oppoint test signoff clean
+.PHONY: all cosim stim channel oppoint crossings ramps test signoff clean
 
 all: cosim stim
 
@@ -57,6 +57,24 @@ channel: all
 # so the sign-off run leaves it out.
 oppoint: all
 	for corner in tt ss ff; do signoff sim $(CONFIG) oppoint --corner $$corner || exit 1; done
+
+# Each block's shortest bench at the crossings of the specification's ranges,
+# and start-up after fast and slow supply ramps. Both take longer than CI
+# allows; their results are recorded in doc/design_notes.rst.
+CROSSINGS := ss_rc_low,ff_rc_high,ff_low_vdd
+CROSSING_BENCHES := bandwidth cmfb_loop bias_start trim_ripple channel
+
+crossings: all
+	status=0; for bench in $(CROSSING_BENCHES); do \
+	    signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) \
+	        --out $(BUILD)/crossings/$$bench || status=1; \
+	done; exit $$status
+
+ramps: all
+	status=0; for ramp in 10n 1m; do \
+	    signoff sim $(CONFIG) bias_start --corner tt,ss,ff --at tramp=$$ramp \
+	        --out $(BUILD)/ramps/$$ramp || status=1; \
+	done; exit $$status
 
 test: cosim
 	$(PYTHON) -c "import pytest, numpy" 2>/dev/null || \
