@@ -41,8 +41,10 @@ xmna  da      da      vss     vss     sky130_fd_pr__nfet_01v8 w=4   l=1    ad=1.
 xmnb  vgl     da      vss     vss     sky130_fd_pr__nfet_01v8 w=4   l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58        $ matched to xmna
 
 * The dominant pole sits on vgl, and the capacitor returns to vdd, so the load
-* gates follow the supply above the loop bandwidth.
-xcc   vdd     vgl     sky130_fd_pr__cap_mim_m3_1 w=9 l=9                                                    $ 0.17 pF, about 50 MHz unity gain
+* gates follow the supply above the loop bandwidth. In low-power a mismatch
+* seed can bring one load near saturation, which raises the loop gain and
+* lowers the output pole, so the capacitor keeps the unity gain near 20 MHz.
+xcc   vdd     vgl     sky130_fd_pr__cap_mim_m3_1 w=13 l=13                                                   $ 0.35 pF, no common-mode peak in low-power
 
 * ----------------------------------------------------------------------------
 * Wiring

@@ -16,11 +16,13 @@ xmnd  nb      nb      vss     vss     sky130_fd_pr__nfet_01v8 w=5   l=0.5  ad=1.
 xmnt  vt      nb      vss     vss     sky130_fd_pr__nfet_01v8 w=5   l=0.5  ad=1.45  as=1.45  pd=10.58 ps=10.58 m=24  $ 240 uA squarer tail
 
 * The ib_mult gate follows vdd and nb follows vss at high frequency, so the
-* supply does not modulate the tail currents. The gate capacitors also set how
-* fast the tails follow a mode change, about 10 ns in low-power, so they are
-* no larger than the supply rejection needs.
-xcib  vdd     ib_mult vdd     vdd     sky130_fd_pr__pfet_01v8 w=6   l=6    ad=1.74  as=1.74  pd=12.58 ps=12.58       $ 0.3 pF gate capacitor
-xcnb  vss     nb      vss     vss     sky130_fd_pr__nfet_01v8 w=6   l=6    ad=1.74  as=1.74  pd=12.58 ps=12.58       $ 0.3 pF gate capacitor
+* supply does not modulate the tail currents. The tail's own gate-drain
+* capacitance pulls ib_mult towards vs, and the squarer tail current then
+* follows the supply near the common-mode unity gain. The gate capacitors also
+* set how fast the tails follow a mode change, so they are no larger than
+* the supply rejection needs.
+xcib  vdd     ib_mult vdd     vdd     sky130_fd_pr__pfet_01v8 w=12  l=6    ad=3.48  as=3.48  pd=24.58 ps=24.58       $ 0.6 pF gate capacitor
+xcnb  vss     nb      vss     vss     sky130_fd_pr__nfet_01v8 w=12  l=6    ad=3.48  as=3.48  pd=24.58 ps=24.58       $ 0.6 pF gate capacitor
 
 * ----------------------------------------------------------------------------
 * Subtractors, one well at vs
