@@ -78,6 +78,130 @@ cascoded squarers were each tried in block decks at tt. None reached 30 dB.
 Run: psrr bench at tt, ss and ff, 20 seeds, schematic. The row is listed in
 signoff/pending.
 
+2.4 Supply paths into the differential output
+----------------------------------------------
+
+The psrr bench now feeds the core as dhp_channel does, from 50 ohm sources
+through the coupling capacitors and the 93 kohm bias resistors, with the
+template's 100 mV DC applied in series with its bias resistors. The
+bandwidth bench is fed the same way and reads its pass-band gain at 20 MHz,
+above the coupling corner. With this network the first core gave 20.0 dB
+on the worst of 20 seeds at ss instead of 19.6 dB. Run: psrr bench at ss,
+20 seeds, schematic.
+
+The table below gives the supply-to-differential gain of the first core on
+its worst case (ss, seed 16, low-power) with each suspected entry held in
+turn, in block decks with the ideal input sources of the first psrr bench.
+A node is held by feeding its devices from a copy that carries its DC level
+but no supply AC. A PMOS gate that should track the supply is also shown
+with the copy tied to vdd for AC, and "quiet supply" means the devices'
+sources and wells are fed the same way. The rejection is taken against
+the received-input gain of the same deck.
+
+=================================== ================ ========= ================ ========= ==============
+Held entry                          low-power gain   low-power full-rate gain   full-rate low-power CM
+                                    (dB at MHz)      rejection (dB at MHz)      rejection peak (dB)
+=================================== ================ ========= ================ ========= ==============
+none (first core)                   -11.2 at 112     19.6      -32.5 at 71      40.0      +2.9 at 89
+load gates vgl, tracking vdd        -15.3 at 8       23.4      -31.1 at 45      38.6      none
+load gates vgl, at AC ground        +2.4 at 1        6.3       -20.5 at 1       28.1      +11.4 at 1
+loads on a quiet supply             -15.4 at 8       24.0      -31.0 at 50      38.5      none
+subtractor tail on a quiet supply   -13.0 at 112     21.4      -31.5 at 80      39.0      +2.4 at 89
+subtractor sources V_S              -11.7 at 112     20.1      -33.6 at 71      41.1      +3.0 at 89
+ib_mult gate, tracking vdd          -8.9 at 100      17.6      -34.5 at 200     41.9      +3.9 at 89
+squarer tail gate nb                -7.5 at 100      16.2      -35.4 at 200     42.8      +5.0 at 89
+squarer common source vt            -12.5 at 112     21.5      -28.2 at 71      35.7      none
+vcm_ref, at AC ground               -3.9 at 80       12.4      -23.0 at 1       30.6      +5.9 at 100
+vcm_ref, tracking vdd               -7.8 at 100      16.5      -32.4 at 71      39.9      +4.3 at 89
+CMFB amplifier on a quiet supply    -2.3 at 89       11.0      -23.0 at 1       30.6      +7.6 at 100
+=================================== ================ ========= ================ ========= ==============
+
+Only the entries that take the supply AC off the loads remove the
+low-power peak, so the peak comes from the common-mode loop and not from
+a bias line. On this seed the loop, broken at the load gates, has 31 deg of
+phase margin at 79 MHz in low-power, against 66 deg at 42 MHz without
+mismatch. The low-power output offset is 65 mV, mostly from the squarers,
+which run in weak inversion at 1/4 current. It puts xml1 at V_SD = 0.192 V
+against V_dsat = 0.187 V, so that load leaves triode. Its output resistance
+rises, which raises the loop gain and lowers the output pole at once. In
+low-power the loads keep only 85 mV between V_SD and their overdrive at ss,
+against 186 mV in full-rate. The two loads' conductances then differ by a
+factor of 1.5, so the supply reaches out_p and out_n unequally near the
+output pole, and the differential gain peaks with the common mode. Run:
+block decks of the psrr deck at ss seed 16, schematic.
+
+The full-rate worst seeds lie between 40 and 90 MHz, above the loop's
+unity gain, and come mostly through the squarer tail. The ib_mult gate
+tracks vdd only through the ratio of its gate capacitance to the tail's
+gate-drain capacitance, and the 1:12 mirror to the squarer tail carries the
+error into the loads. On ss seed 16 of the present core, holding nb alone
+raises the full-rate figure from 30.2 to 35.1 dB. Run: block decks of the
+psrr deck at ss seeds 11, 16 and 18, schematic.
+
+Attempt 3 (supply_rejection): three sizes were changed, each at one of the
+causes above.
+
+- The CMFB reference drop is 0.26 V in full-rate and 0.13 V in low-power
+  instead of 0.30 and 0.15 V (xrrf l = 50 instead of 56.9). At ss the
+  low-power loads keep 113 mV of margin instead of 85 mV. The full-rate
+  load conductance rises, so the full-rate bandwidth at ss rises from 657
+  to 754 MHz and the gain at 20 MHz falls by 1.5 to 1.7 dB.
+- The CMFB capacitor xcc is 0.35 pF (13 x 13 um) instead of 0.17 pF. The
+  loop's unity gain at ss falls to 17 MHz in full-rate and 15 MHz in
+  low-power, with 83 deg of margin, and ss seed 19, the worst low-power
+  seed, keeps 76 deg at 26 MHz.
+- The gate capacitors xcib and xcnb of dhp_mult are 0.6 pF (w = 12 um)
+  instead of 0.3 pF, which lowers the squarer tail's share of the supply.
+
+The supply-to-output common mode now peaks at +0.11 dB at most in
+low-power (tt seeds 6 and 19, near 90 MHz) and stays below -0.13 dB in
+full-rate, at tt, ss and ff. The table below gives the worst of 20 seeds
+for each mode. Run: psrr bench at tt, ss and ff, 20 seeds, schematic.
+
+====== =========================== =========================== ==================
+Corner full-rate (seed, MHz)       low-power (seed, MHz)       seeds under 30 dB
+====== =========================== =========================== ==================
+tt     32.7 dB (1, 50)             26.5 dB (19, 200)           5
+ss     30.2 dB (16, 50)            23.3 dB (19, 200)           8
+ff     32.4 dB (1, 56)             30.1 dB (19, 200)           0
+====== =========================== =========================== ==================
+
+The row is still missed at tt and ss. The larger capacitors slow the
+offset settling after a mode change. In the mode-change deck at ss, seeds 2
+and 5, it now takes 91 to 107 ns going to low-power and 37 to 38 ns going
+back, against 58 to 66 ns and 23 to 28 ns before. The channel bench at ss
+still decides every symbol after both changes. Run: mode-change deck and
+channel bench at ss, schematic.
+
+Attempt 4 (supply_rejection): what remains is the low-power path at
+200 MHz. On ss seed 19 the low-power loads conduct 73 and 117 uS, so out_p
+and out_n follow the supply unequally against their capacitance. Feeding
+the loads from a quiet supply gives 28.7 dB on that seed. The following
+changes were each tried on the psrr bench at ss, 20 seeds, and none was
+kept.
+
+================================================= =============================================================
+Change                                            Result at ss
+================================================= =============================================================
+a third switched vcm_ref sink, 0.10 V low-power   low-power worst 25.9 dB, but low-power gain 2.3 dB lower,
+drop                                              and the new unit redraws the seeds (full-rate worst 24.2 dB)
+ib_cmfb halved in low-power, xcc 0.17 pF          common-mode peak +0.77 dB at tt, low-power worst 21.2 dB,
+                                                  not analysed further
+CMFB mirror 2/0.5 instead of 4/1                  19.5 dB on the first core, no change
+loads 4/0.2 or 5/0.25 instead of 3/0.15,         20.1 and 19.0 dB against 22.1 dB, because the low-power
+xcc 0.17 pF                                       overdrive falls to 0.21 and 0.20 V at the same V_SD
+loads 2.5/0.15, xcc 0.17 pF                       low-power 24.2 dB, but vgl 0.163 V in full-rate and a
+                                                  full-rate common-mode peak of +0.81 dB
+gate capacitors 1.2 pF                            full-rate worst 33.2 dB, low-power common-mode peak +0.43 dB
+xcc 0.47 pF                                       peak under +0.02 dB, but full-rate worst 29.9 dB and
+                                                  108 to 125 ns of settling going to low-power
+================================================= =============================================================
+
+Closing the low-power gap needs a load conductance that does not follow
+the output offset, or a lower low-power drop at the cost of the low-power
+gain, which the trim already lacks (see 3.5). The first changes the
+topology of dhp_mult and the second the gain plan, so neither was made.
+
 3 Integrator, latch and trim
 ============================
 
