@@ -188,7 +188,7 @@ drop                                              and the new unit redraws the s
 ib_cmfb halved in low-power, xcc 0.17 pF          common-mode peak +0.77 dB at tt, low-power worst 21.2 dB,
                                                   not analysed further
 CMFB mirror 2/0.5 instead of 4/1                  19.5 dB on the first core, no change
-loads 4/0.2 or 5/0.25 instead of 3/0.15,         20.1 and 19.0 dB against 22.1 dB, because the low-power
+loads 4/0.2 or 5/0.25 instead of 3/0.15,          20.1 and 19.0 dB against 22.1 dB, because the low-power
 xcc 0.17 pF                                       overdrive falls to 0.21 and 0.20 V at the same V_SD
 loads 2.5/0.15, xcc 0.17 pF                       low-power 24.2 dB, but vgl 0.163 V in full-rate and a
                                                   full-rate common-mode peak of +0.81 dB
