@@ -59,7 +59,7 @@ xm12  out_n   z4      vt      vss     sky130_fd_pr__nfet_01v8 w=6   l=0.2  ad=1.
 * ----------------------------------------------------------------------------
 * Triode loads
 * ----------------------------------------------------------------------------
-xml1  out_p   vgl     vdd     vdd     sky130_fd_pr__pfet_01v8 w=3   l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58        $ short for low |Vt|, vgl 0.23 V at ss
+xml1  out_p   vgl     vdd     vdd     sky130_fd_pr__pfet_01v8 w=3   l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58        $ short for low |Vt|, vgl 0.24 V at ss
 xml2  out_n   vgl     vdd     vdd     sky130_fd_pr__pfet_01v8 w=3   l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58        $ matched to xml1
 
 * ----------------------------------------------------------------------------

@@ -166,7 +166,14 @@ ss     30.2 dB (16, 50)            23.3 dB (19, 200)           8
 ff     32.4 dB (1, 56)             30.1 dB (19, 200)           0
 ====== =========================== =========================== ==================
 
-The row is still missed at tt and ss. The larger capacitors slow the
+The row is still missed at tt and ss. Over 40 seeds at ss the worst is
+20.3 dB (seed 25, low-power, 200 MHz), and full-rate falls to 23.3 dB
+(seed 23, 40 MHz), so the full-rate figure on seeds 1 to 20 has no margin.
+Any device added ahead of the core in the netlist, such as the offset
+storage of dhp_gmint, redraws the seeds. Run: psrr bench at ss, 40 seeds,
+schematic.
+
+The larger capacitors slow the
 offset settling after a mode change. In the mode-change deck at ss, seeds 2
 and 5, it now takes 91 to 107 ns going to low-power and 37 to 38 ns going
 back, against 58 to 66 ns and 23 to 28 ns before. The channel bench at ss
