@@ -169,8 +169,9 @@ ff     32.4 dB (1, 56)             30.1 dB (19, 200)           0
 The row is still missed at tt and ss. Over 40 seeds at ss the worst is
 20.3 dB (seed 25, low-power, 200 MHz), and full-rate falls to 23.3 dB
 (seed 23, 40 MHz), so the full-rate figure on seeds 1 to 20 has no margin.
-Any device added ahead of the core in the netlist, such as the offset
-storage of dhp_gmint, redraws the seeds. Run: psrr bench at ss, 40 seeds,
+A device added to a block of the bench can redraw the seeds, as the
+third vcm_ref sink of Attempt 4 did, so the offset storage of dhp_gmint
+will move these figures. Run: psrr bench at ss, 40 seeds,
 schematic.
 
 The larger capacitors slow the
