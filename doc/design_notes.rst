@@ -203,12 +203,18 @@ loads 2.5/0.15, xcc 0.17 pF                       low-power 24.2 dB, but vgl 0.1
 gate capacitors 1.2 pF                            full-rate worst 33.2 dB, low-power common-mode peak +0.43 dB
 xcc 0.47 pF                                       peak under +0.02 dB, but full-rate worst 29.9 dB and
                                                   108 to 125 ns of settling going to low-power
+loads 1.5/0.15 in both modes, standing in for a    low-power worst of 40 seeds 27.2 dB against 20.3 dB,
+load whose width is switched by mode              low-power gain 0.9 dB lower (the full-rate figures of
+                                                  this trial do not apply)
 ================================================= =============================================================
 
 Closing the low-power gap needs a load conductance that does not follow
 the output offset, or a lower low-power drop at the cost of the low-power
 gain, which the trim already lacks (see 3.5). The first changes the
 topology of dhp_mult and the second the gain plan, so neither was made.
+Even a load switched to half width in low-power leaves the worst of 40
+seeds near 27 dB, so the squarer offset in weak inversion has to fall as
+well.
 
 3 Integrator, latch and trim
 ============================
