@@ -213,8 +213,7 @@ the output offset, or a lower low-power drop at the cost of the low-power
 gain, which the trim already lacks (see 3.5). The first changes the
 topology of dhp_mult and the second the gain plan, so neither was made.
 Even a load switched to half width in low-power leaves the worst of 40
-seeds near 27 dB, so the squarer offset in weak inversion has to fall as
-well.
+seeds near 27 dB, and the path behind that figure has not been traced.
 
 3 Integrator, latch and trim
 ============================
