@@ -3,6 +3,7 @@
 # ============================================================================
 
 PYTHON  ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 BUILD   := build
 COSIM   := $(BUILD)/cosim
 STIM    := $(BUILD)/stim
@@ -12,9 +13,9 @@ SEQ_RTL    := rtl/dhp_seq.sv rtl/dhp_seq_cosim.sv
 SEARCH_RTL := rtl/dhp_seq.sv rtl/dhp_trim_search.sv rtl/dhp_trim_search_cosim.sv
 PLANS      := channel trim power shift
 
-.PHONY: all cosim stim channel oppoint test signoff clean
+.PHONY: all cosim stim layout channel oppoint test signoff clean
 
-all: cosim stim
+all: cosim stim layout
 
 # ----------------------------------------------------------------------------
 # Sequencer for d_cosim
@@ -44,6 +45,14 @@ stim: $(foreach plan,$(PLANS),$(STIM)/$(plan).inc)
 
 $(STIM)/%.inc: tools/stimulus.py
 	$(PYTHON) tools/stimulus.py $* $(STIM)
+
+# ----------------------------------------------------------------------------
+# Core layout
+# ----------------------------------------------------------------------------
+# Always redrawn: it takes a second, and a planted layout fault must reach it.
+layout:
+	mkdir -p $(BUILD)/gds
+	$(KLAYOUT_PYTHON) layout/core.py $(BUILD)/gds
 
 # ----------------------------------------------------------------------------
 # Runs

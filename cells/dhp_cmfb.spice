@@ -44,10 +44,4 @@ xmnb  vgl     da      vss     vss     sky130_fd_pr__nfet_01v8 w=4   l=1    ad=1.
 * gates follow the supply above the loop bandwidth.
 xcc   vdd     vgl     sky130_fd_pr__cap_mim_m3_1 w=9 l=9                                                    $ 0.17 pF, about 50 MHz unity gain
 
-* ----------------------------------------------------------------------------
-* Wiring
-* ----------------------------------------------------------------------------
-cw_cm   cm    vss 3f    $ estimated wire load
-cw_vgl  vgl   vss 5f    $ estimated wire load
-
 .ends dhp_cmfb

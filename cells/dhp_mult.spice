@@ -60,16 +60,4 @@ xm12  out_n   z4      vt      vss     sky130_fd_pr__nfet_01v8 w=6   l=0.2  ad=1.
 xml1  out_p   vgl     vdd     vdd     sky130_fd_pr__pfet_01v8 w=3   l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58        $ short for low |Vt|, vgl 0.23 V at ss
 xml2  out_n   vgl     vdd     vdd     sky130_fd_pr__pfet_01v8 w=3   l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58        $ matched to xml1
 
-* ----------------------------------------------------------------------------
-* Wiring
-* ----------------------------------------------------------------------------
-cw_outp out_p vss 5f    $ estimated wire load
-cw_outn out_n vss 5f    $ estimated wire load
-cw_z1   z1    vss 3f    $ estimated wire load
-cw_z2   z2    vss 3f    $ estimated wire load
-cw_z3   z3    vss 3f    $ estimated wire load
-cw_z4   z4    vss 3f    $ estimated wire load
-cw_vs   vs    vss 5f    $ estimated wire load
-cw_vt   vt    vss 5f    $ estimated wire load
-
 .ends dhp_mult

@@ -1,0 +1,433 @@
+# ============================================================================
+# core.py               layout of dhp_mult and dhp_cmfb
+# ============================================================================
+
+import sys
+import klayout.db as db
+
+# ----------------------------------------------------------------------------
+# Device sizes (um), as in cells/dhp_mult.spice and cells/dhp_cmfb.spice
+# ----------------------------------------------------------------------------
+# Transistors are (total W of one instance, L). Every transistor is drawn in
+# two-finger units sharing their source, so a finger is W / (2 x units).
+SUB      = (16, 0.15)      # xm1-xm4, two units each
+FOLLOW   = (16, 0.15)      # xm5-xm8, one unit in each of two wells
+SQUARE   = (6, 0.2)        # xm9-xm12, two units each
+LOAD     = (3, 0.15)       # xml1, xml2, two units each
+PBIAS    = (10, 0.5)       # xmb, one unit; xmt and xmr are copies of it
+TAIL_M   = 14              # xmt
+PREF_M   = 2               # xmr
+NBIAS    = (5, 0.5)        # unit of xmnd and xmnt, one finger each
+NTAIL_M  = 24              # xmnt
+NDIODE_M = 2               # xmnd
+GATECAP  = (6, 6)          # xcib, xcnb, one finger
+VS_CAP   = 30              # xcvs, square side
+
+RSENSE   = (0.35, 54)      # xrsp, xrsn
+CBIAS    = (4, 0.5)        # xmcb, two units; xmct is copies of it
+CTAIL_M  = 2               # xmct
+CSHIFT   = (2, 0.5)        # xmcf, one unit
+CSINK    = (2, 1)          # xmcn, xmsa, xmsb, one unit each
+CLEVEL   = (0.5, 2)        # xmla, xmlb, one finger each
+CPAIR    = (6, 0.3)        # xmpa, xmpb, two units each
+CMIRROR  = (4, 1)          # xmna, xmnb, two units each
+CC_CAP   = 9               # xcc, square side
+
+# ----------------------------------------------------------------------------
+# Layers and rules
+# ----------------------------------------------------------------------------
+LAYERS = dict(nwell=(64, 20), diff=(65, 20), tap=(65, 44), psdm=(94, 20),
+              nsdm=(93, 44), poly=(66, 20), polyres=(66, 13), rpm=(86, 20),
+              npc=(95, 20), licon=(66, 44), li=(67, 20), mcon=(67, 44),
+              met1=(68, 20), via1=(68, 44), met2=(69, 20), met2pin=(69, 16),
+              via2=(69, 44), met3=(70, 20), via3=(70, 44), met4=(71, 20),
+              capm=(89, 44), boundary=(235, 4))
+
+SD      = 0.33             # source/drain strip between fingers
+RING    = 0.29             # guard ring tap width
+GAP     = 0.34             # diffusion to ring
+PAD_TOP = 1.375            # diffusion top to ring
+SPACE   = 1.7              # ring to ring, keeps separate wells 1.34 apart
+PITCH   = 0.6              # routing track pitch
+MARGIN  = 0.8              # row edge to nearest track
+STRAP   = 0.8              # pitch of the vertical met3 straps
+
+
+def snap(value):
+    return round(value * 200) / 200
+
+
+class Cell:
+    def __init__(self, layout, name):
+        self.cell = layout.create_cell(name)
+        self.layout = layout
+        self.index = {key: layout.layer(db.LayerInfo(*value)) for key, value in LAYERS.items()}
+        self.terminals = []
+
+    def box(self, layer, x1, y1, x2, y2):
+        self.cell.shapes(self.index[layer]).insert(db.DBox(
+            snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2))))
+
+    def square(self, layer, x, y, size):
+        x, y = snap(x), snap(y)
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def column(self, layer, x, y1, y2, size, pitch):
+        count = max(1, int((y2 - y1 - size) / pitch) + 1)
+        start = snap((y1 + y2) / 2 - (count - 1) * pitch / 2)
+        for k in range(count):
+            self.square(layer, x, start + k * pitch, size)
+
+    def row(self, layer, y, x1, x2, size, pitch):
+        count = max(1, int((x2 - x1 - size) / pitch) + 1)
+        start = snap((x1 + x2) / 2 - (count - 1) * pitch / 2)
+        for k in range(count):
+            self.square(layer, start + k * pitch, y, size)
+
+    def label(self, net, x, y):
+        self.box('met2pin', x - 0.25, y - 0.15, x + 0.25, y + 0.15)
+        self.cell.shapes(self.index['met2pin']).insert(
+            db.DText(net, db.DTrans(db.DVector(snap(x), snap(y)))))
+
+    # ------------------------------------------------------------------------
+    # Transistor group in its own guard ring
+    # ------------------------------------------------------------------------
+    # tokens alternate source/drain nets and gate nets, starting and ending
+    # with a source/drain. Source/drain stubs leave downwards, gate stubs
+    # upwards, the ring's stub from its left side downwards.
+    def group(self, x0, y0, kind, well, width, length, tokens):
+        fingers = (len(tokens) - 1) // 2
+        pitch = length + SD
+        # Dummy poly beside the diffusion, except on the long gate capacitors
+        dummies = length <= 2
+        side = GAP + (length + 0.2 if dummies else 0)
+        dx, dy = x0 + RING + side, y0 + RING + GAP
+        span = fingers * length + (fingers + 1) * SD
+        right = dx + span + side + RING
+        gates = tokens[1::2]
+        levels = 1 + any(gates[k] != gates[k - 1] for k in range(1, fingers))
+        pad_top = PAD_TOP - 0.54 * (2 - levels)
+        top = dy + width + pad_top + RING
+        implant, ring_implant = ('psdm', 'nsdm') if kind == 'p' else ('nsdm', 'psdm')
+
+        self.box('diff', dx, dy, dx + span, dy + width)
+        for fx in (dx - 0.1 - length, dx + span + 0.1) if dummies else ():
+            self.box('poly', fx, dy - 0.13, fx + length, dy + width + 0.13)
+        self.box(implant, dx - 0.125, dy - 0.125, dx + span + 0.125, dy + width + 0.125)
+        for k, net in enumerate(tokens[0::2]):
+            x = dx + SD / 2 + k * pitch
+            self.box('li', x - 0.085, dy, x + 0.085, dy + width)
+            self.column('licon', x, dy + 0.09, dy + width - 0.09, 0.17, 0.34)
+            self.column('mcon', x, dy + 0.09, dy + width - 0.09, 0.17, 0.36)
+            count = max(1, int((width - 0.18 - 0.17) / 0.36) + 1)
+            high = dy + width / 2 + (count - 1) * 0.18 + 0.085 + 0.06
+            self.terminals.append((net, x, high, 'down', 0.13))
+
+        first, level = 0, 0
+        for k in range(1, fingers + 1):
+            if k < fingers and gates[k] == gates[first]:
+                continue
+            left = dx + SD + first * pitch
+            end = dx + SD + (k - 1) * pitch + length
+            x = (left + end) / 2
+            pad = dy + width + 0.155 + 0.54 * level
+            for finger in range(first, k):
+                fx = dx + SD + finger * pitch
+                self.box('poly', fx, dy - 0.13, fx + length, pad + 0.33)
+            self.box('poly', min(left, x - 0.165), pad, max(end, x + 0.165), pad + 0.33)
+            self.square('licon', x, pad + 0.165, 0.17)
+            self.box('li', x - 0.165, pad + 0.08, x + 0.165, pad + 0.25)
+            self.square('mcon', x, pad + 0.165, 0.17)
+            self.box('met1', x - 0.145, pad + 0.05, x + 0.145, pad + 0.28)
+            self.terminals.append((gates[first], x, pad + 0.05, 'up', 0.145))
+            first, level = k, 1 - level
+        self.box('npc', dx, dy + width + 0.135, dx + span, dy + width + pad_top - 0.25)
+
+        self.ring(x0, y0, right, top, ring_implant, well if kind == 'p' else 'vss')
+        if kind == 'p':
+            self.box('nwell', x0 - 0.18, y0 - 0.18, right + 0.18, top + 0.18)
+        return right, top
+
+    def ring(self, x1, y1, x2, y2, implant, net):
+        for a, b, c, d in ((x1, y1, x2, y1 + RING), (x1, y2 - RING, x2, y2),
+                           (x1, y1, x1 + RING, y2), (x2 - RING, y1, x2, y2)):
+            self.box('tap', a, b, c, d)
+            self.box(implant, a - 0.125, b - 0.125, c + 0.125, d + 0.125)
+        middle = RING / 2
+        for y in (y1 + middle, y2 - middle):
+            self.box('li', x1 + middle - 0.085, y - 0.085, x2 - middle + 0.085, y + 0.085)
+            self.row('licon', y, x1 + RING + 0.1, x2 - RING - 0.1, 0.17, 0.34)
+        for x in (x1 + middle, x2 - middle):
+            self.box('li', x - 0.085, y1 + middle - 0.085, x + 0.085, y2 - middle + 0.085)
+            self.column('licon', x, y1 + RING + 0.1, y2 - RING - 0.1, 0.17, 0.34)
+        self.column('mcon', x1 + middle, y1 + RING + 0.1, y2 - RING - 0.1, 0.17, 0.36)
+        self.box('met1', x1 + middle - 0.13, y1 + RING, x1 + middle + 0.13, y2 - RING)
+        self.terminals.append((net, x1 + middle, y2 - RING, 'down', 0.13))
+
+    # ------------------------------------------------------------------------
+    # Pair of res_high_po in one guard ring
+    # ------------------------------------------------------------------------
+    # The upper resistor's heads leave upwards, the lower one's downwards.
+    def resistors(self, x0, y0, width, length, upper, lower):
+        head = 2.0
+        dx = x0 + RING + 0.8 + 0.2 + head + 0.08
+        body = [y0 + RING + 1.2, y0 + RING + 1.2 + 2.0]
+        for y, nets, way in ((body[1], upper, 'up'), (body[0], lower, 'down')):
+            middle = y + width / 2
+            self.box('poly', dx - head - 0.08, y, dx + length + head + 0.08, y + width)
+            self.box('polyres', dx, y, dx + length, y + width)
+            for start, net in ((dx - head, nets[0]), (dx + length, nets[1])):
+                self.box('licon', start, middle - 0.095, start + head, middle + 0.095)
+                self.box('li', start - 0.08, y, start + head + 0.08, y + width)
+                self.row('mcon', middle, start + 0.15, start + head - 0.15, 0.17, 0.36)
+                self.box('met1', start + 0.05, middle - 0.125, start + head - 0.05, middle + 0.125)
+                x = start + head / 2
+                self.terminals.append((net, x, middle + (0.125 if way == 'down' else -0.125), way, 0.145))
+        low, high = dx - head - 0.08, dx + length + head + 0.08
+        self.box('rpm', low - 0.2, body[0] - 0.46, high + 0.2, body[1] + width + 0.46)
+        self.box('psdm', low - 0.11, body[0] - 0.11, high + 0.11, body[1] + width + 0.11)
+        self.box('npc', low - 0.095, body[0] - 0.095, high + 0.095, body[1] + width + 0.095)
+        right = high + 0.2 + 0.8 + RING
+        top = body[1] + width + 0.46 + 0.8 + RING
+        self.ring(x0, y0, right, top, 'psdm', 'vss')
+        return right, top
+
+    # ------------------------------------------------------------------------
+    # MIM capacitor, top plate reached through a met3 landing on its left
+    # ------------------------------------------------------------------------
+    def mim(self, x, y, side):
+        self.box('capm', x, y, x + side, y + side)
+        self.box('met3', x - 0.2, y - 0.2, x + side + 0.2, y + side + 0.2)
+        self.box('met4', x + 0.3, y + 0.3, x + side - 0.3, y + side - 0.3)
+        for k in range(int((side - 1.0) / 1.0) + 1):
+            self.row('via3', y + 0.5 + k, x + 0.5, x + side - 0.5, 0.2, 1.0)
+
+
+def unit_pattern(source, units):
+    tokens = [source]
+    for gate, drain in units:
+        tokens += [gate, drain, gate, source]
+    return tokens
+
+
+def finger(size, units):
+    width = size[0] / (2 * units)
+    assert abs(snap(width) - width) < 1e-6, size
+    return snap(width)
+
+# ----------------------------------------------------------------------------
+# Floorplan and channel routing
+# ----------------------------------------------------------------------------
+# Rows stack upwards with a channel of horizontal met2 tracks below each row
+# and one above the last. A channel holds, in its lower part, one track per
+# net of the upward stubs of the row below and, in its upper part, one per
+# net of the downward stubs of the row above, so no two stubs can cross.
+# A net with more than one track is joined by a vertical met3 strap placed
+# near the middle of its terminals. Tracks follow the order list, which
+# keeps quiet nets between the signal nets.
+
+
+def build(layout, name, ports, order, quiet, rows, caps):
+    top = Cell(layout, name)
+
+    # Nets of every channel, from each row drawn once in a scratch cell
+    scratch = Cell(layout, name + '_scratch')
+    heights, zones, places = [], [[[], []] for _ in range(len(rows) + 1)], {}
+    for index, row in enumerate(rows):
+        scratch.terminals, x, height = [], 0.0, 0.0
+        for item in row:
+            x, ytop = item(scratch, x, 0)
+            x, height = x + SPACE, max(height, ytop)
+        heights.append(height)
+        for net, tx, _, way, _ in scratch.terminals:
+            zone = zones[index][1] if way == 'down' else zones[index + 1][0]
+            if net not in zone:
+                zone.append(net)
+            places.setdefault(net, []).append(tx)
+    layout.delete_cell(scratch.cell.cell_index())
+    for channel, top_net, bottom_net, _ in caps:
+        for net in (top_net, bottom_net):
+            if net not in zones[channel][1]:
+                zones[channel][1].append(net)
+    rank = lambda net: order.index(net) if net in order else len(order)
+    for zone in zones:
+        zone[0].sort(key=rank)
+        zone[1].sort(key=rank)
+
+    count = {}
+    for lower, upper in zones:
+        for net in lower + upper:
+            count[net] = count.get(net, 0) + 1
+    wanted = sorted((sum(places[net]) / len(places[net]), net) for net in count if count[net] > 1)
+    strap_x, last = {}, -10.0
+    def signal(*nets):
+        return all(net not in quiet for net in nets)
+    previous = None
+    for x, net in wanted:
+        pitch = 2 * STRAP if previous and signal(net, previous) else STRAP
+        last = strap_x[net] = snap(max(x - 0.2, last + pitch))
+        previous = net
+    left = 0.0
+
+    # Vertical positions
+    track_y = []
+    row_y = []
+    y = 0.0
+    for index, (lower, upper) in enumerate(zones):
+        y += MARGIN
+        positions = {}
+        for part, way in ((lower, 'up'), (upper, 'down')):
+            for k, net in enumerate(part):
+                if k and signal(net, part[k - 1]):
+                    y += PITCH
+                elif k and (signal(net) or signal(part[k - 1])):
+                    y += PITCH / 2
+                positions[(net, way)] = y
+                y += PITCH
+            if part is lower and lower and upper:
+                y += PITCH
+        y += MARGIN - PITCH
+        track_y.append(positions)
+        if index < len(rows):
+            row_y.append(y)
+            y += heights[index]
+    height = y
+
+    # Rows, stubs and vias
+    extent = {}
+    for index, row in enumerate(rows):
+        top.terminals = []
+        x = left
+        for item in row:
+            x = item(top, x, row_y[index])[0] + SPACE
+        for net, tx, ty, way, half in top.terminals:
+            channel = index if way == 'down' else index + 1
+            yt = track_y[channel][(net, way)]
+            reach = -0.16 if way == 'down' else 0.16
+            top.box('met1', tx - half, ty, tx + half, yt + reach)
+            top.square('via1', tx, yt, 0.15)
+            low, high = extent.get((channel, net, way), (tx, tx))
+            extent[(channel, net, way)] = (min(low, tx), max(high, tx))
+    for key, (low, high) in extent.items():
+        if key[1] in strap_x:
+            extent[key] = (min(low, strap_x[key[1]]), max(high, strap_x[key[1]] + 0.4))
+    width = max(extent[key][1] for key in extent) + 1.5
+
+    # Capacitors right of the rows
+    for channel, net, bottom, side in caps:
+        yt = track_y[channel][(net, 'down')]
+        yb = track_y[channel][(bottom, 'down')]
+        landing = width
+        cx, cy = landing + 2.8, yb - side / 2
+        top.box('met3', landing, yt - 0.4, landing + 0.8, yt + 0.4)
+        top.square('via2', landing + 0.4, yt, 0.2)
+        top.square('via3', landing + 0.4, yt, 0.2)
+        top.box('met4', landing, yt - 0.4, cx + 1.0, yt + 0.4)
+        top.mim(cx, cy, side)
+        top.box('met3', cx - 1.6, yb - 0.4, cx, yb + 0.4)
+        top.square('via2', cx - 1.0, yb, 0.2)
+        low, high = extent.get((channel, net, 'down'), (landing, landing))
+        extent[(channel, net, 'down')] = (low, landing + 0.8)
+        low, high = extent[(channel, bottom, 'down')]
+        extent[(channel, bottom, 'down')] = (low, cx - 1.0)
+        width = cx + side + 1.0
+
+    # Tracks, straps and port labels
+    labelled = set()
+    for (channel, net, way), (low, high) in sorted(extent.items()):
+        yt = track_y[channel][(net, way)]
+        if net in strap_x:
+            top.square('via2', strap_x[net] + 0.2, yt, 0.2)
+        top.box('met2', low - 0.2, yt - 0.15, max(high, low + 0.6) + 0.2, yt + 0.15)
+        if net in ports and net not in labelled:
+            labelled.add(net)
+            top.label(net, low + 0.3, yt)
+    for net, x in strap_x.items():
+        ys = [track_y[c][key] for c in range(len(zones)) for key in track_y[c] if key[0] == net]
+        top.box('met3', x, min(ys) - 0.3, x + 0.4, max(ys) + 0.3)
+    assert labelled == set(ports), set(ports) - labelled
+    top.box('boundary', -0.5, -0.5, width, height + 0.5)
+    return top.cell
+
+# ----------------------------------------------------------------------------
+# dhp_mult
+# ----------------------------------------------------------------------------
+
+
+def mult(layout):
+    def device(kind, well, size, units, tokens):
+        return lambda cell, x, y: cell.group(x, y, kind, well, finger(size, units), size[1], tokens)
+
+    def follower(key):
+        gate, source = {'a': ('rx_p', 'z1'), 'b': ('rx_n', 'z2'), 'c': ('rx_p', 'z3'), 'd': ('rx_n', 'z4')}[key]
+        return device('p', source, FOLLOW, 2, unit_pattern(source, [(gate, 'vss')]))
+
+    quad = [(gate, drain) for gate, drain in (('tpl_p', 'z1'), ('tpl_n', 'z2'), ('tpl_n', 'z3'), ('tpl_p', 'z4'))]
+    subtract = unit_pattern('vs', quad + quad[::-1])
+    square = ['vt', 'z1', 'out_p', 'z2', 'vt', 'z3', 'out_n', 'z4', 'vt',
+              'z4', 'out_n', 'z3', 'vt', 'z2', 'out_p', 'z1', 'vt']
+    load = ['out_p', 'vgl', 'vdd', 'vgl', 'out_n']
+    tail = [('ib_mult', 'vs')] * (TAIL_M // 2)
+    mirror = unit_pattern('vdd', tail + [('ib_mult', 'nb')] * (PREF_M // 2) + [('ib_mult', 'ib_mult')]
+                          + [('ib_mult', 'nb')] * (PREF_M - PREF_M // 2) + tail + [('ib_mult', 'vs')] * (TAIL_M % 2))
+    ntail = [('nb', 'vt')] * (NTAIL_M // 4)
+    nmirror = unit_pattern('vss', ntail + [('nb', 'nb')] * (NDIODE_M // 2) + ntail)
+    gatecap = (2 * GATECAP[0], GATECAP[1])
+
+    # The loads sit beside the squarers, so out_p and out_n stay in the
+    # lowest channel. The followers form a 2 x 4 common-centroid array
+    # around the subtractors, which sit over the squarers.
+    rows = [
+        [device('n', 'vss', gatecap, 1, ['vss', 'nb', 'vss']),
+         device('p', 'vdd', (2 * LOAD[0], LOAD[1]), 1, load),
+         device('n', 'vss', (2 * SQUARE[0], SQUARE[1]), 2, square),
+         device('n', 'vss', (NBIAS[0] * 2, NBIAS[1]), 1, nmirror),
+],
+        [follower('a'), follower('b'), device('p', 'vs', SUB, 2, subtract), follower('c'), follower('d')],
+        [follower('d'), follower('c'), device('p', 'vdd', gatecap, 1, ['vdd', 'ib_mult', 'vdd']),
+         follower('b'), follower('a')],
+        [device('p', 'vdd', PBIAS, 1, mirror)],
+    ]
+    ports = 'vdd vss rx_p rx_n tpl_p tpl_n out_p out_n vgl ib_mult'.split()
+    order = ['vss', 'out_p', 'vt', 'out_n', 'vdd', 'z1', 'vs', 'z2', 'nb', 'z3', 'ib_mult', 'z4',
+             'vgl', 'tpl_p', 'rx_p', 'tpl_n', 'rx_n']
+    quiet = ['vss', 'vdd', 'vs', 'vt', 'nb', 'ib_mult', 'vgl']
+    return build(layout, 'dhp_mult', ports, order, quiet, rows, [(1, 'vs', 'vss', VS_CAP)])
+
+
+# ----------------------------------------------------------------------------
+# dhp_cmfb
+# ----------------------------------------------------------------------------
+
+
+def cmfb(layout):
+    def device(kind, well, size, units, tokens):
+        return lambda cell, x, y: cell.group(x, y, kind, well, finger(size, units), size[1], tokens)
+
+    sinks = unit_pattern('vss', [('nc', 'cms'), ('nc', 'nc'), ('nc', 'refs')])
+    nmirror = unit_pattern('vss', [('da', 'da'), ('da', 'vgl'), ('da', 'vgl'), ('da', 'da')])
+    level = ['cms', 'cm', 'vdd', 'vcm_ref', 'refs']
+    tail = [('ib_cmfb', 'ct')] * CTAIL_M
+    mirror = unit_pattern('vdd', tail + [('ib_cmfb', 'ib_cmfb'), ('ib_cmfb', 'nc'), ('ib_cmfb', 'ib_cmfb')] + tail)
+    pair = unit_pattern('ct', [('cms', 'da'), ('refs', 'vgl'), ('refs', 'vgl'), ('cms', 'da')])
+    rows = [
+        [device('n', 'vss', CSINK, 1, sinks),
+         device('n', 'vss', CMIRROR, 2, nmirror),
+         device('n', 'vss', (2 * CLEVEL[0], CLEVEL[1]), 1, level)],
+        [device('p', 'vdd', (CBIAS[0], CBIAS[1]), 2, mirror),
+         device('p', 'ct', CPAIR, 2, pair)],
+        [lambda cell, x, y: cell.resistors(x, y, RSENSE[0], RSENSE[1], ('out_p', 'cm'), ('out_n', 'cm'))],
+    ]
+    ports = 'vdd vss out_p out_n vcm_ref vgl ib_cmfb'.split()
+    order = ['vss', 'vgl', 'vdd', 'da', 'ct', 'cms', 'nc', 'refs', 'ib_cmfb', 'cm', 'vcm_ref']
+    quiet = ['vss', 'vdd', 'ct', 'nc', 'ib_cmfb', 'vcm_ref']
+    return build(layout, 'dhp_cmfb', ports, order, quiet, rows, [(1, 'vdd', 'vgl', CC_CAP)])
+
+
+if __name__ == '__main__':
+    folder = sys.argv[1] if len(sys.argv) > 1 else 'build/gds'
+    for draw in (mult, cmfb):
+        layout = db.Layout()
+        layout.dbu = 0.001
+        cell = draw(layout)
+        layout.write(f'{folder}/{cell.name}.gds')
