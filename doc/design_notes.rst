@@ -211,3 +211,59 @@ pulses from a PWL source gave the same figure. A window misplaced against
 the pulse does not fit the curve either. The cause is not found yet; the
 multiplier's response to the 200 mV template and the Gm stage's range are
 the next suspects. Run: shift bench at tt, schematic.
+
+5 Core layout
+=============
+
+5.1 Narrow fingers lowered the multiplier gain
+-----------------------------------------------
+
+The first drawn core split each squarer into four 1.5 um fingers and each
+load into four 0.75 um fingers. The extracted core gave 2.1 dB of gain at
+tt against 4.2 dB on the schematic, because the narrow devices have a
+weaker drive than the wide ones that the schematic simulates. The same
+split on the schematic alone (w=1.5 m=4 for the squarers, w=0.75 m=4 for
+the loads) lost 1.6 dB and 0.6 dB. The squarers are now two 3 um fingers
+each, in one row whose drains are shared by the devices of the same output
+(ABCD DCBA), and the loads are single 3 um devices side by side. The
+extracted gain is 3.5 dB at tt. The subtractors and followers keep 4 um
+fingers, which moved neither gain nor bandwidth on the schematic once the
+junction areas were scaled with them. Run: core_bandwidth at tt, extracted
+core, and the same deck on the schematic with the split devices.
+
+5.2 Junction area lumped on shorted dummies
+--------------------------------------------
+
+With shorted dummy devices at the ends of every diffusion, Magic gave the
+whole p+ area of vss (76 um2 and 516 um of edge, mostly the substrate tie
+rings) to the source of one dummy in the n-well of follower xm5, whose
+body is z1. That put a false junction between vss and z1, and the template
+path fell to 400 MHz at tt. The dummies are now poly lines beside each
+diffusion, with no device under them, so every junction area in the
+extracted netlist belongs to a real device. The long gate capacitors
+xcib and xcnb have no dummies. Run: core_bandwidth at tt, extracted core,
+and the extracted netlist of dhp_mult.
+
+5.3 Core bandwidth after extraction
+------------------------------------
+
+Attempt 1 (core_bandwidth_fr): the first drawn core ran every track to
+met3 straps at the left edge of the cell and placed the loads in the top
+row, far from the squarers. It gave 417 MHz at tt from the template input,
+with 12 fF between out_p and out_n and 38 fF on each V_Z node. Run:
+core_bandwidth at tt, extracted core.
+
+Attempt 2 (core_bandwidth_fr): each strap now sits near the middle of its
+net's terminals, the loads sit beside the squarers so that out_p and out_n
+stay in the lowest channel, the followers form a 2 x 4 common-centroid
+array around the subtractors, which sit over the squarers, and signal
+tracks are spaced further from their neighbours. With the changes of 5.1
+and 5.2 the core gives 638 MHz at tt, 537 MHz at ss and 726 MHz at ff
+(schematic without wire loads: 787, 657 and 888 MHz). Each V_Z node still
+carries about 31 fF, half of it to vss through the two n-wells of its
+follower, and each output about 7 fF in dhp_mult. With all extracted
+wiring removed the template path reaches 900 MHz at tt, so the layout
+costs about 30%. The schematic holds only 9% of margin at ss, so the row
+needs more bandwidth from the sizing as well as from the layout. The rows
+core_bandwidth_fr and bandwidth_fr are listed in signoff/pending. Run:
+core_bandwidth at tt, ss and ff, extracted core and schematic.
