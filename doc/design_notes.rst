@@ -258,12 +258,32 @@ net's terminals, the loads sit beside the squarers so that out_p and out_n
 stay in the lowest channel, the followers form a 2 x 4 common-centroid
 array around the subtractors, which sit over the squarers, and signal
 tracks are spaced further from their neighbours. With the changes of 5.1
-and 5.2 the core gives 638 MHz at tt, 537 MHz at ss and 726 MHz at ff
-(schematic without wire loads: 787, 657 and 888 MHz). Each V_Z node still
+and 5.2 and smaller ring gaps and channel margins, the core gives 645 MHz at
+tt, 542 MHz at ss and 739 MHz at ff (schematic without wire loads: 787, 657
+and 888 MHz). The bandwidth bench of signoff/dhowpulse.toml on the
+extracted core gives 541 MHz at ss for bandwidth_fr and 229 MHz for
+bandwidth_lp. Each V_Z node still
 carries about 31 fF, half of it to vss through the two n-wells of its
 follower, and each output about 7 fF in dhp_mult. With all extracted
 wiring removed the template path reaches 900 MHz at tt, so the layout
 costs about 30%. The schematic holds only 9% of margin at ss, so the row
 needs more bandwidth from the sizing as well as from the layout. The rows
 core_bandwidth_fr and bandwidth_fr are listed in signoff/pending. Run:
-core_bandwidth at tt, ss and ff, extracted core and schematic.
+core_bandwidth at tt, ss and ff, extracted core and schematic, and
+bandwidth at ss through signoff/dhowpulse.toml, extracted core.
+
+5.4 CMFB phase margin after extraction
+---------------------------------------
+
+With the first floorplan of dhp_cmfb the extracted loop had 56 to 57 deg of
+phase margin at every corner, against 67.8 deg or more on the schematic.
+Removing the extracted capacitance of one net at a time showed cms as the
+main cause (9 fF, worth 9 deg at ff), then cm and da. cms is the source of
+a narrow level-shift follower at 2.5 uA, so its pole sits near the loop's
+unity gain. The pair now sits in the lowest row with its gates in the same
+channel as the level-shift sources and sink drains, and the sense
+resistors have their common end on the side of the level shift. The
+extracted loop gives 61.8 deg at tt, 60.5 deg at ss (low-power) and
+61.0 deg at ff. The margin over the 60 deg row is small, so a change of
+the CMFB sizing must be checked on the extracted core. Run: cmfb_loop at
+tt, ss and ff through signoff/dhowpulse.toml, extracted core and schematic.

@@ -8,30 +8,31 @@ import klayout.db as db
 # ----------------------------------------------------------------------------
 # Device sizes (um), as in cells/dhp_mult.spice and cells/dhp_cmfb.spice
 # ----------------------------------------------------------------------------
-# Transistors are (total W of one instance, L). Every transistor is drawn in
-# two-finger units sharing their source, so a finger is W / (2 x units).
+# Each pair is (W, L) of one instance. Most devices are drawn in units of two
+# fingers around one drain, so a copy of W in u units has fingers of W / 2u.
+# Copies written with m= become more units of the same finger.
 SUB      = (16, 0.15)      # xm1-xm4, two units each
 FOLLOW   = (16, 0.15)      # xm5-xm8, one unit in each of two wells
-SQUARE   = (6, 0.2)        # xm9-xm12, two units each
-LOAD     = (3, 0.15)       # xml1, xml2, two units each
-PBIAS    = (10, 0.5)       # xmb, one unit; xmt and xmr are copies of it
+SQUARE   = (6, 0.2)        # xm9-xm12, two fingers each, drains shared
+LOAD     = (3, 0.15)       # xml1, xml2, one finger each
+PBIAS    = (10, 0.5)       # xmb, one unit; xmt and xmr are its copies
 TAIL_M   = 14              # xmt
 PREF_M   = 2               # xmr
-NBIAS    = (5, 0.5)        # unit of xmnd and xmnt, one finger each
+NBIAS    = (5, 0.5)        # xmnd and xmnt copy, one finger
 NTAIL_M  = 24              # xmnt
 NDIODE_M = 2               # xmnd
 GATECAP  = (6, 6)          # xcib, xcnb, one finger
-VS_CAP   = 30              # xcvs, square side
+VS_CAP   = 30              # xcvs, side of the square
 
 RSENSE   = (0.35, 54)      # xrsp, xrsn
-CBIAS    = (4, 0.5)        # xmcb, two units; xmct is copies of it
+CBIAS    = (4, 0.5)        # xmcb, two units; xmct are its copies
 CTAIL_M  = 2               # xmct
-CSHIFT   = (2, 0.5)        # xmcf, one unit
+CSHIFT   = (2, 0.5)        # xmcf, one unit of the xmcb finger
 CSINK    = (2, 1)          # xmcn, xmsa, xmsb, one unit each
 CLEVEL   = (0.5, 2)        # xmla, xmlb, one finger each
 CPAIR    = (6, 0.3)        # xmpa, xmpb, two units each
 CMIRROR  = (4, 1)          # xmna, xmnb, two units each
-CC_CAP   = 9               # xcc, square side
+CC_CAP   = 9               # xcc, side of the square
 
 # ----------------------------------------------------------------------------
 # Layers and rules
@@ -45,11 +46,11 @@ LAYERS = dict(nwell=(64, 20), diff=(65, 20), tap=(65, 44), psdm=(94, 20),
 
 SD      = 0.33             # source/drain strip between fingers
 RING    = 0.29             # guard ring tap width
-GAP     = 0.34             # diffusion to ring
-PAD_TOP = 1.375            # diffusion top to ring
+GAP     = 0.27             # diffusion to ring
+PAD_TOP = 1.225            # diffusion top to ring
 SPACE   = 1.7              # ring to ring, keeps separate wells 1.34 apart
 PITCH   = 0.6              # routing track pitch
-MARGIN  = 0.8              # row edge to nearest track
+MARGIN  = 0.5              # row edge to nearest track
 STRAP   = 0.8              # pitch of the vertical met3 straps
 
 
@@ -92,13 +93,16 @@ class Cell:
     # ------------------------------------------------------------------------
     # Transistor group in its own guard ring
     # ------------------------------------------------------------------------
-    # tokens alternate source/drain nets and gate nets, starting and ending
+    # Tokens alternate source/drain nets and gate nets, starting and ending
     # with a source/drain. Source/drain stubs leave downwards, gate stubs
-    # upwards, the ring's stub from its left side downwards.
+    # upwards, and the ring's stub leaves its left side downwards.
+    # The dummies are bare poly lines, not shorted devices, because Magic
+    # gives the whole diffusion area of a net to the first device that has no
+    # area of its own, and a dummy in a follower well then carried a false
+    # junction of 76 um2 between vss and V_Z.
     def group(self, x0, y0, kind, well, width, length, tokens):
         fingers = (len(tokens) - 1) // 2
         pitch = length + SD
-        # Dummy poly beside the diffusion, except on the long gate capacitors
         dummies = length <= 2
         side = GAP + (length + 0.2 if dummies else 0)
         dx, dy = x0 + RING + side, y0 + RING + GAP
@@ -110,10 +114,13 @@ class Cell:
         top = dy + width + pad_top + RING
         implant, ring_implant = ('psdm', 'nsdm') if kind == 'p' else ('nsdm', 'psdm')
 
+        # Diffusion, with dummy poly beside it except on the gate capacitors
         self.box('diff', dx, dy, dx + span, dy + width)
         for fx in (dx - 0.1 - length, dx + span + 0.1) if dummies else ():
             self.box('poly', fx, dy - 0.13, fx + length, dy + width + 0.13)
         self.box(implant, dx - 0.125, dy - 0.125, dx + span + 0.125, dy + width + 0.125)
+
+        # Source and drain strips
         for k, net in enumerate(tokens[0::2]):
             x = dx + SD / 2 + k * pitch
             self.box('li', x - 0.085, dy, x + 0.085, dy + width)
@@ -123,6 +130,7 @@ class Cell:
             high = dy + width / 2 + (count - 1) * 0.18 + 0.085 + 0.06
             self.terminals.append((net, x, high, 'down', 0.13))
 
+        # Gates, one pad for each run of fingers on one net, pads staggered
         first, level = 0, 0
         for k in range(1, fingers + 1):
             if k < fingers and gates[k] == gates[first]:
@@ -143,6 +151,8 @@ class Cell:
             first, level = k, 1 - level
         self.box('npc', dx, dy + width + 0.135, dx + span, dy + width + pad_top - 0.25)
 
+
+        # Guard ring and well
         self.ring(x0, y0, right, top, ring_implant, well if kind == 'p' else 'vss')
         if kind == 'p':
             self.box('nwell', x0 - 0.18, y0 - 0.18, right + 0.18, top + 0.18)
@@ -215,6 +225,16 @@ def finger(size, units):
     assert abs(snap(width) - width) < 1e-6, size
     return snap(width)
 
+
+def count(width, finger_width):
+    units = width / (2 * finger_width)
+    assert abs(units - round(units)) < 1e-6, (width, finger_width)
+    return round(units)
+
+
+def device(kind, well, size, units, tokens):
+    return lambda cell, x, y: cell.group(x, y, kind, well, finger(size, units), size[1], tokens)
+
 # ----------------------------------------------------------------------------
 # Floorplan and channel routing
 # ----------------------------------------------------------------------------
@@ -254,25 +274,23 @@ def build(layout, name, ports, order, quiet, rows, caps):
         zone[0].sort(key=rank)
         zone[1].sort(key=rank)
 
-    count = {}
-    for lower, upper in zones:
-        for net in lower + upper:
-            count[net] = count.get(net, 0) + 1
-    wanted = sorted((sum(places[net]) / len(places[net]), net) for net in count if count[net] > 1)
-    strap_x, last = {}, -10.0
+    # Straps, spread further apart between two signal nets
     def signal(*nets):
         return all(net not in quiet for net in nets)
-    previous = None
+
+    tracks = {}
+    for lower, upper in zones:
+        for net in lower + upper:
+            tracks[net] = tracks.get(net, 0) + 1
+    wanted = sorted((sum(places[net]) / len(places[net]), net) for net in tracks if tracks[net] > 1)
+    strap_x, last, previous = {}, -10.0, None
     for x, net in wanted:
         pitch = 2 * STRAP if previous and signal(net, previous) else STRAP
         last = strap_x[net] = snap(max(x - 0.2, last + pitch))
         previous = net
-    left = 0.0
 
     # Vertical positions
-    track_y = []
-    row_y = []
-    y = 0.0
+    track_y, row_y, y = [], [], 0.0
     for index, (lower, upper) in enumerate(zones):
         y += MARGIN
         positions = {}
@@ -296,8 +314,7 @@ def build(layout, name, ports, order, quiet, rows, caps):
     # Rows, stubs and vias
     extent = {}
     for index, row in enumerate(rows):
-        top.terminals = []
-        x = left
+        top.terminals, x = [], 0.0
         for item in row:
             x = item(top, x, row_y[index])[0] + SPACE
         for net, tx, ty, way, half in top.terminals:
@@ -355,23 +372,24 @@ def build(layout, name, ports, order, quiet, rows, caps):
 
 
 def mult(layout):
-    def device(kind, well, size, units, tokens):
-        return lambda cell, x, y: cell.group(x, y, kind, well, finger(size, units), size[1], tokens)
-
     def follower(key):
         gate, source = {'a': ('rx_p', 'z1'), 'b': ('rx_n', 'z2'), 'c': ('rx_p', 'z3'), 'd': ('rx_n', 'z4')}[key]
         return device('p', source, FOLLOW, 2, unit_pattern(source, [(gate, 'vss')]))
 
-    quad = [(gate, drain) for gate, drain in (('tpl_p', 'z1'), ('tpl_n', 'z2'), ('tpl_n', 'z3'), ('tpl_p', 'z4'))]
+    quad = [('tpl_p', 'z1'), ('tpl_n', 'z2'), ('tpl_n', 'z3'), ('tpl_p', 'z4')]
     subtract = unit_pattern('vs', quad + quad[::-1])
     square = ['vt', 'z1', 'out_p', 'z2', 'vt', 'z3', 'out_n', 'z4', 'vt',
               'z4', 'out_n', 'z3', 'vt', 'z2', 'out_p', 'z1', 'vt']
     load = ['out_p', 'vgl', 'vdd', 'vgl', 'out_n']
-    tail = [('ib_mult', 'vs')] * (TAIL_M // 2)
-    mirror = unit_pattern('vdd', tail + [('ib_mult', 'nb')] * (PREF_M // 2) + [('ib_mult', 'ib_mult')]
-                          + [('ib_mult', 'nb')] * (PREF_M - PREF_M // 2) + tail + [('ib_mult', 'vs')] * (TAIL_M % 2))
-    ntail = [('nb', 'vt')] * (NTAIL_M // 4)
-    nmirror = unit_pattern('vss', ntail + [('nb', 'nb')] * (NDIODE_M // 2) + ntail)
+
+    # Mirrors with the reference in the middle
+    unit = PBIAS[0] / 2
+    tail = [('ib_mult', 'vs')] * count(TAIL_M * PBIAS[0], unit)
+    pref = [('ib_mult', 'nb')] * count(PREF_M * PBIAS[0], unit)
+    mirror = unit_pattern('vdd', tail[::2] + pref[::2] + [('ib_mult', 'ib_mult')] + pref[1::2] + tail[1::2])
+    ntail = [('nb', 'vt')] * count(NTAIL_M * NBIAS[0], NBIAS[0])
+    ndiode = [('nb', 'nb')] * count(NDIODE_M * NBIAS[0], NBIAS[0])
+    nmirror = unit_pattern('vss', ntail[::2] + ndiode + ntail[1::2])
     gatecap = (2 * GATECAP[0], GATECAP[1])
 
     # The loads sit beside the squarers, so out_p and out_n stay in the
@@ -381,8 +399,7 @@ def mult(layout):
         [device('n', 'vss', gatecap, 1, ['vss', 'nb', 'vss']),
          device('p', 'vdd', (2 * LOAD[0], LOAD[1]), 1, load),
          device('n', 'vss', (2 * SQUARE[0], SQUARE[1]), 2, square),
-         device('n', 'vss', (NBIAS[0] * 2, NBIAS[1]), 1, nmirror),
-],
+         device('n', 'vss', (2 * NBIAS[0], NBIAS[1]), 1, nmirror)],
         [follower('a'), follower('b'), device('p', 'vs', SUB, 2, subtract), follower('c'), follower('d')],
         [follower('d'), follower('c'), device('p', 'vdd', gatecap, 1, ['vdd', 'ib_mult', 'vdd']),
          follower('b'), follower('a')],
@@ -401,22 +418,28 @@ def mult(layout):
 
 
 def cmfb(layout):
-    def device(kind, well, size, units, tokens):
-        return lambda cell, x, y: cell.group(x, y, kind, well, finger(size, units), size[1], tokens)
-
     sinks = unit_pattern('vss', [('nc', 'cms'), ('nc', 'nc'), ('nc', 'refs')])
     nmirror = unit_pattern('vss', [('da', 'da'), ('da', 'vgl'), ('da', 'vgl'), ('da', 'da')])
     level = ['cms', 'cm', 'vdd', 'vcm_ref', 'refs']
-    tail = [('ib_cmfb', 'ct')] * CTAIL_M
-    mirror = unit_pattern('vdd', tail + [('ib_cmfb', 'ib_cmfb'), ('ib_cmfb', 'nc'), ('ib_cmfb', 'ib_cmfb')] + tail)
     pair = unit_pattern('ct', [('cms', 'da'), ('refs', 'vgl'), ('refs', 'vgl'), ('cms', 'da')])
+
+    # Bias mirror with the reference in the middle
+    assert CSHIFT[1] == CBIAS[1]
+    unit = CBIAS[0] / 4
+    tail = [('ib_cmfb', 'ct')] * count(CTAIL_M * CBIAS[0], unit)
+    diode = [('ib_cmfb', 'ib_cmfb')] * count(CBIAS[0], unit)
+    shift = [('ib_cmfb', 'nc')] * count(CSHIFT[0], unit)
+    mirror = unit_pattern('vdd', tail[::2] + diode[::2] + shift + diode[1::2] + tail[1::2])
+
+    # The pair's gates and the level shift's sources meet in one channel,
+    # because cms and refs are the slowest nodes of the loop.
     rows = [
-        [device('n', 'vss', CSINK, 1, sinks),
-         device('n', 'vss', CMIRROR, 2, nmirror),
-         device('n', 'vss', (2 * CLEVEL[0], CLEVEL[1]), 1, level)],
-        [device('p', 'vdd', (CBIAS[0], CBIAS[1]), 2, mirror),
-         device('p', 'ct', CPAIR, 2, pair)],
-        [lambda cell, x, y: cell.resistors(x, y, RSENSE[0], RSENSE[1], ('out_p', 'cm'), ('out_n', 'cm'))],
+        [device('p', 'ct', CPAIR, 2, pair),
+         device('p', 'vdd', CBIAS, 2, mirror)],
+        [device('n', 'vss', (2 * CLEVEL[0], CLEVEL[1]), 1, level),
+         device('n', 'vss', CSINK, 1, sinks),
+         device('n', 'vss', CMIRROR, 2, nmirror)],
+        [lambda cell, x, y: cell.resistors(x, y, RSENSE[0], RSENSE[1], ('cm', 'out_p'), ('cm', 'out_n'))],
     ]
     ports = 'vdd vss out_p out_n vcm_ref vgl ib_cmfb'.split()
     order = ['vss', 'vgl', 'vdd', 'da', 'ct', 'cms', 'nc', 'refs', 'ib_cmfb', 'cm', 'vcm_ref']
