@@ -46,10 +46,4 @@ xmnb  vgl     da      vss     vss     sky130_fd_pr__nfet_01v8 w=4   l=1    ad=1.
 * lowers the output pole, so the capacitor keeps the unity gain near 20 MHz.
 xcc   vdd     vgl     sky130_fd_pr__cap_mim_m3_1 w=13 l=13                                                   $ 0.35 pF, no common-mode peak in low-power
 
-* ----------------------------------------------------------------------------
-* Wiring
-* ----------------------------------------------------------------------------
-cw_cm   cm    vss 3f    $ estimated wire load
-cw_vgl  vgl   vss 5f    $ estimated wire load
-
 .ends dhp_cmfb
