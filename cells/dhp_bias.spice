@@ -163,12 +163,12 @@ xrtp   vcm_tpl  vss     vss  sky130_fd_pr__res_high_po w=0.35 l=102.1  $ 0.52 V
 xctp   vcm_tpl  vss     sky130_fd_pr__cap_mim_m3_1 w=20 l=20  $ 0.8 pF, pole near 1.9 MHz
 
 * ----------------------------------------------------------------------------
-* CMFB reference, vdd - 0.26 V or vdd - 0.13 V
+* CMFB reference, vdd - 0.24 V or vdd - 0.12 V
 * ----------------------------------------------------------------------------
 
 * Low-power steers one of the two 2.5 uA sinks to vdd, which halves the drop
 * exactly.
-xrrf   vdd      vcm_ref vss  sky130_fd_pr__res_high_po w=0.35 l=50.0   $ 0.26 V at 5 uA
+xrrf   vdd      vcm_ref vss  sky130_fd_pr__res_high_po w=0.35 l=46.2   $ 0.24 V at 5 uA, output pole of the drawn core
 xmr1a  drf1     nb      vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NMOS unit
 xmr1b  drf1     nb      vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NMOS unit
 xmr2a  drf2     nb      vss   vss  sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ NMOS unit

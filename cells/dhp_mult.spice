@@ -10,7 +10,7 @@
 * Mirror ratios use copies of one unit (m=), because the kit bins its models
 * by width and mixed widths mirror with errors of 10 % or more.
 xmb   ib_mult ib_mult vdd     vdd     sky130_fd_pr__pfet_01v8 w=10  l=0.5  ad=2.9   as=2.9   pd=20.58 ps=20.58       $ wide unit, pin stays above 0.4 V at ss
-xmt   vs      ib_mult vdd     vdd     sky130_fd_pr__pfet_01v8 w=10  l=0.5  ad=2.9   as=2.9   pd=20.58 ps=20.58 m=14  $ 140 uA tail, sets the V_Z pole
+xmt   vs      ib_mult vdd     vdd     sky130_fd_pr__pfet_01v8 w=10  l=0.5  ad=2.9   as=2.9   pd=20.58 ps=20.58 m=16  $ 160 uA tail, sets the V_Z pole on the drawn core
 xmr   nb      ib_mult vdd     vdd     sky130_fd_pr__pfet_01v8 w=10  l=0.5  ad=2.9   as=2.9   pd=20.58 ps=20.58 m=2  $ two units, so nb settles fast in low-power
 xmnd  nb      nb      vss     vss     sky130_fd_pr__nfet_01v8 w=5   l=0.5  ad=1.45  as=1.45  pd=10.58 ps=10.58 m=2  $ NMOS unit, 10 uA each
 xmnt  vt      nb      vss     vss     sky130_fd_pr__nfet_01v8 w=5   l=0.5  ad=1.45  as=1.45  pd=10.58 ps=10.58 m=24  $ 240 uA squarer tail
