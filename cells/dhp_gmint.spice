@@ -18,6 +18,51 @@ xm1n   mode_n   mode_q   vss      vss  sky130_fd_pr__nfet_01v8 w=0.5   l=0.15   
 xm2p   mode_on  mode_n   vdd      vdd  sky130_fd_pr__pfet_01v8 w=1     l=0.15      ad=0.29  as=0.29  pd=2.58   ps=2.58    $ minimum, static input
 xm2n   mode_on  mode_n   vss      vss  sky130_fd_pr__nfet_01v8 w=0.5   l=0.15      ad=0.145 as=0.145 pd=1.58   ps=1.58    $ minimum, static input
 
+xs1p   strobe_n strobe   vdd      vdd  sky130_fd_pr__pfet_01v8 w=1     l=0.15      ad=0.29  as=0.29  pd=2.58   ps=2.58    $ drives one small switch gate
+xs1n   strobe_n strobe   vss      vss  sky130_fd_pr__nfet_01v8 w=0.5   l=0.15      ad=0.145 as=0.145 pd=1.58   ps=1.58    $ drives one small switch gate
+
+* ----------------------------------------------------------------------------
+* Offset storage
+* ----------------------------------------------------------------------------
+* The gates are equalised while strobe is high and released when it falls,
+* at the symbol boundary, where both pulses are at their far tails. Each C_az
+* then holds its output's static level for the next window.
+xazp   in_p     gate_p   sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ 0.2 pF, top plate on the multiplier output
+xazn   in_n     gate_n   sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ matched to xazp
+xeq    gate_p   strobe_n gate_n   vdd  sky130_fd_pr__pfet_01v8 w=2     l=0.15      ad=0.58  as=0.58  pd=4.58   ps=4.58    $ 1.5 kohm, small next to the multiplier's 3 kohm
+
+* The gate bias resistors are split so that the gate end carries only the
+* parasitic of a short section. Each leg is about 0.73 Mohm, a 170 ns time
+* constant with the gate node, so the gates lose about 2% of the full-rate
+* and 7% of the low-power signal by the end of the window.
+xbp1   gate_p   bias_p1  vss      sky130_fd_pr__res_high_po w=0.35 l=40   $ short section at the gate
+xbp2   bias_p1  bias_p2  vss      sky130_fd_pr__res_high_po w=0.35 l=160  $ bulk of the leg
+xbp3   bias_p2  bias_p3  vss      sky130_fd_pr__res_high_po w=0.35 l=300  $ bulk of the leg
+xbp4   bias_p3  v_az     vss      sky130_fd_pr__res_high_po w=0.35 l=300  $ bulk of the leg
+xbn1   gate_n   bias_n1  vss      sky130_fd_pr__res_high_po w=0.35 l=40   $ matched to xbp1
+xbn2   bias_n1  bias_n2  vss      sky130_fd_pr__res_high_po w=0.35 l=160  $ matched to xbp2
+xbn3   bias_n2  bias_n3  vss      sky130_fd_pr__res_high_po w=0.35 l=300  $ matched to xbp3
+xbn4   bias_n3  v_az     vss      sky130_fd_pr__res_high_po w=0.35 l=300  $ matched to xbp4
+cw_gate_p gate_p vss 2f  $ estimated wire load
+cw_gate_n gate_n vss 2f  $ estimated wire load
+
+* ----------------------------------------------------------------------------
+* Gate bias v_az
+* ----------------------------------------------------------------------------
+* A replica of the input device at the pair's current density sits on
+* about 0.45 V, the headroom of the tail and its degeneration. The headroom
+* resistor is four times larger in low-power, where the current is 1/4, so
+* v_az follows V_GS of the pair with process, temperature and mode.
+xar    az_mirror ib_gm   vss      vss  sky130_fd_pr__nfet_01v8 w=1.5   l=1         ad=0.435 as=0.435 pd=3.58   ps=3.58    $ half of xtd, 5 uA
+xapd   az_mirror az_mirror vdd    vdd  sky130_fd_pr__pfet_01v8 w=4     l=1         ad=1.16  as=1.16  pd=8.58   ps=8.58    $ low V_SD, saturated near 1.4 V at ss
+xapm   v_az     az_mirror vdd     vdd  sky130_fd_pr__pfet_01v8 w=4     l=1         ad=1.16  as=1.16  pd=8.58   ps=8.58    $ matched to xapd
+xain   v_az     v_az     az_low   vss  sky130_fd_pr__nfet_01v8 w=2.4   l=0.5       ad=0.7   as=0.7   pd=5.2    ps=5.2     $ input device at 5/25 of its current
+xrh1   az_low   az_lp    vss      sky130_fd_pr__res_high_po w=0.35 l=99   $ 90 kohm, 0.45 V at 5 uA
+xrh2   az_lp    vss      vss      sky130_fd_pr__res_high_po w=0.35 l=298  $ 270 kohm more in low-power
+xsh    az_lp    mode_on  vss      vss  sky130_fd_pr__nfet_01v8 w=1     l=0.15      ad=0.29  as=0.29  pd=2.58   ps=2.58    $ under 1 kohm, small next to xrh1
+xcaz   v_az     vss      sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ 0.2 pF, holds v_az against the strobe edges
+cw_vaz v_az     vss 2f  $ estimated wire load
+
 * ----------------------------------------------------------------------------
 * Tail, 50 uA gated by integ
 * ----------------------------------------------------------------------------
@@ -40,9 +85,9 @@ xsn    deg_n    mode_on  tail     vss  sky130_fd_pr__nfet_01v8 w=8     l=0.15   
 * ----------------------------------------------------------------------------
 * Input pair
 * ----------------------------------------------------------------------------
-* The in_p device drains int_n, so int_p - int_n grows with in_p - in_n.
-xinp   int_n    in_p     src_p    vss  sky130_fd_pr__nfet_01v8 w=12    l=0.5       ad=3.48  as=3.48  pd=24.58  ps=24.58   $ 2.1 mV pair sigma, moderate input load
-xinn   int_p    in_n     src_n    vss  sky130_fd_pr__nfet_01v8 w=12    l=0.5       ad=3.48  as=3.48  pd=24.58  ps=24.58   $ matched to xinp
+* The gate_p device drains int_n, so int_p - int_n grows with in_p - in_n.
+xinp   int_n    gate_p   src_p    vss  sky130_fd_pr__nfet_01v8 w=12    l=0.5       ad=3.48  as=3.48  pd=24.58  ps=24.58   $ 2.1 mV pair sigma, moderate input load
+xinn   int_p    gate_n   src_n    vss  sky130_fd_pr__nfet_01v8 w=12    l=0.5       ad=3.48  as=3.48  pd=24.58  ps=24.58   $ matched to xinp
 
 * ----------------------------------------------------------------------------
 * Precharge to vpre

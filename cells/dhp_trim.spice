@@ -31,14 +31,14 @@ xb4n   sign     sign_n   vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15   
 * ----------------------------------------------------------------------------
 * Mirror and unit sources
 * ----------------------------------------------------------------------------
-* The unit is ib_trim/3 (1.55 uA full-rate), about 8 mV received-equivalent.
-* The multiplicity of xdiode is the one ratio to change when the LSB is
-* retuned.
-xdiode ib_trim  ib_trim  vdd      vdd  sky130_fd_pr__pfet_01v8 w=4     l=2    m=3  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 3 units
+* The unit is ib_trim/15 (0.31 uA full-rate), about 2.5 mV received-equivalent
+* in full-rate and 3 mV in low-power. The multiplicity of xdiode is the one
+* ratio to change when the LSB is retuned.
+xdiode ib_trim  ib_trim  vdd      vdd  sky130_fd_pr__pfet_01v8 w=4     l=2    m=15 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 15 units
 xu3    unit3    ib_trim  vdd      vdd  sky130_fd_pr__pfet_01v8 w=4     l=2    m=8  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 8 units
 xu2    unit2    ib_trim  vdd      vdd  sky130_fd_pr__pfet_01v8 w=4     l=2    m=4  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 4 units
 xu1    unit1    ib_trim  vdd      vdd  sky130_fd_pr__pfet_01v8 w=4     l=2    m=2  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 2 units
-xu0    unit0    ib_trim  vdd      vdd  sky130_fd_pr__pfet_01v8 w=4     l=2         ad=1.16   as=1.16   pd=8.58   ps=8.58   $ unit, 0.17 V overdrive, saturated at 0.25 V V_SD
+xu0    unit0    ib_trim  vdd      vdd  sky130_fd_pr__pfet_01v8 w=4     l=2         ad=1.16   as=1.16   pd=8.58   ps=8.58   $ unit, weak inversion, saturated at 0.25 V V_SD
 
 * ----------------------------------------------------------------------------
 * Magnitude switches

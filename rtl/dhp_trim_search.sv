@@ -1,16 +1,19 @@
 // ============================================================================
-// dhp_trim_search.sv     trim bench controller: flip bisection and SAR
+// dhp_trim_search.sv     trim bench controller: flip bisection and code search
 // ============================================================================
 
 `timescale 1ps / 1ps
 
 module dhp_trim_search #(
-  parameter int WARMUP     = 4,    // symbols ignored after reset
-  parameter int RAW_STEPS  = 9,    // +-128 mV in 0.5 mV units
-  parameter int FLIP_STEPS = 5,    // +-16 mV
-  parameter int LSB_STEPS  = 4,    // +-8 mV around the expected next flip
-  parameter int SETTLE     = 1,    // low-power symbols skipped after the change
-  parameter int LSB        = 16    // expected step, 0.5 mV units
+  parameter int WARMUP      = 4,    // full-rate symbols ignored after reset
+  parameter int RAW_RANGE   = 128,  // +-64 mV, 0.5 mV units
+  parameter int RAW_STEPS   = 7,    // down to 1 mV
+  parameter int FLIP_RANGE  = 32,   // +-16 mV
+  parameter int FLIP_STEPS  = 5,    // down to 1 mV
+  parameter int SETTLE_LP   = 1,    // low-power symbols skipped after the change
+  parameter int SETTLE_FR   = 3,    // full-rate symbols skipped after the change back
+  parameter int LSB_FR      = 5,    // expected full-rate step, 0.5 mV units
+  parameter int LSB_LP      = 6     // expected low-power step, 0.5 mV units
 ) (
   input  logic              clk,
   input  logic              rst_n,
@@ -23,98 +26,163 @@ module dhp_trim_search #(
 );
 
   typedef enum logic [3:0] {
-    WARM, RAW, SIGN, MAGNITUDE, FLIP, LSB_STEP, SWITCH, SETTLING, DONE
+    WARM, RAW, SIGN, MAGNITUDE, NEAR_FR, TO_LP, SETTLE_TO_LP, NEAR_LP,
+    FINAL_LP, TO_FR, SETTLE_TO_FR, FINAL_FR, DONE
   } state_t;
 
   state_t            state;
-  logic              strobe_seen;
-  logic              symbol_end;
+  logic        [1:0] strobe_cycles;
+  logic              boundary;
+  logic              last_strobe;
   logic [4:0]        count;
   logic signed [9:0] low;
   logic signed [9:0] high;
-  logic signed [9:0] flip_found;
   logic              sign;
   logic        [3:0] magnitude;
   logic        [3:0] probe_bit;
   logic              first_dec;
-  logic              low_power;
   logic signed [5:0] code;
-  logic signed [5:0] lsb_code;
+  logic signed [5:0] near_code;
+  logic signed [5:0] final_code;
+  real               near_fr;          // mV
+  real               near_lp;
+  real               final_lp;
+  logic              near_valid;
+  logic              final_lp_valid;
 
+  // Bisection helpers, in 0.5 mV units
   function automatic logic signed [9:0] middle(logic signed [9:0] a, logic signed [9:0] b);
     logic signed [10:0] sum;
     sum = 11'(a) + 11'(b);
     return 10'(sum >>> 1);
   endfunction
 
-  function automatic logic [4:0] encode(logic signed [5:0] value);
-    return value < 0 ? {1'b1, 4'(-value)} : {1'b0, 4'(value)};
-  endfunction
-
-  // A code one step up moves the flip down by about one LSB.
-  function automatic logic signed [9:0] next_flip(logic signed [9:0] flip, logic signed [5:0] from);
-    return (from == 6'sd15) ? flip + 10'(LSB) : flip - 10'(LSB);
-  endfunction
-
   function automatic real millivolts(logic signed [9:0] a, logic signed [9:0] b);
     return 0.25 * (real'(a) + real'(b));
   endfunction
 
+  function automatic logic [4:0] encode(logic signed [5:0] value);
+    return value < 0 ? {1'b1, 4'(-value)} : {1'b0, 4'(value)};
+  endfunction
+
+  // Larger predicted flip of the two modes at a code, from the flips at the
+  // full-rate code and the expected step of each mode
+  function automatic real worst_flip(logic signed [5:0] candidate, logic signed [5:0] from,
+                                     real flip_fr, real flip_lp);
+    real fr;
+    real lp;
+    fr = flip_fr - real'(candidate - from) * 0.5 * real'(LSB_FR);
+    lp = flip_lp - real'(candidate - from) * 0.5 * real'(LSB_LP);
+    if (fr < 0.0) fr = -fr;
+    if (lp < 0.0) lp = -lp;
+    return fr > lp ? fr : lp;
+  endfunction
+
+  function automatic logic signed [5:0] best_code(logic signed [5:0] from,
+                                                  real flip_fr, real flip_lp);
+    logic signed [5:0] best;
+    best = from;
+    for (int k = -15; k <= 15; k++) begin
+      if (worst_flip(6'(k), from, flip_fr, flip_lp) < worst_flip(best, from, flip_fr, flip_lp))
+        best = 6'(k);
+    end
+    return best;
+  endfunction
+
   assign code = sign ? -$signed({2'b00, magnitude}) : $signed({2'b00, magnitude});
 
-  // The decision of a symbol is read half a clock after its strobe phase
-  // ends, early in the next reset phase, so the new amplitude is set while
-  // the pulse is still at its tail.
-  always_ff @(negedge clk or negedge rst_n) begin
-    if (!rst_n) strobe_seen <= 1'b0;
-    else        strobe_seen <= strobe;
+  // The symbol ends on the clock edge that closes its last strobe cycle.
+  // The decision is read and the next amplitude set on that edge, so that
+  // each change falls at the boundary, where both pulses are at their far
+  // tails and the integrator's input capacitors are being released.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)      strobe_cycles <= '0;
+    else if (strobe) strobe_cycles <= strobe_cycles + 2'd1;
+    else             strobe_cycles <= '0;
   end
-  assign symbol_end = strobe_seen && !strobe;
+  assign last_strobe = mode_q ? 1'b1 : (strobe_cycles == 2'd3);
+  assign boundary    = strobe && last_strobe;
 
-  // Bisection: a decision of 1 means the flip lies below the amplitude.
+  // A decision of 1 means the flip lies below the amplitude.
   task automatic bisect_step();
     if (dec) high <= amplitude;
     else     low  <= amplitude;
   endtask
 
-  always_ff @(negedge clk or negedge rst_n) begin
+  function automatic logic signed [9:0] next_amplitude(logic signed [9:0] lo, logic signed [9:0] hi,
+                                                       logic signed [9:0] at, logic d);
+    return d ? middle(lo, at) : middle(at, hi);
+  endfunction
+
+  // A search whose last interval still touches a bound of its range has
+  // found no flip.
+  function automatic logic in_range(logic signed [9:0] lo, logic signed [9:0] hi,
+                                  logic signed [9:0] at, logic d, int range);
+    logic signed [9:0] final_low;
+    logic signed [9:0] final_high;
+    final_low  = d ? lo : at;
+    final_high = d ? at : hi;
+    return final_low != -10'(range) && final_high != 10'(range);
+  endfunction
+
+  function automatic real found(logic signed [9:0] lo, logic signed [9:0] hi,
+                                logic signed [9:0] at, logic d);
+    return d ? millivolts(lo, at) : millivolts(at, hi);
+  endfunction
+
+  task automatic start_search(int range);
+    count     <= '0;
+    low       <= -10'(range);
+    high      <= 10'(range);
+    amplitude <= '0;
+  endtask
+
+  always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      state     <= WARM;
-      count     <= '0;
-      low       <= -10'sd256;
-      high      <= 10'sd256;
-      amplitude <= '0;
-      trim      <= '0;
-      mode      <= 1'b1;
-      sign      <= 1'b0;
-      magnitude <= '0;
-      probe_bit <= '0;
-      first_dec <= 1'b0;
-      low_power <= 1'b0;
-      flip_found   <= '0;
-      lsb_code  <= '0;
-    end else if (symbol_end) begin
+      state          <= WARM;
+      count          <= '0;
+      low            <= '0;
+      high           <= '0;
+      amplitude      <= '0;
+      trim           <= '0;
+      mode           <= 1'b1;
+      sign           <= 1'b0;
+      magnitude      <= '0;
+      probe_bit      <= '0;
+      first_dec      <= 1'b0;
+      near_code      <= '0;
+      final_code     <= '0;
+      near_fr        <= 0.0;
+      near_lp        <= 0.0;
+      near_valid     <= 1'b0;
+      final_lp       <= 0.0;
+      final_lp_valid <= 1'b0;
+    end else if (boundary) begin
       count <= count + 5'd1;
       case (state)
         WARM: if (count == 5'(WARMUP - 1)) begin
-          state     <= RAW;
-          count     <= '0;
-          amplitude <= '0;
+          state <= RAW;
+          start_search(RAW_RANGE);
         end
 
+        // Full-rate flip at code 0
         RAW: begin
           bisect_step();
           if (count == 5'(RAW_STEPS - 1)) begin
-            $display("raw_flip_mv = %.2f", millivolts(dec ? low : amplitude, dec ? amplitude : high));
+            if (in_range(low, high, amplitude, dec, RAW_RANGE))
+              $display("raw_flip_mv = %.2f", found(low, high, amplitude, dec));
+            else
+              $display("raw_flip: out of range");
             state     <= SIGN;
             amplitude <= '0;
           end else begin
-            amplitude <= dec ? middle(low, amplitude) : middle(amplitude, high);
+            amplitude <= next_amplitude(low, high, amplitude, dec);
           end
         end
 
-        // At zero amplitude, a decision of 1 needs a negative code. The
-        // magnitude is then searched half an LSB off zero, on the far side,
+        // Full-rate code nearest a zero flip, by successive approximation.
+        // At zero amplitude a decision of 1 needs a negative code. The
+        // magnitude is then searched half a step off zero, on the far side,
         // so that the code kept leaves the flip nearest zero.
         SIGN: begin
           first_dec <= dec;
@@ -122,7 +190,7 @@ module dhp_trim_search #(
           magnitude <= 4'b1000;
           probe_bit <= 4'b1000;
           trim      <= {dec, 4'b1000};
-          amplitude <= dec ? 10'(LSB / 2) : -10'(LSB / 2);
+          amplitude <= dec ? 10'(LSB_FR / 2) : -10'(LSB_FR / 2);
           state     <= MAGNITUDE;
         end
 
@@ -132,11 +200,9 @@ module dhp_trim_search #(
           if (probe_bit == 4'b0001) begin
             magnitude <= kept;
             trim      <= {sign, kept};
-            state     <= FLIP;
-            count     <= '0;
-            low       <= -10'sd32;
-            high      <= 10'sd32;
-            amplitude <= '0;
+            near_code <= sign ? -$signed({2'b00, kept}) : $signed({2'b00, kept});
+            state     <= NEAR_FR;
+            start_search(FLIP_RANGE);
           end else begin
             magnitude <= kept | (probe_bit >> 1);
             probe_bit <= probe_bit >> 1;
@@ -144,67 +210,111 @@ module dhp_trim_search #(
           end
         end
 
-        FLIP: begin
+        // Full-rate flip at that code
+        NEAR_FR: begin
           bisect_step();
           if (count == 5'(FLIP_STEPS - 1)) begin
-            logic signed [9:0] flip;
-            real               found;
-            flip  = dec ? middle(low, amplitude) : middle(amplitude, high);
-            found = millivolts(dec ? low : amplitude, dec ? amplitude : high);
-            if (low_power) begin
-              $display("lp_flip_mv = %.2f", found);
-            end else begin
-              $display("code = %0d", code);
-              $display("fr_flip_mv = %.2f", found);
-            end
-            $display("flip_mv = %.2f", found);
-            flip_found <= flip;
-            lsb_code   <= (code == 6'sd15) ? code - 6'sd1 : code + 6'sd1;
-            trim       <= encode((code == 6'sd15) ? code - 6'sd1 : code + 6'sd1);
-            state      <= LSB_STEP;
-            count      <= '0;
-            low        <= next_flip(flip, code) - 10'sd16;
-            high       <= next_flip(flip, code) + 10'sd16;
-            amplitude  <= next_flip(flip, code);
-          end else begin
-            amplitude <= dec ? middle(low, amplitude) : middle(amplitude, high);
-          end
-        end
-
-        LSB_STEP: begin
-          bisect_step();
-          if (count == 5'(LSB_STEPS - 1)) begin
-            real step;
-            step = (0.5 * real'(flip_found)
-                    - millivolts(dec ? low : amplitude, dec ? amplitude : high))
-                   / real'(lsb_code - code);
-            if (low_power) $display("lp_lsb_mv = %.2f", step);
-            else           $display("fr_lsb_mv = %.2f", step);
-            trim      <= encode(code);
+            near_fr    <= found(low, high, amplitude, dec);
+            near_valid <= in_range(low, high, amplitude, dec, FLIP_RANGE);
+            $display("near_code = %0d", near_code);
+            if (in_range(low, high, amplitude, dec, FLIP_RANGE))
+              $display("fr_near_flip_mv = %.2f", found(low, high, amplitude, dec));
+            else
+              $display("fr_near_flip: out of range");
             amplitude <= '0;
-            if (low_power) begin
-              state <= DONE;
-            end else begin
-              mode  <= 1'b0;
-              state <= SWITCH;
-            end
+            mode      <= 1'b0;
+            state     <= TO_LP;
           end else begin
-            amplitude <= dec ? middle(low, amplitude) : middle(amplitude, high);
+            amplitude <= next_amplitude(low, high, amplitude, dec);
           end
         end
 
-        SWITCH: if (!mode_q) begin
-          state <= SETTLING;
+        TO_LP: if (!mode_q) begin
+          state <= SETTLE_TO_LP;
           count <= '0;
         end
 
-        SETTLING: if (count == 5'(SETTLE - 1)) begin
-          state     <= FLIP;
-          low_power <= 1'b1;
-          count     <= '0;
-          low       <= -10'sd32;
-          high      <= 10'sd32;
-          amplitude <= '0;
+        SETTLE_TO_LP: if (count == 5'(SETTLE_LP - 1)) begin
+          state <= NEAR_LP;
+          start_search(FLIP_RANGE);
+        end
+
+        // Low-power flip at the full-rate code, then the one code of both
+        // modes
+        NEAR_LP: begin
+          bisect_step();
+          if (count == 5'(FLIP_STEPS - 1)) begin
+            logic signed [5:0] chosen;
+            real               flip;
+            flip   = found(low, high, amplitude, dec);
+            chosen = (near_valid && in_range(low, high, amplitude, dec, FLIP_RANGE))
+                     ? best_code(near_code, near_fr, flip) : near_code;
+            near_lp <= flip;
+            if (in_range(low, high, amplitude, dec, FLIP_RANGE))
+              $display("lp_near_flip_mv = %.2f", flip);
+            else
+              $display("lp_near_flip: out of range");
+            $display("code = %0d", chosen);
+            final_code <= chosen;
+            trim       <= encode(chosen);
+            state      <= FINAL_LP;
+            start_search(FLIP_RANGE);
+          end else begin
+            amplitude <= next_amplitude(low, high, amplitude, dec);
+          end
+        end
+
+        FINAL_LP: begin
+          bisect_step();
+          if (count == 5'(FLIP_STEPS - 1)) begin
+            final_lp       <= found(low, high, amplitude, dec);
+            final_lp_valid <= in_range(low, high, amplitude, dec, FLIP_RANGE);
+            if (in_range(low, high, amplitude, dec, FLIP_RANGE)) begin
+              $display("lp_flip_mv = %.2f", found(low, high, amplitude, dec));
+              $display("flip_mv = %.2f", found(low, high, amplitude, dec));
+            end else begin
+              $display("lp_flip: out of range");
+            end
+            amplitude <= '0;
+            mode      <= 1'b1;
+            state     <= TO_FR;
+          end else begin
+            amplitude <= next_amplitude(low, high, amplitude, dec);
+          end
+        end
+
+        TO_FR: if (mode_q) begin
+          state <= SETTLE_TO_FR;
+          count <= '0;
+        end
+
+        SETTLE_TO_FR: if (count == 5'(SETTLE_FR - 1)) begin
+          state <= FINAL_FR;
+          start_search(FLIP_RANGE);
+        end
+
+        FINAL_FR: begin
+          bisect_step();
+          if (count == 5'(FLIP_STEPS - 1)) begin
+            real flip;
+            flip = found(low, high, amplitude, dec);
+            if (in_range(low, high, amplitude, dec, FLIP_RANGE)) begin
+              $display("fr_flip_mv = %.2f", flip);
+              $display("flip_mv = %.2f", flip);
+              // steps measured between the two codes, when they differ
+              if (final_code != near_code && near_valid) begin
+                $display("fr_lsb_mv = %.2f", (near_fr - flip) / real'(final_code - near_code));
+                if (final_lp_valid)
+                  $display("lp_lsb_mv = %.2f", (near_lp - final_lp) / real'(final_code - near_code));
+              end
+            end else begin
+              $display("fr_flip: out of range");
+            end
+            amplitude <= '0;
+            state     <= DONE;
+          end else begin
+            amplitude <= next_amplitude(low, high, amplitude, dec);
+          end
         end
 
         default: ;

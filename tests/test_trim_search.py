@@ -10,7 +10,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "tests" / "cases" / "trim_search_ideal.sp"
-STOP_NS = 740
+STOP_NS = 900
 
 
 def search(tmp_path, **params):
@@ -26,7 +26,12 @@ def search(tmp_path, **params):
     figures = {}
     for name, value in re.findall(r"^(\w+) = (-?[\d.]+)$", run.stdout, re.M):
         figures.setdefault(name, []).append(float(value))
+    figures["out_of_range"] = re.findall(r"^(\w+): out of range$", run.stdout, re.M)
     return figures
+
+
+def worst(offset_fr, offset_lp, lsb_fr, lsb_lp, code):
+    return max(abs(offset_fr - code * lsb_fr), abs(offset_lp - code * lsb_lp))
 
 
 @pytest.fixture(scope="module")
@@ -36,37 +41,98 @@ def cosim_built():
             pytest.fail(f"build/cosim/{name} is missing: run make cosim")
 
 
-def test_known_offset_and_lsb(tmp_path, cosim_built):
-    result = search(tmp_path, offset_fr="23.3m", offset_lp="23.3m", lsb_fr="7m", lsb_lp="6m")
-    assert result["raw_flip_mv"][0] == pytest.approx(23.3, abs=0.5)
-    assert result["code"] == [3.0]
-    assert result["fr_flip_mv"][0] == pytest.approx(23.3 - 21.0, abs=0.6)
-    assert result["lp_flip_mv"][0] == pytest.approx(23.3 - 18.0, abs=0.6)
-    assert result["flip_mv"] == [result["fr_flip_mv"][0], result["lp_flip_mv"][0]]
-    assert result["fr_lsb_mv"][0] == pytest.approx(7.0, abs=0.8)
-    assert result["lp_lsb_mv"][0] == pytest.approx(6.0, abs=0.8)
+# ----------------------------------------------------------------------------
+# Known flips and steps
+# ----------------------------------------------------------------------------
+def test_known_offset_and_steps(tmp_path, cosim_built):
+    result = search(tmp_path, offset_fr="23.3m", offset_lp="23.3m", lsb_fr="2.5m", lsb_lp="3m")
+    assert result["raw_flip_mv"] == [pytest.approx(23.3, abs=0.6)]
+    assert result["near_code"] == [9.0]
+    assert result["fr_near_flip_mv"] == [pytest.approx(0.8, abs=0.6)]
+    assert result["lp_near_flip_mv"] == [pytest.approx(-3.7, abs=0.6)]
+    # code 8 gives 3.3 and -0.7 mV, code 9 gives 0.8 and -3.7 mV
+    assert result["code"] == [8.0]
+    assert result["lp_flip_mv"] == [pytest.approx(-0.7, abs=0.6)]
+    assert result["fr_flip_mv"] == [pytest.approx(3.3, abs=0.6)]
+    assert result["flip_mv"] == [result["lp_flip_mv"][0], result["fr_flip_mv"][0]]
+    assert result["fr_lsb_mv"] == [pytest.approx(2.5, abs=1.1)]
+    assert result["lp_lsb_mv"] == [pytest.approx(3.0, abs=1.1)]
+    assert result["out_of_range"] == []
 
 
 def test_negative_offset_takes_a_negative_code(tmp_path, cosim_built):
-    result = search(tmp_path, offset_fr="-40m", offset_lp="-40m")
-    assert result["raw_flip_mv"][0] == pytest.approx(-40.0, abs=0.5)
-    assert result["code"] == [-6.0]
-    assert result["fr_flip_mv"][0] == pytest.approx(2.0, abs=0.6)
+    result = search(tmp_path, offset_fr="-20m", offset_lp="-20m", lsb_fr="2.5m", lsb_lp="2.5m")
+    assert result["raw_flip_mv"] == [pytest.approx(-20.0, abs=0.6)]
+    assert result["near_code"] == [-8.0]
+    assert result["code"] == [-8.0]
+    assert result["fr_flip_mv"] == [pytest.approx(0.0, abs=0.6)]
 
 
 def test_nearest_code_is_kept_on_either_side(tmp_path, cosim_built):
-    # 4.6 LSB rounds up; 4.4 LSB rounds down
-    assert search(tmp_path, offset_fr="32.2m", offset_lp="32.2m")["code"] == [5.0]
-    assert search(tmp_path, offset_fr="30.8m", offset_lp="30.8m")["code"] == [4.0]
+    # 4.6 steps rounds up, 4.4 steps rounds down
+    up = search(tmp_path, offset_fr="11.5m", offset_lp="11.5m", lsb_fr="2.5m", lsb_lp="2.5m")
+    down = search(tmp_path, offset_fr="11.0m", offset_lp="11.0m", lsb_fr="2.5m", lsb_lp="2.5m")
+    assert up["near_code"] == [5.0]
+    assert down["near_code"] == [4.0]
 
 
-def test_out_of_range_offset_reports_the_bound(tmp_path, cosim_built):
-    result = search(tmp_path, offset_fr="150m", offset_lp="150m")
-    assert result["code"] == [15.0]
-    assert result["raw_flip_mv"][0] > 127.0
-    assert result["fr_flip_mv"][0] > 15.0
+# ----------------------------------------------------------------------------
+# One code for both modes
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("offset_fr, offset_lp", [(10.3, 17.3), (17.3, 10.3)])
+def test_code_minimises_the_larger_flip(tmp_path, cosim_built, offset_fr, offset_lp):
+    result = search(tmp_path, offset_fr=f"{offset_fr}m", offset_lp=f"{offset_lp}m",
+                    lsb_fr="2.5m", lsb_lp="3m")
+    best = min(range(-15, 16), key=lambda code: worst(offset_fr, offset_lp, 2.5, 3.0, code))
+    assert result["code"] == [float(best)]
+    assert result["code"] != result["near_code"]
+    assert max(abs(v) for v in result["flip_mv"]) == pytest.approx(
+        worst(offset_fr, offset_lp, 2.5, 3.0, best), abs=0.6)
+
+
+# ----------------------------------------------------------------------------
+# Range edges
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("sign", [1, -1])
+def test_raw_flip_at_the_range_edge_gives_no_figure(tmp_path, cosim_built, sign):
+    result = search(tmp_path, offset_fr=f"{sign * 64.2}m", offset_lp=f"{sign * 64.2}m",
+                    lsb_fr="2.5m", lsb_lp="2.5m")
+    assert "raw_flip_mv" not in result
+    assert "raw_flip" in result["out_of_range"]
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_raw_flip_just_inside_the_range_is_reported(tmp_path, cosim_built, sign):
+    result = search(tmp_path, offset_fr=f"{sign * 62.3}m", offset_lp=f"{sign * 62.3}m",
+                    lsb_fr="2.5m", lsb_lp="2.5m")
+    assert result["raw_flip_mv"] == [pytest.approx(sign * 62.3, abs=0.6)]
+    assert "raw_flip" not in result["out_of_range"]
+
+
+def test_low_power_flip_beyond_its_range_gives_no_figure(tmp_path, cosim_built):
+    # the full-rate code leaves 17.3 mV in low-power, beyond the +-16 mV range
+    result = search(tmp_path, offset_fr="0.3m", offset_lp="17.3m", lsb_fr="2.5m", lsb_lp="3m")
+    assert "lp_near_flip_mv" not in result
+    assert "lp_near_flip" in result["out_of_range"]
+    assert result["code"] == result["near_code"]
+    assert "lp_flip_mv" not in result
+    assert result["flip_mv"] == result["fr_flip_mv"]
+
+
+def test_low_power_flip_just_inside_its_range_is_reported(tmp_path, cosim_built):
+    result = search(tmp_path, offset_fr="0.3m", offset_lp="14.6m", lsb_fr="2.5m", lsb_lp="3m")
+    assert result["lp_near_flip_mv"] == [pytest.approx(14.6, abs=0.6)]
+    assert result["out_of_range"] == []
+
+
+def test_offset_beyond_the_trim_range_gives_no_trimmed_flip(tmp_path, cosim_built):
+    result = search(tmp_path, offset_fr="60m", offset_lp="60m", lsb_fr="2.5m", lsb_lp="2.5m")
+    assert result["near_code"] == [15.0]
+    assert "flip_mv" not in result
+    assert {"fr_near_flip", "lp_flip", "fr_flip"} <= set(result["out_of_range"])
 
 
 def test_inverted_channel_is_not_reported_as_trimmed(tmp_path, cosim_built):
-    result = search(tmp_path, offset_fr="23.3m", offset_lp="23.3m", polarity=-1)
-    assert abs(result["raw_flip_mv"][0] - 23.3) > 5.0
+    result = search(tmp_path, offset_fr="23.3m", offset_lp="23.3m", lsb_fr="2.5m", lsb_lp="2.5m",
+                    polarity=-1)
+    assert all(abs(value - 23.3) > 5.0 for value in result.get("raw_flip_mv", []))

@@ -218,9 +218,10 @@ def bits_text(symbols):
 # Symbol plans of the benches
 PLANS = {
     "channel": [("fr", 4, "warmup"), ("fr", 32, "fr"), ("lp", 10, "lp"), ("fr", 4, "return")],
-    # dhp_trim_search: 4 warm-up, 23 search and 1 switching full-rate
-    # symbols, then 2 settling and 9 search low-power symbols
-    "trim": [("fr", 28, "search"), ("lp", 11, "search")],
+    # dhp_trim_search: 4 warm-up, 17 search and 1 switching full-rate
+    # symbols, 2 settling, 10 search and 1 switching low-power symbols, then
+    # 3 settling and 5 search full-rate symbols
+    "trim": [("fr", 22, "search"), ("lp", 13, "search"), ("fr", 8, "search")],
     "power": [("fr", 8, "warmup"), ("fr", 4, "fr"), ("lp", 2, "settle"), ("lp", 2, "lp")],
 }
 CONTROLLED = {"trim"}
