@@ -169,10 +169,13 @@ module dhp_trim_search #(
         RAW: begin
           bisect_step();
           if (count == 5'(RAW_STEPS - 1)) begin
-            if (in_range(low, high, amplitude, dec, RAW_RANGE))
+            if (in_range(low, high, amplitude, dec, RAW_RANGE)) begin
               $display("raw_flip_mv = %.2f", found(low, high, amplitude, dec));
-            else
+              $display("raw_out_of_range = 0");
+            end else begin
               $display("raw_flip: out of range");
+              $display("raw_out_of_range = 1");
+            end
             state     <= SIGN;
             amplitude <= '0;
           end else begin

@@ -99,6 +99,7 @@ def test_raw_flip_at_the_range_edge_gives_no_figure(tmp_path, cosim_built, sign)
                     lsb_fr="2.5m", lsb_lp="2.5m")
     assert "raw_flip_mv" not in result
     assert "raw_flip" in result["out_of_range"]
+    assert result["raw_out_of_range"] == [1.0]
 
 
 @pytest.mark.parametrize("sign", [1, -1])
@@ -107,6 +108,7 @@ def test_raw_flip_just_inside_the_range_is_reported(tmp_path, cosim_built, sign)
                     lsb_fr="2.5m", lsb_lp="2.5m")
     assert result["raw_flip_mv"] == [pytest.approx(sign * 62.3, abs=0.6)]
     assert "raw_flip" not in result["out_of_range"]
+    assert result["raw_out_of_range"] == [0.0]
 
 
 def test_low_power_flip_beyond_its_range_gives_no_figure(tmp_path, cosim_built):
