@@ -13,8 +13,9 @@ vdd vdd 0 {vdd}
 * ----------------------------------------------------------------------------
 * Sequencer and search controller in d_cosim
 * ----------------------------------------------------------------------------
-* The controller prints raw_flip_mv, code, flip_mv in each mode, and the LSB
-* in each mode from a second bisection at the next code.
+* The controller prints raw_flip_mv, the one code of both modes, and flip_mv
+* in each mode at that code. A search that ends at the edge of its range
+* prints "NAME: out of range" and no figure.
 .model trim_search_ctl d_cosim simulation="$ROOT/build/cosim/dhp_trim_search_cosim.so"
 + delay=10p
 xsearch clk rst_n dec rst_int integ strobe mode_q amp t4 t3 t2 t1 t0 trim_search

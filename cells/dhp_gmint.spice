@@ -57,8 +57,8 @@ xar    az_mirror ib_gm   vss      vss  sky130_fd_pr__nfet_01v8 w=1.5   l=1      
 xapd   az_mirror az_mirror vdd    vdd  sky130_fd_pr__pfet_01v8 w=4     l=1         ad=1.16  as=1.16  pd=8.58   ps=8.58    $ low V_SD, saturated near 1.4 V at ss
 xapm   v_az     az_mirror vdd     vdd  sky130_fd_pr__pfet_01v8 w=4     l=1         ad=1.16  as=1.16  pd=8.58   ps=8.58    $ matched to xapd
 xain   v_az     v_az     az_low   vss  sky130_fd_pr__nfet_01v8 w=2.4   l=0.5       ad=0.7   as=0.7   pd=5.2    ps=5.2     $ input device at 5/25 of its current
-xrh1   az_low   az_lp    vss      sky130_fd_pr__res_high_po w=0.35 l=99   $ 90 kohm, 0.45 V at 5 uA
-xrh2   az_lp    vss      vss      sky130_fd_pr__res_high_po w=0.35 l=298  $ 270 kohm more in low-power
+xrh1   az_low   az_lp    vss      sky130_fd_pr__res_high_po w=0.35 l=112  $ 100 kohm, 0.5 V at 5 uA
+xrh2   az_lp    vss      vss      sky130_fd_pr__res_high_po w=0.35 l=336  $ 300 kohm more in low-power
 xsh    az_lp    mode_on  vss      vss  sky130_fd_pr__nfet_01v8 w=1     l=0.15      ad=0.29  as=0.29  pd=2.58   ps=2.58    $ under 1 kohm, small next to xrh1
 xcaz   v_az     vss      sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ 0.2 pF, holds v_az against the strobe edges
 cw_vaz v_az     vss 2f  $ estimated wire load
