@@ -10,8 +10,10 @@ module dhp_trim_search #(
   parameter int RAW_STEPS   = 7,    // down to 1 mV
   parameter int FLIP_RANGE  = 32,   // +-16 mV
   parameter int FLIP_STEPS  = 5,    // down to 1 mV
-  parameter int SETTLE_LP   = 1,    // low-power symbols skipped after the change
-  parameter int SETTLE_FR   = 3,    // full-rate symbols skipped after the change back
+  // Symbols skipped after each mode change, besides the first symbol of
+  // the new mode
+  parameter int SETTLE_LP   = 1,
+  parameter int SETTLE_FR   = 3,
   parameter int LSB_FR      = 5,    // expected full-rate step, 0.5 mV units
   parameter int LSB_LP      = 6     // expected low-power step, 0.5 mV units
 ) (

@@ -8,13 +8,19 @@ from pathlib import Path
 
 import pytest
 
+import stimulus
+
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "tests" / "cases" / "trim_search_ideal.sp"
-STOP_NS = 900
+
+# The ideal run stops where the trim bench stops, so a search that
+# outlasts the bench's symbol plan loses its last figures here too.
+TRIM_PLAN = stimulus.plan(stimulus.PLANS["trim"])
+STOP_NS = TRIM_PLAN[-1].end_ns + 1.0
 
 
 def search(tmp_path, **params):
-    text = DECK.read_text().replace("@ROOT@", str(ROOT)).replace("@STOP@", f"{STOP_NS}n")
+    text = DECK.read_text().replace("@ROOT@", str(ROOT)).replace("@STOP@", f"{STOP_NS:.1f}n")
     overrides = " ".join(f"{name}={value}" for name, value in params.items())
     if overrides:
         text = text.replace(".tran", f".param {overrides}\n.tran", 1)

@@ -220,8 +220,8 @@ PLANS = {
     "channel": [("fr", 4, "warmup"), ("fr", 32, "fr"), ("lp", 10, "lp"), ("fr", 4, "return")],
     # dhp_trim_search: 4 warm-up, 17 search and 1 switching full-rate
     # symbols, 2 settling, 10 search and 1 switching low-power symbols, then
-    # 3 settling and 5 search full-rate symbols
-    "trim": [("fr", 22, "search"), ("lp", 13, "search"), ("fr", 8, "search")],
+    # 4 settling and 5 search full-rate symbols
+    "trim": [("fr", 22, "search"), ("lp", 13, "search"), ("fr", 9, "search")],
     "power": [("fr", 8, "warmup"), ("fr", 4, "fr"), ("lp", 2, "settle"), ("lp", 2, "lp")],
 }
 CONTROLLED = {"trim"}
