@@ -139,6 +139,218 @@ the squarers to stay in strong inversion in low-power, which moves V_Z and
 the full-rate operating point, and has not been made yet. Run: trim and
 channel benches at tt, schematic.
 
+3.6 Offset storage at the Gm input
+----------------------------------
+
+The multiplier outputs drive the Gm pair through series capacitors C_az.
+While strobe is high a PMOS switch shorts the two gates, and it opens when
+strobe falls, at the symbol boundary, where the template is 0.26% of its
+peak. Each C_az then holds the static level of its output, offset
+included, and the pair sees only the change since the boundary. A local
+inverter drives the switch from strobe. The gates take their common level
+from v_az through a high-value res_high_po leg each, so the outputs carry
+no common-mode load while the switch is closed and the AC benches have an
+operating point with strobe low. v_az comes from a replica of the input
+device at the pair's current density, fed by a mirror of ib_gm, standing on
+a headroom resistor that is four times larger in low-power. The parts are
+listed below.
+
+========================  =====================================================
+Part                      Value
+========================  =====================================================
+C_az (xazp, xazn)         cap_mim_m3_1 10 x 10 um, 0.20 pF
+Equaliser (xeq)           pfet_01v8 2/0.15 um, gate from a 1/0.5 um inverter
+Gate bias leg             res_high_po 0.35 um wide, 40 + 160 + 300 + 300 um,
+                          0.73 Mohm, 170 ns with the gate node
+Replica (xain)            nfet_01v8 2.4/0.5 um at 5 uA (1/4 in low-power)
+Headroom (xrh1, xrh2)     100 kohm, 300 kohm more in low-power
+Added supply current      10 uA full-rate, 2.5 uA low-power
+========================  =====================================================
+
+The block figures follow. v_az was read with dhp_bias supplying ib_gm,
+and the other rows with an ideal 10 uA (2.5 uA) ib_gm, the multiplier side
+driven through 3 kohm (runs: dhp_gmint block decks at tt, ss and ff,
+schematic, no mismatch). The gain is C_az/(C_az + C_gate + C_par) read as
+the gate-to-input ratio, and the load is the differential input
+capacitance of each input, against 20.3 fF for the direct gate of the first
+cut at tt.
+
+=======================================  ========  ========  ========
+Quantity                                 tt        ss        ff
+=======================================  ========  ========  ========
+v_az, full-rate (V)                      1.30      1.19      1.43
+v_az, low-power (V)                      1.25      1.13      1.40
+Gain at 10 MHz, full-rate                0.829     0.843     0.814
+Gain at 510 MHz, full-rate               0.856     0.872     0.837
+Gain at 510 MHz, low-power               0.879     0.892     0.862
+Load added per output, 510 MHz (fF)      9.5       9.5       9.0
+Gate step left after 2 ns (of 17.8 mV)   0.95 mV   1.53 mV   0.57 mV
+=======================================  ========  ========  ========
+
+In the channel at tt with 20 mV symbols, the gates differ by 0.25 mV when
+strobe rises and by 0.07 mV when it falls in full-rate (1.05 and 0.004 mV
+in low-power), within the 0.2 mV of the plan. The bandwidth bench with the
+new load reads 755, 618 and 866 MHz in full-rate at tt, ss and ff, against
+786 and 655 MHz at tt and ss before. The channel bench decides every symbol
+at tt, ss and ff (channel.errors and channel.fr_errors are 0).
+
+Four failures were met on the way.
+
+* With a diode as the headroom element v_az came out at 1.43 to 1.60 V, and
+  at ss the PMOS feeding the replica had under 0.15 V across it. A diode
+  cannot sit below its threshold, so the headroom is a resistor, switched
+  with the mode so that its drop stays near 0.5 V. Run: dhp_gmint block
+  deck at tt, ss and ff, schematic.
+* With the current of dhp_bias instead of an ideal 10 uA, v_az at ss
+  low-power was 1.08 V, under its 1.1 V floor. The headroom resistor was
+  raised by 12%. Run: dhp_bias with dhp_gmint at tt, ss and ff, schematic.
+* A 0.29 pF C_az with the 2 um switch left 2.1 mV of an 18 mV gate step
+  after a 2 ns strobe (12%, time constant about 1 ns), because the switch
+  charges C_az through the 3 kohm of the multiplier output. C_az is now
+  0.2 pF, which still keeps the gain above 0.8. Run: dhp_gmint block deck
+  at tt, ss and ff, schematic.
+* The input load grew by 9.5 fF an output, not the 4 fF of the plan. The
+  gate side of C_az carries about 35 fF (gate, switch, wiring and the
+  distributed capacitance of the bias leg, 2.2 fF of it at 510 MHz), and
+  the input sees it through C_az. Shortening the leg does not help,
+  because the signal only reaches the first 50 to 150 um of the poly.
+  Run: dhp_gmint block deck at tt, schematic.
+
+Note that the gate common level follows each mode change. The multiplier
+outputs move by about 0.15 V in common mode, C_az passes this on to the
+gates, and the legs return them to v_az with the 170 ns time constant, so
+the gates sit about 0.13 V off v_az for the first symbols after a change.
+The channel bench decides every symbol through both changes at tt.
+
+3.7 Residues after offset storage
+---------------------------------
+
+Each residue group was separated by running the channel with mismatch on
+that group alone: the kit's mismatch was switched off, and each device of
+the group got a seeded gate offset source with the kit's threshold sigma
+for its size. The residue is the integrator differential at the strobe at
+zero received amplitude and code 0, read in the last full-rate symbol and
+the third low-power symbol, and divided by the differential for 20 mV
+received (1.596 mV/mV in full-rate, 1.319 in low-power) to give a
+received-equivalent flip. The latch has no integrator signature, so its
+offset was read in a block deck (dhp_latch fed from 0.5 pF nodes through
+2 kohm, a 0.25 mV staircase, common level 1.34 and 1.26 V) and divided by
+the same gains. The full run has the kit's mismatch on every device,
+resistors and capacitors included, and leaves the latch out. Runs: 20 seeds
+at tt each, schematic.
+
+The spread of each group follows, as sigma over the 20 seeds.
+
+====================================  =====================  =========  =========
+Group                                 Devices                Full-rate  Low-power
+====================================  =====================  =========  =========
+V_Z offsets times the squarer bias    xm1 to xm8             1.60 mV    1.07 mV
+Template-squared feedthrough          xm9 to xm12            1.24 mV    1.01 mV
+Loads and CMFB                        xml1, xml2, dhp_cmfb   0.48 mV    0.07 mV
+Gm pair and its switches              xinp, xinn, xsp, xsn,  4.33 mV    5.20 mV
+                                      xpp, xpn, xpe
+Gm degeneration resistors             xr1p/n, xr2p/n         0.84 mV    3.81 mV
+Equaliser switch, threshold only      xeq                    < 0.01 mV  < 0.01 mV
+Latch                                 dhp_latch              2.04 mV    2.40 mV
+Every device, latch left out          kit mismatch           5.23 mV    7.09 mV
+====================================  =====================  =========  =========
+
+The degeneration resistors were given seeded series resistors with the
+kit's body and head sigma (about 11 ohm for xr1, 129 ohm for xr2), because
+their mismatch cannot be switched on alone. The groups add in quadrature to
+4.9 mV in full-rate and 6.6 mV in low-power, and the rest of the full run
+(bias mirrors, averaging resistors, capacitors) makes up the difference.
+With the latch added, the full run gives 5.6 mV in full-rate, as the trim
+bench does (5.66 mV).
+
+The equaliser's own threshold mismatch moves no charge differentially,
+since both gates see the same switch. Its injection turns differential
+only through the mismatch of the gate nodes' capacitance. The channel
+charge of the 2 um switch is about 1.3 fC, half of it 2.7 mV of common
+mode on each gate, and a 2% capacitance mismatch leaves about 0.05 mV,
+near 0.1 mV received-equivalent. This is an estimate and is included in
+the full run.
+
+The multiplier groups are smaller than the plan expected (3 to 7 mV and
+about 3 mV), and the Gm pair (4.3 mV against about 4 mV) dominates. The
+charge-domain groups scale with the 1.21 ratio of the full-rate to the
+low-power signal gain, as they should. The low-power degeneration resistor
+xr2 (0.35 by 3.35 um) is the one large term that appears in a single mode,
+so it sets most of the 3.3 mV sigma by which the two modes' flips differ.
+A wider xr2 of the same value is the lever if the one-code flip must
+shrink.
+
+3.8 One trim code for both modes
+--------------------------------
+
+The trim bench runs one transient a seed under the search controller
+(dhp_trim_search in d_cosim). Each decision is read, and the next
+amplitude and code set, on the clock edge that ends the strobe phase, so
+that every change falls at the symbol boundary while the gates are being
+released. The first cut set them 1 ns into the reset phase. The steps are
+listed below in the order that they run.
+
+=======================  =======  ==========  ===========  ======================
+Step                     Mode     Symbols     Range        Result
+=======================  =======  ==========  ===========  ======================
+Warm-up                  fr       4                        none
+Flip at code 0           fr       7           +-64 mV      raw_flip_mv
+Code nearest zero flip   fr       5                        near_code
+Flip at that code        fr       5           +-16 mV      fr_near_flip_mv
+Change and settling      fr, lp   1 + 2                    none
+Flip at that code        lp       5           +-16 mV      lp_near_flip_mv, code
+Flip at the one code     lp       5           +-16 mV      lp_flip_mv, flip_mv
+Change and settling      lp, fr   1 + 4                    none
+Flip at the one code     fr       5           +-16 mV      fr_flip_mv, flip_mv
+=======================  =======  ==========  ===========  ======================
+
+Every bisection ends on a 1 mV interval and prints its centre. A search
+whose last interval still touches an edge of its range prints
+"NAME: out of range" and no figure, so the outermost millivolt of each
+range counts as out of range. The flip at code 0 also prints
+raw_out_of_range (0 or 1), and pretrim_spread is the sigma of the values
+inside the range. The +-64 mV range spans 11 sigma of the spread. The
++-16 mV ranges are twice the specification's 8 mV, and a low-power flip
+beyond 16 mV at the full-rate code cannot be brought within 8 mV in both
+modes by any code, because the two modes' steps differ by only 20%.
+
+The one code is the code that makes the larger of the two modes' flips
+smallest. It is chosen from the two flips at the full-rate code and the
+expected step of each mode (2.5 and 3 mV, parameters of the controller),
+and both flips are then measured again at the code chosen. The full-rate
+LSB was measured as 1.8 to 3.0 mV (mean 2.2 mV) from the flip at code 0
+and at the code found, on the nine seeds whose code is 2 or more in
+magnitude. The low-power LSB is 2.0 to 3.5 mV (mean 2.8 mV) on the seeds
+whose one code differs from the full-rate code. The ratio agrees with the
+signal gains of 1.596 and 1.319 mV at the strobe for each mV received,
+because the trim charge a step is the same in both modes.
+
+The unit of dhp_trim is ib_trim/15 (about 0.31 uA). With the smallest
+full-rate step measured, 15 steps cover 26.7 mV, 4.7 sigma of the 5.66 mV
+pre-trim spread. In low-power the spread is larger (7.1 mV from the full
+residue run of 3.7 without the latch, 8.7 mV estimated from the trim bench
+with a 2.7 mV step), and 15 steps of 2.7 mV cover 4.6 sigma of it.
+
+The bench runs 22 full-rate, 13 low-power and 9 full-rate symbols
+(837.5 ns) and took 173 to 224 s of analysis a seed at tt, three runs at a
+time.
+
+Attempt 2 (trimmed_flip): with storage and one code chosen for both modes,
+every flip after trim lies within +-3.5 mV (worst full-rate -3.5 mV on
+seed 4 and +3.5 mV on seed 13, worst low-power -3.5 mV on seed 11). The
+pre-trim spread is 5.66 mV sigma with no search out of range, the codes run
+from -9 to +5, and the one code differs from the full-rate code on 9 of 20
+seeds. At the full-rate code the two modes' flips differ by 3.3 mV sigma
+(-5 to +8 mV). Run: trim bench at tt, 20 seeds, schematic.
+
+One failure of the bench was met. The first search plan ended its last
+full-rate bisection one symbol after the end of the stimulus, because the
+change back to full-rate takes one symbol more than the count of settling
+symbols, so no full-rate flip was printed at the one code. The plan now
+has nine full-rate symbols at the end, and the controller test stops its
+ideal run where the trim bench stops, so that a plan too short fails
+there.
+
 4 Benches
 =========
 
