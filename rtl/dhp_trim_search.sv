@@ -43,7 +43,6 @@ module dhp_trim_search #(
   logic        [3:0] magnitude;
   logic        [3:0] probe_bit;
   logic              first_dec;
-  logic signed [5:0] code;
   logic signed [5:0] near_code;
   logic signed [5:0] final_code;
   real               near_fr;          // mV
@@ -91,8 +90,6 @@ module dhp_trim_search #(
     return best;
   endfunction
 
-  assign code = sign ? -$signed({2'b00, magnitude}) : $signed({2'b00, magnitude});
-
   // The symbol ends on the clock edge that closes its last strobe cycle.
   // The decision is read and the next amplitude set on that edge, so that
   // each change falls at the boundary, where both pulses are at their far
@@ -119,7 +116,7 @@ module dhp_trim_search #(
   // A search whose last interval still touches a bound of its range has
   // found no flip.
   function automatic logic in_range(logic signed [9:0] lo, logic signed [9:0] hi,
-                                  logic signed [9:0] at, logic d, int range);
+                                    logic signed [9:0] at, logic d, int range);
     logic signed [9:0] final_low;
     logic signed [9:0] final_high;
     final_low  = d ? lo : at;
