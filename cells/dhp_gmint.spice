@@ -50,7 +50,7 @@ cw_gate_n gate_n vss 2f  $ estimated wire load
 * Gate bias v_az
 * ----------------------------------------------------------------------------
 * A replica of the input device at the pair's current density sits on
-* about 0.45 V, the headroom of the tail and its degeneration. The headroom
+* about 0.5 V, the headroom of the tail and its degeneration. The headroom
 * resistor is four times larger in low-power, where the current is 1/4, so
 * v_az follows V_GS of the pair with process, temperature and mode.
 xar    az_mirror ib_gm   vss      vss  sky130_fd_pr__nfet_01v8 w=1.5   l=1         ad=0.435 as=0.435 pd=3.58   ps=3.58    $ half of xtd, 5 uA

@@ -31,8 +31,8 @@ xb4n   sign     sign_n   vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15   
 * ----------------------------------------------------------------------------
 * Mirror and unit sources
 * ----------------------------------------------------------------------------
-* The unit is ib_trim/15 (0.31 uA full-rate), about 2.5 mV received-equivalent
-* in full-rate and 3 mV in low-power. The multiplicity of xdiode is the one
+* The unit is ib_trim/15 (0.31 uA full-rate), about 2.2 mV received-equivalent
+* in full-rate and 2.8 mV in low-power. The multiplicity of xdiode is the one
 * ratio to change when the LSB is retuned.
 xdiode ib_trim  ib_trim  vdd      vdd  sky130_fd_pr__pfet_01v8 w=4     l=2    m=15 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 15 units
 xu3    unit3    ib_trim  vdd      vdd  sky130_fd_pr__pfet_01v8 w=4     l=2    m=8  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 8 units
@@ -45,20 +45,20 @@ xu0    unit0    ib_trim  vdd      vdd  sky130_fd_pr__pfet_01v8 w=4     l=2      
 * ----------------------------------------------------------------------------
 * An unselected bit is dumped to vss, so the supply current does not depend
 * on the code.
-xs3    sum      bit3_n   unit3    vdd  sky130_fd_pr__pfet_01v8 w=4     l=0.15      ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 12 uA at about 30 mV drop
-xk3    vss      bit3     unit3    vdd  sky130_fd_pr__pfet_01v8 w=4     l=0.15      ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 12 uA at about 30 mV drop
-xs2    sum      bit2_n   unit2    vdd  sky130_fd_pr__pfet_01v8 w=2     l=0.15      ad=0.58   as=0.58   pd=4.58   ps=4.58   $ 6 uA at about 30 mV drop
-xk2    vss      bit2     unit2    vdd  sky130_fd_pr__pfet_01v8 w=2     l=0.15      ad=0.58   as=0.58   pd=4.58   ps=4.58   $ 6 uA at about 30 mV drop
-xs1    sum      bit1_n   unit1    vdd  sky130_fd_pr__pfet_01v8 w=1     l=0.15      ad=0.29   as=0.29   pd=2.58   ps=2.58   $ 3 uA at about 30 mV drop
-xk1    vss      bit1     unit1    vdd  sky130_fd_pr__pfet_01v8 w=1     l=0.15      ad=0.29   as=0.29   pd=2.58   ps=2.58   $ 3 uA at about 30 mV drop
-xs0    sum      bit0_n   unit0    vdd  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15      ad=0.1218 as=0.1218 pd=1.42   ps=1.42    $ minimum, 1.5 uA
-xk0    vss      bit0     unit0    vdd  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15      ad=0.1218 as=0.1218 pd=1.42   ps=1.42    $ minimum, 1.5 uA
+xs3    sum      bit3_n   unit3    vdd  sky130_fd_pr__pfet_01v8 w=4     l=0.15      ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 2.5 uA, a few mV drop
+xk3    vss      bit3     unit3    vdd  sky130_fd_pr__pfet_01v8 w=4     l=0.15      ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 2.5 uA, a few mV drop
+xs2    sum      bit2_n   unit2    vdd  sky130_fd_pr__pfet_01v8 w=2     l=0.15      ad=0.58   as=0.58   pd=4.58   ps=4.58   $ 1.2 uA, a few mV drop
+xk2    vss      bit2     unit2    vdd  sky130_fd_pr__pfet_01v8 w=2     l=0.15      ad=0.58   as=0.58   pd=4.58   ps=4.58   $ 1.2 uA, a few mV drop
+xs1    sum      bit1_n   unit1    vdd  sky130_fd_pr__pfet_01v8 w=1     l=0.15      ad=0.29   as=0.29   pd=2.58   ps=2.58   $ 0.6 uA, a few mV drop
+xk1    vss      bit1     unit1    vdd  sky130_fd_pr__pfet_01v8 w=1     l=0.15      ad=0.29   as=0.29   pd=2.58   ps=2.58   $ 0.6 uA, a few mV drop
+xs0    sum      bit0_n   unit0    vdd  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15      ad=0.1218 as=0.1218 pd=1.42   ps=1.42    $ minimum, 0.3 uA
+xk0    vss      bit0     unit0    vdd  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15      ad=0.1218 as=0.1218 pd=1.42   ps=1.42    $ minimum, 0.3 uA
 cw_sum sum vss 1f  $ estimated wire load
 
 * ----------------------------------------------------------------------------
 * Sign switches
 * ----------------------------------------------------------------------------
-xgp    out_p    sign     sum      vdd  sky130_fd_pr__pfet_01v8 w=8     l=0.15      ad=2.32   as=2.32   pd=16.58  ps=16.58  $ 23 uA full scale at about 20 mV drop
+xgp    out_p    sign     sum      vdd  sky130_fd_pr__pfet_01v8 w=8     l=0.15      ad=2.32   as=2.32   pd=16.58  ps=16.58  $ 4.7 uA full scale, a few mV drop
 xgn    out_n    sign_n   sum      vdd  sky130_fd_pr__pfet_01v8 w=8     l=0.15      ad=2.32   as=2.32   pd=16.58  ps=16.58  $ matched to xgp
 
 * ----------------------------------------------------------------------------
