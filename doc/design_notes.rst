@@ -192,7 +192,12 @@ strobe rises and by 0.07 mV when it falls in full-rate (1.05 and 0.004 mV
 in low-power), within the 0.2 mV of the plan. The bandwidth bench with the
 new load reads 755, 618 and 866 MHz in full-rate at tt, ss and ff, against
 786 and 655 MHz at tt and ss before. The channel bench decides every symbol
-at tt, ss and ff (channel.errors and channel.fr_errors are 0).
+at tt, ss and ff (channel.errors and channel.fr_errors are 0). The power
+bench reads 1.048 mW in full-rate and 0.376 mW in low-power at tt (1.055
+and 0.378 mW before), because the retuned trim DAC steers 4.7 uA instead
+of 23 uA, more than the 10 uA that v_az adds. The cmfb_loop bench, with
+the equaliser open, gives 66.6 deg at tt. It was not run with the
+equaliser closed.
 
 Four failures were met on the way.
 
@@ -332,8 +337,8 @@ residue run of 3.7 without the latch, 8.7 mV estimated from the trim bench
 with a 2.7 mV step), and 15 steps of 2.7 mV cover 4.6 sigma of it.
 
 The bench runs 22 full-rate, 13 low-power and 9 full-rate symbols
-(837.5 ns) and took 173 to 224 s of analysis a seed at tt, three runs at a
-time.
+(837.5 ns) and took 156 to 175 s of analysis a seed at tt, four runs at a
+time (14 minutes for 20 seeds on four cores).
 
 Attempt 2 (trimmed_flip): with storage and one code chosen for both modes,
 every flip after trim lies within +-3.5 mV (worst full-rate -3.5 mV on
