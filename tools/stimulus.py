@@ -160,7 +160,11 @@ def step_pwl(symbols, level, edge_ns=0.1):
     return "0 " + points[0].split()[1] + " " + " ".join(points)
 
 
-def include_text(symbols, received_mv=RECEIVED_MV, controlled=False):
+def signed_bit(symbol):
+    return 1 if symbol.bit else -1
+
+
+def include_text(symbols, received_mv=RECEIVED_MV, controlled=False, polarity=signed_bit):
     """Source lines; a controlled plan takes its mode pin and received
     amplitude (node amp, volts) from the bench's search controller."""
     stop = symbols[-1].end_ns + 1.0
@@ -191,7 +195,7 @@ def include_text(symbols, received_mv=RECEIVED_MV, controlled=False):
         lines.append("brx_p rx_src_p 0 v = 0.5*v(amp)*(" + pulse_expression(symbols) + ")")
     else:
         lines += [
-            "vbits bits 0 pwl(" + step_pwl(symbols, lambda s: 1 if s.bit else -1) + ")",
+            "vbits bits 0 pwl(" + step_pwl(symbols, polarity) + ")",
             f"brx_p rx_src_p 0 v = {received_mv / 2000:.4f}*v(bits)*(" + pulse_expression(symbols) + ")",
         ]
     lines += [
@@ -223,8 +227,9 @@ PLANS = {
     # 4 settling and 5 search full-rate symbols
     "trim": [("fr", 22, "search"), ("lp", 13, "search"), ("fr", 9, "search")],
     "power": [("fr", 8, "warmup"), ("fr", 4, "fr"), ("lp", 2, "settle"), ("lp", 2, "lp")],
-    "trim_ripple": [("fr", 4, "warmup"), ("fr", 2, "fr_pos"), ("fr", 2, "fr_neg"),
-                    ("lp", 2, "settle"), ("lp", 2, "lp_pos"), ("lp", 2, "lp_neg")],
+    "trim_ripple": [("fr", 4, "warmup"), ("fr", 2, "fr_gain"), ("fr", 2, "fr_pos"),
+                    ("fr", 2, "fr_neg"), ("lp", 2, "settle"), ("lp", 2, "lp_gain"),
+                    ("lp", 1, "lp_pos"), ("lp", 1, "lp_neg")],
 }
 CONTROLLED = {"trim"}
 
@@ -234,14 +239,20 @@ SHIFT_BITS = [1] * 4 + [bit for _ in SHIFTS_NS for bit in (1, 0)]
 SHIFT_DELAYS = [0.0] * 4 + [shift for shift in SHIFTS_NS for _ in (1, 0)]
 PLANS["shift"] = [("fr", 4, "warmup"), ("fr", 2 * len(SHIFTS_NS), "shift")]
 
-# Each code group holds one symbol of each polarity, so the received gain
-# and the trim offset separate. Node code_sign is 1 where the code is -15.
-TRIM_RIPPLE_BITS = [1, 0] * 7
+# Gain groups carry 20 mV pulses of both polarities at code 0. The code
+# groups carry no pulse at code +15 (pos) or -15 (neg). Node code_on is 1
+# at full-scale magnitude and node code_sign is 1 where the code is negative.
+TRIM_RIPPLE_BITS = [1, 0] * 8
 
 
-def code_sign_line(symbols):
-    return ("vsign code_sign 0 pwl("
-            + step_pwl(symbols, lambda s: 1 if s.group.endswith("_neg") else 0) + ")\n")
+def trim_ripple_polarity(symbol):
+    return 0 if symbol.group.endswith(("_pos", "_neg")) else signed_bit(symbol)
+
+
+def trim_code_lines(symbols):
+    magnitude = step_pwl(symbols, lambda s: 1 if s.group.endswith(("_pos", "_neg")) else 0)
+    sign = step_pwl(symbols, lambda s: 1 if s.group.endswith("_neg") else 0)
+    return f"vcode code_on 0 pwl({magnitude})\nvsign code_sign 0 pwl({sign})\n"
 
 
 def main(argv=None):
@@ -256,9 +267,10 @@ def main(argv=None):
     else:
         symbols = plan(PLANS[args.plan])
     args.outdir.mkdir(parents=True, exist_ok=True)
-    text = include_text(symbols, controlled=args.plan in CONTROLLED)
     if args.plan == "trim_ripple":
-        text += code_sign_line(symbols)
+        text = include_text(symbols, polarity=trim_ripple_polarity) + trim_code_lines(symbols)
+    else:
+        text = include_text(symbols, controlled=args.plan in CONTROLLED)
     (args.outdir / f"{args.plan}.inc").write_text(text)
     (args.outdir / f"{args.plan}.bits").write_text(bits_text(symbols))
     return 0

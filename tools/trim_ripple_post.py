@@ -2,7 +2,8 @@
 # ============================================================================
 # trim_ripple_post.py    trim charge moved by supply ripple
 # ============================================================================
-"""Compares the trim offset on a rippled supply with the flat one.
+"""Compares the trim offset of a channel on a rippled supply with an equal
+channel on the flat one.
 
 Reads trim_ripple.txt (ngspice wrdata with wr_singlescale and wr_vecnames)
 from SIGNOFF_DIR and build/stim/trim_ripple.bits, and prints the figures as
@@ -21,8 +22,8 @@ from channel_post import STROBE_SEARCH_NS, InputError, read_plan, read_waveforms
 COLUMNS = {
     "flat_p": "v(xdut.int_p)",
     "flat_n": "v(xdut.int_n)",
-    "ripple_p": "v(r_int_p)",
-    "ripple_n": "v(r_int_n)",
+    "ripple_p": "v(xrip.int_p)",
+    "ripple_n": "v(xrip.int_n)",
     "strobe": "v(strobe)",
     "vdd": "v(vdd)",
 }
@@ -50,32 +51,31 @@ def differentials(waves, symbols):
 
 
 def figures(rows):
-    """Each code group holds a symbol of each polarity on the flat channel,
-    so half their sum is the trim offset and half their difference the
-    signal of a 20 mV pulse."""
+    """The gain group of each mode holds a 20 mV pulse of each polarity at
+    code 0, so half their difference on the flat channel is the signal that
+    scales the rest. The code groups carry no pulse, and the two channels
+    differ there only by the charge that the ripple moved."""
     result = {}
-    worst = None
     for mode in MODES:
-        groups = {}
-        for code in CODES:
-            members = [r for r in rows if r["group"] == f"{mode}_{code}"]
-            ones = [r for r in members if r["bit"] == 1]
-            zeros = [r for r in members if r["bit"] == 0]
-            if len(ones) != 1 or len(zeros) != 1:
-                raise InputError(f"group {mode}_{code} needs one symbol of each polarity")
-            groups[code] = (ones[0], zeros[0])
-        signal = np.mean([0.5 * (one["flat_mv"] - zero["flat_mv"]) for one, zero in groups.values()])
+        gain = [r for r in rows if r["group"] == f"{mode}_gain"]
+        ones = [r for r in gain if r["bit"] == 1]
+        zeros = [r for r in gain if r["bit"] == 0]
+        if len(ones) != 1 or len(zeros) != 1:
+            raise InputError(f"group {mode}_gain needs one symbol of each polarity")
+        signal = 0.5 * (ones[0]["flat_mv"] - zeros[0]["flat_mv"])
         if signal < MIN_SIGNAL_MV:
             raise InputError(f"{mode} signal of {signal:.3f} mV is too small to scale by")
-        moved = []
-        for code, (one, zero) in groups.items():
-            offset = 0.5 * (one["flat_mv"] + zero["flat_mv"])
-            result[f"{mode}_{code}_offset_mv"] = offset * RECEIVED_MV / signal
-            moved += [(r["ripple_mv"] - offset) * RECEIVED_MV / signal for r in (one, zero)]
         result[f"{mode}_signal_mv"] = signal
+        moved = []
+        for code in CODES:
+            members = [r for r in rows if r["group"] == f"{mode}_{code}"]
+            if not members:
+                raise InputError(f"group {mode}_{code} is missing")
+            scale = RECEIVED_MV / signal
+            result[f"{mode}_{code}_offset_mv"] = np.mean([r["flat_mv"] for r in members]) * scale
+            moved += [(r["ripple_mv"] - r["flat_mv"]) * scale for r in members]
         result[f"{mode}_moved_mv"] = max(abs(m) for m in moved)
-        worst = result[f"{mode}_moved_mv"] if worst is None else max(worst, result[f"{mode}_moved_mv"])
-    result["moved_mv"] = worst
+    result["moved_mv"] = max(result[f"{mode}_moved_mv"] for mode in MODES)
     return result
 
 
