@@ -65,7 +65,7 @@ channel: all
 # Operating point of the core in both modes at each corner; no row reads it,
 # so the sign-off run leaves it out.
 oppoint: all
-	for corner in tt ss ff; do signoff sim $(CONFIG) oppoint --corner $$corner || exit 1; done
+	for corner in tt ss ff; do signoff sim $(CONFIG) oppoint --corner $$corner --schematic || exit 1; done
 
 # Each block's shortest bench at the crossings of the specification's ranges,
 # and start-up after fast and slow supply ramps. Both take longer than CI

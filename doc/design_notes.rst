@@ -566,6 +566,46 @@ the pulse does not fit the curve either. The cause is not found yet; the
 multiplier's response to the 200 mV template and the Gm stage's range are
 the next suspects. Run: shift bench at tt, schematic.
 
+4.6 Decisions scored on the SR latch alone
+------------------------------------------
+
+The channel bench first judged each symbol by the level of dec after the
+strobe phase. If the StrongARM failed to resolve, the SR latch would keep
+the previous decision, which counts as correct whenever the bit repeats.
+The channel, ripple and shift benches now save both StrongARM outputs, and
+tools/channel_post.py counts a symbol as decided only when one output lies
+within 20% of vdd and the other within 20% of ground 50 ps before strobe
+falls, in the direction that dec then holds. A synthetic symbol that never
+splits, with dec holding the right level, is counted as an error in
+tests/test_channel_post.py. The channel bench at tt decided every symbol
+with the StrongARM split in each. Run: channel bench at tt, schematic.
+
+4.7 Trim charge under supply ripple
+-----------------------------------
+
+The trim_ripple bench runs two equal channels from the same sequencer and
+pins, one on a flat supply and one under the 100 mV p-p 37 MHz square
+ripple, at 1.67 and 1.93 V. Two symbols of each mode carry 20 mV pulses at
+code 0 and give the received gain. The others carry no pulse at code +15
+or -15, so the two channels' integrators differ there only by the charge
+that the ripple moved, which is printed in received-equivalent mV. Its row
+holds it to 2 mV.
+
+The first version compared the rippled trim path, built from dhp_bias,
+dhp_gmint, dhp_trim and dhp_latch alone, with the rig's whole channel.
+With the ripple source set to zero it still read 4.3 mV at ff, because
+without the multiplier the Gm inputs sat at another common level and the
+droop, and with it the trim cells' V_SD, differed. Both channels are now
+whole. Run: trim_ripple at ff, 1.93 V, by hand with the ripple at zero,
+schematic.
+
+With the trim unit of ib_trim/3 the ripple moved up to 13.1 mV at tt and
+1.67 V in full-rate, about 10% of the code's charge. With the unit at
+ib_trim/15 (3.8) the worst is 1.18 mV at ff and 1.67 V in full-rate, and
+under 0.15 mV in low-power, on the extracted core. Runs: trim_ripple at tt
+(first version), and at tt, ss and ff (present version), schematic with
+the extracted core.
+
 5 Core layout
 =============
 
@@ -626,6 +666,20 @@ core_bandwidth_fr and bandwidth_fr are listed in signoff/pending. Run:
 core_bandwidth at tt, ss and ff, extracted core and schematic, and
 bandwidth at ss through signoff/dhowpulse.toml, extracted core.
 
+Attempt 3 (core_bandwidth_fr): the template path is the slower one, and
+added capacitance showed where it is set. 15 fF more on each output took
+the extracted core from 597 to 517 MHz at ss, and 15 fF more on each V_Z
+node took it to 537 MHz, so both the output pole and the V_Z pole count.
+The subtractor tail is now 160 uA (xmt m=16), which raises the followers'
+transconductance and so the V_Z pole, and the CMFB reference drop is
+0.24 V (0.12 V in low-power), which lowers R_L. Each was tried first on a
+copy of the extracted netlist at ss (tail alone 631 MHz, both 669 MHz,
+pass-band gain 1 dB lower). With both, and with the C_az load of dhp_gmint
+(3.6), the core gives 760 MHz at tt, 640 MHz at ss and 879 MHz at ff.
+The extra tail current
+costs 20 uA in full-rate and 5 uA in low-power. Runs: core_bandwidth at
+tt, ss and ff, extracted core, and copies of its ss deck by hand.
+
 5.4 CMFB phase margin after extraction
 ---------------------------------------
 
@@ -641,3 +695,55 @@ extracted loop gives 61.8 deg at tt, 60.5 deg at ss (low-power) and
 61.0 deg at ff. The margin over the 60 deg row is small, so a change of
 the CMFB sizing must be checked on the extracted core. Run: cmfb_loop at
 tt, ss and ff through signoff/dhowpulse.toml, extracted core and schematic.
+
+6 Crossings and supply ramps
+============================
+
+6.1 Corner crossings
+--------------------
+
+Each block's shortest bench was run once at three crossings of the
+specification's ranges: ss at -10 C and 1.62 V with resistors and
+capacitors low (ss_rc_low), ff at 70 C and 1.98 V with them high
+(ff_rc_high), and ff at 70 C and 1.62 V with them low (ff_low_vdd). The
+corners are in benches/crossings.toml and the run is `make crossings`. The
+table gives the worst figure of each bench. Runs: bandwidth, cmfb_loop,
+bias_start, trim_ripple and channel at the three crossings, extracted core,
+the other blocks on the schematic, no mismatch.
+
+====================================  ===========  ===========  ===========
+Figure                                ss_rc_low    ff_rc_high   ff_low_vdd
+====================================  ===========  ===========  ===========
+bandwidth, full-rate (MHz)            844          655          804
+bandwidth, low-power (MHz)            360          283          345
+CMFB phase margin, worst mode (deg)   82.5         82.3         83.1
+bias start-up, 1 us ramp (ns)         56.5         26.5         7.5
+trim charge under ripple (mV)         1.12         1.12         1.18
+wrong decisions, channel              0            0            0
+smallest full-rate differential (mV)  25.0         15.3         17.8
+smallest low-power differential (mV)  16.5         7.5          9.9
+====================================  ===========  ===========  ===========
+
+Every row holds at the three crossings. One block leaves its designed
+range. At ss_rc_low in full-rate the beta multiplier runs 42% above its
+ss current, because its current falls with the square of the resistor,
+and the squarer tail follows it. The loads cannot carry that current at
+the 0.23 V reference drop, so the CMFB amplifier drives vgl to 0.085 V,
+its lower limit, and the output common mode settles 30 mV under vcm_ref.
+The loop's gain falls to 3.8 dB, from about 25 dB at the other corners,
+so it no longer regulates, although the multiplier still meets its
+bandwidth and the channel decides every symbol. The subtractor tail has
+0.14 V across it there. Wider loads would bring vgl back into range at
+the cost of output capacitance and a new layout, and have not been
+tried. The case is listed in signoff/pending (crossing-cmfb). Run:
+oppoint at ss_rc_low, schematic.
+
+6.2 Supply ramps
+----------------
+
+Start-up of the present dhp_bias was run after 10 ns and 1 ms supply ramps
+at tt, ss and ff (`make ramps`). After a 10 ns ramp every output current is
+within 2% of its final value 234 ns (tt), 285 ns (ss) and 202 ns (ff) after
+the ramp ends. During a 1 ms ramp the reference follows the supply and is
+settled when the ramp ends at every corner, in both modes. Runs:
+bias_start with tramp of 10 ns and 1 ms at tt, ss and ff, schematic.
