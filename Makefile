@@ -91,6 +91,7 @@ test: cosim
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
+	signoff run signoff/dhowpulse_core.toml
 	signoff run $(CONFIG)
 
 clean:

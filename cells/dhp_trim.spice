@@ -31,10 +31,10 @@ xb4n   sign     sign_n   vss      vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15   
 * ----------------------------------------------------------------------------
 * Mirror and unit sources
 * ----------------------------------------------------------------------------
-* The unit is ib_trim/15 (0.31 uA full-rate), about 2.2 mV received-equivalent
-* in full-rate and 2.8 mV in low-power. The multiplicity of xdiode is the one
-* ratio to change when the LSB is retuned.
-xdiode ib_trim  ib_trim  vdd      vdd  sky130_fd_pr__pfet_01v8 w=4     l=2    m=15 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 15 units
+* The unit is ib_trim/20 (0.24 uA full-rate), about 2.4 mV received-equivalent
+* in full-rate and 3.3 mV in low-power on the extracted core. The multiplicity
+* of xdiode is the one ratio to change when the LSB is retuned.
+xdiode ib_trim  ib_trim  vdd      vdd  sky130_fd_pr__pfet_01v8 w=4     l=2    m=20 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 20 units
 xu3    unit3    ib_trim  vdd      vdd  sky130_fd_pr__pfet_01v8 w=4     l=2    m=8  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 8 units
 xu2    unit2    ib_trim  vdd      vdd  sky130_fd_pr__pfet_01v8 w=4     l=2    m=4  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 4 units
 xu1    unit1    ib_trim  vdd      vdd  sky130_fd_pr__pfet_01v8 w=4     l=2    m=2  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 2 units

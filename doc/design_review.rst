@@ -157,3 +157,68 @@ settling times from a block deck of dhp_bias with dhp_core (mismatch seeds
        valid flag belongs to the decision logic, which is not built yet.
      - channel bench (low-power symbols and the return to full-rate) at
        every corner; valid flag listed in signoff/pending (logic)
+
+3 Review of offset storage
+==========================
+
+Offset storage at the Gm input was reviewed against the specification and
+the first-cut circuits before it was built. Each finding below was shown
+with a worked case, and the fixes were made in the circuits that followed.
+Figures in the last column come from the sign-off run that the README's
+table of results is taken from, unless a design note is named.
+
+.. list-table:: Findings on offset storage
+   :header-rows: 1
+   :widths: 5 35 14 26 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Released at the end of reset, the sample falls 3 sigma before the
+       pulse centre, where the template is -5.5% of its peak, so C_az holds
+       part of each input's offset times the template for the whole window.
+     - trimmed_flip
+     - The equaliser closes during strobe and opens when strobe falls, at
+       the symbol boundary, where the template is 0.26% of its peak.
+     - trim bench, 20 seeds at tt: pre-trim spread 5.66 mV sigma, no
+       search out of range (design notes 3.6 and 3.8)
+   * - D2
+     - The four squarers share one tail, so the template modulates the
+       output offset of each V_Z offset. That part survives storage,
+       follows K_m, and differs between the modes.
+     - trimmed_flip in low-power
+     - Residues separated by group in each mode, and one trim code chosen
+       for the smaller of the two modes' worst flips.
+     - residue runs, 20 seeds at tt (design notes 3.7: V_Z group 1.60 and
+       1.07 mV, feedthrough 1.24 and 1.01 mV); trimmed_flip in both modes
+   * - D3
+     - Tying both gates to v_az during the sample hangs both C_az on the
+       outputs as a common-mode load and costs the CMFB loop its margin
+       for a fifth of every symbol.
+     - cmfb_stability
+     - One PMOS switch between the gates, and the common level from v_az
+       through a 0.73 Mohm res_high_po leg to each gate.
+     - cmfb_loop with the equaliser open and closed, both modes, every
+       corner, extracted core
+   * - D4
+     - A template 3 ns early puts its peak on the sample instant when the
+       sample ends the reset phase, and C_az holds part of the product for
+       the whole window.
+     - shift_correlation (stretch)
+     - The boundary release of D1.
+     - shift bench at tt
+   * - D5
+     - C_az loads each multiplier output, and its gain of 0.8 raises the
+       Gm pair's share of the residue. The full-rate bandwidth at ss had
+       9% of margin on the schematic before extraction, and an NMOS
+       equaliser lacks gate drive near 1.3 V at ss.
+     - bandwidth_fr on the extracted core
+     - PMOS equaliser, v_az between 1.13 and 1.43 V. C_az is 0.2 pF with a
+       gain of 0.81 to 0.89, and it loads each output by 9.5 fF, more than
+       the 4 fF expected. The subtractor tail was raised to 160 uA and the
+       CMFB reference drop lowered to 0.24 V to make up for it.
+     - core_bandwidth and bandwidth at every corner, extracted core
+       (design notes 3.6 and 5.3)

@@ -12,30 +12,38 @@ offset. The channel works from 1.62 to 1.98 V and from -10 to 70 C.
 ## 1 Block diagram
 
 The signal path runs from the coupling network through the core to the
-latch, and dhp_bias feeds every block.
+latch, and dhp_bias feeds every block. The core (dhp_mult with dhp_cmfb) is
+drawn and extracted. The multiplier's static output offset is stored on
+series capacitors at the Gm input in every strobe phase, so only the small
+offsets behind it are left for the trim code.
 
 ```
- rx_p/n ---||--+                        +--------- dhp_core ---------+
- (93 k to       |                        |  dhp_mult  -> out_p/out_n  |
-  vcm_rx)       +--> subtractors -> squarers -> triode loads          |
- tpl_p/n ---||--+                        |  dhp_cmfb  -> load gates   |
- (93 k to vcm_tpl)                       +----------------------------+
+ rx_p/n ---||--+                        +--------- dhp_core (drawn) ---------+
+ (93 k to       |                        |  dhp_mult  -> out_p/out_n          |
+  vcm_rx)       +--> subtractors -> squarers -> triode loads                  |
+ tpl_p/n ---||--+                        |  dhp_cmfb  -> load gates           |
+ (93 k to vcm_tpl)                       +------------------------------------+
                                                       |
-                                         dhp_gmint: Gm + 2 x 0.5 pF, precharge to vpre
+                                         dhp_gmint: C_az 2 x 0.2 pF, gates equalised during strobe,
+                                                    Gm + 2 x 0.5 pF, precharge to vpre
                                                       |  int_p/int_n  <-- dhp_trim (5-bit)
                                          dhp_latch: StrongARM + SR latch --> dec
  dhp_seq (d_cosim): clk, rst_n, mode -> rst_int, integ, strobe, mode_q
  dhp_bias: beta multiplier, start-up, 1/4 current in low-power, vcm_rx, vcm_tpl, vcm_ref, vpre
 ```
 
-In low-power every bias current falls to 1/4, except that of the CMFB
-amplifier, which keeps its full-rate current so that the common-mode loop
-settles quickly after a mode change. The sequencer takes the mode pin only
-at a symbol boundary. Decisions of a 20 mV pulse are correct from the first
-symbol after mode_q changes, in either direction, and the multiplier offset
-settles within 2% in 2 low-power symbols after a change to low-power and in
-4 full-rate symbols after a change back (block deck of dhp_bias with dhp_core,
-mismatch seeds 2 and 5, schematic).
+The equalising switch opens when strobe falls, at the symbol boundary,
+where both pulses are at their far tails, so each C_az holds the static
+level of its multiplier output and the Gm pair sees only the change since
+the boundary. In low-power every bias current falls to 1/4, except that of
+the CMFB amplifier, which keeps its full-rate current so that the
+common-mode loop settles quickly after a mode change. The sequencer takes
+the mode pin only at a symbol boundary. Decisions of a 20 mV pulse are
+correct from the first symbol after mode_q changes, in either direction
+(channel bench at tt, ss and ff). The multiplier offset settles within 2%
+in 91 to 107 ns after a change to low-power and in 37 to 38 ns after a
+change back (block deck of dhp_bias with dhp_core at ss, mismatch seeds 2
+and 5, schematic).
 
 ## 2 Results
 
@@ -106,21 +114,27 @@ The project needs `signoff`, the sign-off command installed on the machine
 (`signoff help`). Its last line is the verdict, and only `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that every failure is listed in
 signoff/pending. The benches also need ngspice 45 with d_cosim, Verilator,
-Python 3 with NumPy, and the sky130A kit under `PDK_ROOT`.
+Python 3 with NumPy, the klayout Python module (`$PYTHON_EXE` or
+`python3`) for the core layout, and the sky130A kit under `PDK_ROOT`.
 
 The following two commands run the main job and the tests on a fresh
 machine.
 
 ```
-make channel    # builds the sequencer model, runs the channel bench at typical and prints each decision
+make channel    # builds the sequencer model and the core layout, runs the channel bench at typical and prints each decision
 make test       # the project's own tests (installs pytest when it is missing)
 ```
 
-`make signoff` runs the whole sign-off, which took 21 minutes of wall time
-and 156 CPU minutes on 8 cores, and `make oppoint` prints the operating
-point of the core at each corner. CI runs `.ci/run`, which builds
-everything, runs the sign-off, prints signoff/pending, the analysis time of
-every bench run and the operating point, and then runs `make test`.
+`make signoff` runs both sign-off configurations: signoff/dhowpulse_core.toml
+(the drawn core, with DRC, LVS, extraction and its bandwidth row) and
+signoff/dhowpulse.toml (every row of the channel). `make layout` writes the
+core's GDS into build/gds, and `make oppoint` prints the operating point of
+the core at each corner. `make crossings` and `make ramps` run the corner
+crossings and the 10 ns and 1 ms supply ramps, which take longer than CI
+allows. Their results are in doc/design_notes.rst, Section 6. CI runs
+`.ci/run`, which builds everything, runs both sign-off configurations,
+prints signoff/pending, the analysis time of every bench run and the
+operating point, and then runs `make test`.
 
 ## 4 Contents
 
@@ -129,9 +143,10 @@ The repository is organised as follows.
 | Folder    | Contents |
 |-----------|----------|
 | cells/    | one SPICE subcircuit a block: dhp_mult, dhp_cmfb, dhp_core, dhp_gmint, dhp_latch, dhp_trim, dhp_bias, dhp_channel |
+| layout/   | the klayout.db script that draws dhp_mult and dhp_cmfb |
 | rtl/      | dhp_seq and its d_cosim wrapper, and the trim search controller of the trim bench |
-| benches/  | ngspice decks, one a bench, and the subcircuits that they share |
+| benches/  | ngspice decks, one a bench, the subcircuits that they share, and the corners of the crossings run |
 | tools/    | stimulus generator and the measurement scripts that the benches run after ngspice |
-| signoff/  | sign-off configuration, the locked limits and the pending list |
-| doc/      | design review and design notes |
-| tests/    | tests of the measurement scripts and the trim controller; tests/cases holds their inputs |
+| signoff/  | sign-off configurations, the locked limits and the pending list |
+| doc/      | design review, design notes, the core layout picture and its script |
+| tests/    | tests of the measurement scripts and the trim controller, and the planted faults; tests/cases holds their inputs |
