@@ -215,6 +215,16 @@ topology of dhp_mult and the second the gain plan, so neither was made.
 Even a load switched to half width in low-power leaves the worst of 40
 seeds near 27 dB, and the path behind that figure has not been traced.
 
+On the extracted core, after offset storage (3.6) and the bandwidth
+changes of 5.3, the worst of 20 seeds is 25.5 dB at tt (seed 15,
+low-power), 22.6 dB at ss (seed 11, full-rate) and 26.6 dB at ff (seed 11,
+full-rate), and 20 of 60 seeds lie under 30 dB. The worst full-rate and
+low-power figures are now alike at every corner. Every device added or
+drawn redraws the seeds, so these figures do not compare seed by seed
+with the tables above. The row stays listed in signoff/pending after four
+attempts. Run: sign-off run of the README, psrr bench at tt, ss and ff,
+20 seeds, extracted core.
+
 3 Integrator, latch and trim
 ============================
 
@@ -439,10 +449,10 @@ Warm-up                  fr       4                        none
 Flip at code 0           fr       7           +-64 mV      raw_flip_mv
 Code nearest zero flip   fr       5                        near_code
 Flip at that code        fr       5           +-16 mV      fr_near_flip_mv
-Change and settling      fr, lp   1 + 2                    none
+Change and settling      fr, lp   1 + 3                    none
 Flip at that code        lp       5           +-16 mV      lp_near_flip_mv, code
 Flip at the one code     lp       5           +-16 mV      lp_flip_mv, flip_mv
-Change and settling      lp, fr   1 + 4                    none
+Change and settling      lp, fr   1 + 29                   none
 Flip at the one code     fr       5           +-16 mV      fr_flip_mv, flip_mv
 =======================  =======  ==========  ===========  ======================
 
@@ -451,14 +461,14 @@ whose last interval still touches an edge of its range prints
 "NAME: out of range" and no figure, so the outermost millivolt of each
 range counts as out of range. The flip at code 0 also prints
 raw_out_of_range (0 or 1), and pretrim_spread is the sigma of the values
-inside the range. The +-64 mV range spans 11 sigma of the spread. The
+inside the range. The +-64 mV range spans 7.5 sigma of the spread. The
 +-16 mV ranges are twice the specification's 8 mV, and a low-power flip
 beyond 16 mV at the full-rate code cannot be brought within 8 mV in both
-modes by any code, because the two modes' steps differ by only 20%.
+modes by any code, because the two modes' steps differ by only 40%.
 
 The one code is the code that makes the larger of the two modes' flips
 smallest. It is chosen from the two flips at the full-rate code and the
-expected step of each mode (2.5 and 3 mV, parameters of the controller),
+expected step of each mode (2.5 and 3.5 mV, parameters of the controller),
 and both flips are then measured again at the code chosen. The full-rate
 LSB was measured as 1.8 to 3.0 mV (mean 2.2 mV) from the flip at code 0
 and at the code found, on the nine seeds whose code is 2 or more in
@@ -467,15 +477,14 @@ whose one code differs from the full-rate code. The ratio agrees with the
 signal gains of 1.596 and 1.319 mV at the strobe for each mV received,
 because the trim charge a step is the same in both modes.
 
-The unit of dhp_trim is ib_trim/15 (about 0.31 uA). With the smallest
-full-rate step measured, 15 steps cover 26.7 mV, 4.7 sigma of the 5.66 mV
-pre-trim spread. In low-power the spread is larger (7.1 mV from the full
-residue run of 3.7 without the latch, 8.7 mV estimated from the trim bench
-with a 2.7 mV step), and 15 steps of 2.7 mV cover 4.6 sigma of it.
+The LSB figures above are those of the schematic core with the unit at
+ib_trim/15, and Attempt 3 below gives the present ones. The unit of
+dhp_trim is now ib_trim/20 (about 0.24 uA).
 
-The bench runs 22 full-rate, 13 low-power and 9 full-rate symbols
-(837.5 ns) and took 156 to 175 s of analysis a seed at tt, four runs at a
-time (14 minutes for 20 seeds on four cores).
+The bench runs 22 full-rate, 14 low-power and 34 full-rate symbols
+(1127.5 ns). With 837.5 ns it took 156 to 175 s of analysis a seed at tt,
+four runs at a time, and with 1127.5 ns 355 to 395 s, eight runs at a
+time.
 
 Attempt 2 (trimmed_flip): with storage and one code chosen for both modes,
 every flip after trim lies within +-3.5 mV (worst full-rate -3.5 mV on
@@ -492,6 +501,29 @@ symbols, so no full-rate flip was printed at the one code. The plan now
 has nine full-rate symbols at the end, and the controller test stops its
 ideal run where the trim bench stops, so that a plan too short fails
 there.
+
+Attempt 3 (trimmed_flip): on the extracted core, with the subtractor tail
+and CMFB drop of 5.3, the sign-off run gave flips from -8.5 to +8.5 mV, and
+five of 20 seeds missed (seeds 7, 18 and 19 at -8.5 mV and seeds 10 and 15
+at +8.5 mV, all in full-rate). Two causes showed in the seeds' logs. The
+steps had grown to about 3.2 mV in full-rate and 4.4 mV in low-power,
+because the received gain fell, while the controller still expected 2.5
+and 3 mV, so the code chosen overshot by one or two steps. The full-rate
+flip read after the return from low-power also differed from the flip at
+the same code before the change by up to 5 mV (seed 6), because the Gm
+gates were still returning to v_az (3.6). The unit is now ib_trim/20, the
+expected low-power step 3.5 mV, and the controller skips 28 full-rate
+symbols (about 300 ns) after the return and 2 low-power symbols after the
+change. Every flip after trim then lies from -5.5 to +6.5 mV (worst
+full-rate -5.5 mV on seed 9, worst low-power +6.5 mV on seed 1), the flip
+at the return agrees with the flip before the change on every seed whose
+code did not change, and no search ended out of range. The pre-trim
+spread is 8.55 mV sigma, and the full-rate step, read from the flip at
+code 0 and at the code found on the seeds with a code of 4 or more in
+magnitude, is 1.9 to 2.8 mV (mean 2.4 mV), so 15 steps cover 4.2 sigma at
+the mean step and 3.3 sigma at the smallest. Runs: sign-off run (trim
+bench, 20 seeds at tt) and the trim bench alone at tt, 20 seeds, extracted
+core.
 
 4 Benches
 =========
@@ -566,6 +598,10 @@ the pulse does not fit the curve either. The cause is not found yet; the
 multiplier's response to the 200 mV template and the Gm stage's range are
 the next suspects. Run: shift bench at tt, schematic.
 
+With offset storage and the extracted core the row reads 0.48 at tt, and
+its cause is still not found. Run: shift bench in the sign-off run of the
+README, extracted core.
+
 4.6 Decisions scored on the SR latch alone
 ------------------------------------------
 
@@ -601,10 +637,25 @@ schematic.
 
 With the trim unit of ib_trim/3 the ripple moved up to 13.1 mV at tt and
 1.67 V in full-rate, about 10% of the code's charge. With the unit at
-ib_trim/15 (3.8) the worst is 1.18 mV at ff and 1.67 V in full-rate, and
-under 0.15 mV in low-power, on the extracted core. Runs: trim_ripple at tt
-(first version), and at tt, ss and ff (present version), schematic with
-the extracted core.
+ib_trim/15 the worst was 1.18 mV (ff, 1.67 V, full-rate), and with the
+present ib_trim/20 it is 0.85 mV (ff, 1.67 V, full-rate) and under
+0.15 mV in low-power. Runs: trim_ripple at tt (first version), at tt, ss
+and ff by hand and in the sign-off run of the README (present version),
+schematic with the extracted core.
+
+4.8 CI time over its aim
+------------------------
+
+The CI run of the README took 40 minutes of wall time and 270 CPU minutes
+on 8 cores, against an aim of 30 minutes. The trim bench is 1127.5 ns long
+since Attempt 3 of 3.8, and its 20 runs took 8 minutes each on average
+with eight runs at a time (160 CPU minutes), while the same runs took
+6 to 6.5 minutes with only the trim bench running. The two channels of trim_ripple
+add 45 CPU minutes. A faster return of the Gm gates to v_az after a mode
+change would shorten the trim bench most, because it waits 300 ns for
+that return. It was not tried, because a shorter time constant of the
+bias legs takes more of the low-power signal. Run: CI on a clean clone
+(tools/run_times.py prints each bench's time).
 
 5 Core layout
 =============
@@ -709,7 +760,8 @@ capacitors low (ss_rc_low), ff at 70 C and 1.98 V with them high
 corners are in benches/crossings.toml and the run is `make crossings`. The
 table gives the worst figure of each bench. Runs: bandwidth, cmfb_loop,
 bias_start, trim_ripple and channel at the three crossings, extracted core,
-the other blocks on the schematic, no mismatch.
+the other blocks on the schematic, no mismatch, with the trim unit at
+ib_trim/15 (before Attempt 3 of 3.8).
 
 ====================================  ===========  ===========  ===========
 Figure                                ss_rc_low    ff_rc_high   ff_low_vdd

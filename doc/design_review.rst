@@ -183,8 +183,8 @@ table of results is taken from, unless a design note is named.
      - trimmed_flip
      - The equaliser closes during strobe and opens when strobe falls, at
        the symbol boundary, where the template is 0.26% of its peak.
-     - trim bench, 20 seeds at tt: pre-trim spread 5.66 mV sigma, no
-       search out of range (design notes 3.6 and 3.8)
+     - trim bench, 20 seeds at tt: pre-trim spread 8.55 mV sigma on the
+       extracted core, no search out of range (design notes 3.6 and 3.8)
    * - D2
      - The four squarers share one tail, so the template modulates the
        output offset of each V_Z offset. That part survives storage,
@@ -193,7 +193,8 @@ table of results is taken from, unless a design note is named.
      - Residues separated by group in each mode, and one trim code chosen
        for the smaller of the two modes' worst flips.
      - residue runs, 20 seeds at tt (design notes 3.7: V_Z group 1.60 and
-       1.07 mV, feedthrough 1.24 and 1.01 mV); trimmed_flip in both modes
+       1.07 mV, feedthrough 1.24 and 1.01 mV); trimmed_flip in both modes:
+       -5.5 to +6.5 mV
    * - D3
      - Tying both gates to v_az during the sample hangs both C_az on the
        outputs as a common-mode load and costs the CMFB loop its margin
@@ -202,14 +203,15 @@ table of results is taken from, unless a design note is named.
      - One PMOS switch between the gates, and the common level from v_az
        through a 0.73 Mohm res_high_po leg to each gate.
      - cmfb_loop with the equaliser open and closed, both modes, every
-       corner, extracted core
+       corner, extracted core: 82.3 deg at worst (ss)
    * - D4
      - A template 3 ns early puts its peak on the sample instant when the
        sample ends the reset phase, and C_az holds part of the product for
        the whole window.
      - shift_correlation (stretch)
      - The boundary release of D1.
-     - shift bench at tt
+     - shift bench at tt: 0.48 against 0.1. The shift row is still
+       missed for a cause not found yet (design notes 4.5)
    * - D5
      - C_az loads each multiplier output, and its gain of 0.8 raises the
        Gm pair's share of the residue. The full-rate bandwidth at ss had
@@ -220,5 +222,5 @@ table of results is taken from, unless a design note is named.
        gain of 0.81 to 0.89, and it loads each output by 9.5 fF, more than
        the 4 fF expected. The subtractor tail was raised to 160 uA and the
        CMFB reference drop lowered to 0.24 V to make up for it.
-     - core_bandwidth and bandwidth at every corner, extracted core
-       (design notes 3.6 and 5.3)
+     - core_bandwidth and bandwidth at every corner, extracted core:
+       640 MHz at ss (design notes 3.6 and 5.3)

@@ -47,66 +47,80 @@ and 5, schematic).
 
 ## 2 Results
 
-The table below gives every row of the specification with the worst figure
-over its corners, from one `signoff run signoff/dhowpulse.toml` of this
-revision (build/signoff/dhowpulse/spec/table.md). Every figure comes from
-the schematic: the core is not drawn yet, so the rows that name the
-extracted core ran on its schematic, with estimated wire loads. The verdict
-of that run is SIGNOFF OPEN, and signoff/pending lists what is not met or
-not built.
+The table below gives every row of the specification and the project's own
+trim_ripple row with the worst figure over its corners, from one CI run of
+this revision on a clean clone (`signoff run` of both configurations;
+build/signoff/dhowpulse/spec/table.md and
+build/signoff/dhowpulse_core/spec/table.md). The core (dhp_mult and
+dhp_cmfb) is simulated from its extracted layout in every bench, and the
+other blocks from their schematics. The drawn core passes DRC, LVS and its
+own row, and that configuration ends SIGNOFF PASS. The channel
+configuration ends SIGNOFF OPEN, and signoff/pending lists what is not met
+or not built.
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |-----|-------|--------------|-------|--------|--------|
-| function_tt: wrong or missing decisions, typical | 0 | 0 | tt | schematic | met |
-| decisions_extracted: wrong decisions, 32 full-rate symbols | 0 | 0 | every corner | schematic (core not drawn) | met on the schematic |
-| decisions_ripple: wrong decisions, 100 mV p-p 37 MHz ripple | 0 | 0 | every corner, 1.67 and 1.93 V | schematic | met |
-| bandwidth_fr: multiplier -3 dB bandwidth, full-rate | >= 600 MHz | 655 MHz | ss | schematic (core not drawn) | met on the schematic |
-| bandwidth_lp: multiplier -3 dB bandwidth, low-power | >= 200 MHz | 309 MHz | ss | schematic (core not drawn) | met on the schematic |
-| supply_rejection: worst of 20 seeds, 1 to 200 MHz | >= 30 dB | 19.6 dB | ss seed 16 | schematic (core not drawn) | missed |
-| trimmed_flip: flip after a one-code trim, both modes | +-8 mV | -15.5 mV | tt seed 3, low-power | schematic | missed |
-| power_fr: supply power, full-rate, trim at full scale | <= 1.2 mW | 1.055 mW | tt | schematic | met |
-| power_lp: supply power, low-power, trim at full scale | <= 0.4 mW | 0.378 mW | tt | schematic | met |
+| function_tt: wrong or missing decisions, typical | 0 | 0 | tt | extracted core | met |
+| decisions_extracted: wrong decisions, 32 full-rate symbols | 0 | 0 | every corner | extracted core | met |
+| decisions_ripple: wrong decisions, 100 mV p-p 37 MHz ripple | 0 | 0 | every corner, 1.67 and 1.93 V | extracted core | met |
+| bandwidth_fr: multiplier -3 dB bandwidth, full-rate | >= 600 MHz | 640 MHz | ss | extracted core | met |
+| bandwidth_lp: multiplier -3 dB bandwidth, low-power | >= 200 MHz | 258 MHz | ss | extracted core | met |
+| core_bandwidth_fr: drawn core alone, full-rate | >= 600 MHz | 640 MHz | ss | extracted core | met |
+| supply_rejection: worst of 20 seeds, 1 to 200 MHz | >= 30 dB | 22.6 dB | ss seed 11, full-rate | extracted core | missed |
+| trimmed_flip: flip after a one-code trim, both modes | +-8 mV | 6.5 mV | tt seed 1, low-power | extracted core | met |
+| power_fr: supply power, full-rate, trim at full scale | <= 1.2 mW | 1.078 mW | tt | extracted core | met |
+| power_lp: supply power, low-power, trim at full scale | <= 0.4 mW | 0.382 mW | tt | extracted core | met |
 | model_peak: model against transistors | <= 10% | none | | model not built | not built |
-| cmfb_stability: common-mode loop phase margin | >= 60 deg | 65.9 deg | ff | schematic | met |
+| cmfb_stability: common-mode loop phase margin, equaliser open and closed | >= 60 deg | 82.3 deg | ss | extracted core | met |
 | bias_startup: reference start-up after a 1 us ramp | <= 1000 ns | 118.5 ns | ss | schematic | met |
 | logic_bench, flow_violations, flow_setup, flow_hold | | none | | logic bench and flow not built | not built |
-| pretrim_spread (stretch): flip spread before trim | | 59.6 mV sigma | tt, 20 seeds | schematic | printed |
-| bandwidth_1ghz (stretch): full-rate bandwidth, typical | >= 1000 MHz | 786 MHz | tt | schematic | missed |
-| shift_correlation (stretch): correlation over template shifts | <= 0.1 | 0.32 | tt | schematic | missed |
+| trim_ripple: trim charge moved by ripple, codes +-15 | <= 2 mV | 0.85 mV | ff, 1.67 V | extracted core | met |
+| pretrim_spread (stretch): flip spread before trim | | 8.55 mV sigma | tt, 20 seeds | extracted core | printed |
+| bandwidth_1ghz (stretch): full-rate bandwidth, typical | >= 1000 MHz | 760 MHz | tt | extracted core | missed |
+| shift_correlation (stretch): correlation over template shifts | <= 0.1 | 0.48 | tt | extracted core | missed |
 
-Full-rate trimming works: the flip after trim lies within +-5.3 mV on 19 of
-20 seeds, and one seed lies beyond the 15-step range. In low-power the
-signal gain is about 0.6 of full-rate while the trim charge per step is the
-same, so a code found in full-rate leaves up to 16 mV in low-power. The
-supply rejection misses at every corner (worst seeds 21.6 dB at tt, 19.6 dB
-at ss and 23.4 dB at ff). Both are explained in doc/design_notes.rst.
+The supply rejection misses at every corner (worst of 20 seeds 25.5 dB at
+tt, 22.6 dB at ss and 26.6 dB at ff, 20 of 60 seeds under 30 dB). Mismatch
+of the loads and squarers turns the outputs' common-mode response to the
+supply into a differential one, and four attempts are recorded in
+doc/design_notes.rst. Every trimmed flip lies from -5.5 to +6.5 mV with one
+code a seed. The drawn core is shown in doc/dhp_core_layout.png, drawn by
+doc/core_picture.py from the GDS of `make layout`.
 
-The operating point of the core follows, from `make oppoint` (the oppoint
-bench at each corner, schematic, no mismatch, inputs at their bias levels
-and the template without signal). Overdrives are V_GS - V_th of each
-device, so a negative figure marks weak inversion.
+The operating point of the core follows, from `make oppoint` in the same
+CI run (the oppoint bench at each corner on the schematic, without wire
+loads, no mismatch, inputs at their bias levels and the template without
+signal). Overdrives are V_GS - V_th of each device, so a negative figure
+marks weak inversion.
 
 | Quantity (V) | tt full-rate | tt low-power | ss full-rate | ss low-power | ff full-rate | ff low-power |
 |--------------|-------------:|-------------:|-------------:|-------------:|-------------:|-------------:|
 | vcm_rx | 0.280 | 0.280 | 0.251 | 0.251 | 0.316 | 0.316 |
 | vcm_tpl | 0.520 | 0.520 | 0.467 | 0.467 | 0.588 | 0.588 |
-| vcm_ref | 1.500 | 1.650 | 1.356 | 1.488 | 1.636 | 1.808 |
+| vcm_ref | 1.555 | 1.678 | 1.405 | 1.512 | 1.699 | 1.840 |
 | vpre | 1.592 | 1.595 | 1.439 | 1.442 | 1.741 | 1.743 |
-| V_S | 1.353 | 1.259 | 1.422 | 1.340 | 1.267 | 1.156 |
-| V_Z | 1.023 | 0.938 | 1.130 | 1.055 | 0.896 | 0.799 |
-| squarer source | 0.221 | 0.221 | 0.284 | 0.284 | 0.137 | 0.136 |
-| load gate vgl | 0.493 | 0.757 | 0.267 | 0.497 | 0.722 | 1.025 |
-| subtractor tail V_SD | 0.447 | 0.542 | 0.198 | 0.280 | 0.713 | 0.824 |
-| load drop V_SD | 0.306 | 0.147 | 0.277 | 0.138 | 0.342 | 0.160 |
-| overdrive, subtractor | 0.064 | -0.032 | 0.045 | -0.036 | 0.098 | -0.016 |
-| overdrive, follower | 0.065 | -0.031 | 0.040 | -0.041 | 0.107 | -0.010 |
+| V_S | 1.364 | 1.267 | 1.430 | 1.348 | 1.280 | 1.166 |
+| V_Z | 1.032 | 0.945 | 1.138 | 1.062 | 0.907 | 0.807 |
+| squarer source | 0.230 | 0.228 | 0.291 | 0.290 | 0.147 | 0.143 |
+| load gate vgl | 0.431 | 0.723 | 0.219 | 0.473 | 0.641 | 0.976 |
+| subtractor tail V_SD | 0.437 | 0.533 | 0.190 | 0.272 | 0.700 | 0.814 |
+| load drop V_SD | 0.252 | 0.121 | 0.230 | 0.114 | 0.281 | 0.130 |
+| overdrive, subtractor | 0.075 | -0.023 | 0.054 | -0.029 | 0.111 | -0.006 |
+| overdrive, follower | 0.076 | -0.022 | 0.049 | -0.033 | 0.120 | 0.000 |
 | overdrive, squarer | 0.084 | 0.003 | 0.062 | -0.011 | 0.112 | 0.020 |
-| overdrive, load | 0.552 | 0.271 | 0.463 | 0.222 | 0.679 | 0.347 |
+| overdrive, load | 0.607 | 0.302 | 0.506 | 0.244 | 0.749 | 0.390 |
 
 Each load keeps its overdrive above its drop, so it stays in triode at
 every corner. The tightest margin is the subtractor tail at ss, with
-0.20 V across it in full-rate.
+0.19 V across it in full-rate. At the crossing of ss transistors with low
+resistors the common-mode loop runs out of range in full-rate (doc/design_notes.rst
+6.1).
 
+The CI run took 40 minutes of wall time on 8 cores and 270 CPU minutes,
+over its 30-minute aim. Most of it is the trim bench, which waits about
+300 ns for the offset to settle after the return to full-rate (20 runs of
+8 to 11 minutes each with eight runs at a time), and the two channels of
+the trim_ripple bench.
 
 ## 3 Tools and set-up
 
