@@ -646,8 +646,8 @@ schematic with the extracted core.
 4.8 CI time over its aim
 ------------------------
 
-The CI run of the README took 40 minutes of wall time and 270 CPU minutes
-on 8 cores, against an aim of 30 minutes. The trim bench is 1127.5 ns long
+The CI runs of the README took 40 to 41 minutes of wall time and 270 to
+290 CPU minutes on 8 cores, against an aim of 30 minutes. The trim bench is 1127.5 ns long
 since Attempt 3 of 3.8, and its 20 runs took 8 minutes each on average
 with eight runs at a time (160 CPU minutes), while the same runs took
 6 to 6.5 minutes with only the trim bench running. The two channels of trim_ripple

@@ -116,8 +116,8 @@ every corner. The tightest margin is the subtractor tail at ss, with
 resistors the common-mode loop runs out of range in full-rate (doc/design_notes.rst
 6.1).
 
-The CI run took 40 minutes of wall time on 8 cores and 270 CPU minutes,
-over its 30-minute aim. Most of it is the trim bench, which waits about
+Each of the last two CI runs took 40 to 41 minutes of wall time on 8 cores
+and 270 to 290 CPU minutes, over its 30-minute aim. Most of it is the trim bench, which waits about
 300 ns for the offset to settle after the return to full-rate (20 runs of
 8 to 11 minutes each with eight runs at a time), and the two channels of
 the trim_ripple bench.
