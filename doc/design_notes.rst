@@ -657,6 +657,16 @@ that return. It was not tried, because a shorter time constant of the
 bias legs takes more of the low-power signal. Run: CI on a clean clone
 (tools/run_times.py prints each bench's time).
 
+4.9 Operating point on the extracted core
+-----------------------------------------
+
+Once dhp_mult and dhp_cmfb had their layout keys, the oppoint bench
+stopped with "no such device" at every corner, because it reads overdrives
+from device probes and the extracted netlist renumbers its devices. make
+oppoint now runs the bench with --schematic, so the operating-point table
+comes from the schematic without wire loads. Run: oppoint at ss_rc_low
+through benches/crossings.toml, extracted core and schematic.
+
 5 Core layout
 =============
 
