@@ -36,9 +36,9 @@ rrrx_n  rx_src_n  r_rx_n  50
 xrip vdd_rip 0 r_rx_p r_rx_n r_tpl_p r_tpl_n rst_int integ strobe mode_q t4 t3 t2 t1 t0
 + r_dec dhp_channel
 
-* A 10 ps step limit keeps ngspice clear of a time-step failure seen in
-* low-power at a clock edge.
-.tran 20p {tstop} 0 10p
+* A 50 ps step limit: the levels at the strobe agree with a 10 ps limit to
+* 0.05 mV, in a third of the time.
+.tran 50p {tstop} 0 50p
 
 .control
 save v(xdut.int_p) v(xdut.int_n) v(xrip.int_p) v(xrip.int_n) v(strobe) v(vdd)

@@ -532,9 +532,18 @@ core.
 -----------------------------------
 
 The power bench stopped with "timestep too small" at a clock edge in
-low-power, with any trim code. A 10 ps limit on the time step clears it
-and costs little time, so every transient channel bench uses it. Run:
-power bench at tt, schematic.
+low-power, with any trim code. A 10 ps limit on the time step cleared it,
+so every transient channel bench used it. Run: power bench at tt,
+schematic.
+
+On the present circuit the limit is 50 ps. With it, the trim bench gave
+the same codes and flips on seeds 1 and 2 at tt (150 s a run against
+400 s), the channel bench at ss the same decisions with the strobe levels
+within 0.05 mV, ripple at ss within 0.01 mV, and power the same figures at
+tt. The power bench ran at tt, ss and ff and ripple at ss with no time-step
+failure. A limit of 25 ps gave the same trim results in 215 s and no limit
+(100 ps print step) in 117 s. Runs: signoff sim at tt and ss, two seeds for
+trim, schematic with the extracted core.
 
 4.2 Offset settling after a mode change
 ----------------------------------------
