@@ -607,9 +607,33 @@ the pulse does not fit the curve either. The cause is not found yet; the
 multiplier's response to the 200 mV template and the Gm stage's range are
 the next suspects. Run: shift bench at tt, schematic.
 
-With offset storage and the extracted core the row reads 0.48 at tt, and
-its cause is still not found. Run: shift bench in the sign-off run of the
-README, extracted core.
+With offset storage and the extracted core the row reads 0.48 at tt.
+
+The cause is a delay between the multiplier's two inputs. The template
+reaches the squarers through the subtractor current and the V_Z node,
+while the received pulse reaches them through the followers alone, so the
+template path is the slower one (-3 dB at 760 MHz against 1320 MHz, group
+delay at 450 MHz 214 ps against 135 ps, full-rate at tt). The
+autocorrelation of the eighth-derivative pulse falls from 1 to 0.13 within
+0.5 ns, so a small skew moves the normalised curve a long way and makes it
+lopsided. A fit of the ideal curve with a skew d and a window offset w to
+the 13 measured points gives d = 0.16 ns (template late) and w = 0.2 ns
+(product late against the window), with a worst difference of 0.036. With
+d = 0 no window offset brings the fit under 0.47. The shift bench was then
+run with every template pulse 0.16 ns earlier at the source, and the row
+read 0.040 against 0.1. The measured curve is then symmetric within
+0.04.
+
+The skew is a property of the multiplier, so the bench keeps the template
+and the received pulse aligned at the pins, and the stretch row stays
+missed at 0.48. In use, the template must lead the received pulse at the
+pins by about 0.16 ns in full-rate for the correlation peak, which the
+template delay search of a later revision can set. Matching the received
+path's delay to the template's would need about 5 kohm in series with the
+follower gates or picofarads at the inputs, with their noise or area, and
+was not tried. Runs: bandwidth at tt with the group delays read from the
+AC response, shift at tt with the template advanced (scratch copy of
+tools/stimulus.py, not committed), schematic with the extracted core.
 
 4.6 Decisions scored on the SR latch alone
 ------------------------------------------
@@ -652,19 +676,19 @@ present ib_trim/20 it is 0.85 mV (ff, 1.67 V, full-rate) and under
 and ff by hand and in the sign-off run of the README (present version),
 schematic with the extracted core.
 
-4.8 CI time over its aim
-------------------------
+4.8 CI time
+-----------
 
-The CI runs of the README took 40 to 41 minutes of wall time and 270 to
-290 CPU minutes on 8 cores, against an aim of 30 minutes. The trim bench is 1127.5 ns long
+The CI runs took 40 to 41 minutes of wall time and 270 to 290 CPU minutes
+on 8 cores, against an aim of 30 minutes. The trim bench was 1127.5 ns long
 since Attempt 3 of 3.8, and its 20 runs took 8 minutes each on average
-with eight runs at a time (160 CPU minutes), while the same runs took
-6 to 6.5 minutes with only the trim bench running. The two channels of trim_ripple
-add 45 CPU minutes. A faster return of the Gm gates to v_az after a mode
-change would shorten the trim bench most, because it waits 300 ns for
-that return. It was not tried, because a shorter time constant of the
-bias legs takes more of the low-power signal. Run: CI on a clean clone
-(tools/run_times.py prints each bench's time).
+with eight runs at a time (160 CPU minutes). The cause was the 10 ps step
+limit of every transient bench (4.1), not the length of the runs. With a
+50 ps limit the CI run on a clean clone took 19 minutes of wall time, of
+which the channel configuration took 1101 s, and the benches' ngspice time
+summed to 134 CPU minutes (trim 86, trim_ripple 17, ripple 13, channel 6,
+shift 5, psrr 5). Other work was running on the machine at the same time.
+Run: CI on a clean clone (tools/run_times.py prints each bench's time).
 
 4.9 Operating point on the extracted core
 -----------------------------------------
@@ -808,6 +832,17 @@ bandwidth and the channel decides every symbol. The subtractor tail has
 the cost of output capacitance and a new layout, and have not been
 tried. The case is listed in signoff/pending (crossing-cmfb). Run:
 oppoint at ss_rc_low, schematic.
+
+Attempt 1 (crossing-cmfb). Loads 4.5 um wide instead of 3 um, on the
+schematic. At ss_rc_low in full-rate vgl came back to 0.26 V and the loop
+gain to 29.2 dB with 79 deg of phase margin, and vgl stayed at or below
+1.08 V at ff in low-power. A wider triode load at the same current and
+drop runs nearer saturation, so its small-signal resistance rises: the
+full-rate gain at ss rose by 1.3 dB and the schematic bandwidth at ss fell
+from 880 to 779 MHz. The extracted core reads 640 MHz at ss today, so the
+same loss would take it under the 600 MHz row, and the change was not
+kept. Runs: oppoint, cmfb_loop and bandwidth at tt, ss, ff and
+ss_rc_low, schematic.
 
 6.2 Supply ramps
 ----------------

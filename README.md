@@ -74,7 +74,7 @@ or not built.
 | cmfb_stability: common-mode loop phase margin, equaliser open and closed | >= 60 deg | 82.3 deg | ss | extracted core | met |
 | bias_startup: reference start-up after a 1 us ramp | <= 1000 ns | 118.5 ns | ss | schematic | met |
 | logic_bench, flow_violations, flow_setup, flow_hold | | none | | logic bench and flow not built | not built |
-| trim_ripple: trim charge moved by ripple, codes +-15 | <= 2 mV | 0.85 mV | ff, 1.67 V | extracted core | met |
+| trim_ripple: trim charge moved by ripple, codes +-15 | <= 2 mV | 0.84 mV | ff, 1.67 V | extracted core | met |
 | pretrim_spread (stretch): flip spread before trim | | 8.55 mV sigma | tt, 20 seeds | extracted core | printed |
 | bandwidth_1ghz (stretch): full-rate bandwidth, typical | >= 1000 MHz | 760 MHz | tt | extracted core | missed |
 | shift_correlation (stretch): correlation over template shifts | <= 0.1 | 0.48 | tt | extracted core | missed |
@@ -84,7 +84,10 @@ tt, 22.6 dB at ss and 26.6 dB at ff, 20 of 60 seeds under 30 dB). Mismatch
 of the loads and squarers turns the outputs' common-mode response to the
 supply into a differential one, and four attempts are recorded in
 doc/design_notes.rst. Every trimmed flip lies from -5.5 to +6.5 mV with one
-code a seed. The drawn core is shown in doc/dhp_core_layout.png, drawn by
+code a seed. The shift row misses because the template reaches the
+squarers about 0.16 ns later than the received pulse. With the template
+advanced by that much at the source the row reads 0.040 (doc/design_notes.rst
+4.5). The drawn core is shown in doc/dhp_core_layout.png, drawn by
 doc/core_picture.py from the GDS of `make layout`.
 
 The operating point of the core follows, from `make oppoint` in the same
@@ -116,11 +119,9 @@ every corner. The tightest margin is the subtractor tail at ss, with
 resistors the common-mode loop runs out of range in full-rate (doc/design_notes.rst
 6.1).
 
-Each of the last two CI runs took 40 to 41 minutes of wall time on 8 cores
-and 270 to 290 CPU minutes, over its 30-minute aim. Most of it is the trim bench, which waits about
-300 ns for the offset to settle after the return to full-rate (20 runs of
-8 to 11 minutes each with eight runs at a time), and the two channels of
-the trim_ripple bench.
+The last CI run on a clean clone took 19 minutes of wall time on 8 cores,
+with other work running on the machine. Its benches took 134 CPU minutes
+of ngspice time, most of it the trim bench (20 runs of 4 to 5 minutes).
 
 ## 3 Tools and set-up
 
