@@ -96,3 +96,27 @@ signoff: all
 
 clean:
 	rm -rf $(BUILD)
+
+# ----------------------------------------------------------------------------
+# Datasheet plots
+# ----------------------------------------------------------------------------
+# Drawn from a finished sign-off run (RUN). The bandwidth and psrr curves
+# come from CURVES, the run itself once its benches write them; for an
+# older run, plot-curves reruns both benches into build/plots.
+RUN          ?= $(BUILD)/signoff/dhowpulse
+CURVES       ?= $(RUN)
+LABEL        ?= sign-off run of commit $(shell git rev-parse --short HEAD)
+CURVES_LABEL ?= $(LABEL)
+
+.PHONY: plots plot-curves
+
+plots:
+	$(PYTHON) -c "import matplotlib" 2>/dev/null || \
+	    $(PYTHON) -m pip install --quiet --no-cache-dir matplotlib
+	$(PYTHON) doc/plots.py $(RUN) --curves $(CURVES) --label "$(LABEL)" \
+	    --curves-label "$(CURVES_LABEL)" --out doc
+
+# The psrr row is missed, so signoff sim exits 1 and the failure is ignored
+# here. plots.py checks each curve that it uses against the sign-off run.
+plot-curves: all
+	-signoff sim $(CONFIG) bandwidth psrr -j 2 --out $(BUILD)/plots

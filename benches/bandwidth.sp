@@ -136,6 +136,11 @@ if lp_rx_mhz > 0 and lp_tpl_mhz > 0
   let lp_mhz = min(lp_rx_mhz, lp_tpl_mhz)
   echo "lp_mhz = $&lp_mhz"
 end
+
+* Curves for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata bandwidth.txt db_fr_rx db_fr_tpl db_lp_rx db_lp_tpl
 rusage
 .endc
 

@@ -87,6 +87,11 @@ if length(fr_db) > 0 and length(lp_db) > 0
   let worst_db = min(fr_db, lp_db)
   echo "worst_db = $&worst_db"
 end
+
+* Curves for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata psrr.txt rej_fr rej_lp cm_fr cm_lp
 rusage
 .endc
 
