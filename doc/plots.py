@@ -2,10 +2,13 @@
 # ============================================================================
 # plots.py               datasheet figures from a sign-off run
 # ============================================================================
-# This script generated the PNGs of doc/ named dhp_*.png, except
-# dhp_core_layout.png, which it only frames:
-#   python3 doc/plots.py RUN --curves CURVES --label TEXT --curves-label TEXT --out doc
-# (make plots RUN=... CURVES=... LABEL=... CURVES_LABEL=...)
+# This script generated doc/dhp_decision.png, dhp_bandwidth.png, dhp_psrr.png,
+# dhp_trim.png, dhp_shift.png and dhp_core.png (which frames
+# dhp_core_layout.png):
+#   make plot-curves
+#   make plots RUN=<CI clone>/build/signoff/dhowpulse CURVES=build/plots \
+#       LABEL="CI sign-off run of commit 81d9820" \
+#       CURVES_LABEL="signoff sim of bandwidth and psrr with curves, commit 81d9820"
 """Draws the datasheet figures from the bench folders of a sign-off run.
 
 RUN is the folder that `signoff run` or `signoff sim` wrote (it holds
@@ -321,10 +324,11 @@ def draw_trim(plt, rows, label, out):
     axis.set_xticks([r["seed"] for r in rows])
     axis.set_xlabel("mismatch seed")
     axis.set_ylabel("flip amplitude (mV)")
-    axis.set_title("Received amplitude at which the decision flips, one code a seed", fontsize=9)
-    axis.legend(fontsize=7, ncol=2, loc="lower right")
+    axis.set_title("Received amplitude at which the decision flips, one code a seed", fontsize=9,
+                   pad=22)
+    axis.legend(fontsize=7, ncol=4, loc="lower center", bbox_to_anchor=(0.5, 1.0), frameon=False)
     axis.grid(alpha=0.3)
-    figure.subplots_adjust(left=0.1, right=0.98, top=0.92, bottom=0.2)
+    figure.subplots_adjust(left=0.1, right=0.98, top=0.86, bottom=0.2)
     missing = sum(r[key] is None for r in rows for key in ("raw", "fr", "lp"))
     note = f", {missing} searches out of range" if missing else ""
     caption(figure, f"{label}, trim bench at tt, {len(rows)} seeds{note}. {SOURCE}.")
