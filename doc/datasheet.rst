@@ -166,10 +166,10 @@ output. dec holds its value for the following symbol. The benches read it
 0.8 ns after the strobe phase ends, and count a decision only when the
 StrongARM outputs have split 50 ps before strobe falls.
 
-The figure below shows four full-rate symbols of the channel bench at tt:
-the integrator differential rises through the window, holds during the
-strobe phase and is cleared by the next reset, while one StrongARM output
-falls in each strobe phase.
+The figure below shows four full-rate symbols of the channel bench at tt.
+The integrator differential builds up through each window, holds during
+the strobe phase and is cleared by the next reset, while one StrongARM
+output falls in each strobe phase.
 
 .. figure:: dhp_decision.png
 
