@@ -1,0 +1,103 @@
+// ============================================================================
+// dhp_decision.sv       decision register with settling valid flag
+// ============================================================================
+
+`timescale 1ps / 1ps
+
+module dhp_decision #(
+  // Phase lengths in clock cycles, as dhp_seq counts them
+  parameter int unsigned FR_INTEG  = 3,
+  parameter int unsigned LP_STROBE = 4,
+
+  // Symbols held invalid on entering each mode, from the measured offset
+  // settling of the channel after a mode change
+  parameter int unsigned FR_SETTLE = 4,
+  parameter int unsigned LP_SETTLE = 2
+) (
+  input  logic clk,
+  input  logic rst_n,
+  input  logic integ,
+  input  logic strobe,
+  input  logic mode_q,
+  input  logic dec,
+  output logic data,
+  output logic valid
+);
+
+  // Every register sits one gate or two from a flop, because the standard
+  // cells leave about two gate delays a cycle at the slow corner.
+  logic                   low_power;
+  logic [FR_INTEG - 3:0]  integ_history;
+  logic [LP_STROBE - 3:0] strobe_history;
+  logic                   fr_ready;
+  logic                   lp_ready;
+  logic                   strobe_last;
+  logic                   fr_decided;
+  logic                   lp_decided;
+  logic [FR_SETTLE - 1:0] fr_settled;
+  logic [LP_SETTLE - 1:0] lp_settled;
+  logic                   settled;
+
+  // Last strobe cycle, two cycles ahead
+  // A full-rate strobe follows the last of FR_INTEG integrate cycles, and a
+  // low-power strobe ends after LP_STROBE cycles. The mode is a copy of
+  // mode_q one cycle late, which is safe because it is read only from the
+  // second cycle of a symbol on. fr_decided and lp_decided split the
+  // fanout of strobe_last between the settling registers.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      low_power      <= 1'b0;
+      integ_history  <= '0;
+      strobe_history <= '0;
+      fr_ready       <= 1'b0;
+      lp_ready       <= 1'b0;
+      strobe_last    <= 1'b0;
+      fr_decided     <= 1'b0;
+      lp_decided     <= 1'b0;
+    end else begin
+      low_power      <= !mode_q;
+      integ_history  <= (FR_INTEG - 2)'({integ_history, integ});
+      strobe_history <= (LP_STROBE - 2)'({strobe_history, strobe});
+      fr_ready       <= !low_power && integ && &integ_history;
+      lp_ready       <= low_power && strobe && &strobe_history[LP_STROBE - 4:0]
+                        && !strobe_history[LP_STROBE - 3];
+      strobe_last    <= (integ && fr_ready) || (strobe && lp_ready);
+      fr_decided     <= integ && fr_ready;
+      lp_decided     <= strobe && lp_ready;
+    end
+  end
+
+  // Decision register
+  // dec needs no synchroniser. The SR latch has held it since the first
+  // cycle of the strobe, at least one clock period before it is sampled,
+  // and it is sampled only on the edge that ends the strobe.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      data  <= 1'b0;
+      valid <= 1'b0;
+    end else if (strobe_last) begin
+      data  <= dec;
+      valid <= settled;
+    end
+  end
+
+  // Settling registers
+  // Each shifts in a 1 for every symbol decided in its own mode, and is
+  // cleared in the other mode. settled is registered ahead of the strobe,
+  // which is safe because both registers and the mode hold still from the
+  // second cycle of a symbol to the end of its strobe.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      fr_settled <= '0;
+      lp_settled <= '0;
+      settled    <= 1'b0;
+    end else begin
+      if (low_power)       fr_settled <= '0;
+      else if (fr_decided) fr_settled <= {1'b1, fr_settled[FR_SETTLE - 1:1]};
+      if (!low_power)      lp_settled <= '0;
+      else if (lp_decided) lp_settled <= {1'b1, lp_settled[LP_SETTLE - 1:1]};
+      settled <= low_power ? lp_settled[0] : fr_settled[0];
+    end
+  end
+
+endmodule
