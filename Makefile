@@ -85,6 +85,19 @@ ramps: all
 	        --out $(BUILD)/ramps/$$ramp || status=1; \
 	done; exit $$status
 
+# ----------------------------------------------------------------------------
+# Logic
+# ----------------------------------------------------------------------------
+# Icarus bench of dhp_logic with the channel model, and dhp_logic through the
+# OpenROAD flow on sky130hd (about 80 s of one core)
+.PHONY: logic_bench logic_flow
+
+logic_bench:
+	signoff sim $(CONFIG) logic_bench
+
+logic_flow:
+	signoff sim $(CONFIG) logic_flow
+
 test: cosim
 	$(PYTHON) -c "import pytest, numpy" 2>/dev/null || \
 	    $(PYTHON) -m pip install --quiet --no-cache-dir pytest numpy

@@ -818,3 +818,134 @@ within 2% of its final value 234 ns (tt), 285 ns (ss) and 202 ns (ff) after
 the ramp ends. During a 1 ms ramp the reference follows the supply and is
 settled when the ramp ends at every corner, in both modes. Runs:
 bias_start with tramp of 10 ns and 1 ms at tt, ss and ff, schematic.
+
+8 Logic
+=======
+
+8.1 Decision register and valid flag
+------------------------------------
+
+dhp_logic holds dhp_seq and dhp_decision behind a two-stage reset
+synchroniser. dhp_decision takes dec into the decision register on the
+clock edge that ends each strobe phase and drives data and valid. The SR
+latch has held dec since the first cycle of the strobe, so dec needs no
+synchroniser. valid is updated with data, and is held low for a number of
+symbols after reset and after each mode change, because the integrator
+offset is still settling then (4.2). The first symbol after reset always
+runs in full-rate, so reset is counted as an entry into full-rate. The ports
+of dhp_logic are listed below.
+
+========  ====  ==========================================================
+Port      Dir   Description
+========  ====  ==========================================================
+clk       in    500 MHz clock
+rst_n     in    reset, active low, released two cycles later inside
+mode      in    1 full-rate, 0 low-power, taken at the next symbol boundary
+dec       in    decision held by the SR latch of dhp_latch
+rst_int   out   integrator reset phase
+integ     out   integrate phase
+strobe    out   strobe phase
+mode_q    out   mode of the present symbol
+data      out   decision of the last symbol, 0 in reset
+valid     out   data is a settled decision, 0 in reset
+========  ====  ==========================================================
+
+The settling counts are parameters of dhp_decision, as in the following
+table.
+
+==========  =====  =================================================
+Parameter   Value  Symbols held invalid on entering
+==========  =====  =================================================
+FR_SETTLE   4      full-rate, and the first symbols after reset
+LP_SETTLE   2      low-power
+==========  =====  =================================================
+
+8.2 Sequencer too slow at the slow corner
+-----------------------------------------
+
+The first pass of dhp_seq with the first decision logic through the
+OpenROAD flow gave -1.235 ns of setup slack at the slow corner
+(sky130_fd_sc_hd ss_100C_1v60) and -0.199 ns on the removal check of rst_n.
+At that corner a set flop takes 1.2 to 1.3 ns from clock to output and a
+reset flop about 0.85 ns, which leaves about two gate delays a cycle. The
+counter, its compare and the output decode were five levels deep, and the
+counter and mode_q reset to ones (set flops). Run: flow/run_flow.sh, routed
+netlist timed at each corner.
+
+Attempt 1 (flow_setup): outputs decoded from the present count, a reset
+synchroniser in dhp_logic and a one-period bound on rst_n in place of its
+removal check. Setup slack -1.119 ns, hold slack met.
+
+Attempt 2 (flow_setup): a down-counter with its end registered, every
+register that resets to 1 held inverted, and a settling counter in the
+decision logic. Setup slack -1.221 ns, through the settling counter.
+
+Attempt 3 (flow_setup): dhp_seq walks a 20-position one-hot ring. A
+full-rate symbol takes the last positions of each phase, so each phase
+keeps its positions in both modes, and the settling count became a shift
+register. Setup slack -0.325 ns, on the decision register's enable.
+
+Attempt 4 (flow_setup): the end of the strobe is predicted from the phase
+history, so the enables come straight from flops. Each output is set on
+entry to its phase and held until its last position instead of being an OR
+of the ring. The port budgets (0.4 ns) count from the mean clock arrival at
+the registers, with the SDC read again after clock tree synthesis for the
+repair, because the logic on the far side of each port is clocked by the
+same tree. Counted from the clock port they had cost 0.2 ns on mode_q.
+Setup slack +0.010 ns, and -0.049 ns after the fanout of the enable was
+split, which placed the cells differently.
+
+Attempt 5 (flow_setup): the strobe end is predicted two cycles ahead, and
+the decision logic keeps its own copy of the mode one cycle late. Setup
+slack +0.056 ns at the slow corner and +1.113 ns at the fast corner
+(ff_n40C_1v95), hold slack +0.090 ns (fast) and +0.268 ns (slow).
+
+Every version of dhp_seq was compared with the first one in Icarus over
+200,000 cycles with the mode pin and reset toggled at random, and no output
+differed in any cycle. The channel bench still decides every symbol at tt
+with the present dhp_seq (errors = 0, schematic). Note that the slow
+library lies 30 C above the specification's range. The colder
+ss_n40C_1v60 library, 30 C below it, gives -0.253 ns on the same routed
+netlist, on two-gate paths of dhp_decision. The kit has no slow library at
+-10 C, so the cold end of the range is not shown to close.
+
+8.3 Unknown outputs read from known levels
+------------------------------------------
+
+The first reset check of the logic bench used $isunknown on the
+concatenated outputs, and Icarus 13 reported every cycle as unknown while
+each output was 0 or 1. The check now takes the reduction XOR of the
+outputs, which is X when any bit is X or Z. With the reset of data removed
+from dhp_decision, the bench reports the unknown data from the first edge.
+Run: logic bench, Icarus 13, stand-in channel model.
+
+8.4 Logic bench and flow
+------------------------
+
+The logic bench drives dhp_logic and the channel model with a 500 MHz clock
+and pulses (the eighth derivative of a Gaussian, 1 ns and 4 ns wide,
+centred in the integrate window, PRBS7 bits, 20 mV received and 200 mV
+template). It compares every output in every cycle with its own model of
+the sequencer and the valid count. The plan runs full-rate, low-power after
+a change in mid-symbol, a three-cycle pulse on the mode pin inside a
+low-power symbol, a single low-power symbol, and a reset in mid-symbol with
+the mode pin at low-power. The flow script runs the stock flow on sky130hd
+on one thread, then times the routed netlist at each corner with its own
+parasitics, and adds routing DRC, antenna and electrical (slew,
+capacitance, fanout) violations into one count. Both results are below.
+
+=========================  ==========  ==========================================
+Figure                     Value       Run
+=========================  ==========  ==========================================
+logic_bench.failures       0           signoff sim, 50 symbols, stand-in model
+logic_flow.violations      0           signoff sim, every part 0
+logic_flow.setup_slack_ns  0.0564      slow corner
+logic_flow.hold_slack_ns   0.0896      fast corner
+cells                      137         46 flops, 30 taps, fill not counted
+CPU time                   80 s        whole flow and both timing runs
+=========================  ==========  ==========================================
+
+The planted fault tests/faults/logic_valid_kept.patch leaves the settling
+registers uncleared in the other mode. On a patched copy the logic bench
+reports 50 failures, all of them valid high in the first symbols after a
+return to a mode.
