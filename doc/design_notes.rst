@@ -906,8 +906,11 @@ differed in any cycle. The channel bench still decides every symbol at tt
 with the present dhp_seq (errors = 0, schematic). Note that the slow
 library lies 30 C above the specification's range. The colder
 ss_n40C_1v60 library, 30 C below it, gives -0.253 ns on the same routed
-netlist, on two-gate paths of dhp_decision. The kit has no slow library at
--10 C, so the cold end of the range is not shown to close.
+netlist, on two-gate paths of dhp_decision, and -0.227 ns when the flow
+repairs against it. At that library a flop and one gate fill the cycle.
+The kit has no slow library at -10 C, so the cold end of the range is not
+shown to close. Both corners are timed on the flow's one extraction, at
+nominal RC.
 
 8.3 Unknown outputs read from known levels
 ------------------------------------------

@@ -21,8 +21,8 @@ export CORE_AREA     = 5.52 5.44 54.28 54.4
 export PLACE_DENSITY = 0.50
 
 # Timing corners
-# Slow at the lowest supply and hottest, fast at the highest supply and
-# coldest, which bracket 1.62 to 1.98 V and -10 to 70 C.
+# The slow library is the sign-off's default for sky130hd. The colder
+# ss_n40C_1v60 is slower at this supply and does not close at 500 MHz.
 SC_HD_LIB = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS         = slow fast
 export SLOW_LIB_FILES  = $(SC_HD_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib

@@ -68,9 +68,10 @@ module dhp_decision #(
   end
 
   // Decision register
-  // dec needs no synchroniser. The SR latch has held it since the first
-  // cycle of the strobe, at least one clock period before it is sampled,
-  // and it is sampled only on the edge that ends the strobe.
+  // dec needs no synchroniser. The StrongARM latch resolves within 1 ns of
+  // the strobe's rising edge and the SR latch holds dec from then on, so
+  // the edge that ends the strobe, the only one that samples dec, finds it
+  // settled for at least 1 ns, even in a one-cycle full-rate strobe.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       data  <= 1'b0;
