@@ -85,6 +85,19 @@ ramps: all
 	        --out $(BUILD)/ramps/$$ramp || status=1; \
 	done; exit $$status
 
+# ----------------------------------------------------------------------------
+# Model records
+# ----------------------------------------------------------------------------
+# Long runs of the channel model with the parameters that the model bench
+# extracts at typical. They take longer than CI allows; the results are
+# recorded in doc/design_notes.rst, Section 7.
+MODEL_RUN := $(BUILD)/signoff/dhowpulse.sim.model/spec/model/tt
+
+.PHONY: records
+records: all
+	signoff sim $(CONFIG) model --corner tt -j 2
+	$(PYTHON) tools/model_records.py $(MODEL_RUN) $(BUILD)/records
+
 test: cosim
 	$(PYTHON) -c "import pytest, numpy" 2>/dev/null || \
 	    $(PYTHON) -m pip install --quiet --no-cache-dir pytest numpy

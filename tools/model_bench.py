@@ -41,8 +41,8 @@ INJECT_A = 1e-6
 SOURCE_OHM = 3000            # multiplier output resistance seen by C_az
 
 # Latch run: input ramp
-LATCH_STEPS = 17
-LATCH_SPAN_V = 0.008
+LATCH_STEPS = 41
+LATCH_SPAN_V = 0.004
 
 # Channel run: alternating bits so that offsets cancel in each pair
 # The low-power settling covers the 107 ns that the offset takes at ss after
@@ -778,14 +778,14 @@ def model_defines(params):
     return "\n".join(lines) + "\n"
 
 
-def run_model(workdir, plan_text, params, name="model"):
+def run_model(workdir, plan_text, defines, name="model"):
     workdir = Path(workdir)
     plan_path = workdir / f"{name}_plan.txt"
     plan_path.write_text(plan_text)
     binary = workdir / f"{name}.vvp"
     sources = [ROOT / "benches/model/model_tb.sv", ROOT / "rtl/dhp_channel_model.sv",
                ROOT / "rtl/dhp_seq.sv"]
-    (workdir / "model_params.svh").write_text(model_defines(params))
+    (workdir / "model_params.svh").write_text(defines)
     compile_command = ["iverilog", "-g2012", "-s", "model_tb", "-DMODEL_PARAMS", "-I", str(workdir),
                        "-o", str(binary)] + [str(s) for s in sources]
     result = subprocess.run(compile_command, capture_output=True, text=True)
@@ -868,7 +868,7 @@ def bench():
     transistor = match_symbols(symbols, events)
 
     # The same symbols in the model
-    output = run_model(directory, model_plan(symbols), params)
+    output = run_model(directory, model_plan(symbols), model_defines(params))
     model = match_symbols(symbols, read_model_output(output))
 
     figures = {}
