@@ -818,3 +818,201 @@ within 2% of its final value 234 ns (tt), 285 ns (ss) and 202 ns (ff) after
 the ramp ends. During a 1 ms ramp the reference follows the supply and is
 settled when the ramp ends at every corner, in both modes. Runs:
 bias_start with tramp of 10 ns and 1 ms at tt, ss and ff, schematic.
+
+7 Model
+=======
+
+7.1 Equations
+-------------
+
+The real-number model (rtl/dhp_channel_model.sv) steps the channel with a
+fixed 10 ps step. The template y passes a pole of its own (f_t), the
+product of the received pulse x and the filtered template y_f passes the
+multiplier's output pole (f_m), and the gates of the Gm pair see the change
+of that output since the end of the last strobe phase:
+
+- y_f = y low-passed at f_t
+- m = K_m x y_f (1 - c y_f^2), low-passed at f_m
+- s = m while strobe is high, otherwise s follows m with the time constant
+  tau_az of the gate bias legs
+- g = a_az (m - s)
+- int_diff = 0 while rst_int is high, otherwise
+  d(int_diff)/dt = (Gm g [while integ is high] + n I_lsb) / C_int
+- dec = (int_diff > V_os), taken when strobe rises and held until the next
+  rising strobe
+
+The trim code is read as the channel's pins read it, sign and magnitude
+({t4, t3..t0}, t4 steering the units into int_n). The common mode of the
+integrator falls at I_tail / (2 C_int) while integ is high, which the
+model keeps internally for the droop figure.
+
+7.2 Extraction and comparison
+-----------------------------
+
+The model bench (tools/model_bench.py, bench model) runs at the corner that
+signoff gives, with the extracted core and the other blocks on the
+schematic. The following runs set the parameters.
+
+================== ==================================================== ====================================
+Run                Content                                              Parameters
+================== ==================================================== ====================================
+multiplier (AC)    core with dhp_bias, the coupling network and the     f_m from the received input at
+                   Gm stage as load, both modes, inputs read at the     100 mV template DC, f_t from the
+                   channel pins                                         template path, a_az reference, tau_az,
+                                                                        gm x R_s at the integrating point
+product            the same front end in transient with 20 mV received  K_m and c, least squares on the
+                   and 100 or 200 mV template pulses, +/- pairs         odd part of each pair
+gm_fr, gm_lp       dhp_gmint with dhp_bias, dhp_trim and dhp_latch,     Gm, a_az under integration, C_int,
+                   fed through 3 kohm, 20 mV input steps, code +15,     I_lsb, droop
+                   1 uA injected into the integrator
+latch              dhp_latch fed through 2 kohm and 0.5 pF, a           V_os (0.1 mV resolution)
+                   rising ramp of 41 steps from -2 to +2 mV
+channel            the whole channel as benches/channel.sp, 4 warm-up,  transistor peaks
+                   4 full-rate, 3 settling and 4 low-power symbols,
+                   alternate bits, code 0
+================== ==================================================== ====================================
+
+The peak of each mode is half the difference of int_diff at the rising
+strobe between a +20 mV and the following -20 mV symbol, so the offset of
+both drops out. peak_error_pct is the largest difference between model and
+transistors over the four pairs, in percent of the transistors' peak. The
+model runs the same symbols through dhp_seq in Icarus. The table below
+gives the figures of the last runs (`signoff sim signoff/dhowpulse.toml
+model --corner tt -j 2`, then ss and ff, no mismatch sample). The
+bench takes 80 to 100 s of CPU a corner.
+
+======================== ======== ======== ========
+Figure                   tt       ss       ff
+======================== ======== ======== ========
+peak_error_pct           5.78     6.39     5.70
+fr_peak_mv (transistors) 19.86    20.94    18.73
+fr_model_peak_mv         20.67    21.33    19.73
+lp_peak_mv (transistors) 16.90    17.45    15.75
+lp_model_peak_mv         17.87    18.55    16.63
+fr_k_m (1/V)             11.71    16.10    8.57
+fr_compression (1/V^2)   4.93     7.21     3.00
+fr_pole_mhz              1316     1091     1460
+fr_tpl_input_mhz         1006     863      1191
+lp_k_m (1/V)             11.41    15.49    8.01
+lp_compression (1/V^2)   9.36     11.32    6.99
+lp_pole_mhz              588      458      747
+lp_tpl_input_mhz         400      343      478
+fr_gm_us                 279.0    239.9    319.5
+lp_gm_us                 67.2     57.7     78.3
+fr_degeneration          0.271    0.269    0.277
+fr_az_gain               0.848    0.880    0.810
+c_int_ff (fr)            510      553      462
+fr_droop_mv              252      176      372
+fr_lsb_mv                2.32     1.80     3.07
+lp_lsb_mv                2.17     1.63     3.16
+latch_offset_mv          0.05     0.05     0.05
+======================== ======== ======== ========
+
+A pure product does not hold at 20 mV by 200 mV. At the template peak the
+gain falls by c y^2, which is 20% in full-rate and 37% in low-power at tt.
+The template path is also slower than the received path (731 against
+1316 MHz at tt in full-rate), so the template gets a pole of its own.
+The low-power C_int reads 593 fF at tt against 510 fF in full-rate. The
+model has one C_int, so the low-power Gm and trim current are scaled to
+the full-rate capacitance, which keeps each mode's rate exact. The latch
+offset is systematic only, because the bench runs without mismatch.
+
+The model peaks lie 2 to 5% above the transistors in full-rate and 5 to
+6% above them in low-power at every corner. The product fit leaves a
+residue of 3 to 8% of the odd output (fr_fit_pct, lp_fit_pct), and the
+rest has not been traced.
+
+7.3 Template compression read at DC
+-----------------------------------
+
+The first bench read K_m and its compression from the received-input gain
+at 100 and 200 mV of template DC, with one output pole. The model peaks
+were 16% (full-rate) and 34% (low-power) above the transistors at tt.
+A template DC level moves the operating point through the common-mode
+loop, which a 1 ns pulse does not, and the single pole missed the slower
+template path. K_m and c are now fitted to the transient of the core with
+the real pulses, and the template has its own pole. The figure fell to
+4.5% at tt. Run: model bench at tt, schematic with the extracted core.
+
+7.4 Low-power settling and the C_az divider at ss
+-------------------------------------------------
+
+The next bench read 12.8% at ss. The first low-power pair came 80 ns after
+the change of mode, while the offset takes 91 to 107 ns there (4.2), and
+its multiplier output was 12% under the product that the model predicts.
+The C_az divider was also read as the ratio of the gate and source areas
+over the window, which counts the gate leak a second time. Three changes
+were run at ss in turn, each after the one before.
+
+=============================================================== ==============
+Change                                                          peak_error_pct
+=============================================================== ==============
+none                                                            12.8
+three low-power settling symbols, divider read at the start     12.1
+of the window (0.90, tail still off)
+divider from the AC run at 100 MHz (0.86)                       8.2
+divider from the Gm run with the gate leak taken out (0.88      6.4
+full-rate, 0.84 low-power, one value for each mode)
+=============================================================== ==============
+
+Run: model bench at ss, with the multiplier output and the gates saved in
+the channel run, schematic with the extracted core.
+
+7.5 Gm degeneration row
+-----------------------
+
+The Gm pair's full-rate degeneration (gm x R_s at its integrating
+operating point) sets the full-rate to low-power Gm ratio of 4 that one
+trim code for both modes relies on. It reads 0.269 to 0.277 over tt, ss
+and ff. The project row gm_degeneration holds it at 0.25 or more, 7% under
+the lowest corner, which is twice the spread over the corners. The planted
+fault tests/faults/gm_short_degeneration.patch draws xr1p and xr1n at half
+their length. The ratio then falls by only 17%, to 0.224 (tt), 0.223 (ss)
+and 0.230 (ff), and full-rate Gm rises by 4%, so the row fails at every
+corner while the model still agrees with the transistors (5.8 to 6.4%).
+Run: `signoff sim signoff/dhowpulse.toml model` at tt, ss and ff on a
+patched copy of the tree, schematic with the extracted core.
+
+7.6 Records
+-----------
+
+`make records` runs the model bench at tt and then tools/model_records.py
+on its parameters. Each record writes a CSV into build/records. Every
+figure in this section comes from the model, except the input-referred
+noise, which is an estimate from a .noise run of the front end at tt.
+ngspice has no periodic noise analysis and its devices are silent in
+transient, so the noise is read at 100 mV of template DC and referred to
+the channel pins through the received gain, then weighted by the pulse
+spectrum as a matched correlator would weight it. The records of the last
+run follow.
+
+The error rate against received amplitude uses 200 symbols with random
+bits per amplitude, with that noise added to each symbol's amplitude
+(seed 1). The table below gives the count of wrong decisions.
+
+================== =========== =========== =========== =========== ===========
+Mode (noise)       0.5 sigma   1 sigma     1.5 sigma   2 sigma     3 sigma
+================== =========== =========== =========== =========== ===========
+fr (0.654 mV)      71          33          13          6           0
+lp (0.364 mV)      81          40          12          4           1
+Gaussian, expected 62          32          13          5           0.3
+================== =========== =========== =========== =========== ===========
+
+A 20 mV pulse lies 31 sigma above this estimate in full-rate, so noise does
+not limit the decisions. Mismatch and the trim residue do.
+
+The correlation over template shifts of -3 to 3 ns, normalised to zero
+shift, deviates from the ideal integral of the template product by up to
+0.43 in full-rate and 0.28 in low-power, against the 0.1 of the stretch
+row. The model's curve is the ideal one moved by about -0.25 ns in
+full-rate and -0.4 ns in low-power (its maximum, 1.04, lies at -0.25 ns in
+full-rate), which is close to the delay of the template's extra pole. It is
+not symmetric for the same reason (0.50 at -2.5 ns against 0.17 at
++2.5 ns, ideal 0.29). The transistors' shift bench shows the same sign of
+asymmetry (4.5), so the slower template path is a candidate cause there;
+this has not been checked on transistors.
+
+The flip amplitude falls by 2.32 mV a code in full-rate and 2.17 mV a code
+in low-power over codes -15 to +15, from +34.9 to -34.8 mV and from +32.6
+to -32.5 mV, and lies at 0.05 mV at code 0 in both modes. The model has no
+mismatch, so these are the trim's own step and range.
