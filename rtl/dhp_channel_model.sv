@@ -5,38 +5,41 @@
 `timescale 1ps / 1ps
 
 module dhp_channel_model #(
+  // Defaults are the model bench's extraction at tt (schematic blocks,
+  // extracted core)
+
   // Multiplier: m = K_m * x * y_f * (1 - compression * y_f^2) behind one
   // output pole, with y_f the template behind a pole of its own
-  parameter real K_M_FR         = 15.0,    // 1/V
-  parameter real K_M_LP         = 8.7,     // 1/V
-  parameter real COMPRESSION_FR = 0.0,     // 1/V^2
-  parameter real COMPRESSION_LP = 0.0,     // 1/V^2
-  parameter real POLE_FR_MHZ    = 760.0,
-  parameter real POLE_LP_MHZ    = 300.0,
-  parameter real TEMPLATE_POLE_FR_MHZ = 1500.0,
-  parameter real TEMPLATE_POLE_LP_MHZ = 600.0,
+  parameter real K_M_FR               = 11.71,   // 1/V
+  parameter real K_M_LP               = 11.41,   // 1/V
+  parameter real COMPRESSION_FR       = 4.93,    // 1/V^2
+  parameter real COMPRESSION_LP       = 9.36,    // 1/V^2
+  parameter real POLE_FR_MHZ          = 1316.0,
+  parameter real POLE_LP_MHZ          = 588.0,
+  parameter real TEMPLATE_POLE_FR_MHZ = 1006.0,
+  parameter real TEMPLATE_POLE_LP_MHZ = 400.0,
 
   // Offset storage: C_az divider and the leak of the gate bias legs
-  parameter real AZ_GAIN_FR     = 0.83,
-  parameter real AZ_GAIN_LP     = 0.83,
-  parameter real AZ_TAU_NS      = 170.0,
+  parameter real AZ_GAIN_FR           = 0.848,
+  parameter real AZ_GAIN_LP           = 0.826,
+  parameter real AZ_TAU_NS            = 187.0,
 
   // Gm stage and integrating capacitors
-  parameter real GM_FR_US       = 310.0,
-  parameter real GM_LP_US       = 77.5,
-  parameter real C_INT_FF       = 520.0,
-  parameter real VPRE           = 1.59,
-  parameter real TAIL_FR_UA     = 50.0,
-  parameter real TAIL_LP_UA     = 12.5,
+  parameter real GM_FR_US             = 279.0,
+  parameter real GM_LP_US             = 67.2,
+  parameter real C_INT_FF             = 510.0,
+  parameter real VPRE                 = 1.56,
+  parameter real TAIL_FR_UA           = 42.8,
+  parameter real TAIL_LP_UA           = 10.9,
 
   // Trim unit current into one integrator node
-  parameter real LSB_FR_NA      = 240.0,
-  parameter real LSB_LP_NA      = 60.0,
+  parameter real LSB_FR_NA            = 204.0,
+  parameter real LSB_LP_NA            = 41.1,
 
   // Latch threshold, referred to int_p - int_n
-  parameter real LATCH_OFFSET_MV = 0.0,
+  parameter real LATCH_OFFSET_MV      = 0.05,
 
-  parameter real STEP_PS        = 10.0
+  parameter real STEP_PS              = 10.0
 ) (
   input  real        rx,
   input  real        tpl,
@@ -62,12 +65,11 @@ module dhp_channel_model #(
   real mult_out;
   real stored;
   real gate;
-  real int_cm;
+  real int_cm;        // common mode, for benches that probe the droop
   real k_m;
   real compression;
   real gm;
   real tail;
-  real lsb;
   real trim_current;
   integer magnitude;
 

@@ -19,11 +19,10 @@ import stimulus  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# Stimulus levels of the comparison, differential peak
+# Received pulse of the product run, differential peak
 RECEIVED_V = 0.020
-TEMPLATE_V = 0.200
 
-# Multiplier run: template DC levels at which the received gain is read
+# Multiplier run: template DC level at which the received gain is read
 TEMPLATE_DC_V = 0.1
 RECEIVED_DC_V = 0.02
 PASSBAND_HZ = 20e6
@@ -44,14 +43,12 @@ SOURCE_OHM = 3000            # multiplier output resistance seen by C_az
 LATCH_STEPS = 41
 LATCH_SPAN_V = 0.004
 
-# Channel run: alternating bits so that offsets cancel in each pair
+# Channel run, with alternating bits so that offsets cancel in each pair.
 # The low-power settling covers the 107 ns that the offset takes at ss after
 # a mode change.
 CHANNEL_SEGMENTS = [("fr", 4, "warmup"), ("fr", 4, "fr"), ("lp", 3, "settle"), ("lp", 4, "lp")]
 
-CHANNEL_NODES = ("v(xdut.int_p) v(xdut.int_n) v(strobe) v(vdd) v(dec) v(rx_p) v(rx_n) v(tpl_p) "
-                 "v(tpl_n) v(xdut.out_p) v(xdut.out_n) v(xdut.xgm.gate_p) v(xdut.xgm.gate_n) "
-                 "v(integ) v(rst_int) v(mode_q)")
+CHANNEL_NODES = "v(xdut.int_p) v(xdut.int_n) v(strobe) v(vdd)"
 
 NGSPICE_TIMEOUT_S = 900
 
