@@ -944,16 +944,18 @@ The C_az divider was also read as the ratio of the gate and source areas
 over the window, which counts the gate leak a second time. Three changes
 were run at ss in turn, each after the one before.
 
-=============================================================== ==============
-Change                                                          peak_error_pct
-=============================================================== ==============
-none                                                            12.8
-three low-power settling symbols, divider read at the start     12.1
-of the window (0.90, tail still off)
-divider from the AC run at 100 MHz (0.86)                       8.2
-divider from the Gm run with the gate leak taken out (0.88      6.4
-full-rate, 0.84 low-power, one value for each mode)
-=============================================================== ==============
+=================================================================== ==============
+Change                                                              peak_error_pct
+=================================================================== ==============
+none                                                                12.8
+three settling symbols, divider at the start of the window (0.90)   12.1
+divider from the AC run at 100 MHz (0.86)                           8.2
+divider from the Gm run without the gate leak (0.88 and 0.84)       6.4
+=================================================================== ==============
+
+The divider at the start of the window is read while the tail is still
+off, and the last row gives one value for each mode (full-rate and
+low-power).
 
 Run: model bench at ss, with the multiplier output and the gates saved in
 the channel run, schematic with the extracted core.
