@@ -7,12 +7,7 @@ root="$(cd "$(dirname "$0")/../.." && pwd)"
 work="${SIGNOFF_DIR:-$root/build/logic_bench}"
 mkdir -p "$work"
 
-# The channel model, or the bench's own stand-in while the model is absent
 model="$root/rtl/dhp_channel_model.sv"
-if [ ! -f "$model" ]; then
-  model="$root/benches/logic/dhp_channel_model_standin.sv"
-  echo "run_logic_bench: rtl/dhp_channel_model.sv is absent, the stand-in model is used"
-fi
 
 iverilog -g2012 -Wall -o "$work/dhp_logic_tb.vvp" -s dhp_logic_tb \
   "$root/rtl/dhp_seq.sv" "$root/rtl/dhp_decision.sv" "$root/rtl/dhp_logic.sv" \
