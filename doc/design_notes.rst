@@ -1174,7 +1174,7 @@ capacitance, fanout) violations into one count. Both results are below.
 =========================  ==========  ==========================================
 Figure                     Value       Run
 =========================  ==========  ==========================================
-logic_bench.failures       0           signoff sim, 50 symbols, channel model 
+logic_bench.failures       0           signoff sim, 50 symbols, channel model
 logic_flow.violations      0           signoff sim, every part 0
 logic_flow.setup_slack_ns  0.0564      slow corner
 logic_flow.hold_slack_ns   0.0896      fast corner

@@ -29,6 +29,7 @@ offsets behind it are left for the trim code.
                                                       |  int_p/int_n  <-- dhp_trim (5-bit)
                                          dhp_latch: StrongARM + SR latch --> dec
  dhp_seq (d_cosim): clk, rst_n, mode -> rst_int, integ, strobe, mode_q
+ dhp_logic: dhp_seq + dhp_decision (decision register, valid flag) -> data, valid
  dhp_bias: beta multiplier, start-up, 1/4 current in low-power, vcm_rx, vcm_tpl, vcm_ref, vpre
 ```
 
@@ -130,7 +131,10 @@ The project needs `signoff`, the sign-off command installed on the machine
 signed off. `SIGNOFF OPEN` means that every failure is listed in
 signoff/pending. The benches also need ngspice 45 with d_cosim, Verilator,
 Python 3 with NumPy, the klayout Python module (`$PYTHON_EXE` or
-`python3`) for the core layout, and the sky130A kit under `PDK_ROOT`.
+`python3`) for the core layout, and the sky130A kit under `PDK_ROOT`. The
+channel model and the logic bench run in Icarus Verilog 13, and the logic
+goes through Yosys and the OpenROAD flow scripts under `FLOW_HOME` on
+sky130hd.
 
 The following two commands run the main job and the tests on a fresh
 machine.
@@ -146,7 +150,12 @@ signoff/dhowpulse.toml (every row of the channel). `make layout` writes the
 core's GDS into build/gds, and `make oppoint` prints the operating point of
 the core at each corner. `make crossings` and `make ramps` run the corner
 crossings and the 10 ns and 1 ms supply ramps, which take longer than CI
-allows. Their results are in doc/design_notes.rst, Section 6. CI runs
+allows. Their results are in doc/design_notes.rst, Section 6. `make
+records` runs the long records of the channel model (error rate against
+amplitude, correlation against shift, flip against trim code), recorded in
+doc/design_notes.rst, Section 7. `make logic_bench` and `make logic_flow` run
+the logic's Icarus bench and its flow alone, and `make plots RUN=...` draws
+the datasheet's plots from a sign-off run. CI runs
 `.ci/run`, which builds everything, runs both sign-off configurations,
 prints signoff/pending, the analysis time of every bench run and the
 operating point, and then runs `make test`.
@@ -159,9 +168,10 @@ The repository is organised as follows.
 |-----------|----------|
 | cells/    | one SPICE subcircuit a block: dhp_mult, dhp_cmfb, dhp_core, dhp_gmint, dhp_latch, dhp_trim, dhp_bias, dhp_channel |
 | layout/   | the klayout.db script that draws dhp_mult and dhp_cmfb |
-| rtl/      | dhp_seq and its d_cosim wrapper, and the trim search controller of the trim bench |
-| benches/  | ngspice decks, one a bench, the subcircuits that they share, and the corners of the crossings run |
-| tools/    | stimulus generator and the measurement scripts that the benches run after ngspice |
+| rtl/      | dhp_seq with its d_cosim wrapper, dhp_decision, the logic top dhp_logic, the channel model dhp_channel_model, and the trim search controller of the trim bench |
+| benches/  | ngspice decks, one a bench, the subcircuits that they share, the corners of the crossings run, the Icarus bench of the logic (logic/) and the model's testbench (model/) |
+| flow/     | the OpenROAD flow configuration, SDC and script of dhp_logic, and its report reader |
+| tools/    | stimulus generator, the model bench and records, and the measurement scripts that the benches run after ngspice |
 | signoff/  | sign-off configurations, the locked limits and the pending list |
-| doc/      | design review, design notes, the core layout picture and its script |
-| tests/    | tests of the measurement scripts and the trim controller, and the planted faults; tests/cases holds their inputs |
+| doc/      | datasheet with its plots and plot script, design review, design notes, and the core layout picture with its script |
+| tests/    | tests of the measurement scripts, the model, the trim controller and the plot script, and the planted faults; tests/cases holds their inputs |
