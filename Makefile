@@ -106,10 +106,20 @@ logic_flow:
 # recorded in doc/design_notes.rst, Section 7.
 MODEL_RUN := $(BUILD)/signoff/dhowpulse.sim.model/spec/model/tt
 
-.PHONY: records
-records: all
+.PHONY: records records-error records-shift records-trim
+records: records-error records-shift records-trim
+
+$(MODEL_RUN)/model_params.svh: all
 	signoff sim $(CONFIG) model --corner tt -j 2
-	$(PYTHON) tools/model_records.py $(MODEL_RUN) $(BUILD)/records
+
+records-error: $(MODEL_RUN)/model_params.svh
+	$(PYTHON) tools/model_records.py $(MODEL_RUN) $(BUILD)/records --record error_rate
+
+records-shift: $(MODEL_RUN)/model_params.svh
+	$(PYTHON) tools/model_records.py $(MODEL_RUN) $(BUILD)/records --record shift
+
+records-trim: $(MODEL_RUN)/model_params.svh
+	$(PYTHON) tools/model_records.py $(MODEL_RUN) $(BUILD)/records --record trim
 
 test: cosim
 	$(PYTHON) -c "import pytest, numpy" 2>/dev/null || \

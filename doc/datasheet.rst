@@ -65,8 +65,9 @@ and then `make oppoint`. In every channel bench of that run the core is
 simulated from its extracted layout (capacitance only) and the other
 blocks from their schematics with estimated wire loads. A figure marked
 "extracted core" comes from such a bench. A figure marked "schematic"
-comes from schematics alone, and no figure comes from a model, which is
-not built yet (Section 9). Mismatch figures are the sign-off's fixed
+comes from schematics alone, and a figure marked "model" from the
+real-number model with the parameters that the model bench extracts at the
+same corner (Section 9). Mismatch figures are the sign-off's fixed
 samples, numbered 1 to 20 at each corner and called seeds here.
 
 The corners of the specification are listed below.
@@ -108,26 +109,32 @@ a 93 kohm res_high_po resistor, to vcm_rx for the received input and to
 vcm_tpl for the template. The high-pass corner is near 0.9 MHz. The
 benches drive every input through 50 ohm with finite edges.
 
-2.2 Sequencer
--------------
+2.2 Logic
+---------
 
-dhp_seq has the following pins. In the benches it runs inside ngspice
-through d_cosim and Verilator, and its outputs reach the channel through
-bridges with 50 ps edges.
+The logic top dhp_logic holds the sequencer dhp_seq and the decision logic
+dhp_decision behind a two-stage reset synchroniser, and has the following
+pins. In the channel benches dhp_seq runs inside ngspice through d_cosim
+and Verilator, and its outputs reach the channel through bridges with
+50 ps edges.
 
 =======  ===  =========================================================================
 Pin      Dir  Description
 =======  ===  =========================================================================
 clk      in   500 MHz clock
-rst_n    in   asynchronous reset, active low
+rst_n    in   reset, active low, released inside two cycles later
 mode     in   1 full-rate, 0 low-power, synchronised by two flip-flops
+dec      in   decision held by the SR latch of dhp_latch
 rst_int  out  reset phase
 integ    out  integrate phase
 strobe   out  strobe phase
 mode_q   out  registered mode, changes only at a symbol boundary
+data     out  decision of the last symbol, taken on the clock edge that ends the strobe
+valid    out  data is a settled decision
 =======  ===  =========================================================================
 
-In reset, mode_q and rst_int are high and integ and strobe are low.
+In reset, mode_q and rst_int are high, integ and strobe are low, and data
+and valid are low.
 
 3 Modes and timing
 ==================
@@ -195,6 +202,15 @@ direction (channel bench at tt, ss and ff, extracted core). Measurements
 that need the offset settled, such as the trim search of Section 6, wait
 2 low-power symbols after a change to low-power and 28 full-rate symbols
 (about 300 ns) after the return.
+
+The margin at the strobe is smaller in the first symbols after a change.
+At tt the integrator differential of the first two low-power symbols reads
+11.1 and 12.6 mV against 17 to 18 mV once settled, and that of the first
+four full-rate symbols after the return 10.9 to 49.7 mV against about
+20 mV (channel bench, extracted core). The valid flag of dhp_decision is
+therefore held low for the first 2 low-power symbols after a change to
+low-power, for the first 4 full-rate symbols after a change to full-rate,
+and for the first 4 symbols after reset, which always run in full-rate.
 
 4 Operating point
 =================
@@ -336,10 +352,10 @@ are printed and gate nothing.
      - Model correlation peak against the transistors
      - <= 10%
      - tt, ss, ff
-     - none
-     -
-     - model not built
-     - not built
+     - MODEL_PEAK
+     - MODEL_WHERE
+     - model and extracted core
+     - met
    * - cmfb_stability
      - Common-mode loop phase margin, both modes, equaliser open and closed
      - >= 60 deg
@@ -357,37 +373,37 @@ are printed and gate nothing.
      - schematic
      - met
    * - logic_bench
-     - Sequencer bench failures around the model
+     - Logic bench failures around the model, unknown outputs after reset included
      - 0
-     - tt
-     - none
-     -
-     - bench not built
-     - not built
+     - no corner
+     - LOGIC_FAILURES
+     - 50 symbols
+     - RTL and model
+     - met
    * - flow_violations
-     - Sequencer routing, DRC and antenna violations
+     - Logic routing, DRC, antenna and electrical violations
      - 0
-     - tt
-     - none
+     - slow and fast Liberty
+     - FLOW_VIOLATIONS
      -
-     - flow not run
-     - not built
+     - routed netlist
+     - met
    * - flow_setup
-     - Sequencer worst setup slack, 500 MHz, 5% derate
+     - Logic worst setup slack, 500 MHz, 5% derate
      - >= 0 ns
-     - tt
-     - none
-     -
-     - flow not run
-     - not built
+     - slow and fast Liberty
+     - FLOW_SETUP ns
+     - ss_100C_1v60
+     - routed netlist
+     - met
    * - flow_hold
-     - Sequencer worst hold slack, 5% derate
+     - Logic worst hold slack, 5% derate
      - >= 0 ns
-     - tt
-     - none
-     -
-     - flow not run
-     - not built
+     - slow and fast Liberty
+     - FLOW_HOLD ns
+     - ff_n40C_1v95
+     - routed netlist
+     - met
    * - trim_ripple
      - Trim charge moved by 100 mV p-p 37 MHz ripple, codes +15 and -15, both modes (project row)
      - <= 2 mV
@@ -395,6 +411,14 @@ are printed and gate nothing.
      - 0.84 mV
      - ff, 1.67 V, full-rate
      - extracted core
+     - met
+   * - gm_degeneration
+     - Gm pair degeneration gm x R_s, full-rate (project row)
+     - >= 0.25
+     - tt, ss, ff
+     - GM_DEGEN
+     - GM_DEGEN_WHERE
+     - schematic
      - met
    * - pretrim_spread
      - Flip spread before trim, full-rate, 20 seeds (stretch)
@@ -416,7 +440,7 @@ are printed and gate nothing.
      - Correlation over template shifts of -3 to 3 ns against the ideal, full-rate (stretch)
      - <= 0.1
      - tt
-     - 0.48
+     - SHIFT
      - tt
      - extracted core
      - missed
@@ -426,7 +450,7 @@ schematic" or "missed on the schematic", because the blocks around the
 core are schematics. The core_bandwidth_fr row belongs to
 signoff/dhowpulse_core.toml and the others to signoff/dhowpulse.toml. The
 drawn core configuration ends SIGNOFF PASS and the channel configuration
-SIGNOFF OPEN, with every failing row listed as open (Section 9).
+SIGNOFF OPEN, with every failing row listed as open (Section 11).
 
 5.2 Decisions
 -------------
@@ -682,72 +706,158 @@ Extracted wiring capacitance, dhp_cmfb  100 fF
 Only capacitance is extracted. Wire resistance and inductance are not
 modelled in any bench.
 
-9 Known limitations
-===================
+9 Model
+=======
 
-The channel configuration is open on the rows and parts below, which
-signoff/pending lists. Each is stated with its figure in the CI sign-off
-run of commit 81d9820.
+rtl/dhp_channel_model.sv is a real-number SystemVerilog model of the
+channel with the pins of dhp_channel (received and template differentials
+as reals, the phase inputs, the trim code, dec and the integrator
+differential). It steps with a fixed 10 ps step. The template passes a
+pole of its own (f_t), the product passes the multiplier's output pole
+(f_m), the Gm gates see the change of that output since the end of the
+last strobe, and the integrator adds the trim current:
 
-9.1 Missed rows
----------------
+* m = K_m x y_f (1 - c y_f^2), low-passed at f_m, with y_f the template
+  low-passed at f_t
+* g = a_az (m - s), where s follows m while strobe is high and leaks
+  towards m with tau_az otherwise
+* d(int_diff)/dt = (Gm g + n I_lsb) / C_int while integ is high, and
+  int_diff = 0 while rst_int is high
+* dec = (int_diff > V_os), taken when strobe rises
+
+The model bench (tools/model_bench.py) runs in the sign-off at every
+corner. It extracts the parameters from block runs of the extracted core
+and the schematic blocks at that corner, runs a short transistor run of
+the whole channel and the model on the same symbols, and compares the
+correlation peak (the integrated differential at the strobe for a 20 mV
+pulse at zero shift, half the difference of a +20 mV and a -20 mV symbol).
+Its figures in the run of Section 1.1 are listed below.
+
+MODEL_TABLE
+
+A pure product does not hold at 20 mV by 200 mV, so the model has the
+compression term c. The template path is slower than the received path,
+so the template has its own pole. The model reads 2 to 6% above the
+transistors, and the part of that not explained by the product fit has
+not been traced (doc/design_notes.rst 7.2).
+
+The long records below come from `make records`, which runs the model
+bench at tt and then the model alone. The noise is an estimate from a
+.noise run of the front end at 100 mV of template DC, because ngspice has
+no periodic noise analysis and its devices make no noise in a transient
+run.
+
+========================================================  ================  ================
+Record (model at tt)                                      Full-rate         Low-power
+========================================================  ================  ================
+Input-referred noise, estimate from .noise                0.654 mV rms      0.364 mV rms
+20 mV pulse over that noise                               31 sigma          55 sigma
+Wrong decisions of 200 at 1 sigma received amplitude      33                40
+Wrong decisions of 200 at 3 sigma received amplitude      0                 1
+Flip amplitude step a trim code                           2.32 mV           2.17 mV
+Flip amplitude at codes -15 and +15                       +34.9, -34.8 mV   +32.6, -32.5 mV
+Largest deviation of the shift correlation from ideal     0.43              0.28
+========================================================  ================  ================
+
+The error counts follow the Gaussian expectation (32 of 200 at 1 sigma),
+so mismatch and the trim residue, not noise, limit the decisions at
+20 mV.
+
+10 Logic
+========
+
+dhp_decision takes dec into the decision register on the clock edge that
+ends each strobe phase and drives data and valid. The SR latch has held
+dec since the first cycle of the strobe, so dec needs no synchroniser. The
+settling counts are parameters, listed below.
+
+==========  =====  ================================================
+Parameter   Value  Symbols held invalid
+==========  =====  ================================================
+FR_SETTLE   4      after a change to full-rate, and after reset
+LP_SETTLE   2      after a change to low-power
+==========  =====  ================================================
+
+The Icarus bench (benches/logic/dhp_logic_tb.sv) drives dhp_logic and the
+channel model with a 500 MHz clock and 20 mV pulses against a 200 mV
+template. It checks every phase length in both modes, that the mode is
+taken only at a symbol boundary (including a mode change in mid-symbol and
+a three-cycle pulse on the mode pin), valid after reset and after each
+mode change, data on every valid symbol, and that no output is unknown
+from the first clock edge after reset.
+
+The flow (flow/run_flow.sh) takes dhp_logic through Yosys and the stock
+OpenROAD flow on sky130hd with the slow (ss_100C_1v60) and fast
+(ff_n40C_1v95) libraries, a 500 MHz clock and a 5% derate, and times the
+routed netlist at each. Its figures in the run of Section 1.1 are listed
+below.
+
+================================================  ===============
+Figure                                            Value
+================================================  ===============
+Failures of the logic bench                       LOGIC_FAILURES
+Routing, DRC, antenna and electrical violations   FLOW_VIOLATIONS
+Setup slack, slow library                         FLOW_SETUP ns
+Hold slack, fast library                          FLOW_HOLD ns
+Standard cells                                    FLOW_CELLS
+================================================  ===============
+
+Note that the slow library is 30 C above the specification's range. With
+the colder ss_n40C_1v60 library, 30 C below it, the same routed netlist
+shows -0.253 ns of setup slack, and the kit has no slow library at
+-10 C, so the cold end of the range is not shown to close at 500 MHz
+(doc/design_notes.rst 8.2).
+
+11 Known limitations
+====================
+
+The channel configuration is open on the row below, which signoff/pending
+lists with its figure in the run of Section 1.1.
+
+11.1 Missed rows
+----------------
 
 supply_rejection is missed at every corner. The worst of 20 seeds is
-25.5 dB at tt, 22.6 dB at ss and 26.6 dB at ff against the
-specification's 30 dB, and 20 of the 60 seeds lie under 30 dB (Section 7).
-The cause is mismatch of the loads and squarers, which turns the
-common-mode supply response of the outputs into a differential one. Four
-attempts at the row are recorded in doc/design_notes.rst (2.3, 2.4 and
-4.2). Note that the row is read at the multiplier output. The decisions
-behind it hold under the 100 mV ripple of decisions_ripple at every
-corner, and the ripple moves the trim charge by 0.84 mV at most.
+PSRR_TEXT against the specification's 30 dB (Section 7). The cause is
+mismatch of the loads and squarers, which turns the common-mode supply
+response of the outputs into a differential one. Four attempts at the row
+are recorded in doc/design_notes.rst (2.3, 2.4 and 4.2). Note that the
+row is read at the multiplier output. The decisions behind it hold under
+the 100 mV ripple of decisions_ripple at every corner, and the ripple
+moves the trim charge by TRIM_RIPPLE at most.
 
 Three stretch rows are printed and gate nothing:
 
-* bandwidth_1ghz reads 760 MHz at tt against 1000 MHz. The template input
+* bandwidth_1ghz reads BW1G at tt against 1000 MHz. The template input
   sets it, while the received input reaches 1321 MHz.
-* shift_correlation reads 0.48 at tt against 0.1. The measured curve keeps
-  the shape of the ideal one, but, read from points 0.5 ns apart, its zero
-  crossings lie about 0.15 ns earlier. The cause is not found.
-* pretrim_spread reads 8.55 mV sigma over 20 seeds at tt and has no limit.
+* shift_correlation reads SHIFT at tt against 0.1. The template reaches
+  the squarers about 0.16 ns later than the received pulse, because its
+  path through the subtractor current is slower. The autocorrelation of
+  the pulse is sharp, so this skew moves the normalised curve by up to
+  0.48 and makes it lopsided. With the template advanced by 0.16 ns at the
+  source the row reads 0.040 (shift bench at tt outside the sign-off,
+  doc/design_notes.rst 4.5). For the correlation peak the template must
+  therefore lead the received pulse at the pins by about 0.16 ns in
+  full-rate.
+* pretrim_spread reads PRETRIM sigma over 20 seeds at tt and has no limit.
 
 .. figure:: dhp_shift.png
 
    Normalised correlation against template shift, measured and ideal
    (shift bench at tt, extracted core).
 
-9.2 Parts not built
--------------------
-
-The following parts of the specification are not built, so this
-datasheet has no model or logic section and their rows have no figure.
-
-==========================================================  ==========================================
-Part                                                        Rows without a figure
-==========================================================  ==========================================
-Real-number SystemVerilog model of the channel              model_peak
-Decision register with a valid flag                         none of its own
-Icarus bench of the sequencer and logic around the model    logic_bench
-Sequencer through the OpenROAD flow                         flow_violations, flow_setup, flow_hold
-Second planted circuit fault, which must move the model     none
-Planted logic fault                                         none
-==========================================================  ==========================================
-
-dec is therefore the raw output of the SR latch, with no valid flag, and
-the sequencer has been simulated in ngspice through d_cosim but not
-synthesised or timed.
-
-9.3 Other limitations
----------------------
+11.2 Other limitations
+----------------------
 
 * At the crossing of ss transistors at -10 C and 1.62 V with low resistors
   and capacitors, the common-mode loop runs out of range in full-rate. vgl
   reaches 0.085 V, the output common mode settles 30 mV under vcm_ref and
   the loop gain falls to 3.8 dB. Every row still holds there (`make
   crossings`, doc/design_notes.rst 6.1, with an earlier trim unit of
-  ib_trim/15).
-* No noise figure is given. ngspice's devices make no noise in a
-  transient run, and no estimate from a .noise run has been made.
+  ib_trim/15). Loads 4.5 um wide restore the loop (29 dB) but take the
+  bandwidth at ss from 880 to 779 MHz on the schematic, which would leave
+  the extracted core under 600 MHz, so the case is listed in
+  signoff/pending.
 * The settling times after a mode change (Section 3.2) and the start-up
   after 10 ns and 1 ms supply ramps come from runs outside the sign-off.
   After a 10 ns ramp every bias current is within 2% of its final value
@@ -756,3 +866,5 @@ synthesised or timed.
 * The operating point of Section 4 comes from the schematic without wire
   loads, because the oppoint bench reads device probes that the extracted
   netlist renumbers.
+* The logic's setup slack is shown at the flow's slow library only, which
+  lies above the specification's temperature range (Section 10).

@@ -1014,7 +1014,8 @@ patched copy of the tree, schematic with the extracted core.
 -----------
 
 `make records` runs the model bench at tt and then tools/model_records.py
-on its parameters. Each record writes a CSV into build/records. Every
+on its parameters, and records-error, records-shift and records-trim run
+one record each. Each record writes a CSV into build/records. Every
 figure in this section comes from the model, except the input-referred
 noise, which is an estimate from a .noise run of the front end at tt.
 ngspice has no periodic noise analysis and its devices are silent in

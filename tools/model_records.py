@@ -222,7 +222,7 @@ def write_csv(path, header, rows):
         writer.writerows(rows)
 
 
-def records(folder, outdir):
+def records(folder, outdir, names=("error_rate", "shift", "trim")):
     folder = Path(folder).resolve()
     outdir = Path(outdir).resolve()
     defines = (folder / "model_params.svh").read_text()
@@ -233,8 +233,12 @@ def records(folder, outdir):
     if threshold_v is None:
         raise InputError("model_params.svh lacks the latch offset")
     outdir.mkdir(parents=True, exist_ok=True)
+    for name in names:
+        RECORDS[name](folder, outdir, defines, threshold_v)
 
-    # Error rate against amplitude, with the noise estimate of .noise
+
+def error_rate_record(folder, outdir, defines, threshold_v):
+    """Error rate against amplitude, with the noise estimate of .noise."""
     rows = []
     for mode in ("fr", "lp"):
         sigma_mv = run_noise(folder, outdir, mode)
@@ -258,7 +262,9 @@ def records(folder, outdir):
     write_csv(outdir / "error_rate.csv", ["mode", "amplitude_mv", "sigma_multiple", "symbols",
                                           "errors", "rate", "gaussian_rate"], rows)
 
-    # Correlation against template shift
+
+def shift_record(folder, outdir, defines, threshold_v):
+    """Correlation against template shift."""
     rows = []
     for mode in ("fr", "lp"):
         symbols, shifts = shift_plan(mode)
@@ -280,7 +286,9 @@ def records(folder, outdir):
         print(f"{mode}: correlation over -3 to 3 ns lies within {worst:.3f} of the ideal template product")
     write_csv(outdir / "shift.csv", ["mode", "shift_ns", "model", "ideal", "difference"], rows)
 
-    # Flip amplitude against trim code
+
+def trim_record(folder, outdir, defines, threshold_v):
+    """Flip amplitude against trim code."""
     rows = []
     for mode in ("fr", "lp"):
         symbols, setting = trim_plan(mode)
@@ -310,13 +318,18 @@ def records(folder, outdir):
     write_csv(outdir / "trim_flip.csv", ["mode", "code", "flip_mv"], rows)
 
 
+RECORDS = {"error_rate": error_rate_record, "shift": shift_record, "trim": trim_record}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", type=Path, help="model bench run at typical")
     parser.add_argument("outdir", type=Path)
+    parser.add_argument("--record", action="append", choices=sorted(RECORDS),
+                        help="one record; every record when left out")
     args = parser.parse_args(argv)
     try:
-        records(args.folder, args.outdir)
+        records(args.folder, args.outdir, args.record or sorted(RECORDS))
     except (model_bench.BenchError, InputError, OSError) as error:
         print(f"model records: {error}", file=sys.stderr)
         return 1

@@ -151,8 +151,10 @@ core's GDS into build/gds, and `make oppoint` prints the operating point of
 the core at each corner. `make crossings` and `make ramps` run the corner
 crossings and the 10 ns and 1 ms supply ramps, which take longer than CI
 allows. Their results are in doc/design_notes.rst, Section 6. `make
-records` runs the long records of the channel model (error rate against
-amplitude, correlation against shift, flip against trim code), recorded in
+records-error`, `make records-shift` and `make records-trim` run the long
+records of the channel model (error rate against amplitude, correlation
+against shift, flip against trim code), and `make records` runs all three.
+Their results are in doc/datasheet.rst, Section 9, and
 doc/design_notes.rst, Section 7. `make logic_bench` and `make logic_flow` run
 the logic's Icarus bench and its flow alone, and `make plots RUN=...` draws
 the datasheet's plots from a sign-off run. CI runs
