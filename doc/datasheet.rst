@@ -59,7 +59,7 @@ dhp_seq       reset, integrate and strobe sequencer (SystemVerilog)         RTL
 -------------------------
 
 Every figure in this datasheet comes from the CI sign-off run of commit
-81d9820, unless its text names another run. That run built a clean clone,
+570e1ca, unless its text names another run. That run built a clean clone,
 ran `signoff run` on signoff/dhowpulse_core.toml and signoff/dhowpulse.toml
 and then `make oppoint`. In every channel bench of that run the core is
 simulated from its extracted layout (capacitance only) and the other
@@ -352,8 +352,8 @@ are printed and gate nothing.
      - Model correlation peak against the transistors
      - <= 10%
      - tt, ss, ff
-     - MODEL_PEAK
-     - MODEL_WHERE
+     - 6.39%
+     - ss
      - model and extracted core
      - met
    * - cmfb_stability
@@ -376,7 +376,7 @@ are printed and gate nothing.
      - Logic bench failures around the model, unknown outputs after reset included
      - 0
      - no corner
-     - LOGIC_FAILURES
+     - 0
      - 50 symbols
      - RTL and model
      - met
@@ -384,7 +384,7 @@ are printed and gate nothing.
      - Logic routing, DRC, antenna and electrical violations
      - 0
      - slow and fast Liberty
-     - FLOW_VIOLATIONS
+     - 0
      -
      - routed netlist
      - met
@@ -392,7 +392,7 @@ are printed and gate nothing.
      - Logic worst setup slack, 500 MHz, 5% derate
      - >= 0 ns
      - slow and fast Liberty
-     - FLOW_SETUP ns
+     - 0.056 ns
      - ss_100C_1v60
      - routed netlist
      - met
@@ -400,7 +400,7 @@ are printed and gate nothing.
      - Logic worst hold slack, 5% derate
      - >= 0 ns
      - slow and fast Liberty
-     - FLOW_HOLD ns
+     - 0.090 ns
      - ff_n40C_1v95
      - routed netlist
      - met
@@ -416,8 +416,8 @@ are printed and gate nothing.
      - Gm pair degeneration gm x R_s, full-rate (project row)
      - >= 0.25
      - tt, ss, ff
-     - GM_DEGEN
-     - GM_DEGEN_WHERE
+     - 0.269
+     - ss
      - schematic
      - met
    * - pretrim_spread
@@ -440,7 +440,7 @@ are printed and gate nothing.
      - Correlation over template shifts of -3 to 3 ns against the ideal, full-rate (stretch)
      - <= 0.1
      - tt
-     - SHIFT
+     - 0.48
      - tt
      - extracted core
      - missed
@@ -503,10 +503,9 @@ bandwidth_fr and bandwidth_lp.
    Multiplier gain of each path at tt with its -3 dB point (bandwidth
    bench, extracted core).
 
-The bandwidth plot comes from a rerun of the bandwidth bench at tt with
-its curves written (`make plot-curves`, commit 81d9820 with the curve
-output of the benches added). Its four -3 dB points equal those of the CI
-run, which plots.py checks before drawing.
+The bandwidth plot comes from the curves that the bandwidth bench of the
+same run writes. plots.py checks that their four -3 dB points equal the
+printed figures before drawing.
 
 5.4 Power and stability
 -----------------------
@@ -653,8 +652,8 @@ The row is missed at every corner. Mismatch of the loads and squarers
 turns the common-mode response of the outputs to the supply into a
 differential one. The common-mode gain from the supply stays flat, with
 no peak above 0.04 dB over the band on any seed, so the figure is set by
-the conversion and not by a peaking loop. In the rerun that gives the
-plot below, every full-rate figure under 30 dB has its minimum between 36
+the conversion and not by a peaking loop. In the curves of the same run,
+every full-rate figure under 30 dB has its minimum between 36
 and 50 MHz, and every low-power one at 200 MHz, the top of the band.
 
 .. figure:: dhp_psrr.png
@@ -662,9 +661,8 @@ and 50 MHz, and every low-power one at 200 MHz, the top of the band.
    Supply rejection and supply-to-output common-mode gain of the worst
    seed (ss, seed 11) in both modes (psrr bench, extracted core).
 
-The plot comes from a rerun of the psrr bench with its curves written
-(`make plot-curves`), whose ss seed 11 gives the same 22.567 dB as the CI
-run.
+The plot comes from the curves that the psrr bench of the same run
+writes, and plots.py checks that ss seed 11 gives the printed 22.567 dB.
 
 8 Layout of the core
 ====================
@@ -733,7 +731,32 @@ correlation peak (the integrated differential at the strobe for a 20 mV
 pulse at zero shift, half the difference of a +20 mV and a -20 mV symbol).
 Its figures in the run of Section 1.1 are listed below.
 
-MODEL_TABLE
+================================  ========  ========  ========
+Figure                            tt        ss        ff
+================================  ========  ========  ========
+peak_error_pct (%)                5.78      6.39      5.70
+Full-rate peak, transistors (mV)  19.85     20.91     18.73
+Full-rate peak, model (mV)        20.67     21.33     19.73
+Low-power peak, transistors (mV)  16.90     17.45     15.75
+Low-power peak, model (mV)        17.87     18.55     16.63
+K_m, full-rate (1/V)              11.71     16.10     8.57
+K_m, low-power (1/V)              11.41     15.49     8.00
+c, full-rate (1/V^2)              4.93      7.21      3.00
+c, low-power (1/V^2)              9.36      11.32     6.99
+f_m, full-rate (MHz)              1316      1091      1460
+f_m, low-power (MHz)              588       458       747
+f_t, full-rate (MHz)              1006      863       1191
+f_t, low-power (MHz)              400       343       478
+Gm, full-rate (uS)                279.0     239.9     319.5
+Gm, low-power (uS)                67.2      57.7      78.3
+gm x R_s, full-rate               0.271     0.269     0.277
+a_az, full-rate                   0.848     0.880     0.810
+tau_az, full-rate (ns)            192       231       155
+C_int (fF)                        510       553       462
+Trim step, full-rate (mV a code)  2.32      1.80      3.07
+Trim step, low-power (mV a code)  2.17      1.63      3.16
+Latch offset V_os (mV)            0.05      0.05      0.05
+================================  ========  ========  ========
 
 A pure product does not hold at 20 mV by 200 mV, so the model has the
 compression term c. The template path is slower than the received path,
@@ -795,11 +818,11 @@ below.
 ================================================  ===============
 Figure                                            Value
 ================================================  ===============
-Failures of the logic bench                       LOGIC_FAILURES
-Routing, DRC, antenna and electrical violations   FLOW_VIOLATIONS
-Setup slack, slow library                         FLOW_SETUP ns
-Hold slack, fast library                          FLOW_HOLD ns
-Standard cells                                    FLOW_CELLS
+Failures of the logic bench                       0
+Routing, DRC, antenna and electrical violations   0
+Setup slack, slow library                         0.056 ns
+Hold slack, fast library                          0.090 ns
+Standard cells                                    137
 ================================================  ===============
 
 Note that the slow library is 30 C above the specification's range. With
@@ -818,19 +841,20 @@ lists with its figure in the run of Section 1.1.
 ----------------
 
 supply_rejection is missed at every corner. The worst of 20 seeds is
-PSRR_TEXT against the specification's 30 dB (Section 7). The cause is
-mismatch of the loads and squarers, which turns the common-mode supply
+25.5 dB at tt, 22.6 dB at ss and 26.6 dB at ff against the
+specification's 30 dB, and 20 of the 60 seeds lie under 30 dB (Section 7).
+The cause is mismatch of the loads and squarers, which turns the common-mode supply
 response of the outputs into a differential one. Four attempts at the row
 are recorded in doc/design_notes.rst (2.3, 2.4 and 4.2). Note that the
 row is read at the multiplier output. The decisions behind it hold under
 the 100 mV ripple of decisions_ripple at every corner, and the ripple
-moves the trim charge by TRIM_RIPPLE at most.
+moves the trim charge by 0.84 mV at most.
 
 Three stretch rows are printed and gate nothing:
 
-* bandwidth_1ghz reads BW1G at tt against 1000 MHz. The template input
+* bandwidth_1ghz reads 760 MHz at tt against 1000 MHz. The template input
   sets it, while the received input reaches 1321 MHz.
-* shift_correlation reads SHIFT at tt against 0.1. The template reaches
+* shift_correlation reads 0.48 at tt against 0.1. The template reaches
   the squarers about 0.16 ns later than the received pulse, because its
   path through the subtractor current is slower. The autocorrelation of
   the pulse is sharp, so this skew moves the normalised curve by up to
@@ -839,7 +863,7 @@ Three stretch rows are printed and gate nothing:
   doc/design_notes.rst 4.5). For the correlation peak the template must
   therefore lead the received pulse at the pins by about 0.16 ns in
   full-rate.
-* pretrim_spread reads PRETRIM sigma over 20 seeds at tt and has no limit.
+* pretrim_spread reads 8.55 mV sigma over 20 seeds at tt and has no limit.
 
 .. figure:: dhp_shift.png
 

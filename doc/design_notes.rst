@@ -688,7 +688,10 @@ limit of every transient bench (4.1), not the length of the runs. With a
 which the channel configuration took 1101 s, and the benches' ngspice time
 summed to 134 CPU minutes (trim 86, trim_ripple 17, ripple 13, channel 6,
 shift 5, psrr 5). Other work was running on the machine at the same time.
-Run: CI on a clean clone (tools/run_times.py prints each bench's time).
+With the model bench, the logic bench and the flow added, the CI run of
+570e1ca took 12 minutes 53 s of wall time and 83 CPU minutes. Run: CI on a
+clean clone (tools/run_times.py prints each bench's time, and the wall
+time of each command bench's run).
 
 4.9 Operating point on the extracted core
 -----------------------------------------

@@ -2,6 +2,8 @@
 # test_run_times.py      bench time summary
 # ============================================================================
 
+import os
+
 import run_times
 
 
@@ -23,3 +25,25 @@ def test_sums_each_bench_and_counts_untimed(tmp_path, capsys):
 
 def test_missing_folder_fails(tmp_path):
     assert run_times.main([str(tmp_path / "absent")]) == 1
+
+
+def test_command_run_timed_from_its_command_file(tmp_path, capsys):
+    for corner, start, end in (("tt", 1000, 1056), ("ss", 2000, 2079)):
+        folder = tmp_path / "spec" / "model" / corner
+        folder.mkdir(parents=True)
+        (folder / "command.log.cmd").write_text("python3 tools/model_bench.py\n")
+        (folder / "command.log").write_text("peak_error_pct = 5\n")
+        os.utime(folder / "command.log.cmd", (start, start))
+        os.utime(folder / "command.log", (end, end))
+    times = run_times.collect_commands(tmp_path)
+    assert sorted(times["model"]) == [56.0, 79.0]
+    assert run_times.main([str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "135.0" in out and "79.0" in out
+
+
+def test_command_run_without_its_command_file_is_untimed(tmp_path):
+    folder = tmp_path / "spec" / "logic_flow" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("violations = 0\n")
+    assert run_times.collect_commands(tmp_path) == {"logic_flow": [None]}

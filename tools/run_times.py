@@ -2,7 +2,11 @@
 # ============================================================================
 # run_times.py           ngspice analysis time of each bench run
 # ============================================================================
-"""Sums the 'Total analysis time' that each deck's rusage prints, by bench."""
+"""Sums the 'Total analysis time' that each deck's rusage prints, by bench.
+
+A command bench writes command.log instead of run.log. Its run is timed by
+the wall clock, from the modification time of command.log.cmd, written at
+its start, to that of command.log."""
 
 import re
 import sys
@@ -24,6 +28,30 @@ def collect(folder):
     return times
 
 
+def collect_commands(folder):
+    """{bench: [wall seconds or None for each run]} from spec/BENCH/**/command.log."""
+    spec = Path(folder) / "spec"
+    if not spec.is_dir():
+        raise FileNotFoundError(f"{spec} is missing")
+    times = {}
+    for log in sorted(spec.glob("*/**/command.log")):
+        bench = log.relative_to(spec).parts[0]
+        started = log.with_name("command.log.cmd")
+        seconds = log.stat().st_mtime - started.stat().st_mtime if started.is_file() else None
+        times.setdefault(bench, []).append(seconds if seconds is not None and seconds >= 0 else None)
+    return times
+
+
+def table(times):
+    lines = [f"{'bench':12s} {'runs':>5s} {'total_s':>9s} {'longest_s':>10s} {'untimed':>8s}"]
+    for bench, runs in times.items():
+        timed = [t for t in runs if t is not None]
+        total = sum(timed)
+        longest = max(timed, default=0.0)
+        lines.append(f"{bench:12s} {len(runs):5d} {total:9.1f} {longest:10.1f} {len(runs) - len(timed):8d}")
+    return lines
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 1:
@@ -31,15 +59,14 @@ def main(argv=None):
         return 2
     try:
         times = collect(argv[0])
+        commands = collect_commands(argv[0])
     except FileNotFoundError as error:
         print(f"run_times: {error}", file=sys.stderr)
         return 1
-    print(f"{'bench':12s} {'runs':>5s} {'total_s':>9s} {'longest_s':>10s} {'untimed':>8s}")
-    for bench, runs in times.items():
-        timed = [t for t in runs if t is not None]
-        total = sum(timed)
-        longest = max(timed, default=0.0)
-        print(f"{bench:12s} {len(runs):5d} {total:9.1f} {longest:10.1f} {len(runs) - len(timed):8d}")
+    print("\n".join(table(times)))
+    if commands:
+        print("command benches, wall time of each run (seconds)")
+        print("\n".join(table(commands)))
     return 0
 
 

@@ -49,15 +49,19 @@ and 5, schematic).
 ## 2 Results
 
 The table below gives every row of the specification and the project's own
-trim_ripple row with the worst figure over its corners, from one CI run of
-this revision on a clean clone (`signoff run` of both configurations;
+trim_ripple and gm_degeneration rows with the worst figure over its
+corners, from the CI run of commit 570e1ca on a clean clone (`signoff run` of both configurations;
 build/signoff/dhowpulse/spec/table.md and
 build/signoff/dhowpulse_core/spec/table.md). The core (dhp_mult and
 dhp_cmfb) is simulated from its extracted layout in every bench, and the
 other blocks from their schematics. The drawn core passes DRC, LVS and its
 own row, and that configuration ends SIGNOFF PASS. The channel
-configuration ends SIGNOFF OPEN, and signoff/pending lists what is not met
-or not built.
+configuration ends SIGNOFF OPEN on the supply rejection row alone, which
+signoff/pending lists with its figure. The model's figures come from the
+real-number model with parameters extracted at the same corner, and the
+logic's from its Icarus bench and the routed netlist of the OpenROAD flow.
+The four planted faults (two in circuits, one in the layout, one in the
+logic) are each caught by their row. The datasheet is doc/datasheet.rst.
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |-----|-------|--------------|-------|--------|--------|
@@ -71,11 +75,15 @@ or not built.
 | trimmed_flip: flip after a one-code trim, both modes | +-8 mV | 6.5 mV | tt seed 1, low-power | extracted core | met |
 | power_fr: supply power, full-rate, trim at full scale | <= 1.2 mW | 1.078 mW | tt | extracted core | met |
 | power_lp: supply power, low-power, trim at full scale | <= 0.4 mW | 0.382 mW | tt | extracted core | met |
-| model_peak: model against transistors | <= 10% | none | | model not built | not built |
+| model_peak: model against transistors | <= 10% | 6.39% | ss | model and extracted core | met |
 | cmfb_stability: common-mode loop phase margin, equaliser open and closed | >= 60 deg | 82.3 deg | ss | extracted core | met |
 | bias_startup: reference start-up after a 1 us ramp | <= 1000 ns | 118.5 ns | ss | schematic | met |
-| logic_bench, flow_violations, flow_setup, flow_hold | | none | | logic bench and flow not built | not built |
+| logic_bench: logic bench failures around the model | 0 | 0 | no corner | RTL and model | met |
+| flow_violations: routing, DRC, antenna and electrical violations | 0 | 0 | slow and fast Liberty | routed netlist | met |
+| flow_setup: worst setup slack, 500 MHz, 5% derate | >= 0 ns | 0.056 ns | ss_100C_1v60 | routed netlist | met |
+| flow_hold: worst hold slack, 5% derate | >= 0 ns | 0.090 ns | ff_n40C_1v95 | routed netlist | met |
 | trim_ripple: trim charge moved by ripple, codes +-15 | <= 2 mV | 0.84 mV | ff, 1.67 V | extracted core | met |
+| gm_degeneration: Gm pair gm x R_s, full-rate (project row) | >= 0.25 | 0.269 | ss | schematic | met |
 | pretrim_spread (stretch): flip spread before trim | | 8.55 mV sigma | tt, 20 seeds | extracted core | printed |
 | bandwidth_1ghz (stretch): full-rate bandwidth, typical | >= 1000 MHz | 760 MHz | tt | extracted core | missed |
 | shift_correlation (stretch): correlation over template shifts | <= 0.1 | 0.48 | tt | extracted core | missed |
@@ -89,7 +97,10 @@ code a seed. The shift row misses because the template reaches the
 squarers about 0.16 ns later than the received pulse. With the template
 advanced by that much at the source the row reads 0.040 (doc/design_notes.rst
 4.5). The drawn core is shown in doc/dhp_core_layout.png, drawn by
-doc/core_picture.py from the GDS of `make layout`.
+doc/core_picture.py from the GDS of `make layout`. The logic closes
+setup at 500 MHz with 0.056 ns to spare at the flow's slow library
+(100 C), and misses by 0.25 ns at the kit's cold slow library (-40 C),
+which lies outside the specification's range (doc/design_notes.rst 8.2).
 
 The operating point of the core follows, from `make oppoint` in the same
 CI run (the oppoint bench at each corner on the schematic, without wire
@@ -120,9 +131,11 @@ every corner. The tightest margin is the subtractor tail at ss, with
 resistors the common-mode loop runs out of range in full-rate (doc/design_notes.rst
 6.1).
 
-The last CI run on a clean clone took 19 minutes of wall time on 8 cores,
-with other work running on the machine. Its benches took 134 CPU minutes
-of ngspice time, most of it the trim bench (20 runs of 4 to 5 minutes).
+The CI run of commit 570e1ca on a clean clone took 13 minutes of wall time
+on 8 cores and 83 CPU minutes. Its
+ngspice benches took 73 CPU minutes, most of it the trim bench (20 runs of
+about 2 minutes), and the model bench, the logic bench and the flow took
+4.3 minutes of wall time between them.
 
 ## 3 Tools and set-up
 
