@@ -764,8 +764,9 @@ so the template has its own pole. The model reads 2 to 6% above the
 transistors, and the part of that not explained by the product fit has
 not been traced (doc/design_notes.rst 7.2).
 
-The long records below come from `make records`, which runs the model
-bench at tt and then the model alone. The noise is an estimate from a
+The long records below come from `make records` at commit c3c64ee, which
+runs the model bench at tt (with the parameters of the run of Section 1.1)
+and then the model alone. The noise is an estimate from a
 .noise run of the front end at 100 mV of template DC, because ngspice has
 no periodic noise analysis and its devices make no noise in a transient
 run.
