@@ -44,7 +44,10 @@ correct from the first symbol after mode_q changes, in either direction
 (channel bench at tt, ss and ff). The multiplier offset settles within 2%
 in 91 to 107 ns after a change to low-power and in 37 to 38 ns after a
 change back (block deck of dhp_bias with dhp_core at ss, mismatch seeds 2
-and 5, schematic).
+and 5, schematic). The margin at the strobe is smaller until then, so the
+valid flag of dhp_decision stays low for the first 2 low-power symbols
+after a change to low-power and for the first 4 full-rate symbols after a
+change to full-rate or a reset.
 
 ## 2 Results
 
