@@ -847,6 +847,36 @@ same loss would take it under the 600 MHz row, and the change was not
 kept. Runs: oppoint, cmfb_loop and bandwidth at tt, ss, ff and
 ss_rc_low, schematic.
 
+The small-signal conductance of a triode load is I/V_SD - k W V_SD/2,
+so a wider load keeps R_L only with a smaller drop. The next two attempts
+changed both, with the core redrawn and extracted.
+
+Attempt 2 (crossing-cmfb). Loads 4.5 um wide and the reference drop at
+0.19 V (xrrf l = 37.0 instead of 46.2). At ss_rc_low vgl came to 0.21 V
+and the loop gain to 22.7 dB (schematic). R_L fell, so the bandwidth rose
+to 694 MHz at ss and the full-rate gain fell by 1.6 dB. The channel decided
+every symbol at tt, ss and ff, but trimmed_flip missed: seed 7 read
+-9.5 mV in full-rate against the +-8 mV row, and the pre-trim spread rose
+to 10.6 mV sigma, because the trim step in received millivolts grows as
+the gain falls. The change was not kept. Runs: bandwidth, cmfb_loop and
+channel at tt, ss, ff, trim at tt on 20 seeds, extracted core.
+
+Attempt 3 (crossing-cmfb). Loads 4.5 um wide and the drop at 0.22 V
+(xrrf l = 41.6), which keeps R_L. The bandwidth stayed at 636 MHz at ss
+(640 MHz before) and the gain within 0.4 dB, and at ss_rc_low vgl came to
+0.24 V with 26 dB of loop gain and 80 deg of phase margin. The supply
+rejection at ss fell from 22.6 to 20.6 dB on seed 11, because the load's
+gate transconductance k W V_SD, which carries the supply into the outputs,
+rose by a third. A change that mends a corner crossing while it lowers a
+binding row's figure was not kept, and the trim bench was stopped before
+its first seed ended. Runs: bandwidth and cmfb_loop at tt, ss, ff and
+ss_rc_low, psrr at ss on 20 seeds, oppoint at ss_rc_low (schematic),
+extracted core.
+
+The three attempts show the trade: the loads need more headroom at
+ss_rc_low, and every way found to give it costs the gain, the bandwidth or
+the supply rejection. The case stays listed in signoff/pending.
+
 6.2 Supply ramps
 ----------------
 
