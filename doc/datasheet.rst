@@ -879,10 +879,9 @@ Three stretch rows are printed and gate nothing:
   reaches 0.085 V, the output common mode settles 30 mV under vcm_ref and
   the loop gain falls to 3.8 dB. Every row still holds there (`make
   crossings`, doc/design_notes.rst 6.1, with an earlier trim unit of
-  ib_trim/15). Loads 4.5 um wide restore the loop (29 dB) but take the
-  bandwidth at ss from 880 to 779 MHz on the schematic, which would leave
-  the extracted core under 600 MHz, so the case is listed in
-  signoff/pending.
+  ib_trim/15). Wider loads restore the loop, but in three attempts each
+  cost the bandwidth, the trimmed flip or the supply rejection, so the
+  case is listed in signoff/pending (doc/design_notes.rst 6.1).
 * The settling times after a mode change (Section 3.2) and the start-up
   after 10 ns and 1 ms supply ramps come from runs outside the sign-off.
   After a 10 ns ramp every bias current is within 2% of its final value
