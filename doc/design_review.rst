@@ -55,7 +55,9 @@ specification that the fault would break.
        window in triode, and a supply step moves their charge by up to 34%.
      - trimmed_flip, decisions_ripple on trimmed parts
      - Precharge to vpre = VDD - 0.25 V.
-     - ripple runs on trimmed seeds (listed in signoff/pending)
+     - trim_ripple bench at codes +15 and -15, both modes, every corner,
+       1.67 and 1.93 V: 0.84 mV moved at worst against the project's
+       2 mV row (CI run of 570e1ca, extracted core)
    * - R6
      - A mode change in mid-window switches the bias while the timing stays
        low-power, so the droop reaches 1.44 V and the symbol is lost.
@@ -93,9 +95,9 @@ specification that the fault would break.
      - Start-up is shown only for a 1 us supply ramp.
      - minor
      - Ramps of 10 ns and 1 ms are run outside CI before the corners close.
-     - block deck of dhp_bias at tt on its first version: 234 ns after a
-       10 ns ramp, settled by the end of a 1 ms ramp. Not yet repeated on
-       the present dhp_bias or at ss and ff (listed in signoff/pending)
+     - `make ramps` on the present dhp_bias at tt, ss and ff: within 2%
+       234 to 285 ns after a 10 ns ramp, settled by the end of a 1 ms ramp
+       (design notes 6.2, schematic)
 
 2 Second review
 ===============
@@ -126,15 +128,19 @@ settling times from a block deck of dhp_bias with dhp_core (mismatch seeds
        59.6 mV sigma on 20 seeds against a 35 mV budget. The trim step was
        enlarged to about 8 mV received-equivalent (range +-128 mV), which
        still leaves one seed of 20 out of range. Matching is not closed.
-     - trim bench (pretrim_spread, trimmed_flip); listed in
-       signoff/pending
+     - trim bench (pretrim_spread, trimmed_flip). Offset storage (D1)
+       later brought the spread to 8.55 mV sigma and every trimmed flip
+       within -5.5 to +6.5 mV (CI run of 570e1ca, extracted core)
    * - S2
      - The ripple bench runs at trim code 0, so a trim current that
        follows a supply step on a trimmed part is never seen.
-     - not run yet
-     - Ripple runs on seeds trimmed near codes +15 and -15, in both
-       modes, are still to be built.
-     - listed in signoff/pending (ripple-trimmed)
+     - held
+     - The trim_ripple bench runs two channels at codes +15 and -15 in
+       both modes, one under the ripple. With the trim unit at ib_trim/3
+       the ripple moved 13.1 mV, and at the present ib_trim/20 it moves
+       0.85 mV (design notes 4.7).
+     - trim_ripple at every corner, 1.67 and 1.93 V: 0.84 mV at worst
+       against 2 mV (CI run of 570e1ca, extracted core)
    * - S3
      - An NMOS-input five-transistor CMFB amplifier cannot pull the
        triode load gates down to about 0.2 V at ss.
@@ -153,10 +159,13 @@ settling times from a block deck of dhp_bias with dhp_core (mismatch seeds
        at a mode-independent current, so the offset settles within 63 ns
        going to low-power and 37 ns going back. Decisions of a 20 mV
        pulse are valid from the first symbol after mode_q changes, in
-       both directions, and the channel bench counts them from there. The
-       valid flag belongs to the decision logic, which is not built yet.
+       both directions, and the channel bench counts them from there.
+       The margin is smaller in the first symbols, so the valid flag of
+       dhp_decision stays low for 2 low-power or 4 full-rate symbols
+       after a change.
      - channel bench (low-power symbols and the return to full-rate) at
-       every corner; valid flag listed in signoff/pending (logic)
+       every corner; logic_bench checks the valid flag after reset and
+       after each mode change (0 failures, CI run of 570e1ca)
 
 3 Review of offset storage
 ==========================
@@ -210,8 +219,10 @@ table of results is taken from, unless a design note is named.
        the whole window.
      - shift_correlation (stretch)
      - The boundary release of D1.
-     - shift bench at tt: 0.48 against 0.1. The shift row is still
-       missed for a cause not found yet (design notes 4.5)
+     - shift bench at tt: 0.48 against 0.1. The miss comes from a
+       0.16 ns delay of the template path in the multiplier, not from the
+       sample instant, and the row reads 0.040 with the template advanced
+       by that much (design notes 4.5, extracted core)
    * - D5
      - C_az loads each multiplier output, and its gain of 0.8 raises the
        Gm pair's share of the residue. The full-rate bandwidth at ss had
