@@ -49,8 +49,7 @@ BANDWIDTH_PATHS = {
 }
 
 
-class InputError(Exception):
-    pass
+InputError = channel_post.InputError
 
 
 # ----------------------------------------------------------------------------
@@ -78,27 +77,12 @@ def one_figure(path, name):
 
 
 def read_curves(path, names):
-    """Columns of an ngspice wrdata file written with wr_singlescale and
-    wr_vecnames; the first column is the scale."""
-    path = Path(path)
-    if not path.is_file():
-        raise InputError(f"curve file {path} is missing")
-    with path.open() as handle:
-        header = handle.readline().split()
-        try:
-            data = np.loadtxt(handle, ndmin=2)
-        except ValueError as error:
-            raise InputError(f"curve file {path} is garbled: {error}") from None
-    if len(header) < 2 or data.size == 0 or data.shape[1] != len(header):
-        raise InputError(f"curve file {path} does not match its header")
-    curves = {"scale": data[:, 0]}
-    for name in names:
-        if name not in header:
-            raise InputError(f"curve file {path} lacks {name}")
-        curves[name] = data[:, header.index(name)]
-    if np.any(np.diff(curves["scale"]) <= 0):
+    """Columns of an ngspice wrdata file; the first column, the scale, comes
+    back as "scale"."""
+    scale, columns = channel_post.read_wrdata(path, names, scales=None)
+    if np.any(np.diff(scale) <= 0):
         raise InputError(f"curve file {path} has a scale that does not rise")
-    return curves
+    return {"scale": scale, **columns}
 
 
 def samples(bench_dir):
@@ -393,7 +377,7 @@ def main(argv=None):
         trim = trim_flips(run / "spec" / "trim")
         shift = shift_table(run / "spec" / "shift" / "tt" / "post.log")
         layout = load_layout(args.layout)
-    except (InputError, channel_post.InputError) as error:
+    except InputError as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
 

@@ -37,8 +37,10 @@ class InputError(Exception):
     pass
 
 
-def read_waveforms(path, columns=None):
-    columns = COLUMNS if columns is None else columns
+def read_wrdata(path, names, scales=("time",)):
+    """Scale and named columns of an ngspice wrdata file written with
+    wr_singlescale and wr_vecnames. scales lists the names that the first
+    column may have, or is None for any."""
     path = Path(path)
     if not path.is_file():
         raise InputError(f"waveform file {path} is missing")
@@ -48,18 +50,26 @@ def read_waveforms(path, columns=None):
             data = np.loadtxt(handle, ndmin=2)
         except ValueError as error:
             raise InputError(f"waveform file {path} is garbled: {error}") from None
-    if not header or header[0] != "time":
+    if len(header) < 2 or (scales is not None and header[0] not in scales):
         raise InputError(f"waveform file {path} has no wr_vecnames header")
     if data.size == 0 or data.shape[1] != len(header):
         raise InputError(f"waveform file {path} has {data.shape[1] if data.size else 0} "
                          f"columns for a header of {len(header)}")
-    waves = {"time": data[:, 0]}
-    for key, name in columns.items():
+    columns = {}
+    for name in names:
         if name not in header:
             raise InputError(f"waveform file {path} lacks {name}")
-        waves[key] = data[:, header.index(name)]
-    if np.any(np.diff(waves["time"]) < 0):
+        columns[name] = data[:, header.index(name)]
+    return data[:, 0], columns
+
+
+def read_waveforms(path, columns=None):
+    columns = COLUMNS if columns is None else columns
+    time, found = read_wrdata(path, columns.values())
+    if np.any(np.diff(time) < 0):
         raise InputError(f"waveform file {path} has time running backwards")
+    waves = {"time": time}
+    waves.update((key, found[name]) for key, name in columns.items())
     return waves
 
 

@@ -16,6 +16,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import stimulus  # noqa: E402
+from channel_post import InputError, read_wrdata  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -54,10 +55,6 @@ NGSPICE_TIMEOUT_S = 900
 
 
 class BenchError(Exception):
-    pass
-
-
-class InputError(Exception):
     pass
 
 
@@ -437,27 +434,10 @@ def channel_deck(env, include):
 # ----------------------------------------------------------------------------
 
 def read_columns(path, names):
-    """Columns of an ngspice wrdata file (wr_singlescale, wr_vecnames); the
-    scale, time or frequency, comes back as "time"."""
-    path = Path(path)
-    if not path.is_file():
-        raise InputError(f"waveform file {path} is missing")
-    with path.open() as handle:
-        header = handle.readline().split()
-        try:
-            data = np.loadtxt(handle, ndmin=2)
-        except ValueError as error:
-            raise InputError(f"waveform file {path} is garbled: {error}") from None
-    if not header or header[0] not in ("time", "frequency"):
-        raise InputError(f"waveform file {path} has no wr_vecnames header")
-    if data.size == 0 or data.shape[1] != len(header):
-        raise InputError(f"waveform file {path} does not match its header")
-    waves = {"time": data[:, 0]}
-    for name in names:
-        if name not in header:
-            raise InputError(f"waveform file {path} lacks {name}")
-        waves[name] = data[:, header.index(name)]
-    return waves
+    """Columns of an ngspice wrdata file; the scale, time or frequency,
+    comes back as "time"."""
+    scale, columns = read_wrdata(path, names, ("time", "frequency"))
+    return {"time": scale, **columns}
 
 
 def value_at(time, values, at):

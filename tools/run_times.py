@@ -15,14 +15,19 @@ from pathlib import Path
 PATTERN = re.compile(r"^Total analysis time \(seconds\) = ([\d.eE+-]+)", re.M)
 
 
-def collect(folder):
-    """{bench: [seconds or None for each run]} from spec/BENCH/**/run.log."""
+def logs(folder, name):
+    """(bench, log) of every run under spec/BENCH/ whose log is called name."""
     spec = Path(folder) / "spec"
     if not spec.is_dir():
         raise FileNotFoundError(f"{spec} is missing")
+    for log in sorted(spec.glob(f"*/**/{name}")):
+        yield log.relative_to(spec).parts[0], log
+
+
+def collect(folder):
+    """{bench: [seconds or None for each run]} from spec/BENCH/**/run.log."""
     times = {}
-    for log in sorted(spec.glob("*/**/run.log")):
-        bench = log.relative_to(spec).parts[0]
+    for bench, log in logs(folder, "run.log"):
         found = PATTERN.findall(log.read_text(errors="replace"))
         times.setdefault(bench, []).append(sum(map(float, found)) if found else None)
     return times
@@ -30,12 +35,8 @@ def collect(folder):
 
 def collect_commands(folder):
     """{bench: [wall seconds or None for each run]} from spec/BENCH/**/command.log."""
-    spec = Path(folder) / "spec"
-    if not spec.is_dir():
-        raise FileNotFoundError(f"{spec} is missing")
     times = {}
-    for log in sorted(spec.glob("*/**/command.log")):
-        bench = log.relative_to(spec).parts[0]
+    for bench, log in logs(folder, "command.log"):
         started = log.with_name("command.log.cmd")
         seconds = log.stat().st_mtime - started.stat().st_mtime if started.is_file() else None
         times.setdefault(bench, []).append(seconds if seconds is not None and seconds >= 0 else None)
