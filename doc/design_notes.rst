@@ -689,9 +689,10 @@ which the channel configuration took 1101 s, and the benches' ngspice time
 summed to 134 CPU minutes (trim 86, trim_ripple 17, ripple 13, channel 6,
 shift 5, psrr 5). Other work was running on the machine at the same time.
 With the model bench, the logic bench and the flow added, the CI run of
-570e1ca took 12 minutes 53 s of wall time and 83 CPU minutes, and three
-later runs took 14, 17 and 20 minutes with the same figures (the trim
-bench's 20 runs summed to 41 to 65 CPU minutes). Run: CI on a
+570e1ca took 12 minutes 53 s of wall time and 83 CPU minutes, and five
+later runs took 14 to 23 minutes with the same figures (the trim bench's
+20 runs summed to 41 to 83 CPU minutes as the machine's load changed).
+Run: CI on a
 clean clone (tools/run_times.py prints each bench's time, and the wall
 time of each command bench's run).
 

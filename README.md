@@ -138,8 +138,9 @@ The CI run of commit 570e1ca on a clean clone took 13 minutes of wall time
 on 8 cores and 83 CPU minutes. Its ngspice benches took 73 CPU minutes,
 most of it the trim bench (20 runs of about 2 minutes), and the model
 bench, the logic bench and the flow took 4.3 minutes of wall time between
-them. Three later runs on clean clones of this revision's last commits
-took 14, 17 and 20 minutes, with the same figures.
+them. Five later runs on clean clones of this revision's last commits
+took 14 to 23 minutes with the same figures, because the trim bench alone
+took 41 to 83 CPU minutes as the machine's load changed.
 
 ## 3 Tools and set-up
 
