@@ -44,7 +44,7 @@ vtplr_n tplr_n vcm_tpl dc {-tpl_dc/2}
 xrtpl_p tpli_p tplr_p  0 sky130_fd_pr__res_high_po w=0.35 l=100
 xrtpl_n tpli_n tplr_n  0 sky130_fd_pr__res_high_po w=0.35 l=100
 
-xcore  vdd 0 rxi_p rxi_n tpli_p tpli_n out_p out_n vcm_ref ib_mult ib_cmfb dhp_core
+xcore  vdd 0 rxi_p rxi_n tpli_p tpli_n out_p out_n vcm_ref ib_mult ib_cmfb 0 mode dhp_core
 
 * Gm stage in its integrate state, with its capacitors held 0.3 V down the
 * droop

@@ -42,7 +42,7 @@ xrrx_n  rxi_n  brx_n  0 sky130_fd_pr__res_high_po w=0.35 l=100
 xrtpl_p tpli_p btpl_p 0 sky130_fd_pr__res_high_po w=0.35 l=100
 xrtpl_n tpli_n btpl_n 0 sky130_fd_pr__res_high_po w=0.35 l=100
 
-xcore  vdd 0 rxi_p rxi_n tpli_p tpli_n out_p out_n vcm_ref ib_mult ib_cmfb dhp_core
+xcore  vdd 0 rxi_p rxi_n tpli_p tpli_n out_p out_n vcm_ref ib_mult ib_cmfb 0 vdd dhp_core
 
 * Gm stage in its integrate state, with its capacitors held 0.3 V down the
 * droop

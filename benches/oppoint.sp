@@ -19,7 +19,7 @@ erx_p  rx_p  0 vcm_rx  0 1
 erx_n  rx_n  0 vcm_rx  0 1
 etpl_p tpl_p 0 vcm_tpl 0 1
 etpl_n tpl_n 0 vcm_tpl 0 1
-xcore  vdd 0 rx_p rx_n tpl_p tpl_n out_p out_n vcm_ref ib_mult ib_cmfb dhp_core
+xcore  vdd 0 rx_p rx_n tpl_p tpl_n out_p out_n vcm_ref ib_mult ib_cmfb 0 mode dhp_core
 
 * Gm stage integrating, its capacitors held 0.3 V down the droop
 eint   int   0   vpre 0 1

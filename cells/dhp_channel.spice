@@ -22,8 +22,8 @@ xrtpl_p tpli_p vcm_tpl vss sky130_fd_pr__res_high_po w=0.35 l=100
 xrtpl_n tpli_n vcm_tpl vss sky130_fd_pr__res_high_po w=0.35 l=100
 
 * Signal path
-xcore  vdd vss rxi_p rxi_n tpli_p tpli_n out_p out_n vcm_ref ib_mult ib_cmfb
-+ dhp_core
+xcore  vdd vss rxi_p rxi_n tpli_p tpli_n out_p out_n vcm_ref ib_mult ib_cmfb strobe
++ mode_q dhp_core
 xgm    vdd vss out_p out_n int_p int_n vpre rst_int integ strobe mode_q ib_gm dhp_gmint
 xtrim  vdd vss t4 t3 t2 t1 t0 int_p int_n ib_trim dhp_trim
 xlatch vdd vss int_p int_n strobe dec dhp_latch

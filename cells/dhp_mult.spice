@@ -2,7 +2,7 @@
 * dhp_mult.spice     four-quadrant multiplier, subtractors and squarers
 * ============================================================================
 
-.subckt dhp_mult vdd vss rx_p rx_n tpl_p tpl_n out_p out_n vgl ib_mult
+.subckt dhp_mult vdd vss rx_p rx_n tpl_p tpl_n out_p out_n vgl ib_mult nb
 
 * ----------------------------------------------------------------------------
 * Bias

@@ -405,7 +405,7 @@ def mult(layout):
          follower('b'), follower('a')],
         [device('p', 'vdd', PBIAS, 1, mirror)],
     ]
-    ports = 'vdd vss rx_p rx_n tpl_p tpl_n out_p out_n vgl ib_mult'.split()
+    ports = 'vdd vss rx_p rx_n tpl_p tpl_n out_p out_n vgl ib_mult nb'.split()
     order = ['vss', 'out_p', 'vt', 'out_n', 'vdd', 'z1', 'vs', 'z2', 'nb', 'z3', 'ib_mult', 'z4',
              'vgl', 'tpl_p', 'rx_p', 'tpl_n', 'rx_n']
     quiet = ['vss', 'vdd', 'vs', 'vt', 'nb', 'ib_mult', 'vgl']
