@@ -26,12 +26,26 @@ xm2n   mode_on  mode_n   vss      vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=
 * Bias, the same current in both modes
 * ----------------------------------------------------------------------------
 * nb carries 1/4 of its full-rate current in low-power, and four mirror
-* devices instead of one take it then, so the reference below does not move
-* on a mode change and its slow filter needs no settling.
-xbn1   pm       nb       vss      vss  sky130_fd_pr__nfet_01v8 w=5    l=5    ad=1.45   as=1.45   pd=10.58 ps=10.58  $ width of the nb unit, long for about 2 uA
-xbn2   pm       nb       bsw      vss  sky130_fd_pr__nfet_01v8 w=5    l=5    ad=1.45   as=1.45   pd=10.58 ps=10.58  $ matched to xbn1
-xbn3   pm       nb       bsw      vss  sky130_fd_pr__nfet_01v8 w=5    l=5    ad=1.45   as=1.45   pd=10.58 ps=10.58  $ matched to xbn1
-xbn4   pm       nb       bsw      vss  sky130_fd_pr__nfet_01v8 w=5    l=5    ad=1.45   as=1.45   pd=10.58 ps=10.58  $ matched to xbn1
+* stacks instead of one take it then, so the reference below does not move
+* on a mode change and its slow filter needs no settling. Each stack is four
+* copies of the nb unit in series, which keeps the ratio of 1/4 from weak to
+* moderate inversion, where a single long device would not.
+xbn1a  pm       nb       b11      vss  sky130_fd_pr__nfet_01v8 w=5    l=0.5  ad=1.45   as=1.45   pd=10.58 ps=10.58  $ stack of four nb units, 2.5 uA in full-rate
+xbn1b  b11      nb       b12      vss  sky130_fd_pr__nfet_01v8 w=5    l=0.5  ad=1.45   as=1.45   pd=10.58 ps=10.58  $ stack of four nb units
+xbn1c  b12      nb       b13      vss  sky130_fd_pr__nfet_01v8 w=5    l=0.5  ad=1.45   as=1.45   pd=10.58 ps=10.58  $ stack of four nb units
+xbn1d  b13      nb       vss      vss  sky130_fd_pr__nfet_01v8 w=5    l=0.5  ad=1.45   as=1.45   pd=10.58 ps=10.58  $ stack of four nb units
+xbn2a  pm       nb       b21      vss  sky130_fd_pr__nfet_01v8 w=5    l=0.5  ad=1.45   as=1.45   pd=10.58 ps=10.58  $ matched to xbn1a
+xbn2b  b21      nb       b22      vss  sky130_fd_pr__nfet_01v8 w=5    l=0.5  ad=1.45   as=1.45   pd=10.58 ps=10.58  $ matched to xbn1b
+xbn2c  b22      nb       b23      vss  sky130_fd_pr__nfet_01v8 w=5    l=0.5  ad=1.45   as=1.45   pd=10.58 ps=10.58  $ matched to xbn1c
+xbn2d  b23      nb       bsw      vss  sky130_fd_pr__nfet_01v8 w=5    l=0.5  ad=1.45   as=1.45   pd=10.58 ps=10.58  $ matched to xbn1d
+xbn3a  pm       nb       b31      vss  sky130_fd_pr__nfet_01v8 w=5    l=0.5  ad=1.45   as=1.45   pd=10.58 ps=10.58  $ matched to xbn1a
+xbn3b  b31      nb       b32      vss  sky130_fd_pr__nfet_01v8 w=5    l=0.5  ad=1.45   as=1.45   pd=10.58 ps=10.58  $ matched to xbn1b
+xbn3c  b32      nb       b33      vss  sky130_fd_pr__nfet_01v8 w=5    l=0.5  ad=1.45   as=1.45   pd=10.58 ps=10.58  $ matched to xbn1c
+xbn3d  b33      nb       bsw      vss  sky130_fd_pr__nfet_01v8 w=5    l=0.5  ad=1.45   as=1.45   pd=10.58 ps=10.58  $ matched to xbn1d
+xbn4a  pm       nb       b41      vss  sky130_fd_pr__nfet_01v8 w=5    l=0.5  ad=1.45   as=1.45   pd=10.58 ps=10.58  $ matched to xbn1a
+xbn4b  b41      nb       b42      vss  sky130_fd_pr__nfet_01v8 w=5    l=0.5  ad=1.45   as=1.45   pd=10.58 ps=10.58  $ matched to xbn1b
+xbn4c  b42      nb       b43      vss  sky130_fd_pr__nfet_01v8 w=5    l=0.5  ad=1.45   as=1.45   pd=10.58 ps=10.58  $ matched to xbn1c
+xbn4d  b43      nb       bsw      vss  sky130_fd_pr__nfet_01v8 w=5    l=0.5  ad=1.45   as=1.45   pd=10.58 ps=10.58  $ matched to xbn1d
 xbsw   bsw      mode_n   vss      vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58   $ adds three units in low-power
 xbpd   pm       pm       vdd      vdd  sky130_fd_pr__pfet_01v8 w=2    l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58   $ long, high output resistance of the copy
 xbpm   hold_ref pm       vdd      vdd  sky130_fd_pr__pfet_01v8 w=2    l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58   $ matched to xbpd
@@ -51,9 +65,9 @@ xcref  hold_ref vss      sky130_fd_pr__cap_mim_m3_1 w=20 l=20   $ 0.8 pF
 xrflt  nrep     sg       vss      sky130_fd_pr__res_high_po w=0.35 l=500   $ about 480 kohm
 xcflt  vss      sg       vss      vss  sky130_fd_pr__nfet_01v8 w=20   l=20   ad=5.8    as=5.8    pd=40.58 ps=40.58  $ 3.5 pF gate capacitor
 
-xsl    cs       sg       vss      vss  sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58  m=5   $ 10 uA in full-rate, long for output resistance
-xslf   cs       sg       slf      vss  sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58  m=15  $ 30 uA more in full-rate
-xslsw  slf      mode_on  vss      vss  sky130_fd_pr__nfet_01v8 w=6    l=0.15 ad=1.74   as=1.74   pd=12.58 ps=12.58   $ about 10 mV at 30 uA
+xsl    cs       sg       vss      vss  sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58  m=6   $ 12 uA, long for output resistance
+xslf   cs       sg       slf      vss  sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58  m=18  $ 38 uA more in full-rate
+xslsw  slf      mode_on  vss      vss  sky130_fd_pr__nfet_01v8 w=8    l=0.15 ad=2.32   as=2.32   pd=16.58 ps=16.58   $ about 10 mV at 38 uA
 
 * ----------------------------------------------------------------------------
 * Steering pair
@@ -82,8 +96,8 @@ xswn   out_n    s3       sense_n  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=
 xt1    t1       nb       vss      vss  sky130_fd_pr__nfet_01v8 w=1    l=1    ad=0.29   as=0.29   pd=2.58  ps=2.58   $ about 2 uA in full-rate
 xa1p   da       sense_p  t1       vss  sky130_fd_pr__nfet_01v8 w=8    l=1    ad=2.32   as=2.32   pd=16.58 ps=16.58  $ area sets the residual offset
 xa1n   o1       sense_n  t1       vss  sky130_fd_pr__nfet_01v8 w=8    l=1    ad=2.32   as=2.32   pd=16.58 ps=16.58  $ matched to xa1p
-xl1d   da       da       vdd      vdd  sky130_fd_pr__pfet_01v8 w=8    l=0.15 ad=2.32   as=2.32   pd=16.58 ps=16.58  $ short for a low V_SG at ss
-xl1m   o1       da       vdd      vdd  sky130_fd_pr__pfet_01v8 w=8    l=0.15 ad=2.32   as=2.32   pd=16.58 ps=16.58  $ matched to xl1d
+xl1d   da       da       vdd      vdd  sky130_fd_pr__pfet_01v8 w=32   l=0.15 ad=9.28   as=9.28   pd=64.58 ps=64.58  $ short for a low V_SG at ss, wide against offset
+xl1m   o1       da       vdd      vdd  sky130_fd_pr__pfet_01v8 w=32   l=0.15 ad=9.28   as=9.28   pd=64.58 ps=64.58  $ matched to xl1d
 
 * ----------------------------------------------------------------------------
 * Current-limited charge pump
