@@ -99,14 +99,22 @@ xa1n   o1       sense_n  t1       vss  sky130_fd_pr__nfet_01v8 w=8    l=1    ad=
 xl1d   da       da       vdd      vdd  sky130_fd_pr__pfet_01v8 w=32   l=0.15 ad=9.28   as=9.28   pd=64.58 ps=64.58  $ short for a low V_SG at ss, wide against offset
 xl1m   o1       da       vdd      vdd  sky130_fd_pr__pfet_01v8 w=32   l=0.15 ad=9.28   as=9.28   pd=64.58 ps=64.58  $ matched to xl1d
 
+* A second gain stage, so that the pump saturates within about a step of
+* error. The short PMOS loads of the first stage give it a gain near 30 only.
+xt3    t3       nb       vss      vss  sky130_fd_pr__nfet_01v8 w=1    l=1    ad=0.29   as=0.29   pd=2.58  ps=2.58   $ about 2 uA in full-rate
+xb1d   db       o1       t3       vss  sky130_fd_pr__nfet_01v8 w=4    l=1    ad=1.16   as=1.16   pd=8.58  ps=8.58   $ offset divided by the first gain
+xb1o   o2       da       t3       vss  sky130_fd_pr__nfet_01v8 w=4    l=1    ad=1.16   as=1.16   pd=8.58  ps=8.58   $ matched to xb1d
+xl2d   db       db       vdd      vdd  sky130_fd_pr__pfet_01v8 w=8    l=0.15 ad=2.32   as=2.32   pd=16.58 ps=16.58  $ short for a low V_SG at ss
+xl2m   o2       db       vdd      vdd  sky130_fd_pr__pfet_01v8 w=8    l=0.15 ad=2.32   as=2.32   pd=16.58 ps=16.58  $ matched to xl2d
+
 * ----------------------------------------------------------------------------
 * Current-limited charge pump
 * ----------------------------------------------------------------------------
 * The second pair is fully steered by about 1 mV at the outputs, so the hold
 * node moves by a whole step until the error is below one step.
 xt2    t2       nb       vss      vss  sky130_fd_pr__nfet_01v8 w=1    l=4    ad=0.29   as=0.29   pd=2.58  ps=2.58   $ about 0.5 uA in full-rate, sets the step
-xa2d   ud       da       t2       vss  sky130_fd_pr__nfet_01v8 w=2    l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58   $ second stage
-xa2o   uu       o1       t2       vss  sky130_fd_pr__nfet_01v8 w=2    l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58   $ matched to xa2d
+xa2d   ud       db       t2       vss  sky130_fd_pr__nfet_01v8 w=2    l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58   $ second stage
+xa2o   uu       o2       t2       vss  sky130_fd_pr__nfet_01v8 w=2    l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58   $ matched to xa2d
 xpuu   uu       uu       vdd      vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29   as=0.29   pd=2.58  ps=2.58   $ up diode
 xpud   ud       ud       vdd      vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29   as=0.29   pd=2.58  ps=2.58   $ down diode
 xpdm   nd       ud       vdd      vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29   as=0.29   pd=2.58  ps=2.58   $ matched to xpud
