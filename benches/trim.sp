@@ -18,7 +18,7 @@ vdd vdd 0 {vdd}
 * prints "NAME: out of range" and no figure.
 .model trim_search_ctl d_cosim simulation="$ROOT/build/cosim/dhp_trim_search_cosim.so"
 + delay=10p
-xsearch clk rst_n dec rst_int integ strobe mode_q amp t4 t3 t2 t1 t0 trim_search
+xsearch clk rst_n dec rst_int integ strobe mode_q amp t4 t3 t2 t1 t0 done trim_search
 
 * ----------------------------------------------------------------------------
 * Template and received pulse through 50 ohm
@@ -39,7 +39,11 @@ xdut vdd 0 rx_p rx_n tpl_p tpl_n rst_int integ strobe mode_q t4 t3 t2 t1 t0 dec
 .tran 50p {tstop} 0 50p
 
 .control
-save v(dec)
+save v(dec) v(done)
+
+* The run ends once the controller has printed its last figure, which is
+* early where the low-power search keeps the full-rate code.
+stop when v(done) > 0.5
 run
 rusage
 .endc

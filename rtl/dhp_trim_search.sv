@@ -25,7 +25,8 @@ module dhp_trim_search #(
   input  logic              mode_q,
   output logic signed [9:0] amplitude,   // received amplitude, 0.5 mV units
   output logic        [4:0] trim,        // {sign, magnitude}
-  output logic              mode
+  output logic              mode,
+  output logic              done
 );
 
   typedef enum logic [3:0] {
@@ -157,6 +158,7 @@ module dhp_trim_search #(
       near_valid     <= 1'b0;
       final_lp       <= 0.0;
       final_lp_valid <= 1'b0;
+      done           <= 1'b0;
     end else if (boundary) begin
       count <= count + 5'd1;
       case (state)
@@ -278,9 +280,17 @@ module dhp_trim_search #(
             end else begin
               $display("lp_flip: out of range");
             end
+            // The full-rate flip at the kept code is already known, so
+            // the return to full-rate and its settling are skipped.
             amplitude <= '0;
-            mode      <= 1'b1;
-            state     <= TO_FR;
+            if (final_code == near_code && near_valid) begin
+              $display("fr_flip_mv = %.2f", near_fr);
+              $display("flip_mv = %.2f", near_fr);
+              state <= DONE;
+            end else begin
+              mode  <= 1'b1;
+              state <= TO_FR;
+            end
           end else begin
             amplitude <= next_amplitude(low, high, amplitude, dec);
           end
@@ -319,6 +329,8 @@ module dhp_trim_search #(
             amplitude <= next_amplitude(low, high, amplitude, dec);
           end
         end
+
+        DONE: done <= 1'b1;
 
         default: ;
       endcase

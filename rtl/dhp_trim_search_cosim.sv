@@ -9,8 +9,8 @@
 // d_cosim maps the first node of each vector to its most significant bit.
 module dhp_trim_search_cosim (
   input  logic [2:0]  search_in,    // {clk, rst_n, dec}
-  output logic [18:0] search_out    // {rst_int, integ, strobe, mode_q,
-                                    //  amplitude[9:0], trim[4:0]}
+  output logic [19:0] search_out    // {rst_int, integ, strobe, mode_q,
+                                    //  amplitude[9:0], trim[4:0], done}
 );
 
   logic              clk;
@@ -23,6 +23,7 @@ module dhp_trim_search_cosim (
   logic              mode_q;
   logic signed [9:0] amplitude;
   logic        [4:0] trim;
+  logic              done;
 
   assign {clk, rst_n, dec} = search_in;
 
@@ -44,9 +45,10 @@ module dhp_trim_search_cosim (
     .mode_q    (mode_q),
     .amplitude (amplitude),
     .trim      (trim),
-    .mode      (mode)
+    .mode      (mode),
+    .done      (done)
   );
 
-  assign search_out = {rst_int, integ, strobe, mode_q, amplitude, trim};
+  assign search_out = {rst_int, integ, strobe, mode_q, amplitude, trim, done};
 
 endmodule

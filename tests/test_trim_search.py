@@ -33,6 +33,7 @@ def search(tmp_path, **params):
     for name, value in re.findall(r"^(\w+) = (-?[\d.]+)$", run.stdout, re.M):
         figures.setdefault(name, []).append(float(value))
     figures["out_of_range"] = re.findall(r"^(\w+): out of range$", run.stdout, re.M)
+    figures["stopped_early"] = "condition met: stop" in run.stdout + run.stderr
     return figures
 
 
@@ -72,6 +73,22 @@ def test_negative_offset_takes_a_negative_code(tmp_path, cosim_built):
     assert result["near_code"] == [-8.0]
     assert result["code"] == [-8.0]
     assert result["fr_flip_mv"] == [pytest.approx(0.0, abs=0.6)]
+
+
+def test_kept_code_ends_the_run_without_the_return(tmp_path, cosim_built):
+    # code 4 leaves 1.0 mV in both modes, so no other code is better
+    result = search(tmp_path, offset_fr="11.0m", offset_lp="11.0m", lsb_fr="2.5m", lsb_lp="2.5m")
+    assert result["code"] == result["near_code"] == [4.0]
+    assert result["fr_flip_mv"] == result["fr_near_flip_mv"]
+    assert result["flip_mv"] == [result["lp_flip_mv"][0], result["fr_flip_mv"][0]]
+    assert result["stopped_early"]
+
+
+def test_changed_code_returns_to_full_rate(tmp_path, cosim_built):
+    result = search(tmp_path, offset_fr="10.3m", offset_lp="17.3m", lsb_fr="2.5m", lsb_lp="3m")
+    assert result["code"] != result["near_code"]
+    assert result["fr_flip_mv"] != result["fr_near_flip_mv"]
+    assert not result["stopped_early"]
 
 
 def test_nearest_code_is_kept_on_either_side(tmp_path, cosim_built):

@@ -11,7 +11,7 @@ vdd vdd 0 {vdd}
 vclk clk 0 pulse(0 {vdd} 0.5n 50p 50p 0.95n 2n)
 vrst rst_n 0 pwl(0 0 5.1n 0 5.15n {vdd})
 
-xsearch clk rst_n dec rst_int integ strobe mode_q amp t4 t3 t2 t1 t0 trim_search
+xsearch clk rst_n dec rst_int integ strobe mode_q amp t4 t3 t2 t1 t0 done trim_search
 
 bcode code 0 v = (v(t4)>0.9 ? -1 : 1)*(8*(v(t3)>0.9) + 4*(v(t2)>0.9) + 2*(v(t1)>0.9) + (v(t0)>0.9))
 bcompare compare 0 v = (polarity*(v(amp) + v(code)*(v(mode_q)>0.9 ? lsb_fr : lsb_lp)
@@ -26,6 +26,7 @@ adec [dec_d] [dec] dec_out
 .tran 100p @STOP@
 
 .control
+stop when v(done) > 0.5
 run
 .endc
 .end
