@@ -52,6 +52,8 @@ SPACE   = 1.7              # ring to ring, keeps separate wells 1.34 apart
 PITCH   = 0.6              # routing track pitch
 MARGIN  = 0.5              # row edge to nearest track
 STRAP   = 0.8              # pitch of the vertical met3 straps
+ISOLATE = 1.8              # extra space between a matched set and other tracks
+LANE    = 1.6              # room for two signal straps beside a row's middle
 
 
 def snap(value):
@@ -64,8 +66,13 @@ class Cell:
         self.layout = layout
         self.index = {key: layout.layer(db.LayerInfo(*value)) for key, value in LAYERS.items()}
         self.terminals = []
+        self.axis = None
+        self.sides = 1
 
+    # Shapes and terminals drawn while axis is set are reflected about it
     def box(self, layer, x1, y1, x2, y2):
+        if self.axis is not None:
+            x1, x2 = 2 * self.axis - x1, 2 * self.axis - x2
         self.cell.shapes(self.index[layer]).insert(db.DBox(
             snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2))))
 
@@ -85,6 +92,11 @@ class Cell:
         for k in range(count):
             self.square(layer, start + k * pitch, y, size)
 
+    def terminal(self, net, x, y, way, half):
+        if self.axis is not None:
+            x = 2 * self.axis - x
+        self.terminals.append((net, x, y, way, half))
+
     def label(self, net, x, y):
         self.box('met2pin', x - 0.25, y - 0.15, x + 0.25, y + 0.15)
         self.cell.shapes(self.index['met2pin']).insert(
@@ -100,7 +112,7 @@ class Cell:
     # gives the whole diffusion area of a net to the first device that has no
     # area of its own, and a dummy in a follower well then carried a false
     # junction of 76 um2 between vss and V_Z.
-    def group(self, x0, y0, kind, well, width, length, tokens):
+    def group(self, x0, y0, kind, well, width, length, tokens, mirror=False, sides=1):
         fingers = (len(tokens) - 1) // 2
         pitch = length + SD
         dummies = length <= 2
@@ -108,6 +120,7 @@ class Cell:
         dx, dy = x0 + RING + side, y0 + RING + GAP
         span = fingers * length + (fingers + 1) * SD
         right = dx + span + side + RING
+        self.axis = (x0 + right) / 2 if mirror else None
         gates = tokens[1::2]
         levels = 1 + any(gates[k] != gates[k - 1] for k in range(1, fingers))
         pad_top = PAD_TOP - 0.54 * (2 - levels)
@@ -128,7 +141,7 @@ class Cell:
             self.column('mcon', x, dy + 0.09, dy + width - 0.09, 0.17, 0.36)
             count = max(1, int((width - 0.18 - 0.17) / 0.36) + 1)
             high = dy + width / 2 + (count - 1) * 0.18 + 0.085 + 0.06
-            self.terminals.append((net, x, high, 'down', 0.13))
+            self.terminal(net, x, high, 'down', 0.13)
 
         # Gates, one pad for each run of fingers on one net, pads staggered
         first, level = 0, 0
@@ -147,15 +160,18 @@ class Cell:
             self.box('li', x - 0.165, pad + 0.08, x + 0.165, pad + 0.25)
             self.square('mcon', x, pad + 0.165, 0.17)
             self.box('met1', x - 0.145, pad + 0.05, x + 0.145, pad + 0.28)
-            self.terminals.append((gates[first], x, pad + 0.05, 'up', 0.145))
+            self.terminal(gates[first], x, pad + 0.05, 'up', 0.145)
             first, level = k, 1 - level
         self.box('npc', dx, dy + width + 0.135, dx + span, dy + width + pad_top - 0.25)
 
 
         # Guard ring and well
+        self.sides = sides
         self.ring(x0, y0, right, top, ring_implant, well if kind == 'p' else 'vss')
+        self.sides = 1
         if kind == 'p':
             self.box('nwell', x0 - 0.18, y0 - 0.18, right + 0.18, top + 0.18)
+        self.axis = None
         return right, top
 
     def ring(self, x1, y1, x2, y2, implant, net):
@@ -170,9 +186,10 @@ class Cell:
         for x in (x1 + middle, x2 - middle):
             self.box('li', x - 0.085, y1 + middle - 0.085, x + 0.085, y2 - middle + 0.085)
             self.column('licon', x, y1 + RING + 0.1, y2 - RING - 0.1, 0.17, 0.34)
-        self.column('mcon', x1 + middle, y1 + RING + 0.1, y2 - RING - 0.1, 0.17, 0.36)
-        self.box('met1', x1 + middle - 0.13, y1 + RING, x1 + middle + 0.13, y2 - RING)
-        self.terminals.append((net, x1 + middle, y2 - RING, 'down', 0.13))
+        for x in (x1 + middle, x2 - middle)[:self.sides]:
+            self.column('mcon', x, y1 + RING + 0.1, y2 - RING - 0.1, 0.17, 0.36)
+            self.box('met1', x - 0.13, y1 + RING, x + 0.13, y2 - RING)
+            self.terminal(net, x, y2 - RING, 'down', 0.13)
 
     # ------------------------------------------------------------------------
     # Pair of res_high_po in one guard ring
@@ -192,7 +209,7 @@ class Cell:
                 self.row('mcon', middle, start + 0.15, start + head - 0.15, 0.17, 0.36)
                 self.box('met1', start + 0.05, middle - 0.125, start + head - 0.05, middle + 0.125)
                 x = start + head / 2
-                self.terminals.append((net, x, middle + (0.125 if way == 'down' else -0.125), way, 0.145))
+                self.terminal(net, x, middle + (0.125 if way == 'down' else -0.125), way, 0.145)
         low, high = dx - head - 0.08, dx + length + head + 0.08
         self.box('rpm', low - 0.2, body[0] - 0.46, high + 0.2, body[1] + width + 0.46)
         self.box('psdm', low - 0.11, body[0] - 0.11, high + 0.11, body[1] + width + 0.11)
@@ -232,8 +249,17 @@ def count(width, finger_width):
     return round(units)
 
 
-def device(kind, well, size, units, tokens):
-    return lambda cell, x, y: cell.group(x, y, kind, well, finger(size, units), size[1], tokens)
+def device(kind, well, size, units, tokens, mirror=False, sides=1):
+    return lambda cell, x, y: cell.group(x, y, kind, well, finger(size, units), size[1], tokens, mirror, sides)
+
+
+def gap(size):
+    return lambda cell, x, y: (x + size, 0.0)
+
+
+def width(length, fingers):
+    side = GAP + (length + 0.2 if length <= 2 else 0)
+    return 2 * (RING + side) + fingers * length + (fingers + 1) * SD
 
 # ----------------------------------------------------------------------------
 # Floorplan and channel routing
@@ -244,33 +270,43 @@ def device(kind, well, size, units, tokens):
 # net of the downward stubs of the row above, so no two stubs can cross.
 # A net with more than one track is joined by a vertical met3 strap placed
 # near the middle of its terminals. Tracks follow the order list, which
-# keeps quiet nets between the signal nets.
+# keeps quiet nets between the signal nets; a dict of lists gives a channel
+# its own order, with key None for the rest. Rows are centred on one axis.
+# The tracks of a matched set within one zone all span the union of their
+# extents, so each runs the same length beside the same neighbours.
 
 
-def build(layout, name, ports, order, quiet, rows, caps):
+def build(layout, name, ports, order, quiet, rows, caps, matched=(), straps=None, mirrored=False):
+    isolated = {net for group in matched for net in group}
     top = Cell(layout, name)
 
     # Nets of every channel, from each row drawn once in a scratch cell
     scratch = Cell(layout, name + '_scratch')
-    heights, zones, places = [], [[[], []] for _ in range(len(rows) + 1)], {}
-    for index, row in enumerate(rows):
+    heights, widths, found = [], [], []
+    for row in rows:
         scratch.terminals, x, height = [], 0.0, 0.0
         for item in row:
             x, ytop = item(scratch, x, 0)
             x, height = x + SPACE, max(height, ytop)
         heights.append(height)
-        for net, tx, _, way, _ in scratch.terminals:
+        widths.append(x - SPACE)
+        found.append(scratch.terminals)
+    layout.delete_cell(scratch.cell.cell_index())
+    offsets = [snap((max(widths) - w) / 2) for w in widths]
+    zones, places = [[[], []] for _ in range(len(rows) + 1)], {}
+    for index, terminals in enumerate(found):
+        for net, tx, _, way, _ in terminals:
             zone = zones[index][1] if way == 'down' else zones[index + 1][0]
             if net not in zone:
                 zone.append(net)
-            places.setdefault(net, []).append(tx)
-    layout.delete_cell(scratch.cell.cell_index())
+            places.setdefault(net, []).append(tx + offsets[index])
     for channel, top_net, bottom_net, _ in caps:
         for net in (top_net, bottom_net):
             if net not in zones[channel][1]:
                 zones[channel][1].append(net)
-    rank = lambda net: order.index(net) if net in order else len(order)
-    for zone in zones:
+    for channel, zone in enumerate(zones):
+        sequence = order.get(channel, order[None]) if isinstance(order, dict) else order
+        rank = lambda net: sequence.index(net) if net in sequence else len(sequence)
         zone[0].sort(key=rank)
         zone[1].sort(key=rank)
 
@@ -286,8 +322,13 @@ def build(layout, name, ports, order, quiet, rows, caps):
     strap_x, last, previous = {}, -10.0, None
     for x, net in wanted:
         pitch = 2 * STRAP if previous and signal(net, previous) else STRAP
-        last = strap_x[net] = snap(max(x - 0.2, last + pitch))
+        last = snap(max(x - 0.2, last + pitch))
+        strap_x[net] = [last]
         previous = net
+    axis = max(widths) / 2
+    if straps is not None:
+        assert set(strap_x) <= set(straps), set(strap_x) - set(straps)
+        strap_x = {net: [snap(axis + x - 0.2) for x in straps[net]] for net in strap_x}
 
     # Vertical positions
     track_y, row_y, y = [], [], 0.0
@@ -296,7 +337,9 @@ def build(layout, name, ports, order, quiet, rows, caps):
         positions = {}
         for part, way in ((lower, 'up'), (upper, 'down')):
             for k, net in enumerate(part):
-                if k and signal(net, part[k - 1]):
+                if k and (net in isolated) != (part[k - 1] in isolated):
+                    y += ISOLATE
+                elif k and signal(net, part[k - 1]):
                     y += PITCH
                 elif k and (signal(net) or signal(part[k - 1])):
                     y += PITCH / 2
@@ -314,7 +357,7 @@ def build(layout, name, ports, order, quiet, rows, caps):
     # Rows, stubs and vias
     extent = {}
     for index, row in enumerate(rows):
-        top.terminals, x = [], 0.0
+        top.terminals, x = [], offsets[index]
         for item in row:
             x = item(top, x, row_y[index])[0] + SPACE
         for net, tx, ty, way, half in top.terminals:
@@ -327,8 +370,18 @@ def build(layout, name, ports, order, quiet, rows, caps):
             extent[(channel, net, way)] = (min(low, tx), max(high, tx))
     for key, (low, high) in extent.items():
         if key[1] in strap_x:
-            extent[key] = (min(low, strap_x[key[1]]), max(high, strap_x[key[1]] + 0.4))
-    width = max(extent[key][1] for key in extent) + 1.5
+            xs = strap_x[key[1]]
+            extent[key] = (min(low, min(xs)), max(high, max(xs) + 0.4))
+    for group in matched:
+        for channel in range(len(zones)):
+            for way in ('up', 'down'):
+                keys = [(channel, net, way) for net in group if (channel, net, way) in extent]
+                if len(keys) > 1:
+                    low = min(extent[key][0] for key in keys)
+                    high = max(extent[key][1] for key in keys)
+                    for key in keys:
+                        extent[key] = (low, high)
+    width = max(max(extent[key][1] for key in extent) + 1.5, max(widths))
 
     # Capacitors right of the rows
     for channel, net, bottom, side in caps:
@@ -349,21 +402,29 @@ def build(layout, name, ports, order, quiet, rows, caps):
         extent[(channel, bottom, 'down')] = (low, cx - 1.0)
         width = cx + side + 1.0
 
+    # Supply and bias tracks of a mirrored floorplan are mirrored too
+    if mirrored:
+        for key, (low, high) in extent.items():
+            if key[1] not in isolated:
+                extent[key] = (min(low, 2 * axis - high), max(high, 2 * axis - low))
+
     # Tracks, straps and port labels
     labelled = set()
     for (channel, net, way), (low, high) in sorted(extent.items()):
         yt = track_y[channel][(net, way)]
-        if net in strap_x:
-            top.square('via2', strap_x[net] + 0.2, yt, 0.2)
+        for x in strap_x.get(net, ()):
+            top.square('via2', x + 0.2, yt, 0.2)
         top.box('met2', low - 0.2, yt - 0.15, max(high, low + 0.6) + 0.2, yt + 0.15)
         if net in ports and net not in labelled:
             labelled.add(net)
             top.label(net, low + 0.3, yt)
-    for net, x in strap_x.items():
+    for net, xs in strap_x.items():
         ys = [track_y[c][key] for c in range(len(zones)) for key in track_y[c] if key[0] == net]
-        top.box('met3', x, min(ys) - 0.3, x + 0.4, max(ys) + 0.3)
+        for x in xs:
+            top.box('met3', x, min(ys) - 0.3, x + 0.4, max(ys) + 0.3)
     assert labelled == set(ports), set(ports) - labelled
-    top.box('boundary', -0.5, -0.5, width, height + 0.5)
+    drawn = top.cell.dbbox()
+    top.box('boundary', min(-0.5, drawn.left - 0.5), -0.5, max(width, drawn.right + 0.5), height + 0.5)
     return top.cell
 
 # ----------------------------------------------------------------------------
@@ -372,44 +433,74 @@ def build(layout, name, ports, order, quiet, rows, caps):
 
 
 def mult(layout):
-    def follower(key):
+    def follower(key, mirror=False):
         gate, source = {'a': ('rx_p', 'z1'), 'b': ('rx_n', 'z2'), 'c': ('rx_p', 'z3'), 'd': ('rx_n', 'z4')}[key]
-        return device('p', source, FOLLOW, 2, unit_pattern(source, [(gate, 'vss')]))
+        return device('p', source, FOLLOW, 2, unit_pattern(source, [(gate, 'vss')]), mirror)
 
     quad = [('tpl_p', 'z1'), ('tpl_n', 'z2'), ('tpl_n', 'z3'), ('tpl_p', 'z4')]
     subtract = unit_pattern('vs', quad + quad[::-1])
     square = ['vt', 'z1', 'out_p', 'z2', 'vt', 'z3', 'out_n', 'z4', 'vt',
               'z4', 'out_n', 'z3', 'vt', 'z2', 'out_p', 'z1', 'vt']
-    load = ['out_p', 'vgl', 'vdd', 'vgl', 'out_n']
 
     # Mirrors with the reference in the middle
     unit = PBIAS[0] / 2
     tail = [('ib_mult', 'vs')] * count(TAIL_M * PBIAS[0], unit)
     pref = [('ib_mult', 'nb')] * count(PREF_M * PBIAS[0], unit)
     mirror = unit_pattern('vdd', tail[::2] + pref[::2] + [('ib_mult', 'ib_mult')] + pref[1::2] + tail[1::2])
-    ntail = [('nb', 'vt')] * count(NTAIL_M * NBIAS[0], NBIAS[0])
-    ndiode = [('nb', 'nb')] * count(NDIODE_M * NBIAS[0], NBIAS[0])
-    nmirror = unit_pattern('vss', ntail[::2] + ndiode + ntail[1::2])
-    gatecap = (2 * GATECAP[0], GATECAP[1])
 
-    # The loads sit beside the squarers, so out_p and out_n stay in the
-    # lowest channel. The followers form a 2 x 4 common-centroid array
-    # around the subtractors, which sit over the squarers.
+    # Squarer tail in two mirrored halves, one diode finger at the inner end
+    # of each
+    ntail = [('nb', 'vt')] * count(NTAIL_M * NBIAS[0], NBIAS[0])
+    assert NDIODE_M == 2
+    nhalf = unit_pattern('vss', ntail[::2]) + ['nb', 'nb']
+    nsize = (2 * NBIAS[0], NBIAS[1])
+
+    # Every row is mirrored about the middle, so each load, tail half and
+    # gate capacitor half has its twin on the other side. Each load is one
+    # finger with its drain towards the squarers.
+    loads = (LOAD[0] * 2, LOAD[1])
+    sub_width = width(SUB[1], 16)
     rows = [
-        [device('n', 'vss', gatecap, 1, ['vss', 'nb', 'vss']),
-         device('p', 'vdd', (2 * LOAD[0], LOAD[1]), 1, load),
-         device('n', 'vss', (2 * SQUARE[0], SQUARE[1]), 2, square),
-         device('n', 'vss', (2 * NBIAS[0], NBIAS[1]), 1, nmirror)],
-        [follower('a'), follower('b'), device('p', 'vs', SUB, 2, subtract), follower('c'), follower('d')],
-        [follower('d'), follower('c'), device('p', 'vdd', gatecap, 1, ['vdd', 'ib_mult', 'vdd']),
-         follower('b'), follower('a')],
-        [device('p', 'vdd', PBIAS, 1, mirror)],
+        [device('n', 'vss', GATECAP, 1, ['vss', 'nb', 'vss']),
+         device('n', 'vss', nsize, 1, nhalf),
+         device('p', 'vdd', loads, 1, ['vdd', 'vgl', 'out_p']),
+         device('n', 'vss', (2 * SQUARE[0], SQUARE[1]), 2, square, sides=2),
+         device('p', 'vdd', loads, 1, ['vdd', 'vgl', 'out_n'], True),
+         device('n', 'vss', nsize, 1, nhalf, True),
+         device('n', 'vss', GATECAP, 1, ['vss', 'nb', 'vss'], True)],
+        [follower('a'), follower('b'), gap(LANE), device('p', 'vs', SUB, 2, subtract, sides=2),
+         gap(LANE), follower('c', True), follower('d', True)],
+        [follower('d'), follower('c'), gap(2 * LANE + 2 * SPACE + sub_width),
+         follower('b', True), follower('a', True)],
+        [device('p', 'vdd', GATECAP, 1, ['vdd', 'ib_mult', 'vdd']),
+         device('p', 'vdd', PBIAS, 1, mirror, sides=2),
+         device('p', 'vdd', GATECAP, 1, ['vdd', 'ib_mult', 'vdd'], True)],
     ]
     ports = 'vdd vss rx_p rx_n tpl_p tpl_n out_p out_n vgl ib_mult nb'.split()
-    order = ['vss', 'out_p', 'vt', 'out_n', 'vdd', 'z1', 'vs', 'z2', 'nb', 'z3', 'ib_mult', 'z4',
-             'vgl', 'tpl_p', 'rx_p', 'tpl_n', 'rx_n']
+
+    # Each zone keeps its matched tracks nearest to the row that they serve,
+    # away from the supply and bias tracks, so every stub of another net
+    # crosses all members of a set or none.
+    zs = ['z1', 'z2', 'z3', 'z4']
+    order = {
+        None: ['vdd', 'vs', 'nb', 'ib_mult', 'vgl', 'tpl_p', 'rx_p', 'tpl_n', 'rx_n'],
+        0: ['vdd', 'nb', 'vss', 'vt', 'out_p', 'out_n'],
+        1: zs[::-1] + ['nb', 'vgl', 'vs', 'vss'],
+        2: ['tpl_p', 'rx_p', 'tpl_n', 'rx_n', 'vss'] + zs,
+    }
     quiet = ['vss', 'vdd', 'vs', 'vt', 'nb', 'ib_mult', 'vgl']
-    return build(layout, 'dhp_mult', ports, order, quiet, rows, [(1, 'vs', 'vss', VS_CAP)])
+
+    # Straps of V_Z run in the lanes beside the subtractors, each between
+    # two rings, and the supply and bias straps outside the followers, one
+    # on each side
+    lane = sub_width / 2 + SPACE + LANE / 2
+    outside = lane + LANE / 2 + SPACE + 2 * width(FOLLOW[1], 2) + SPACE + 2.5
+    straps = {'z1': [-lane + STRAP], 'z2': [-lane - STRAP], 'z3': [lane + STRAP], 'z4': [lane - STRAP],
+              'rx_p': [-STRAP], 'rx_n': [STRAP]}
+    for k, net in enumerate(['vdd', 'vss', 'vs', 'nb', 'ib_mult', 'vt', 'vgl']):
+        straps[net] = [-outside - k * STRAP, outside + k * STRAP]
+    return build(layout, 'dhp_mult', ports, order, quiet, rows, [(1, 'vs', 'vss', VS_CAP)],
+                 matched=[zs, ['out_p', 'out_n']], straps=straps, mirrored=True)
 
 
 # ----------------------------------------------------------------------------
