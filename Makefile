@@ -54,13 +54,14 @@ layout:
 	mkdir -p $(BUILD)/gds
 	$(KLAYOUT_PYTHON) layout/core.py $(BUILD)/gds
 
-# Coupling onto the matched nets of the last core extraction
+# Coupling onto the matched nets of the last core extraction, with the
+# specification's 0.1 fF bound on the spread of vdd
 CORE_NETLISTS := $(BUILD)/signoff/dhowpulse_core/netlists
 COUPLING_NETLISTS := $(CORE_NETLISTS)/dhp_mult.spice $(CORE_NETLISTS)/dhp_cmfb.spice
 
 .PHONY: coupling
 coupling:
-	$(PYTHON) tools/coupling.py $(COUPLING_NETLISTS)
+	$(PYTHON) tools/coupling.py --max-spread vdd=0.1 $(COUPLING_NETLISTS)
 
 # ----------------------------------------------------------------------------
 # Runs

@@ -53,6 +53,7 @@ PITCH   = 0.6              # routing track pitch
 MARGIN  = 0.5              # row edge to nearest track
 STRAP   = 0.8              # pitch of the vertical met3 straps
 ISOLATE = 1.8              # extra space between a matched set and other tracks
+MATCHED = 0.6              # extra space between two tracks of a matched set
 LANE    = 1.6              # room for two signal straps beside a row's middle
 
 
@@ -107,7 +108,7 @@ class Cell:
     # ------------------------------------------------------------------------
     # Tokens alternate source/drain nets and gate nets, starting and ending
     # with a source/drain. Source/drain stubs leave downwards, gate stubs
-    # upwards, and the ring's stub leaves its left side downwards.
+    # upwards, and the ring's stub leaves its left side (or both) downwards.
     # The dummies are bare poly lines, not shorted devices, because Magic
     # gives the whole diffusion area of a net to the first device that has no
     # area of its own, and a dummy in a follower well then carried a false
@@ -270,13 +271,16 @@ def width(length, fingers):
 # net of the downward stubs of the row above, so no two stubs can cross.
 # A net with more than one track is joined by a vertical met3 strap placed
 # near the middle of its terminals. Tracks follow the order list, which
-# keeps quiet nets between the signal nets; a dict of lists gives a channel
-# its own order, with key None for the rest. Rows are centred on one axis.
+# keeps quiet nets between the signal nets. A dict of lists gives a channel,
+# or one part of it by (channel, 'up' or 'down'), its own order, with key
+# None for the rest. Rows are centred on one axis.
 # The tracks of a matched set within one zone all span the union of their
-# extents, so each runs the same length beside the same neighbours.
+# extents, so each runs the same length beside the same neighbours. A shield
+# is a track with no stubs, fed from its net's straps.
 
 
-def build(layout, name, ports, order, quiet, rows, caps, matched=(), straps=None, mirrored=False):
+def build(layout, name, ports, order, quiet, rows, caps, matched=(), straps=None, mirrored=False,
+          shields=()):
     isolated = {net for group in matched for net in group}
     top = Cell(layout, name)
 
@@ -304,11 +308,15 @@ def build(layout, name, ports, order, quiet, rows, caps, matched=(), straps=None
         for net in (top_net, bottom_net):
             if net not in zones[channel][1]:
                 zones[channel][1].append(net)
+    for channel, way, net in shields:
+        zones[channel][0 if way == 'up' else 1].append(net)
     for channel, zone in enumerate(zones):
-        sequence = order.get(channel, order[None]) if isinstance(order, dict) else order
-        rank = lambda net: sequence.index(net) if net in sequence else len(sequence)
-        zone[0].sort(key=rank)
-        zone[1].sort(key=rank)
+        for part, way in zip(zone, ('up', 'down')):
+            if isinstance(order, dict):
+                sequence = order.get((channel, way), order.get(channel, order[None]))
+            else:
+                sequence = order
+            part.sort(key=lambda net: sequence.index(net) if net in sequence else len(sequence))
 
     # Straps, spread further apart between two signal nets
     def signal(*nets):
@@ -339,6 +347,8 @@ def build(layout, name, ports, order, quiet, rows, caps, matched=(), straps=None
             for k, net in enumerate(part):
                 if k and (net in isolated) != (part[k - 1] in isolated):
                     y += ISOLATE
+                elif k and net in isolated:
+                    y += MATCHED
                 elif k and signal(net, part[k - 1]):
                     y += PITCH
                 elif k and (signal(net) or signal(part[k - 1])):
@@ -346,7 +356,7 @@ def build(layout, name, ports, order, quiet, rows, caps, matched=(), straps=None
                 positions[(net, way)] = y
                 y += PITCH
             if part is lower and lower and upper:
-                y += PITCH
+                y += PITCH + (ISOLATE if (lower[-1] in isolated) != (upper[0] in isolated) else 0)
         y += MARGIN - PITCH
         track_y.append(positions)
         if index < len(rows):
@@ -368,6 +378,8 @@ def build(layout, name, ports, order, quiet, rows, caps, matched=(), straps=None
             top.square('via1', tx, yt, 0.15)
             low, high = extent.get((channel, net, way), (tx, tx))
             extent[(channel, net, way)] = (min(low, tx), max(high, tx))
+    for channel, way, net in shields:
+        extent[(channel, net, way)] = (min(strap_x[net]), max(strap_x[net]))
     for key, (low, high) in extent.items():
         if key[1] in strap_x:
             xs = strap_x[key[1]]
@@ -478,29 +490,35 @@ def mult(layout):
     ]
     ports = 'vdd vss rx_p rx_n tpl_p tpl_n out_p out_n vgl ib_mult nb'.split()
 
-    # Each zone keeps its matched tracks nearest to the row that they serve,
-    # away from the supply and bias tracks, so every stub of another net
-    # crosses all members of a set or none.
-    zs = ['z1', 'z2', 'z3', 'z4']
+    # The V_Z tracks lie beyond the supply and bias tracks of their channel,
+    # so those stubs stay short and every V_Z stub crosses the same tracks,
+    # and a vss shield keeps them off the gate lines below. The template
+    # drives z1 with z4 and z2 with z3, so these sit side by side, which
+    # took the tpl bandwidth at ss from 615 to 654 MHz. The outputs lie
+    # nearest the squarers because their stubs run beside the vt stubs.
+    zs = ['z1', 'z4', 'z2', 'z3']
     order = {
         None: ['vdd', 'vs', 'nb', 'ib_mult', 'vgl', 'tpl_p', 'rx_p', 'tpl_n', 'rx_n'],
         0: ['vdd', 'nb', 'vss', 'vt', 'out_p', 'out_n'],
-        1: zs[::-1] + ['nb', 'vgl', 'vs', 'vss'],
-        2: ['tpl_p', 'rx_p', 'tpl_n', 'rx_n', 'vss'] + zs,
+        (1, 'up'): ['vgl', 'nb', 'vss'] + zs,
+        (1, 'down'): zs[::-1] + ['vss', 'vs'],
+        (2, 'up'): ['tpl_p', 'rx_p', 'tpl_n', 'rx_n', 'vss'],
+        (2, 'down'): zs[::-1] + ['vss'],
     }
     quiet = ['vss', 'vdd', 'vs', 'vt', 'nb', 'ib_mult', 'vgl']
 
-    # Straps of V_Z run in the lanes beside the subtractors, each between
-    # two rings, and the supply and bias straps outside the followers, one
-    # on each side
+    # V_Z straps run in the lanes beside the subtractors. Supply and bias
+    # straps come in mirrored pairs well outside the followers, because a
+    # vdd strap 1.7 um from an outer follower added 0.1 fF onto its V_Z.
     lane = sub_width / 2 + SPACE + LANE / 2
-    outside = lane + LANE / 2 + SPACE + 2 * width(FOLLOW[1], 2) + SPACE + 2.5
-    straps = {'z1': [-lane + STRAP], 'z2': [-lane - STRAP], 'z3': [lane + STRAP], 'z4': [lane - STRAP],
+    outside = lane + LANE / 2 + SPACE + 2 * width(FOLLOW[1], 2) + SPACE + 6
+    straps = {'z1': [-lane + STRAP], 'z3': [-lane - STRAP], 'z2': [lane + STRAP], 'z4': [lane - STRAP],
               'rx_p': [-STRAP], 'rx_n': [STRAP]}
-    for k, net in enumerate(['vdd', 'vss', 'vs', 'nb', 'ib_mult', 'vt', 'vgl']):
+    for k, net in enumerate(['vdd', 'vss', 'vs', 'nb', 'ib_mult']):
         straps[net] = [-outside - k * STRAP, outside + k * STRAP]
     return build(layout, 'dhp_mult', ports, order, quiet, rows, [(1, 'vs', 'vss', VS_CAP)],
-                 matched=[zs, ['out_p', 'out_n']], straps=straps, mirrored=True)
+                 matched=[zs, ['out_p', 'out_n']], straps=straps, mirrored=True,
+                 shields=[(1, 'up', 'vss'), (2, 'up', 'vss')])
 
 
 # ----------------------------------------------------------------------------
