@@ -13,7 +13,8 @@ SEQ_RTL    := rtl/dhp_seq.sv rtl/dhp_seq_cosim.sv
 SEARCH_RTL := rtl/dhp_seq.sv rtl/dhp_trim_search.sv rtl/dhp_trim_search_cosim.sv
 PLANS      := channel trim power shift trim_ripple
 
-.PHONY: all cosim stim layout channel oppoint crossings ramps test signoff clean
+.PHONY: all cosim stim layout channel oppoint crossings ramps test signoff clean \
+        psrr-40 psrr-shares mode-settle
 
 all: cosim stim layout
 
@@ -78,6 +79,33 @@ crossings: all
 	    signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) \
 	        --out $(BUILD)/crossings/$$bench || status=1; \
 	done; exit $$status
+
+# Supply rejection on 40 seeds at every corner, against the design target of
+# benches/psrr_target.toml (about 30 CPU minutes)
+psrr-40: all
+	signoff sim benches/psrr_target.toml psrr --corner tt,ss,ff --samples 40 -j 2 \
+	    --out $(BUILD)/psrr-40
+
+# Supply shares of one psrr sample, each device group driven alone. The psrr
+# run is made first unless SHARES_RUN already holds the sample; for the
+# sign-off's extracted core use SHARES_RUN=build/signoff/dhowpulse.
+# SCHEMATIC=--schematic simulates the core from its schematic instead.
+CORNER     ?= ss
+SAMPLE     ?= 11
+SCHEMATIC  ?=
+SHARES_RUN ?= $(BUILD)/psrr-shares/run-$(CORNER)
+SHARES_DIR := $(SHARES_RUN)/spec/psrr/$(CORNER)_sample_$(SAMPLE)
+
+psrr-shares: all
+	test -d $(SHARES_DIR) || signoff sim $(CONFIG) psrr --corner $(CORNER) \
+	    --samples $(SAMPLE) $(SCHEMATIC) -j 2 --out $(SHARES_RUN) || true
+	$(PYTHON) tools/psrr_shares.py $(SHARES_DIR) --spice-init $(SHARES_RUN)/spice \
+	    --out $(BUILD)/psrr-shares/$(CORNER)_sample_$(SAMPLE)
+
+# Multiplier output offset after each mode change, two seeds at ss
+mode-settle: all
+	signoff sim $(CONFIG) mode_settle --corner ss --samples 2 $(SCHEMATIC) \
+	    --out $(BUILD)/mode-settle
 
 ramps: all
 	status=0; for ramp in 10n 1m; do \

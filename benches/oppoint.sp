@@ -45,7 +45,7 @@ foreach mode fr lp
   let ov_sub  = v_s - vcm_tpl - abs(@m.x{$mode}.xcore.xmult.xm1.msky130_fd_pr__pfet_01v8[vth])
   let ov_fol  = v_z - vcm_rx - abs(@m.x{$mode}.xcore.xmult.xm5.msky130_fd_pr__pfet_01v8[vth])
   let ov_sq   = v_z - v_t - @m.x{$mode}.xcore.xmult.xm9.msky130_fd_pr__nfet_01v8[vth]
-  let ov_load = v(vdd) - vgl - abs(@m.x{$mode}.xcore.xmult.xml1.msky130_fd_pr__pfet_01v8[vth])
+  let ov_load = v(vdd) - vgl - abs(@m.x{$mode}.xcore.xmult.xml1a.msky130_fd_pr__pfet_01v8[vth])
   let sd_load = v(vdd) - out_cm
   let sd_tail = v(vdd) - v_s
   echo "{$mode}_v_s = $&v_s"

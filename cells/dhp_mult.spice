@@ -2,7 +2,7 @@
 * dhp_mult.spice     four-quadrant multiplier, subtractors and squarers
 * ============================================================================
 
-.subckt dhp_mult vdd vss rx_p rx_n tpl_p tpl_n out_p out_n vgl ib_mult nb
+.subckt dhp_mult vdd vss rx_p rx_n tpl_p tpl_n out_p out_n vgl ib_mult nb mode_q
 
 * ----------------------------------------------------------------------------
 * Bias
@@ -10,19 +10,60 @@
 * Mirror ratios use copies of one unit (m=), because the kit bins its models
 * by width and mixed widths mirror with errors of 10 % or more.
 xmb   ib_mult ib_mult vdd     vdd     sky130_fd_pr__pfet_01v8 w=10  l=0.5  ad=2.9   as=2.9   pd=20.58 ps=20.58       $ wide unit, pin stays above 0.4 V at ss
-xmt   vs      ib_mult vdd     vdd     sky130_fd_pr__pfet_01v8 w=10  l=0.5  ad=2.9   as=2.9   pd=20.58 ps=20.58 m=16  $ 160 uA tail, sets the V_Z pole on the drawn core
-xmr   nb      ib_mult vdd     vdd     sky130_fd_pr__pfet_01v8 w=10  l=0.5  ad=2.9   as=2.9   pd=20.58 ps=20.58 m=2  $ two units, so nb settles fast in low-power
-xmnd  nb      nb      vss     vss     sky130_fd_pr__nfet_01v8 w=5   l=0.5  ad=1.45  as=1.45  pd=10.58 ps=10.58 m=2  $ NMOS unit, 10 uA each
-xmnt  vt      nb      vss     vss     sky130_fd_pr__nfet_01v8 w=5   l=0.5  ad=1.45  as=1.45  pd=10.58 ps=10.58 m=24  $ 240 uA squarer tail
+xmt   vs      ibq     vdd     vdd     sky130_fd_pr__pfet_01v8 w=10  l=0.5  ad=2.9   as=2.9   pd=20.58 ps=20.58 m=16  $ 160 uA tail, sets the V_Z pole on the drawn core
+xmr   nb      ibq     vdd     vdd     sky130_fd_pr__pfet_01v8 w=10  l=0.5  ad=2.9   as=2.9   pd=20.58 ps=20.58 m=2   $ two units, so nb settles fast in low-power
+xmnd  nb      nb      vss     vss     sky130_fd_pr__nfet_01v8 w=5   l=0.5  ad=1.45  as=1.45  pd=10.58 ps=10.58 m=2   $ NMOS unit, 10 uA each
+xmnt  vt      nbq     vss     vss     sky130_fd_pr__nfet_01v8 w=5   l=0.5  ad=1.45  as=1.45  pd=10.58 ps=10.58 m=24  $ 240 uA squarer tail
 
-* The ib_mult gate follows vdd and nb follows vss at high frequency, so the
-* supply does not modulate the tail currents. The tail's own gate-drain
-* capacitance pulls ib_mult towards vs, and the squarer tail current then
-* follows the supply near the common-mode unity gain. The gate capacitors also
-* set how fast the tails follow a mode change, so they are no larger than
-* the supply rejection needs.
-xcib  vdd     ib_mult vdd     vdd     sky130_fd_pr__pfet_01v8 w=12  l=6    ad=3.48  as=3.48  pd=24.58 ps=24.58       $ 0.6 pF gate capacitor
-xcnb  vss     nb      vss     vss     sky130_fd_pr__nfet_01v8 w=12  l=6    ad=3.48  as=3.48  pd=24.58 ps=24.58       $ 0.6 pF gate capacitor
+* ----------------------------------------------------------------------------
+* Quiet tail gates
+* ----------------------------------------------------------------------------
+* Each tail hangs on a line filtered from its diode, so ibq follows vdd and
+* nbq stays at its DC level over the band. The capacitors return to the
+* tail's own rail and outweigh the tail's gate-drain capacitance, which
+* would otherwise pull the line towards vs or vt. nb stays the diode node for
+* the offset loop's own filter.
+xrfp  ib_mult ibq     vdd     sky130_fd_pr__res_high_po w=0.35 l=200                                         $ about 190 kohm, corner near 400 kHz
+xcib1 vdd     ibq     vdd     vdd     sky130_fd_pr__pfet_01v8 w=12  l=6    ad=3.48  as=3.48  pd=24.58 ps=24.58       $ 0.6 pF gate capacitor
+xcib2 vdd     ibq     vdd     vdd     sky130_fd_pr__pfet_01v8 w=12  l=6    ad=3.48  as=3.48  pd=24.58 ps=24.58       $ 0.6 pF gate capacitor
+xrfn  nb      nbq     vss     sky130_fd_pr__res_high_po w=0.35 l=200                                         $ about 190 kohm, corner near 400 kHz
+xcnb1 vss     nbq     vss     vss     sky130_fd_pr__nfet_01v8 w=12  l=6    ad=3.48  as=3.48  pd=24.58 ps=24.58       $ 0.6 pF gate capacitor
+xcnb2 vss     nbq     vss     vss     sky130_fd_pr__nfet_01v8 w=12  l=6    ad=3.48  as=3.48  pd=24.58 ps=24.58       $ 0.6 pF gate capacitor
+
+* A mode change moves both diodes by about 0.1 V, which the filters would
+* pass only over microseconds. A pulse from the edge detector below shorts
+* both resistors for about 100 ns after each edge of mode_q.
+xbpn  ib_mult bypass  ibq     vss     sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58        $ bypass, nmos half
+xbpp  ib_mult bypass_b ibq    vdd     sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58        $ bypass, pmos half
+xbnn  nb      bypass  nbq     vss     sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58        $ bypass, nmos half
+xbnp  nb      bypass_b nbq    vdd     sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58        $ bypass, pmos half
+
+* ----------------------------------------------------------------------------
+* Mode buffer and edge detector
+* ----------------------------------------------------------------------------
+xi1p  mode_b  mode_q  vdd     vdd     sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58        $ minimum, static input
+xi1n  mode_b  mode_q  vss     vss     sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58        $ minimum, static input
+xi2p  mode_f  mode_b  vdd     vdd     sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58        $ minimum, static input
+xi2n  mode_f  mode_b  vss     vss     sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58        $ minimum, static input
+
+* RC delay of mode_f
+xrd   mode_f  del_a   vss     sky130_fd_pr__res_high_po w=0.35 l=150                                         $ about 140 kohm
+xcd   vss     del_a   vss     vss     sky130_fd_pr__nfet_01v8 w=12  l=6    ad=3.48  as=3.48  pd=24.58 ps=24.58       $ 0.6 pF, sets about 100 ns
+xi3p  del_b   del_a   vdd     vdd     sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58        $ minimum
+xi3n  del_b   del_a   vss     vss     sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58        $ minimum
+xi4p  del_f   del_b   vdd     vdd     sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58        $ minimum
+xi4n  del_f   del_b   vss     vss     sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58        $ minimum
+
+* XOR of mode_f and its delayed copy, as a transmission-gate multiplexer:
+* del_b passes while mode_f is high and del_f while it is low.
+xx1n  edge    del_f   mode_b  vss     sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58        $ minimum
+xx1p  edge    del_f   mode_f  vdd     sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58        $ minimum
+xx2n  edge    del_b   mode_f  vss     sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58        $ minimum
+xx2p  edge    del_b   mode_b  vdd     sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58        $ minimum
+xi5p  bypass_b edge  vdd     vdd     sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58        $ minimum
+xi5n  bypass_b edge  vss     vss     sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58        $ minimum
+xi6p  bypass  bypass_b vdd     vdd     sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58        $ minimum
+xi6n  bypass  bypass_b vss     vss     sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58        $ minimum
 
 * ----------------------------------------------------------------------------
 * Subtractors, one well at vs
@@ -59,7 +100,19 @@ xm12  out_n   z4      vt      vss     sky130_fd_pr__nfet_01v8 w=6   l=0.2  ad=1.
 * ----------------------------------------------------------------------------
 * Triode loads
 * ----------------------------------------------------------------------------
-xml1  out_p   vgl     vdd     vdd     sky130_fd_pr__pfet_01v8 w=3   l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58        $ short for low |Vt|, vgl 0.24 V at ss
-xml2  out_n   vgl     vdd     vdd     sky130_fd_pr__pfet_01v8 w=3   l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58        $ matched to xml1
+* Each load is two matched segments. In low-power the second segment's gate
+* goes to vdd, so the first carries the quarter current at half the drop
+* with nearly the full-rate overdrive. Its drain stays on the output, so the
+* output capacitance does not change with the mode.
+xml1a out_p   vgl     vdd     vdd     sky130_fd_pr__pfet_01v8 w=2.12 l=0.212 ad=0.615 as=0.615 pd=4.82 ps=4.82      $ area of the one-segment load, half its W/L
+xml1b out_p   vglb    vdd     vdd     sky130_fd_pr__pfet_01v8 w=2.12 l=0.212 ad=0.615 as=0.615 pd=4.82 ps=4.82      $ matched to xml1a
+xml2a out_n   vgl     vdd     vdd     sky130_fd_pr__pfet_01v8 w=2.12 l=0.212 ad=0.615 as=0.615 pd=4.82 ps=4.82      $ matched to xml1a
+xml2b out_n   vglb    vdd     vdd     sky130_fd_pr__pfet_01v8 w=2.12 l=0.212 ad=0.615 as=0.615 pd=4.82 ps=4.82      $ matched to xml1a
+
+* Second-segment gate, vgl in full-rate and vdd in low-power. The pass gate
+* must reach vgl down to 0.085 V at ss with low passives.
+xsgn  vgl     mode_f  vglb    vss     sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58        $ passes low vgl
+xsgp  vgl     mode_b  vglb    vdd     sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58        $ passes high vgl
+xsgu  vglb    mode_f  vdd     vdd     sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58        $ turns the segment off
 
 .ends dhp_mult

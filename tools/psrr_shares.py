@@ -1,0 +1,301 @@
+# ============================================================================
+# psrr_shares.py        supply shares of one psrr sample by device group
+# ============================================================================
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+# ----------------------------------------------------------------------------
+# Device groups
+# ----------------------------------------------------------------------------
+GROUPS = [
+    ("loads",   "triode loads of dhp_mult"),
+    ("cmfb",    "dhp_cmfb"),
+    ("tails",   "bias mirrors and gate capacitors of dhp_mult (both tails)"),
+    ("bias",    "dhp_bias"),
+    ("wiring",  "wiring capacitance to vdd in the core"),
+    ("gmint",   "dhp_gmint and trim mirror"),
+    ("offset",  "offset loop slice (dhp_offset)"),
+    ("rest",    "other devices on vdd"),
+]
+LABELS = dict(GROUPS)
+CELL_GROUPS = {"dhp_bias": "bias", "dhp_gmint": "gmint", "dhp_trim": "gmint",
+               "dhp_offset": "offset"}
+OUTPUTS = {"out_p", "out_n"}
+SUPPLY = "vdd"
+
+
+class SharesError(Exception):
+    pass
+
+
+def join_lines(text):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.rstrip())
+    return lines
+
+
+def device_nodes(tokens):
+    """Node tokens of a leaf element, or None for anything else."""
+    kind = tokens[0][0].lower()
+    if kind == "c" or kind == "r":
+        return tokens[1:3]
+    if kind == "x":
+        for index, token in enumerate(tokens[1:], start=1):
+            if token.lower().startswith("sky130_fd_pr__"):
+                return tokens[1:index]
+    return None
+
+
+def group_of(cell, tokens, nodes):
+    kind = tokens[0][0].lower()
+    lowered = {node.lower() for node in nodes}
+    if cell == "dhp_mult":
+        if kind == "c":
+            return "wiring"
+        model = tokens[len(nodes) + 1].lower()
+        if "pfet" in model and lowered & OUTPUTS:
+            return "loads"
+        return "tails"
+    if cell == "dhp_cmfb":
+        return "wiring" if kind == "c" else "cmfb"
+    if cell in CELL_GROUPS:
+        return CELL_GROUPS[cell]
+    if cell in ("chain", None) and kind == "x":
+        return "gmint"
+    return "rest"
+
+
+# ----------------------------------------------------------------------------
+# Netlist split
+# ----------------------------------------------------------------------------
+def split_supply(text):
+    """Move every leaf element's vdd terminal onto a net of its group.
+
+    Returns the new text and the set of groups that got devices."""
+    cell = None
+    used = set()
+    out = []
+    for line in join_lines(text):
+        tokens = line.split()
+        if not tokens or tokens[0].startswith("*"):
+            out.append(line)
+            continue
+        head = tokens[0].lower()
+        if head == ".subckt":
+            cell = tokens[1].lower()
+        elif head == ".ends":
+            cell = None
+        nodes = None if head.startswith(".") else device_nodes(tokens)
+        if nodes and any(node.lower() == SUPPLY for node in nodes):
+            group = group_of(cell, tokens, nodes)
+            used.add(group)
+            for index in range(1, len(nodes) + 1):
+                if tokens[index].lower() == SUPPLY:
+                    tokens[index] = f"{SUPPLY}_{group}"
+            line = " ".join(tokens)
+        out.append(line)
+    return "\n".join(out) + "\n", used
+
+
+def control_split(deck, groups):
+    """Replace the deck's supply AC run by one AC run per group and one whole."""
+    lines = deck.splitlines()
+    try:
+        start = next(i for i, line in enumerate(lines) if line.strip().lower() == ".control")
+        first_ac = next(i for i in range(start, len(lines)) if lines[i].split()[:1] == ["ac"])
+        vdd_line = next(i for i, line in enumerate(lines)
+                        if re.match(r"^vdd\s+vdd\s+0\s+", line, re.I))
+    except StopIteration:
+        raise SharesError("deck has no .control block, AC run or vdd source") from None
+    level = lines[vdd_line].split(None, 3)[3]
+    sweep = lines[first_ac]
+
+    sources = [".global " + " ".join(f"{SUPPLY}_{g}" for g in groups)]
+    sources += [f"vsup_{g} {SUPPLY}_{g} 0 {level}" for g in groups]
+    control = [
+        "let rx_fr_re = real(fr_p - fr_n)", "let rx_fr_im = imag(fr_p - fr_n)",
+        "let rx_lp_re = real(lp_p - lp_n)", "let rx_lp_im = imag(lp_p - lp_n)",
+        "set wr_singlescale", "set wr_vecnames",
+        "wrdata shares_rx.txt rx_fr_re rx_fr_im rx_lp_re rx_lp_im",
+        "alter vrxac acmag=0",
+    ]
+    for run in groups + ["whole"]:
+        for g in groups:
+            magnitude = 1 if run in (g, "whole") else 0
+            control.append(f"alter vsup_{g} acmag={magnitude}")
+        control.append(f"alter vdd acmag={1 if run == 'whole' else 0}")
+        control.append(sweep)
+        for mode in ("fr", "lp"):
+            control += [
+                f"let d_{mode}_re = real({mode}_p - {mode}_n)",
+                f"let d_{mode}_im = imag({mode}_p - {mode}_n)",
+                f"let c_{mode}_re = real(({mode}_p + {mode}_n) / 2)",
+                f"let c_{mode}_im = imag(({mode}_p + {mode}_n) / 2)",
+            ]
+        control.append(f"wrdata shares_{run}.txt d_fr_re d_fr_im c_fr_re c_fr_im "
+                       "d_lp_re d_lp_im c_lp_re c_lp_im")
+    control.append(".endc")
+    body = lines[:vdd_line + 1] + sources + lines[vdd_line + 1:first_ac + 1] + control + [".end"]
+    return "\n".join(body) + "\n"
+
+
+# ----------------------------------------------------------------------------
+# Results
+# ----------------------------------------------------------------------------
+def read_table(path):
+    path = Path(path)
+    if not path.is_file():
+        raise SharesError(f"{path}: missing")
+    rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(rows) < 2:
+        raise SharesError(f"{path}: no data")
+    names = rows[0]
+    columns = {name: [] for name in names}
+    for row in rows[1:]:
+        if len(row) != len(names):
+            raise SharesError(f"{path}: row of {len(row)} values under {len(names)} names")
+        try:
+            values = [float(value) for value in row]
+        except ValueError:
+            raise SharesError(f"{path}: unreadable value in {row}") from None
+        for name, value in zip(names, values):
+            columns[name].append(value)
+    return columns
+
+
+def complex_column(table, name, path="table"):
+    if name + "_re" not in table or name + "_im" not in table:
+        raise SharesError(f"{path}: no column {name}")
+    return [complex(a, b) for a, b in zip(table[name + "_re"], table[name + "_im"])]
+
+
+def worst_point(frequency, gains, wholes, low=1e6, high=200e6):
+    """(mode, index, rejection in dB) of the smallest rejection over the band."""
+    worst = None
+    for mode in gains:
+        for index, f in enumerate(frequency):
+            if not low * (1 - 1e-9) <= f <= high * (1 + 1e-9):
+                continue
+            if wholes[mode][index] == 0:
+                raise SharesError(f"zero supply response, {mode} at {f:g} Hz")
+            rejection = 20 * math.log10(abs(gains[mode][index]) / abs(wholes[mode][index]))
+            if worst is None or rejection < worst[2]:
+                worst = (mode, index, rejection)
+    if worst is None:
+        raise SharesError("no frequency inside the band")
+    return worst
+
+
+def shares(folder, groups):
+    folder = Path(folder)
+    rx = read_table(folder / "shares_rx.txt")
+    frequency = rx["frequency"]
+    gains = {mode: complex_column(rx, f"rx_{mode}") for mode in ("fr", "lp")}
+    runs = {}
+    for run in groups + ["whole"]:
+        table = read_table(folder / f"shares_{run}.txt")
+        if table["frequency"] != frequency:
+            raise SharesError(f"shares_{run}.txt: frequencies differ from the gain run")
+        runs[run] = {key: complex_column(table, key, run)
+                     for key in ("d_fr", "c_fr", "d_lp", "c_lp")}
+    wholes = {mode: runs["whole"][f"d_{mode}"] for mode in ("fr", "lp")}
+    mode, index, rejection = worst_point(frequency, gains, wholes)
+    rows = [(g, runs[g][f"d_{mode}"][index], runs[g][f"c_{mode}"][index]) for g in groups]
+    return {
+        "mode": mode, "frequency": frequency[index], "rejection_db": rejection,
+        "gain": gains[mode][index], "whole": wholes[mode][index],
+        "whole_cm": runs["whole"][f"c_{mode}"][index], "rows": rows,
+        "sum": sum(row[1] for row in rows), "sum_cm": sum(row[2] for row in rows),
+    }
+
+
+def check_sum(result, tolerance=0.01):
+    error = abs(result["sum"] - result["whole"])
+    if error > tolerance * abs(result["whole"]):
+        raise SharesError(f"groups add up to {result['sum']:.4g}, whole run gives "
+                          f"{result['whole']:.4g}")
+
+
+def number(value):
+    return f"{value.real:+.4f} {value.imag:+.4f}j"
+
+
+def format_table(result):
+    mode = {"fr": "full-rate", "lp": "low-power"}[result["mode"]]
+    lines = [
+        f"worst point: {mode} at {result['frequency'] / 1e6:.1f} MHz, "
+        f"rejection {result['rejection_db']:.2f} dB, received-input gain "
+        f"{abs(result['gain']):.3f}",
+        "",
+        f"| {'Group driven alone':58} | {'Differential share':20} | {'Common-mode share':20} |",
+        f"|{'-' * 60}|{'-' * 22}|{'-' * 22}|",
+    ]
+    for group, differential, common in result["rows"]:
+        lines.append(f"| {LABELS[group]:58} | {number(differential):20} | {number(common):20} |")
+    lines.append(f"| {'sum':58} | {number(result['sum']):20} | {number(result['sum_cm']):20} |")
+    lines.append(f"| {'whole supply driven':58} | {number(result['whole']):20} | "
+                 f"{number(result['whole_cm']):20} |")
+    return "\n".join(lines)
+
+
+# ----------------------------------------------------------------------------
+# Run
+# ----------------------------------------------------------------------------
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="supply shares of one psrr sample")
+    parser.add_argument("sample", help="sample folder of a psrr run (run.sp, cells.spice)")
+    parser.add_argument("--spice-init", required=True, help="the run's spice folder")
+    parser.add_argument("--out", required=True)
+    args = parser.parse_args(argv)
+
+    sample = Path(args.sample)
+    out = Path(args.out)
+    try:
+        deck = (sample / "run.sp").read_text()
+        cells = (sample / "cells.spice").read_text()
+    except OSError as error:
+        print(f"psrr_shares: {error}", file=sys.stderr)
+        return 1
+    try:
+        cells, used_cells = split_supply(cells)
+        deck, used_deck = split_supply(deck)
+        groups = [g for g, _ in GROUPS if g in used_cells | used_deck]
+        deck = control_split(deck, groups)
+    except SharesError as error:
+        print(f"psrr_shares: {error}", file=sys.stderr)
+        return 1
+
+    out.mkdir(parents=True, exist_ok=True)
+    for name in out.glob("shares_*.txt"):
+        name.unlink()
+    (out / "cells.spice").write_text(cells)
+    (out / "run.sp").write_text(deck)
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(Path(args.spice_init).resolve()))
+    with open(out / "run.log", "w") as log:
+        status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=out, env=environment,
+                                stdout=log, stderr=subprocess.STDOUT).returncode
+    if status != 0:
+        print(f"psrr_shares: ngspice exited {status}, see {out / 'run.log'}", file=sys.stderr)
+        return 1
+    try:
+        result = shares(out, groups)
+        check_sum(result)
+    except SharesError as error:
+        print(f"psrr_shares: {error}", file=sys.stderr)
+        return 1
+    print(format_table(result))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
