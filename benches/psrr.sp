@@ -10,6 +10,7 @@ dhowpulse core supply rejection against the received-input gain, both modes
 vdd   vdd  0 {vdd}
 vrxac rxac 0 dc 0 ac 1
 vlp   lp   0 0
+vstb  strobe 0 dc {vdd}
 
 * ----------------------------------------------------------------------------
 * Bias, input network, core and Gm load
@@ -18,7 +19,7 @@ vlp   lp   0 0
 * coupling capacitors and the bias resistors. The template sits at 100 mV DC
 * differential, which is applied in series with its bias resistors because
 * the coupling capacitors block it.
-.subckt chain vdd mode out_p out_n rxac
+.subckt chain vdd mode strobe out_p out_n rxac
 xbias  vdd 0 mode ib_mult ib_cmfb ib_gm ib_trim vcm_rx vcm_tpl vcm_ref vpre dhp_bias
 xtrim  ib_trim ib_trim vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -42,7 +43,15 @@ vtpl_n  tplr_n vcm_tpl dc -0.05
 xrtpl_p tpli_p tplr_p 0 sky130_fd_pr__res_high_po w=0.35 l=100
 xrtpl_n tpli_n tplr_n 0 sky130_fd_pr__res_high_po w=0.35 l=100
 
-xcore  vdd 0 rxi_p rxi_n tpli_p tpli_n out_p out_n vcm_ref ib_mult ib_cmfb 0 mode dhp_core
+xcore  vdd 0 rxi_p rxi_n tpli_p tpli_n out_p out_n vcm_ref ib_mult ib_cmfb strobe mode dhp_core
+
+* Offset loop hold capacitors. With strobe low only an open switch touches
+* them, so each is set from its own source through 1 Gohm, which the loop
+* overrides while strobe is high.
+vhfr   hfr_set 0 dc 0
+vhlp   hlp_set 0 dc 0
+rhfr   hfr_set xcore.hold_fr 1e9
+rhlp   hlp_set xcore.hold_lp 1e9
 
 * Gm stage in its integrate state, with its capacitors held 0.3 V down the
 * droop
@@ -51,12 +60,46 @@ vint   int_d int dc -0.3
 xgm    vdd 0 out_p out_n int_d int_d vpre 0 vdd 0 mode ib_gm dhp_gmint
 .ends chain
 
-xfr vdd vdd fr_p fr_n rxac chain
-xlp vdd lp  lp_p lp_n rxac chain
+xfr vdd vdd strobe fr_p fr_n rxac chain
+xlp vdd lp  strobe lp_p lp_n rxac chain
 
 .control
-save fr_p fr_n lp_p lp_n
+save fr_p fr_n lp_p lp_n xfr.xcore.hold_fr xlp.xcore.hold_lp
+
+* ----------------------------------------------------------------------------
+* Offset correction, found with the template at zero and then held
+* ----------------------------------------------------------------------------
+* In use the template has no DC, so the loop nulls the idle offset. The
+* operating point with strobe high (vstb) closes the loop continuously. Each chain
+* then holds its own mode's level, and the other mode's level is set equal.
+alter v.xfr.vtpl_p dc=0
+alter v.xfr.vtpl_n dc=0
+alter v.xlp.vtpl_p dc=0
+alter v.xlp.vtpl_n dc=0
+op
+let hold_fr = v(xfr.xcore.hold_fr)
+let hold_lp = v(xlp.xcore.hold_lp)
+let idle_fr_mv = (v(fr_p) - v(fr_n)) * 1e3
+let idle_lp_mv = (v(lp_p) - v(lp_n)) * 1e3
+echo "hold_fr = $&hold_fr"
+echo "hold_lp = $&hold_lp"
+echo "idle_offset_fr_mv = $&idle_fr_mv"
+echo "idle_offset_lp_mv = $&idle_lp_mv"
+alter v.xfr.vhfr dc=$&hold_fr
+alter v.xfr.vhlp dc=$&hold_lp
+alter v.xlp.vhfr dc=$&hold_fr
+alter v.xlp.vhlp dc=$&hold_lp
+alter vstb dc=0
+alter v.xfr.vtpl_p dc=0.05
+alter v.xfr.vtpl_n dc=-0.05
+alter v.xlp.vtpl_p dc=0.05
+alter v.xlp.vtpl_n dc=-0.05
+
+* ----------------------------------------------------------------------------
+* Received-input gain, then supply response, on the held correction
+* ----------------------------------------------------------------------------
 ac dec 20 1meg 200meg
+set rxplot = $curplot
 alter vrxac acmag=0
 alter vdd acmag=1
 ac dec 20 1meg 200meg
@@ -65,8 +108,8 @@ ac dec 20 1meg 200meg
 * Smallest rejection over the band, each mode
 * ----------------------------------------------------------------------------
 * A measure that fails leaves its figure out, so no stale value is printed.
-let rej_fr = db(ac1.fr_p - ac1.fr_n) - db(fr_p - fr_n)
-let rej_lp = db(ac1.lp_p - ac1.lp_n) - db(lp_p - lp_n)
+let rej_fr = db({$rxplot}.fr_p - {$rxplot}.fr_n) - db(fr_p - fr_n)
+let rej_lp = db({$rxplot}.lp_p - {$rxplot}.lp_n) - db(lp_p - lp_n)
 meas ac fr_db min rej_fr from=1e6 to=200e6
 meas ac lp_db min rej_lp from=1e6 to=200e6
 
