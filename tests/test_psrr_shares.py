@@ -135,3 +135,11 @@ def test_garbled_run_fails(tmp_path):
     (tmp_path / "shares_loads.txt").write_text((CASES / "garbled.txt").read_text())
     with pytest.raises(psrr_shares.SharesError):
         psrr_shares.shares(tmp_path, ["loads", "cmfb"])
+
+
+def test_one_mode_only(tmp_path):
+    small = [0.001 + 0j] * 4
+    write_case(tmp_path, [0.001, 0.002, 0.003, 0.0], [0.001, 0.002, 0.03, 0.9], small, small)
+    result = psrr_shares.shares(tmp_path, ["loads", "cmfb"], ["fr"])
+    assert result["mode"] == "fr"
+    assert result["frequency"] == 100e6

@@ -196,7 +196,7 @@ def worst_point(frequency, gains, wholes, low=1e6, high=200e6):
     return worst
 
 
-def shares(folder, groups):
+def shares(folder, groups, modes=("fr", "lp")):
     folder = Path(folder)
     rx = read_table(folder / "shares_rx.txt")
     frequency = rx["frequency"]
@@ -208,8 +208,8 @@ def shares(folder, groups):
             raise SharesError(f"shares_{run}.txt: frequencies differ from the gain run")
         runs[run] = {key: complex_column(table, key, run)
                      for key in ("d_fr", "c_fr", "d_lp", "c_lp")}
-    wholes = {mode: runs["whole"][f"d_{mode}"] for mode in ("fr", "lp")}
-    mode, index, rejection = worst_point(frequency, gains, wholes)
+    wholes = {mode: runs["whole"][f"d_{mode}"] for mode in modes}
+    mode, index, rejection = worst_point(frequency, {m: gains[m] for m in modes}, wholes)
     rows = [(g, runs[g][f"d_{mode}"][index], runs[g][f"c_{mode}"][index]) for g in groups]
     return {
         "mode": mode, "frequency": frequency[index], "rejection_db": rejection,
@@ -256,6 +256,7 @@ def main(argv=None):
     parser.add_argument("sample", help="sample folder of a psrr run (run.sp, cells.spice)")
     parser.add_argument("--spice-init", required=True, help="the run's spice folder")
     parser.add_argument("--out", required=True)
+    parser.add_argument("--mode", choices=["fr", "lp"], help="worst point of one mode only")
     args = parser.parse_args(argv)
 
     sample = Path(args.sample)
@@ -288,7 +289,7 @@ def main(argv=None):
         print(f"psrr_shares: ngspice exited {status}, see {out / 'run.log'}", file=sys.stderr)
         return 1
     try:
-        result = shares(out, groups)
+        result = shares(out, groups, [args.mode] if args.mode else ["fr", "lp"])
         check_sum(result)
     except SharesError as error:
         print(f"psrr_shares: {error}", file=sys.stderr)
