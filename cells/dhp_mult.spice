@@ -32,7 +32,8 @@ xcnb2 vss     nbq     vss     vss     sky130_fd_pr__nfet_01v8 w=12  l=6    ad=3.
 
 * A mode change moves both diodes by about 0.1 V, which the filters would
 * pass only over microseconds. A pulse from the edge detector below shorts
-* both resistors for about 100 ns after each edge of mode_q.
+* both resistors for about 400 ns after each edge of mode_q, five time
+* constants of the low-power diodes on the filter capacitors.
 xbpn  ib_mult bypass  ibq     vss     sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58        $ bypass, nmos half
 xbpp  ib_mult bypass_b ibq    vdd     sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58        $ bypass, pmos half
 xbnn  nb      bypass  nbq     vss     sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58        $ bypass, nmos half
@@ -47,8 +48,9 @@ xi2p  mode_f  mode_b  vdd     vdd     sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.
 xi2n  mode_f  mode_b  vss     vss     sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58        $ minimum, static input
 
 * RC delay of mode_f
-xrd   mode_f  del_a   vss     sky130_fd_pr__res_high_po w=0.35 l=150                                         $ about 140 kohm
-xcd   vss     del_a   vss     vss     sky130_fd_pr__nfet_01v8 w=12  l=6    ad=3.48  as=3.48  pd=24.58 ps=24.58       $ 0.6 pF, sets about 100 ns
+xrd   mode_f  del_a   vss     sky130_fd_pr__res_high_po w=0.35 l=300                                         $ about 280 kohm
+xcd1  vss     del_a   vss     vss     sky130_fd_pr__nfet_01v8 w=12  l=6    ad=3.48  as=3.48  pd=24.58 ps=24.58       $ 0.6 pF of 1.2 pF
+xcd2  vss     del_a   vss     vss     sky130_fd_pr__nfet_01v8 w=12  l=6    ad=3.48  as=3.48  pd=24.58 ps=24.58       $ 0.6 pF of 1.2 pF, about 400 ns with xrd
 xi3p  del_b   del_a   vdd     vdd     sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58        $ minimum
 xi3n  del_b   del_a   vss     vss     sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58        $ minimum
 xi4p  del_f   del_b   vdd     vdd     sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58        $ minimum
