@@ -30,6 +30,8 @@ xs1n   strobe_n strobe   vss      vss  sky130_fd_pr__nfet_01v8 w=0.5   l=0.15   
 xazp   in_p     gate_p   sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ 0.2 pF, top plate on the multiplier output
 xazn   in_n     gate_n   sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ matched to xazp
 xeq    gate_p   strobe_n gate_n   vdd  sky130_fd_pr__pfet_01v8 w=2     l=0.15      ad=0.58  as=0.58  pd=4.58   ps=4.58    $ 1.5 kohm, small next to the multiplier's 3 kohm
+xcmp   gate_p   strobe_n v_az     vdd  sky130_fd_pr__pfet_01v8 w=1     l=0.15      ad=0.29  as=0.29  pd=2.58   ps=2.58    $ restores the common level within a strobe
+xcmn   gate_n   strobe_n v_az     vdd  sky130_fd_pr__pfet_01v8 w=1     l=0.15      ad=0.29  as=0.29  pd=2.58   ps=2.58    $ matched to xcmp
 
 * The gate bias resistors are split so that the gate end carries only the
 * parasitic of a short section. Each leg is about 0.73 Mohm, a 170 ns time

@@ -11,10 +11,9 @@ module dhp_trim_search #(
   parameter int FLIP_RANGE  = 32,   // +-16 mV
   parameter int FLIP_STEPS  = 5,    // down to 1 mV
   // Symbols skipped after each mode change, besides the first symbol of
-  // the new mode. The Gm gates return to v_az with a 170 ns time constant
-  // after a change, so the full-rate flip is read about 300 ns later.
+  // the new mode, as the valid flag of dhp_decision skips them
   parameter int SETTLE_LP   = 2,
-  parameter int SETTLE_FR   = 28,
+  parameter int SETTLE_FR   = 4,
   parameter int LSB_FR      = 5,    // expected full-rate step, 0.5 mV units
   parameter int LSB_LP      = 7     // expected low-power step, 0.5 mV units
 ) (

@@ -17,6 +17,7 @@ DECK = ROOT / "tests" / "cases" / "trim_search_ideal.sp"
 # outlasts the bench's symbol plan loses its last figures here too.
 TRIM_PLAN = stimulus.plan(stimulus.PLANS["trim"])
 STOP_NS = TRIM_PLAN[-1].end_ns + 1.0
+LOW_POWER_END_NS = max(s.end_ns for s in TRIM_PLAN if s.mode == "lp")
 
 
 def search(tmp_path, **params):
@@ -33,7 +34,6 @@ def search(tmp_path, **params):
     for name, value in re.findall(r"^(\w+) = (-?[\d.]+)$", run.stdout, re.M):
         figures.setdefault(name, []).append(float(value))
     figures["out_of_range"] = re.findall(r"^(\w+): out of range$", run.stdout, re.M)
-    figures["stopped_early"] = "condition met: stop" in run.stdout + run.stderr
     return figures
 
 
@@ -81,14 +81,14 @@ def test_kept_code_ends_the_run_without_the_return(tmp_path, cosim_built):
     assert result["code"] == result["near_code"] == [4.0]
     assert result["fr_flip_mv"] == result["fr_near_flip_mv"]
     assert result["flip_mv"] == [result["lp_flip_mv"][0], result["fr_flip_mv"][0]]
-    assert result["stopped_early"]
+    assert result["stop_ns"][0] < LOW_POWER_END_NS + 10.0
 
 
 def test_changed_code_returns_to_full_rate(tmp_path, cosim_built):
     result = search(tmp_path, offset_fr="10.3m", offset_lp="17.3m", lsb_fr="2.5m", lsb_lp="3m")
     assert result["code"] != result["near_code"]
     assert result["fr_flip_mv"] != result["fr_near_flip_mv"]
-    assert not result["stopped_early"]
+    assert LOW_POWER_END_NS + 50.0 < result["stop_ns"][0] < STOP_NS
 
 
 def test_nearest_code_is_kept_on_either_side(tmp_path, cosim_built):

@@ -224,8 +224,8 @@ PLANS = {
     "channel": [("fr", 4, "warmup"), ("fr", 32, "fr"), ("lp", 10, "lp"), ("fr", 4, "return")],
     # dhp_trim_search: 4 warm-up, 17 search and 1 switching full-rate
     # symbols, 3 settling, 10 search and 1 switching low-power symbols, then
-    # 29 settling and 5 search full-rate symbols
-    "trim": [("fr", 22, "search"), ("lp", 14, "search"), ("fr", 34, "search")],
+    # 5 settling, 5 search and 2 closing full-rate symbols
+    "trim": [("fr", 22, "search"), ("lp", 14, "search"), ("fr", 12, "search")],
     "power": [("fr", 8, "warmup"), ("fr", 4, "fr"), ("lp", 2, "settle"), ("lp", 2, "lp")],
     "trim_ripple": [("fr", 4, "warmup"), ("fr", 2, "fr_gain"), ("fr", 2, "fr_pos"),
                     ("fr", 2, "fr_neg"), ("lp", 2, "settle"), ("lp", 2, "lp_gain"),

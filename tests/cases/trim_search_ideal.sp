@@ -28,5 +28,7 @@ adec [dec_d] [dec] dec_out
 .control
 stop when v(done) > 0.5
 run
+let stop_ns = time[length(time) - 1] * 1e9
+echo "stop_ns = $&stop_ns"
 .endc
 .end
