@@ -26,7 +26,9 @@ xs1n   strobe_n strobe   vss      vss  sky130_fd_pr__nfet_01v8 w=0.5   l=0.15   
 * ----------------------------------------------------------------------------
 * The gates are equalised while strobe is high and released when it falls,
 * at the symbol boundary, where both pulses are at their far tails. Each C_az
-* then holds its output's static level for the next window.
+* then holds its output's static level for the next window. Both gates also
+* return to v_az while strobe is high, because v_az moves with the mode and
+* the bias legs alone would take about 170 ns to follow it.
 xazp   in_p     gate_p   sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ 0.2 pF, top plate on the multiplier output
 xazn   in_n     gate_n   sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ matched to xazp
 xeq    gate_p   strobe_n gate_n   vdd  sky130_fd_pr__pfet_01v8 w=2     l=0.15      ad=0.58  as=0.58  pd=4.58   ps=4.58    $ 1.5 kohm, small next to the multiplier's 3 kohm
