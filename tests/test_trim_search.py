@@ -17,6 +17,7 @@ DECK = ROOT / "tests" / "cases" / "trim_search_ideal.sp"
 # outlasts the bench's symbol plan loses its last figures here too.
 TRIM_PLAN = stimulus.plan(stimulus.PLANS["trim"])
 STOP_NS = TRIM_PLAN[-1].end_ns + 1.0
+LOW_POWER_END_NS = max(s.end_ns for s in TRIM_PLAN if s.mode == "lp")
 
 
 def search(tmp_path, **params):
@@ -72,6 +73,22 @@ def test_negative_offset_takes_a_negative_code(tmp_path, cosim_built):
     assert result["near_code"] == [-8.0]
     assert result["code"] == [-8.0]
     assert result["fr_flip_mv"] == [pytest.approx(0.0, abs=0.6)]
+
+
+def test_kept_code_ends_the_run_without_the_return(tmp_path, cosim_built):
+    # code 4 leaves 1.0 mV in both modes, so no other code is better
+    result = search(tmp_path, offset_fr="11.0m", offset_lp="11.0m", lsb_fr="2.5m", lsb_lp="2.5m")
+    assert result["code"] == result["near_code"] == [4.0]
+    assert result["fr_flip_mv"] == result["fr_near_flip_mv"]
+    assert result["flip_mv"] == [result["lp_flip_mv"][0], result["fr_flip_mv"][0]]
+    assert result["stop_ns"][0] < LOW_POWER_END_NS + 10.0
+
+
+def test_changed_code_returns_to_full_rate(tmp_path, cosim_built):
+    result = search(tmp_path, offset_fr="10.3m", offset_lp="17.3m", lsb_fr="2.5m", lsb_lp="3m")
+    assert result["code"] != result["near_code"]
+    assert result["fr_flip_mv"] != result["fr_near_flip_mv"]
+    assert LOW_POWER_END_NS + 50.0 < result["stop_ns"][0] < STOP_NS
 
 
 def test_nearest_code_is_kept_on_either_side(tmp_path, cosim_built):
