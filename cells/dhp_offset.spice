@@ -17,6 +17,16 @@ xs2n   s2       s1       vss      vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=
 xs3p   s3       s2       vdd      vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58   $ minimum
 xs3n   s3       s2       vss      vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58   $ minimum
 
+* The comparator fires about 0.6 ns after strobe rises (1 ns at ss), once
+* the sense nodes have followed the outputs, and resets three gate delays
+* after strobe falls.
+xf1p   f1       s3       vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ long, sets the firing delay
+xf1n   f1       s3       vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ long, sets the firing delay
+xf2p   f2       f1       vdd      vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58   $ minimum
+xf2n   f2       f1       vss      vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58   $ minimum
+xf3p   clock    f2       vdd      vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58   $ drives the tail and four resets
+xf3n   clock    f2       vss      vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58   $ drives the tail and four resets
+
 xm1p   mode_n   mode_q   vdd      vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58   $ minimum, static input
 xm1n   mode_n   mode_q   vss      vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58   $ minimum, static input
 xm2p   mode_on  mode_n   vdd      vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58   $ minimum, static input
@@ -27,34 +37,82 @@ xm2n   mode_on  mode_n   vss      vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=
 * ----------------------------------------------------------------------------
 * nb carries 1/4 of its full-rate current in low-power, and four mirror
 * stacks instead of one take it then, so the reference below does not move
-* on a mode change and its slow filter needs no settling. Each stack is four
-* copies of the nb unit in series, which keeps the ratio of 1/4 from weak to
+* on a mode change and its slow filter needs no settling. Each stack is
+* sixteen copies of the nb unit in series, which keeps the ratio of 1/4 from weak to
 * moderate inversion, where a single long device would not.
-xbn1a  pm       nb       b11      vss  sky130_fd_pr__nfet_01v8 w=5    l=0.5  ad=1.45   as=1.45   pd=10.58 ps=10.58  $ stack of four nb units, 2.5 uA in full-rate
-xbn1b  b11      nb       b12      vss  sky130_fd_pr__nfet_01v8 w=5    l=0.5  ad=1.45   as=1.45   pd=10.58 ps=10.58  $ stack of four nb units
-xbn1c  b12      nb       b13      vss  sky130_fd_pr__nfet_01v8 w=5    l=0.5  ad=1.45   as=1.45   pd=10.58 ps=10.58  $ stack of four nb units
-xbn1d  b13      nb       vss      vss  sky130_fd_pr__nfet_01v8 w=5    l=0.5  ad=1.45   as=1.45   pd=10.58 ps=10.58  $ stack of four nb units
-xbn2a  pm       nb       b21      vss  sky130_fd_pr__nfet_01v8 w=5    l=0.5  ad=1.45   as=1.45   pd=10.58 ps=10.58  $ matched to xbn1a
-xbn2b  b21      nb       b22      vss  sky130_fd_pr__nfet_01v8 w=5    l=0.5  ad=1.45   as=1.45   pd=10.58 ps=10.58  $ matched to xbn1b
-xbn2c  b22      nb       b23      vss  sky130_fd_pr__nfet_01v8 w=5    l=0.5  ad=1.45   as=1.45   pd=10.58 ps=10.58  $ matched to xbn1c
-xbn2d  b23      nb       bsw      vss  sky130_fd_pr__nfet_01v8 w=5    l=0.5  ad=1.45   as=1.45   pd=10.58 ps=10.58  $ matched to xbn1d
-xbn3a  pm       nb       b31      vss  sky130_fd_pr__nfet_01v8 w=5    l=0.5  ad=1.45   as=1.45   pd=10.58 ps=10.58  $ matched to xbn1a
-xbn3b  b31      nb       b32      vss  sky130_fd_pr__nfet_01v8 w=5    l=0.5  ad=1.45   as=1.45   pd=10.58 ps=10.58  $ matched to xbn1b
-xbn3c  b32      nb       b33      vss  sky130_fd_pr__nfet_01v8 w=5    l=0.5  ad=1.45   as=1.45   pd=10.58 ps=10.58  $ matched to xbn1c
-xbn3d  b33      nb       bsw      vss  sky130_fd_pr__nfet_01v8 w=5    l=0.5  ad=1.45   as=1.45   pd=10.58 ps=10.58  $ matched to xbn1d
-xbn4a  pm       nb       b41      vss  sky130_fd_pr__nfet_01v8 w=5    l=0.5  ad=1.45   as=1.45   pd=10.58 ps=10.58  $ matched to xbn1a
-xbn4b  b41      nb       b42      vss  sky130_fd_pr__nfet_01v8 w=5    l=0.5  ad=1.45   as=1.45   pd=10.58 ps=10.58  $ matched to xbn1b
-xbn4c  b42      nb       b43      vss  sky130_fd_pr__nfet_01v8 w=5    l=0.5  ad=1.45   as=1.45   pd=10.58 ps=10.58  $ matched to xbn1c
-xbn4d  b43      nb       bsw      vss  sky130_fd_pr__nfet_01v8 w=5    l=0.5  ad=1.45   as=1.45   pd=10.58 ps=10.58  $ matched to xbn1d
-xbsw   bsw      mode_n   vss      vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58   $ adds three units in low-power
+xbn1a  pm       nb       b1_1     vss  sky130_fd_pr__nfet_01v8 w=5    l=0.5  ad=1.45   as=1.45   pd=10.58 ps=10.58  $ stack of sixteen nb units, 0.6 uA in full-rate
+xbn1b  b1_1     nb       b1_2     vss  sky130_fd_pr__nfet_01v8 w=5    l=0.5  ad=1.45   as=1.45   pd=10.58 ps=10.58  $ stack of sixteen nb units
+xbn1c  b1_2     nb       b1_3     vss  sky130_fd_pr__nfet_01v8 w=5    l=0.5  ad=1.45   as=1.45   pd=10.58 ps=10.58  $ stack of sixteen nb units
+xbn1d  b1_3     nb       b1_4     vss  sky130_fd_pr__nfet_01v8 w=5    l=0.5  ad=1.45   as=1.45   pd=10.58 ps=10.58  $ stack of sixteen nb units
+xbn1e  b1_4     nb       b1_5     vss  sky130_fd_pr__nfet_01v8 w=5    l=0.5  ad=1.45   as=1.45   pd=10.58 ps=10.58  $ stack of sixteen nb units
+xbn1f  b1_5     nb       b1_6     vss  sky130_fd_pr__nfet_01v8 w=5    l=0.5  ad=1.45   as=1.45   pd=10.58 ps=10.58  $ stack of sixteen nb units
+xbn1g  b1_6     nb       b1_7     vss  sky130_fd_pr__nfet_01v8 w=5    l=0.5  ad=1.45   as=1.45   pd=10.58 ps=10.58  $ stack of sixteen nb units
+xbn1h  b1_7     nb       b1_8     vss  sky130_fd_pr__nfet_01v8 w=5    l=0.5  ad=1.45   as=1.45   pd=10.58 ps=10.58  $ stack of sixteen nb units
+xbn1i  b1_8     nb       b1_9     vss  sky130_fd_pr__nfet_01v8 w=5    l=0.5  ad=1.45   as=1.45   pd=10.58 ps=10.58  $ stack of sixteen nb units
+xbn1j  b1_9     nb       b1_10    vss  sky130_fd_pr__nfet_01v8 w=5    l=0.5  ad=1.45   as=1.45   pd=10.58 ps=10.58  $ stack of sixteen nb units
+xbn1k  b1_10    nb       b1_11    vss  sky130_fd_pr__nfet_01v8 w=5    l=0.5  ad=1.45   as=1.45   pd=10.58 ps=10.58  $ stack of sixteen nb units
+xbn1l  b1_11    nb       b1_12    vss  sky130_fd_pr__nfet_01v8 w=5    l=0.5  ad=1.45   as=1.45   pd=10.58 ps=10.58  $ stack of sixteen nb units
+xbn1m  b1_12    nb       b1_13    vss  sky130_fd_pr__nfet_01v8 w=5    l=0.5  ad=1.45   as=1.45   pd=10.58 ps=10.58  $ stack of sixteen nb units
+xbn1n  b1_13    nb       b1_14    vss  sky130_fd_pr__nfet_01v8 w=5    l=0.5  ad=1.45   as=1.45   pd=10.58 ps=10.58  $ stack of sixteen nb units
+xbn1o  b1_14    nb       b1_15    vss  sky130_fd_pr__nfet_01v8 w=5    l=0.5  ad=1.45   as=1.45   pd=10.58 ps=10.58  $ stack of sixteen nb units
+xbn1p  b1_15    nb       vss      vss  sky130_fd_pr__nfet_01v8 w=5    l=0.5  ad=1.45   as=1.45   pd=10.58 ps=10.58  $ stack of sixteen nb units
+xbn2a  pm       nb       b2_1     vss  sky130_fd_pr__nfet_01v8 w=5    l=0.5  ad=1.45   as=1.45   pd=10.58 ps=10.58  $ matched to xbn1a
+xbn2b  b2_1     nb       b2_2     vss  sky130_fd_pr__nfet_01v8 w=5    l=0.5  ad=1.45   as=1.45   pd=10.58 ps=10.58  $ matched to xbn1b
+xbn2c  b2_2     nb       b2_3     vss  sky130_fd_pr__nfet_01v8 w=5    l=0.5  ad=1.45   as=1.45   pd=10.58 ps=10.58  $ matched to xbn1c
+xbn2d  b2_3     nb       b2_4     vss  sky130_fd_pr__nfet_01v8 w=5    l=0.5  ad=1.45   as=1.45   pd=10.58 ps=10.58  $ matched to xbn1d
+xbn2e  b2_4     nb       b2_5     vss  sky130_fd_pr__nfet_01v8 w=5    l=0.5  ad=1.45   as=1.45   pd=10.58 ps=10.58  $ matched to xbn1e
+xbn2f  b2_5     nb       b2_6     vss  sky130_fd_pr__nfet_01v8 w=5    l=0.5  ad=1.45   as=1.45   pd=10.58 ps=10.58  $ matched to xbn1f
+xbn2g  b2_6     nb       b2_7     vss  sky130_fd_pr__nfet_01v8 w=5    l=0.5  ad=1.45   as=1.45   pd=10.58 ps=10.58  $ matched to xbn1g
+xbn2h  b2_7     nb       b2_8     vss  sky130_fd_pr__nfet_01v8 w=5    l=0.5  ad=1.45   as=1.45   pd=10.58 ps=10.58  $ matched to xbn1h
+xbn2i  b2_8     nb       b2_9     vss  sky130_fd_pr__nfet_01v8 w=5    l=0.5  ad=1.45   as=1.45   pd=10.58 ps=10.58  $ matched to xbn1i
+xbn2j  b2_9     nb       b2_10    vss  sky130_fd_pr__nfet_01v8 w=5    l=0.5  ad=1.45   as=1.45   pd=10.58 ps=10.58  $ matched to xbn1j
+xbn2k  b2_10    nb       b2_11    vss  sky130_fd_pr__nfet_01v8 w=5    l=0.5  ad=1.45   as=1.45   pd=10.58 ps=10.58  $ matched to xbn1k
+xbn2l  b2_11    nb       b2_12    vss  sky130_fd_pr__nfet_01v8 w=5    l=0.5  ad=1.45   as=1.45   pd=10.58 ps=10.58  $ matched to xbn1l
+xbn2m  b2_12    nb       b2_13    vss  sky130_fd_pr__nfet_01v8 w=5    l=0.5  ad=1.45   as=1.45   pd=10.58 ps=10.58  $ matched to xbn1m
+xbn2n  b2_13    nb       b2_14    vss  sky130_fd_pr__nfet_01v8 w=5    l=0.5  ad=1.45   as=1.45   pd=10.58 ps=10.58  $ matched to xbn1n
+xbn2o  b2_14    nb       b2_15    vss  sky130_fd_pr__nfet_01v8 w=5    l=0.5  ad=1.45   as=1.45   pd=10.58 ps=10.58  $ matched to xbn1o
+xbn2p  b2_15    nb       bsw      vss  sky130_fd_pr__nfet_01v8 w=5    l=0.5  ad=1.45   as=1.45   pd=10.58 ps=10.58  $ matched to xbn1p
+xbn3a  pm       nb       b3_1     vss  sky130_fd_pr__nfet_01v8 w=5    l=0.5  ad=1.45   as=1.45   pd=10.58 ps=10.58  $ matched to xbn1a
+xbn3b  b3_1     nb       b3_2     vss  sky130_fd_pr__nfet_01v8 w=5    l=0.5  ad=1.45   as=1.45   pd=10.58 ps=10.58  $ matched to xbn1b
+xbn3c  b3_2     nb       b3_3     vss  sky130_fd_pr__nfet_01v8 w=5    l=0.5  ad=1.45   as=1.45   pd=10.58 ps=10.58  $ matched to xbn1c
+xbn3d  b3_3     nb       b3_4     vss  sky130_fd_pr__nfet_01v8 w=5    l=0.5  ad=1.45   as=1.45   pd=10.58 ps=10.58  $ matched to xbn1d
+xbn3e  b3_4     nb       b3_5     vss  sky130_fd_pr__nfet_01v8 w=5    l=0.5  ad=1.45   as=1.45   pd=10.58 ps=10.58  $ matched to xbn1e
+xbn3f  b3_5     nb       b3_6     vss  sky130_fd_pr__nfet_01v8 w=5    l=0.5  ad=1.45   as=1.45   pd=10.58 ps=10.58  $ matched to xbn1f
+xbn3g  b3_6     nb       b3_7     vss  sky130_fd_pr__nfet_01v8 w=5    l=0.5  ad=1.45   as=1.45   pd=10.58 ps=10.58  $ matched to xbn1g
+xbn3h  b3_7     nb       b3_8     vss  sky130_fd_pr__nfet_01v8 w=5    l=0.5  ad=1.45   as=1.45   pd=10.58 ps=10.58  $ matched to xbn1h
+xbn3i  b3_8     nb       b3_9     vss  sky130_fd_pr__nfet_01v8 w=5    l=0.5  ad=1.45   as=1.45   pd=10.58 ps=10.58  $ matched to xbn1i
+xbn3j  b3_9     nb       b3_10    vss  sky130_fd_pr__nfet_01v8 w=5    l=0.5  ad=1.45   as=1.45   pd=10.58 ps=10.58  $ matched to xbn1j
+xbn3k  b3_10    nb       b3_11    vss  sky130_fd_pr__nfet_01v8 w=5    l=0.5  ad=1.45   as=1.45   pd=10.58 ps=10.58  $ matched to xbn1k
+xbn3l  b3_11    nb       b3_12    vss  sky130_fd_pr__nfet_01v8 w=5    l=0.5  ad=1.45   as=1.45   pd=10.58 ps=10.58  $ matched to xbn1l
+xbn3m  b3_12    nb       b3_13    vss  sky130_fd_pr__nfet_01v8 w=5    l=0.5  ad=1.45   as=1.45   pd=10.58 ps=10.58  $ matched to xbn1m
+xbn3n  b3_13    nb       b3_14    vss  sky130_fd_pr__nfet_01v8 w=5    l=0.5  ad=1.45   as=1.45   pd=10.58 ps=10.58  $ matched to xbn1n
+xbn3o  b3_14    nb       b3_15    vss  sky130_fd_pr__nfet_01v8 w=5    l=0.5  ad=1.45   as=1.45   pd=10.58 ps=10.58  $ matched to xbn1o
+xbn3p  b3_15    nb       bsw      vss  sky130_fd_pr__nfet_01v8 w=5    l=0.5  ad=1.45   as=1.45   pd=10.58 ps=10.58  $ matched to xbn1p
+xbn4a  pm       nb       b4_1     vss  sky130_fd_pr__nfet_01v8 w=5    l=0.5  ad=1.45   as=1.45   pd=10.58 ps=10.58  $ matched to xbn1a
+xbn4b  b4_1     nb       b4_2     vss  sky130_fd_pr__nfet_01v8 w=5    l=0.5  ad=1.45   as=1.45   pd=10.58 ps=10.58  $ matched to xbn1b
+xbn4c  b4_2     nb       b4_3     vss  sky130_fd_pr__nfet_01v8 w=5    l=0.5  ad=1.45   as=1.45   pd=10.58 ps=10.58  $ matched to xbn1c
+xbn4d  b4_3     nb       b4_4     vss  sky130_fd_pr__nfet_01v8 w=5    l=0.5  ad=1.45   as=1.45   pd=10.58 ps=10.58  $ matched to xbn1d
+xbn4e  b4_4     nb       b4_5     vss  sky130_fd_pr__nfet_01v8 w=5    l=0.5  ad=1.45   as=1.45   pd=10.58 ps=10.58  $ matched to xbn1e
+xbn4f  b4_5     nb       b4_6     vss  sky130_fd_pr__nfet_01v8 w=5    l=0.5  ad=1.45   as=1.45   pd=10.58 ps=10.58  $ matched to xbn1f
+xbn4g  b4_6     nb       b4_7     vss  sky130_fd_pr__nfet_01v8 w=5    l=0.5  ad=1.45   as=1.45   pd=10.58 ps=10.58  $ matched to xbn1g
+xbn4h  b4_7     nb       b4_8     vss  sky130_fd_pr__nfet_01v8 w=5    l=0.5  ad=1.45   as=1.45   pd=10.58 ps=10.58  $ matched to xbn1h
+xbn4i  b4_8     nb       b4_9     vss  sky130_fd_pr__nfet_01v8 w=5    l=0.5  ad=1.45   as=1.45   pd=10.58 ps=10.58  $ matched to xbn1i
+xbn4j  b4_9     nb       b4_10    vss  sky130_fd_pr__nfet_01v8 w=5    l=0.5  ad=1.45   as=1.45   pd=10.58 ps=10.58  $ matched to xbn1j
+xbn4k  b4_10    nb       b4_11    vss  sky130_fd_pr__nfet_01v8 w=5    l=0.5  ad=1.45   as=1.45   pd=10.58 ps=10.58  $ matched to xbn1k
+xbn4l  b4_11    nb       b4_12    vss  sky130_fd_pr__nfet_01v8 w=5    l=0.5  ad=1.45   as=1.45   pd=10.58 ps=10.58  $ matched to xbn1l
+xbn4m  b4_12    nb       b4_13    vss  sky130_fd_pr__nfet_01v8 w=5    l=0.5  ad=1.45   as=1.45   pd=10.58 ps=10.58  $ matched to xbn1m
+xbn4n  b4_13    nb       b4_14    vss  sky130_fd_pr__nfet_01v8 w=5    l=0.5  ad=1.45   as=1.45   pd=10.58 ps=10.58  $ matched to xbn1n
+xbn4o  b4_14    nb       b4_15    vss  sky130_fd_pr__nfet_01v8 w=5    l=0.5  ad=1.45   as=1.45   pd=10.58 ps=10.58  $ matched to xbn1o
+xbn4p  b4_15    nb       bsw      vss  sky130_fd_pr__nfet_01v8 w=5    l=0.5  ad=1.45   as=1.45   pd=10.58 ps=10.58  $ matched to xbn1p
+xbsw   bsw      mode_n   vss      vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58   $ adds three stacks in low-power
 xbpd   pm       pm       vdd      vdd  sky130_fd_pr__pfet_01v8 w=2    l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58   $ long, high output resistance of the copy
 xbpm   hold_ref pm       vdd      vdd  sky130_fd_pr__pfet_01v8 w=2    l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58   $ matched to xbpd
 
-* hold_ref sits one resistor drop above the slice's reference diode, so the
-* steering pair's common source keeps about 0.25 V for the slice at every
+* hold_ref sits one diode drop above the slice's reference diode, so the
+* steering pair's common source keeps about 0.3 V for the slice at every
 * corner.
-xrref  hold_ref nrep     vss      sky130_fd_pr__res_high_po w=0.35 l=150   $ about 145 kohm, 0.3 V
-xbrep  nrep     nrep     vss      vss  sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58   $ slice unit as a diode
+xbrd   hold_ref hold_ref nrep     vss  sky130_fd_pr__nfet_01v8 w=2    l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58   $ about 0.65 V with body effect
+xbrep  nrep     nrep     vss      vss  sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58   $ slice unit as a diode, 0.6 uA
 xcref  hold_ref vss      sky130_fd_pr__cap_mim_m3_1 w=20 l=20   $ 0.8 pF
 
 * ----------------------------------------------------------------------------
@@ -65,8 +123,8 @@ xcref  hold_ref vss      sky130_fd_pr__cap_mim_m3_1 w=20 l=20   $ 0.8 pF
 xrflt  nrep     sg       vss      sky130_fd_pr__res_high_po w=0.35 l=500   $ about 480 kohm
 xcflt  vss      sg       vss      vss  sky130_fd_pr__nfet_01v8 w=20   l=20   ad=5.8    as=5.8    pd=40.58 ps=40.58  $ 3.5 pF gate capacitor
 
-xsl    cs       sg       vss      vss  sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58  m=6   $ 12 uA, long for output resistance
-xslf   cs       sg       slf      vss  sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58  m=18  $ 38 uA more in full-rate
+xsl    cs       sg       vss      vss  sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58  m=20  $ 12 uA, long for output resistance
+xslf   cs       sg       slf      vss  sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58  m=76  $ 38 uA more in full-rate
 xslsw  slf      mode_on  vss      vss  sky130_fd_pr__nfet_01v8 w=8    l=0.15 ad=2.32   as=2.32   pd=16.58 ps=16.58   $ about 10 mV at 38 uA
 
 * ----------------------------------------------------------------------------
@@ -74,8 +132,8 @@ xslsw  slf      mode_on  vss      vss  sky130_fd_pr__nfet_01v8 w=8    l=0.15 ad=
 * ----------------------------------------------------------------------------
 * A higher out_p needs more of the slice through xstp, so the hold node sits
 * above hold_ref then.
-xstp   out_p    corr     cs       vss  sky130_fd_pr__nfet_01v8 w=4    l=1    ad=1.16   as=1.16   pd=8.58  ps=8.58   $ about 1 fF of drain on the output
-xstn   out_n    hold_ref cs       vss  sky130_fd_pr__nfet_01v8 w=4    l=1    ad=1.16   as=1.16   pd=8.58  ps=8.58   $ matched to xstp
+xstp   out_p    corr     cs       vss  sky130_fd_pr__nfet_01v8 w=1    l=0.25 ad=0.29   as=0.29   pd=2.58  ps=2.58   $ small drain, about 1.6 fF on the output
+xstn   out_n    hold_ref cs       vss  sky130_fd_pr__nfet_01v8 w=1    l=0.25 ad=0.29   as=0.29   pd=2.58  ps=2.58   $ matched to xstp
 
 * ----------------------------------------------------------------------------
 * Hold capacitors, one per mode
@@ -90,50 +148,64 @@ xtlp   corr     mode_on  hold_lp  vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=0.15 ad=
 * ----------------------------------------------------------------------------
 * Sampled sense
 * ----------------------------------------------------------------------------
-xswp   out_p    s3       sense_p  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ minimum, about 0.3 fF on the output
-xswn   out_n    s3       sense_n  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ matched to xswp
-
-xt1    t1       nb       vss      vss  sky130_fd_pr__nfet_01v8 w=1    l=1    ad=0.29   as=0.29   pd=2.58  ps=2.58   $ about 2 uA in full-rate
-xa1p   da       sense_p  t1       vss  sky130_fd_pr__nfet_01v8 w=8    l=1    ad=2.32   as=2.32   pd=16.58 ps=16.58  $ area sets the residual offset
-xa1n   o1       sense_n  t1       vss  sky130_fd_pr__nfet_01v8 w=8    l=1    ad=2.32   as=2.32   pd=16.58 ps=16.58  $ matched to xa1p
-xl1d   da       da       vdd      vdd  sky130_fd_pr__pfet_01v8 w=32   l=0.15 ad=9.28   as=9.28   pd=64.58 ps=64.58  $ short for a low V_SG at ss, wide against offset
-xl1m   o1       da       vdd      vdd  sky130_fd_pr__pfet_01v8 w=32   l=0.15 ad=9.28   as=9.28   pd=64.58 ps=64.58  $ matched to xl1d
-
-* A second gain stage, so that the pump saturates within about a step of
-* error. The short PMOS loads of the first stage give it a gain near 30 only.
-xt3    t3       nb       vss      vss  sky130_fd_pr__nfet_01v8 w=1    l=1    ad=0.29   as=0.29   pd=2.58  ps=2.58   $ about 2 uA in full-rate
-xb1d   db       o1       t3       vss  sky130_fd_pr__nfet_01v8 w=4    l=1    ad=1.16   as=1.16   pd=8.58  ps=8.58   $ offset divided by the first gain
-xb1o   o2       da       t3       vss  sky130_fd_pr__nfet_01v8 w=4    l=1    ad=1.16   as=1.16   pd=8.58  ps=8.58   $ matched to xb1d
-xl2d   db       db       vdd      vdd  sky130_fd_pr__pfet_01v8 w=8    l=0.15 ad=2.32   as=2.32   pd=16.58 ps=16.58  $ short for a low V_SG at ss
-xl2m   o2       db       vdd      vdd  sky130_fd_pr__pfet_01v8 w=8    l=0.15 ad=2.32   as=2.32   pd=16.58 ps=16.58  $ matched to xl2d
+* The sense nodes follow the outputs for the whole strobe. The comparator's
+* kickback is mostly common mode and has settled on the outputs by the end
+* of the strobe, when C_az is released.
+xswp   out_p    s3       sense_p  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ twice minimum for the pair's gate load, 0.5 fF on the output
+xswn   out_n    s3       sense_n  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ matched to xswp
 
 * ----------------------------------------------------------------------------
-* Current-limited charge pump
+* Clocked comparator
 * ----------------------------------------------------------------------------
-* The second pair is fully steered by about 1 mV at the outputs, so the hold
-* node moves by a whole step until the error is below one step.
-xt2    t2       nb       vss      vss  sky130_fd_pr__nfet_01v8 w=1    l=4    ad=0.29   as=0.29   pd=2.58  ps=2.58   $ about 0.5 uA in full-rate, sets the step
-xa2d   ud       db       t2       vss  sky130_fd_pr__nfet_01v8 w=2    l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58   $ second stage
-xa2o   uu       o2       t2       vss  sky130_fd_pr__nfet_01v8 w=2    l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58   $ matched to xa2d
-xpuu   uu       uu       vdd      vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29   as=0.29   pd=2.58  ps=2.58   $ up diode
-xpud   ud       ud       vdd      vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29   as=0.29   pd=2.58  ps=2.58   $ down diode
-xpdm   nd       ud       vdd      vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29   as=0.29   pd=2.58  ps=2.58   $ matched to xpud
-xndd   nd       nd       vss      vss  sky130_fd_pr__nfet_01v8 w=1    l=1    ad=0.29   as=0.29   pd=2.58  ps=2.58   $ down mirror diode
+* A StrongARM stage with no static current decides the sign on each strobe
+* from the sense nodes as they are then. Its input pair sets the loop's
+* residual offset.
+xtail  tail     clock    vss      vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58   $ narrow, low overdrive of the pair
+xinp   node_p   sense_p  tail     vss  sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58   $ about 2.9 mV pair sigma, its channel charge is most of the power
+xinn   node_n   sense_n  tail     vss  sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58   $ matched to xinp
+xnp    lat_n    lat_p    node_p   vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58   $ regeneration
+xnn    lat_p    lat_n    node_n   vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58   $ matched to xnp
+xpp    lat_n    lat_p    vdd      vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58   $ regeneration, pulls the loser to vdd
+xpn    lat_p    lat_n    vdd      vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58   $ matched to xpp
+xrlp   lat_p    clock    vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58   $ reset
+xrln   lat_n    clock    vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58   $ reset
+xrnp   node_p   clock    vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58   $ reset
+xrnn   node_n   clock    vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58   $ reset
 
-* The output devices are gated at their sources, so their diodes stay biased
-* and the pump starts at full current within the strobe.
-xpuo   corr     uu       su       vdd  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29   as=0.29   pd=2.58  ps=2.58   $ matched to xpuu
-xpus   su       s3       vdd      vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58   $ on while strobe is high
-xndo   corr     nd       sd       vss  sky130_fd_pr__nfet_01v8 w=1    l=1    ad=0.29   as=0.29   pd=2.58  ps=2.58   $ matched to xndd
-xnds   sd       s2       vss      vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58   $ on while strobe is high
+* lat_n falls when out_p is the higher output, which pumps corr up. Each
+* latch node drives one inverter, so both see the same load.
+xupp   up       lat_n    vdd      vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58   $ minimum
+xupn   up       lat_n    vss      vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58   $ minimum
+xdnp   down     lat_p    vdd      vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58   $ minimum
+xdnn   down     lat_p    vss      vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58   $ minimum
+xubp   up_b     up       vdd      vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58   $ minimum
+xubn   up_b     up       vss      vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58   $ minimum
+
+* ----------------------------------------------------------------------------
+* Charge pump
+* ----------------------------------------------------------------------------
+* The current sources are switched at their sources, so no switch charge
+* reaches corr. Both carry the nb copy of xt2. The charge that their own
+* channels and sources give up after each pulse is most of the step, so they
+* are small devices.
+xt2    pu       nb       vss      vss  sky130_fd_pr__nfet_01v8 w=0.5  l=2    ad=0.145  as=0.145  pd=1.58  ps=1.58   $ about 0.25 uA in full-rate, small channel charge
+xpud   pu       pu       vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=0.5  ad=0.145  as=0.145  pd=1.58  ps=1.58   $ up diode
+xpuo   corr     pu       su       vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=0.5  ad=0.145  as=0.145  pd=1.58  ps=1.58   $ matched to xpud
+xpus   su       up_b     vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58   $ on while the comparator says up
+xndo   corr     nb       sd       vss  sky130_fd_pr__nfet_01v8 w=0.5  l=2    ad=0.145  as=0.145  pd=1.58  ps=1.58   $ matched to xt2
+xnds   sd       down     vss      vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58   $ on while the comparator says down
 
 * ----------------------------------------------------------------------------
 * Estimated wire loads
 * ----------------------------------------------------------------------------
-cw_out_p out_p   vss 1f    $ estimated wire load
-cw_out_n out_n   vss 1f    $ estimated wire load
-cw_corr  corr    vss 5f    $ estimated wire load
-cw_sense_p sense_p vss 2f  $ estimated wire load
-cw_sense_n sense_n vss 2f  $ estimated wire load
+cw_out_p   out_p   vss 1f   $ estimated wire load
+cw_out_n   out_n   vss 1f   $ estimated wire load
+cw_corr    corr    vss 5f   $ estimated wire load
+cw_sense_p sense_p vss 2f   $ estimated wire load
+cw_sense_n sense_n vss 2f   $ estimated wire load
+cw_node_p  node_p  vss 1f   $ estimated wire load
+cw_node_n  node_n  vss 1f   $ estimated wire load
+cw_lat_p   lat_p   vss 1f   $ estimated wire load
+cw_lat_n   lat_n   vss 1f   $ estimated wire load
 
 .ends dhp_offset
