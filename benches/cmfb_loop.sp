@@ -1,5 +1,7 @@
 dhowpulse output common-mode loop gain and phase margin, both modes
 
+.include $ROOT/benches/hold_preset.spice
+
 * ----------------------------------------------------------------------------
 * Supply and mode levels
 * ----------------------------------------------------------------------------
@@ -8,9 +10,10 @@ vfr  fr   0 {vdd}
 vlp  lp   0 0
 
 * ----------------------------------------------------------------------------
-* Multiplier and CMFB wired as in dhp_core, loop broken on the load gates
+* Multiplier, CMFB and offset loop wired as in dhp_core, loop broken on the
+* load gates
 * ----------------------------------------------------------------------------
-* The break needs the vgl net, which dhp_core hides, so the two cells are
+* The break needs the vgl net, which dhp_core hides, so the three cells are
 * placed here as dhp_core places them. The inductor closes the loop at DC and
 * opens it for AC, and the source drives the load gates through a large
 * capacitor. The loop gain is -v(amp)/v(gate).
@@ -27,6 +30,11 @@ vtpl_n tpl_n  tpls_n dc -0.05
 
 xmult  vdd 0 rx_p rx_n tpl_p tpl_n out_p out_n gate ib_mult nb mode dhp_mult
 xcmfb  vdd 0 out_p out_n vcm_ref amp ib_cmfb dhp_cmfb
+xoffset vdd 0 out_p out_n nb strobe mode hold_fr hold_lp hold_ref dhp_offset
+
+* Offset loop holds, the present mode's nulled at the operating point
+vhnull hnull  0 1
+xhold  out_p out_n hold_fr hold_lp hold_ref mode hnull 0 0 0 hold_preset
 lbreak amp  gate 1e9
 cbreak gate inj  1
 vinj   inj  0    dc 0 ac 1

@@ -1,6 +1,7 @@
 dhowpulse drawn core, full-rate bandwidth from each input
 
 .include $ROOT/cells/dhp_core.spice
+.include $ROOT/benches/hold_preset.spice
 .include $ROOT/cells/dhp_bias.spice
 .include $ROOT/cells/dhp_gmint.spice
 
@@ -43,6 +44,10 @@ xrtpl_p tpli_p btpl_p 0 sky130_fd_pr__res_high_po w=0.35 l=100
 xrtpl_n tpli_n btpl_n 0 sky130_fd_pr__res_high_po w=0.35 l=100
 
 xcore  vdd 0 rxi_p rxi_n tpli_p tpli_n out_p out_n vcm_ref ib_mult ib_cmfb 0 vdd dhp_core
+
+* Offset loop holds, the present mode's nulled at the operating point
+vhnull hnull  0 1
+xhold  out_p out_n xcore.hold_fr xcore.hold_lp xcore.hold_ref vdd hnull 0 0 0 hold_preset
 
 * Gm stage in its integrate state, with its capacitors held 0.3 V down the
 * droop

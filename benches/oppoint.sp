@@ -1,6 +1,7 @@
 dhowpulse operating point of the core, both modes
 
 .include $ROOT/cells/dhp_core.spice
+.include $ROOT/benches/hold_preset.spice
 
 * ----------------------------------------------------------------------------
 * Supply and mode levels
@@ -20,6 +21,10 @@ erx_n  rx_n  0 vcm_rx  0 1
 etpl_p tpl_p 0 vcm_tpl 0 1
 etpl_n tpl_n 0 vcm_tpl 0 1
 xcore  vdd 0 rx_p rx_n tpl_p tpl_n out_p out_n vcm_ref ib_mult ib_cmfb 0 mode dhp_core
+
+* Offset loop holds, the present mode's nulled at the operating point
+vhnull hnull  0 1
+xhold  out_p out_n xcore.hold_fr xcore.hold_lp xcore.hold_ref mode hnull 0 0 0 hold_preset
 
 * Gm stage integrating, its capacitors held 0.3 V down the droop
 eint   int   0   vpre 0 1

@@ -1,6 +1,7 @@
 dhowpulse core supply rejection against the received-input gain, both modes
 
 .include $ROOT/cells/dhp_core.spice
+.include $ROOT/benches/hold_preset.spice
 
 * ----------------------------------------------------------------------------
 * Supply and received-input drive
@@ -10,7 +11,7 @@ dhowpulse core supply rejection against the received-input gain, both modes
 vdd   vdd  0 {vdd}
 vrxac rxac 0 dc 0 ac 1
 vlp   lp   0 0
-vstb  strobe 0 dc {vdd}
+vstb  strobe 0 dc 0
 
 * ----------------------------------------------------------------------------
 * Bias, input network, core and Gm load
@@ -45,13 +46,12 @@ xrtpl_n tpli_n tplr_n 0 sky130_fd_pr__res_high_po w=0.35 l=100
 
 xcore  vdd 0 rxi_p rxi_n tpli_p tpli_n out_p out_n vcm_ref ib_mult ib_cmfb strobe mode dhp_core
 
-* Offset loop hold capacitors. With strobe low only an open switch touches
-* them, so each is set from its own source through 1 Gohm, which the loop
-* overrides while strobe is high.
-vhfr   hfr_set 0 dc 0
-vhlp   hlp_set 0 dc 0
-rhfr   hfr_set xcore.hold_fr 1e9
-rhlp   hlp_set xcore.hold_lp 1e9
+* Offset loop holds. The first operating point nulls the present mode's hold,
+* and the later ones keep both at the levels that it found.
+vhnull hnull  0 1
+vhsfr  hset_fr 0 0
+vhslp  hset_lp 0 0
+xhold  out_p out_n xcore.hold_fr xcore.hold_lp xcore.hold_ref mode hnull 0 hset_fr hset_lp hold_preset
 
 * Gm stage in its integrate state, with its capacitors held 0.3 V down the
 * droop
@@ -69,27 +69,28 @@ save fr_p fr_n lp_p lp_n xfr.xcore.hold_fr xlp.xcore.hold_lp
 * ----------------------------------------------------------------------------
 * Offset correction, found with the template at zero and then held
 * ----------------------------------------------------------------------------
-* In use the template has no DC, so the loop nulls the idle offset. The
-* operating point with strobe high (vstb) closes the loop continuously. Each chain
-* then holds its own mode's level, and the other mode's level is set equal.
+* In use the template has no DC, so the loop nulls the idle offset. Each
+* chain's own mode is nulled with strobe low, as an ideal loop would hold
+* it, and both chains then keep the levels found relative to hold_ref.
 alter v.xfr.vtpl_p dc=0
 alter v.xfr.vtpl_n dc=0
 alter v.xlp.vtpl_p dc=0
 alter v.xlp.vtpl_n dc=0
 op
-let hold_fr = v(xfr.xcore.hold_fr)
-let hold_lp = v(xlp.xcore.hold_lp)
+let hold_fr = v(xfr.xcore.hold_fr) - v(xfr.xcore.hold_ref)
+let hold_lp = v(xlp.xcore.hold_lp) - v(xlp.xcore.hold_ref)
 let idle_fr_mv = (v(fr_p) - v(fr_n)) * 1e3
 let idle_lp_mv = (v(lp_p) - v(lp_n)) * 1e3
 echo "hold_fr = $&hold_fr"
 echo "hold_lp = $&hold_lp"
 echo "idle_offset_fr_mv = $&idle_fr_mv"
 echo "idle_offset_lp_mv = $&idle_lp_mv"
-alter v.xfr.vhfr dc=$&hold_fr
-alter v.xfr.vhlp dc=$&hold_lp
-alter v.xlp.vhfr dc=$&hold_fr
-alter v.xlp.vhlp dc=$&hold_lp
-alter vstb dc=0
+alter v.xfr.vhsfr dc=$&hold_fr
+alter v.xfr.vhslp dc=$&hold_lp
+alter v.xlp.vhsfr dc=$&hold_fr
+alter v.xlp.vhslp dc=$&hold_lp
+alter v.xfr.vhnull dc=0
+alter v.xlp.vhnull dc=0
 alter v.xfr.vtpl_p dc=0.05
 alter v.xfr.vtpl_n dc=-0.05
 alter v.xlp.vtpl_p dc=0.05
