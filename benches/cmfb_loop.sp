@@ -34,7 +34,7 @@ xoffset vdd 0 out_p out_n nb strobe mode hold_fr hold_lp hold_ref dhp_offset
 
 * Offset loop holds, the present mode's nulled at the operating point
 vhnull hnull  0 1
-xhold  out_p out_n hold_fr hold_lp hold_ref mode hnull 0 0 0 hold_preset
+xhold  out_p out_n hold_fr hold_lp hold_ref xoffset.sense_p xoffset.sense_n mode hnull 0 0 0 hold_preset
 lbreak amp  gate 1e9
 cbreak gate inj  1
 vinj   inj  0    dc 0 ac 1

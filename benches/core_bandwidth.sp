@@ -47,7 +47,7 @@ xcore  vdd 0 rxi_p rxi_n tpli_p tpli_n out_p out_n vcm_ref ib_mult ib_cmfb 0 vdd
 
 * Offset loop holds, the present mode's nulled at the operating point
 vhnull hnull  0 1
-xhold  out_p out_n xcore.hold_fr xcore.hold_lp xcore.hold_ref vdd hnull 0 0 0 hold_preset
+xhold  out_p out_n xcore.hold_fr xcore.hold_lp xcore.hold_ref xcore.xoffset.sense_p xcore.xoffset.sense_n vdd hnull 0 0 0 hold_preset
 
 * Gm stage in its integrate state, with its capacitors held 0.3 V down the
 * droop

@@ -62,11 +62,12 @@ x1 vdd mode stb out_p out_n gfr nfr sfr0 glp nlp slp0 chain
 save v(out_p) v(out_n) v(x1.xcore.hold_fr) v(x1.xcore.hold_lp) v(x1.xcore.hold_ref)
 
 * Full-rate from its preset, low-power from its own preset, then full-rate
-* again, which should find its hold where it was left. The presets are
+* again, which should find its hold where it was left but must wait for the
+* multiplier's own settling after the mode change. The presets are
 * levels at the hold, about half of that at the output.
 let fr_symbols   = 60
 let lp_symbols   = 45
-let fr2_symbols  = 8
+let fr2_symbols  = 50
 let fr_preset_mv = 30
 let lp_preset_mv = 12
 

@@ -24,7 +24,7 @@ xcore  vdd 0 rx_p rx_n tpl_p tpl_n out_p out_n vcm_ref ib_mult ib_cmfb 0 mode dh
 
 * Offset loop holds, the present mode's nulled at the operating point
 vhnull hnull  0 1
-xhold  out_p out_n xcore.hold_fr xcore.hold_lp xcore.hold_ref mode hnull 0 0 0 hold_preset
+xhold  out_p out_n xcore.hold_fr xcore.hold_lp xcore.hold_ref xcore.xoffset.sense_p xcore.xoffset.sense_n mode hnull 0 0 0 hold_preset
 
 * Gm stage integrating, its capacitors held 0.3 V down the droop
 eint   int   0   vpre 0 1

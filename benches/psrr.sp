@@ -51,7 +51,7 @@ xcore  vdd 0 rxi_p rxi_n tpli_p tpli_n out_p out_n vcm_ref ib_mult ib_cmfb strob
 vhnull hnull  0 1
 vhsfr  hset_fr 0 0
 vhslp  hset_lp 0 0
-xhold  out_p out_n xcore.hold_fr xcore.hold_lp xcore.hold_ref mode hnull 0 hset_fr hset_lp hold_preset
+xhold  out_p out_n xcore.hold_fr xcore.hold_lp xcore.hold_ref xcore.xoffset.sense_p xcore.xoffset.sense_n mode hnull 0 hset_fr hset_lp hold_preset
 
 * Gm stage in its integrate state, with its capacitors held 0.3 V down the
 * droop
@@ -64,7 +64,7 @@ xfr vdd vdd strobe fr_p fr_n rxac chain
 xlp vdd lp  strobe lp_p lp_n rxac chain
 
 .control
-save fr_p fr_n lp_p lp_n xfr.xcore.hold_fr xlp.xcore.hold_lp
+save fr_p fr_n lp_p lp_n xfr.xcore.hold_fr xfr.xcore.hold_ref xlp.xcore.hold_lp xlp.xcore.hold_ref
 
 * ----------------------------------------------------------------------------
 * Offset correction, found with the template at zero and then held
