@@ -11,8 +11,8 @@ module dhp_decision #(
 
   // Symbols held invalid on entering each mode, from the measured offset
   // settling of the channel after a mode change
-  parameter int unsigned FR_SETTLE = 4,
-  parameter int unsigned LP_SETTLE = 2
+  parameter int unsigned FR_SETTLE = 18,
+  parameter int unsigned LP_SETTLE = 8
 ) (
   input  logic clk,
   input  logic rst_n,

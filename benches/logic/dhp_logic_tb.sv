@@ -23,8 +23,8 @@ module dhp_logic_tb;
   localparam int LP_RESET  = 4;
   localparam int LP_INTEG  = 12;
   localparam int LP_STROBE = 4;
-  localparam int FR_SETTLE = 4;
-  localparam int LP_SETTLE = 2;
+  localparam int FR_SETTLE = 18;
+  localparam int LP_SETTLE = 8;
   localparam int RELEASE_EDGES = 3;     // reset synchroniser, then the first symbol
 
   logic clk   = 1'b0;
@@ -241,27 +241,27 @@ module dhp_logic_tb;
     hold_reset(3);
 
     // Full-rate, then low-power from a change in mid-symbol
-    at(8, 2);   mode = 1'b0;
+    at(24, 2);  mode = 1'b0;
 
     // A pulse on the mode pin that is gone by the boundary
-    at(12, 3);  mode = 1'b1;
-    at(12, 6);  mode = 1'b0;
+    at(30, 3);  mode = 1'b1;
+    at(30, 6);  mode = 1'b0;
 
     // Back to full-rate, then one low-power symbol
-    at(16, 10); mode = 1'b1;
-    at(26, 1);  mode = 1'b0;
-    at(27, 5);  mode = 1'b1;
+    at(38, 10); mode = 1'b1;
+    at(62, 1);  mode = 1'b0;
+    at(63, 5);  mode = 1'b1;
 
     // Reset in mid-symbol with the mode pin at low-power
-    at(36, 2);  mode = 1'b0;
+    at(86, 2);  mode = 1'b0;
     rst_n = 1'b0;
     repeat (3) @(negedge clk);
     #(DRIVE_PS);
     rst_n = 1'b1;
 
     // Low-power after the first symbol, then back to full-rate
-    at(43, 7);  mode = 1'b1;
-    at(50, 0);
+    at(100, 7); mode = 1'b1;
+    at(124, 0);
 
     if (!fr_symbols_seen || !lp_symbols_seen)
       fail("the plan did not run both modes");
