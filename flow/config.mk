@@ -16,8 +16,8 @@ export SDC_FILE      = $(DHP_ROOT)/flow/dhp_logic.sdc
 export SYNTH_HDL_FRONTEND = slang
 
 # Floorplan
-export DIE_AREA      = 0 0 60 60
-export CORE_AREA     = 5.52 5.44 54.28 54.4
+export DIE_AREA      = 0 0 70 70
+export CORE_AREA     = 5.52 5.44 64.4 65.28
 export PLACE_DENSITY = 0.50
 
 # Timing corners

@@ -10,7 +10,7 @@ module dhp_decision #(
   parameter int unsigned LP_STROBE = 4,
 
   // Symbols held invalid on entering each mode, from the measured offset
-  // settling of the channel after a mode change
+  // settling of the channel after a mode change. Both must be even.
   parameter int unsigned FR_SETTLE = 18,
   parameter int unsigned LP_SETTLE = 8
 ) (
@@ -34,8 +34,12 @@ module dhp_decision #(
   logic                   strobe_last;
   logic                   fr_decided;
   logic                   lp_decided;
-  logic [FR_SETTLE - 1:0] fr_settled;
-  logic [LP_SETTLE - 1:0] lp_settled;
+  logic                   fr_tick;
+  logic                   lp_tick;
+  logic                   fr_half;
+  logic                   lp_half;
+  logic [FR_SETTLE / 2 - 1:0] fr_settled;
+  logic [LP_SETTLE / 2 - 1:0] lp_settled;
   logic                   settled;
 
   // Last strobe cycle, two cycles ahead
@@ -43,7 +47,8 @@ module dhp_decision #(
   // low-power strobe ends after LP_STROBE cycles. The mode is a copy of
   // mode_q one cycle late, which is safe because it is read only from the
   // second cycle of a symbol on. fr_decided and lp_decided split the
-  // fanout of strobe_last between the settling registers.
+  // fanout of strobe_last between the settling registers, and the ticks
+  // mark every second symbol of their mode.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       low_power      <= 1'b0;
@@ -54,6 +59,8 @@ module dhp_decision #(
       strobe_last    <= 1'b0;
       fr_decided     <= 1'b0;
       lp_decided     <= 1'b0;
+      fr_tick        <= 1'b0;
+      lp_tick        <= 1'b0;
     end else begin
       low_power      <= !mode_q;
       integ_history  <= (FR_INTEG - 2)'({integ_history, integ});
@@ -64,6 +71,8 @@ module dhp_decision #(
       strobe_last    <= (integ && fr_ready) || (strobe && lp_ready);
       fr_decided     <= integ && fr_ready;
       lp_decided     <= strobe && lp_ready;
+      fr_tick        <= integ && fr_ready && fr_half;
+      lp_tick        <= strobe && lp_ready && lp_half;
     end
   end
 
@@ -83,20 +92,28 @@ module dhp_decision #(
   end
 
   // Settling registers
-  // Each shifts in a 1 for every symbol decided in its own mode, and is
-  // cleared in the other mode. settled is registered ahead of the strobe,
-  // which is safe because both registers and the mode hold still from the
-  // second cycle of a symbol to the end of its strobe.
+  // Each shifts in a 1 for every second symbol decided in its own mode, and
+  // is cleared in the other mode. Shifting on every second symbol halves the
+  // load on the enables, which then fit the cycle at the slow corner.
+  // settled is registered ahead of the strobe, which is safe because the
+  // registers and the mode hold still from the second cycle of a symbol to
+  // the end of its strobe.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
+      fr_half    <= 1'b0;
+      lp_half    <= 1'b0;
       fr_settled <= '0;
       lp_settled <= '0;
       settled    <= 1'b0;
     end else begin
+      if (low_power)       fr_half <= 1'b0;
+      else if (fr_decided) fr_half <= !fr_half;
+      if (!low_power)      lp_half <= 1'b0;
+      else if (lp_decided) lp_half <= !lp_half;
       if (low_power)       fr_settled <= '0;
-      else if (fr_decided) fr_settled <= {1'b1, fr_settled[FR_SETTLE - 1:1]};
+      else if (fr_tick)    fr_settled <= {1'b1, fr_settled[FR_SETTLE / 2 - 1:1]};
       if (!low_power)      lp_settled <= '0;
-      else if (lp_decided) lp_settled <= {1'b1, lp_settled[LP_SETTLE - 1:1]};
+      else if (lp_tick)    lp_settled <= {1'b1, lp_settled[LP_SETTLE / 2 - 1:1]};
       settled <= low_power ? lp_settled[0] : fr_settled[0];
     end
   end
