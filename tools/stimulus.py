@@ -226,7 +226,7 @@ PLANS = {
     # symbols, 3 settling, 10 search and 1 switching low-power symbols, then
     # 5 settling, 5 search and 2 closing full-rate symbols
     "trim": [("fr", 22, "search"), ("lp", 14, "search"), ("fr", 12, "search")],
-    "power": [("fr", 8, "warmup"), ("fr", 4, "fr"), ("lp", 2, "settle"), ("lp", 2, "lp")],
+    "power": [("fr", 8, "warmup"), ("fr", 4, "fr"), ("lp", 12, "settle"), ("lp", 2, "lp")],
     "trim_ripple": [("fr", 4, "warmup"), ("fr", 2, "fr_gain"), ("fr", 2, "fr_pos"),
                     ("fr", 2, "fr_neg"), ("lp", 2, "settle"), ("lp", 2, "lp_gain"),
                     ("lp", 1, "lp_pos"), ("lp", 1, "lp_neg")],
