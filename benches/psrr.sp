@@ -11,7 +11,7 @@ dhowpulse core supply rejection against the received-input gain, both modes
 vdd   vdd  0 {vdd}
 vrxac rxac 0 dc 0 ac 1
 vlp   lp   0 0
-vstb  strobe 0 dc 0
+vstb  strobe 0 dc {vdd}
 
 * ----------------------------------------------------------------------------
 * Bias, input network, core and Gm load
@@ -46,12 +46,13 @@ xrtpl_n tpli_n tplr_n 0 sky130_fd_pr__res_high_po w=0.35 l=100
 
 xcore  vdd 0 rxi_p rxi_n tpli_p tpli_n out_p out_n vcm_ref ib_mult ib_cmfb strobe mode dhp_core
 
-* Offset loop holds. The first operating point nulls the present mode's hold,
-* and the later ones keep both at the levels that it found.
-vhnull hnull  0 1
+* Offset loop holds. The first operating point, with strobe high, leaves the
+* present mode's hold to the loop, and the later ones keep both at the
+* levels that it found.
+vhon   hon    0 1
 vhsfr  hset_fr 0 0
 vhslp  hset_lp 0 0
-xhold  out_p out_n xcore.hold_fr xcore.hold_lp xcore.hold_ref xcore.xoffset.sense_p xcore.xoffset.sense_n mode hnull 0 hset_fr hset_lp hold_preset
+xhold  out_p out_n xcore.hold_fr xcore.hold_lp xcore.hold_ref xcore.xoffset.sense_p xcore.xoffset.sense_n mode hon hset_fr hset_lp hold_preset
 
 * Gm stage in its integrate state, with its capacitors held 0.3 V down the
 * droop
@@ -69,9 +70,10 @@ save fr_p fr_n lp_p lp_n xfr.xcore.hold_fr xfr.xcore.hold_ref xlp.xcore.hold_lp 
 * ----------------------------------------------------------------------------
 * Offset correction, found with the template at zero and then held
 * ----------------------------------------------------------------------------
-* In use the template has no DC, so the loop nulls the idle offset. Each
-* chain's own mode is nulled with strobe low, as an ideal loop would hold
-* it, and both chains then keep the levels found relative to hold_ref.
+* In use the template has no DC, so the loop nulls the idle offset. With
+* strobe high the loop of each chain closes continuously and finds its own
+* fixed point. Both chains then keep the levels found relative to hold_ref,
+* with strobe low.
 alter v.xfr.vtpl_p dc=0
 alter v.xfr.vtpl_n dc=0
 alter v.xlp.vtpl_p dc=0
@@ -89,8 +91,9 @@ alter v.xfr.vhsfr dc=$&hold_fr
 alter v.xfr.vhslp dc=$&hold_lp
 alter v.xlp.vhsfr dc=$&hold_fr
 alter v.xlp.vhslp dc=$&hold_lp
-alter v.xfr.vhnull dc=0
-alter v.xlp.vhnull dc=0
+alter v.xfr.vhon dc=0
+alter v.xlp.vhon dc=0
+alter vstb dc=0
 alter v.xfr.vtpl_p dc=0.05
 alter v.xfr.vtpl_n dc=-0.05
 alter v.xlp.vtpl_p dc=0.05

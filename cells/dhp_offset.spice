@@ -16,16 +16,8 @@ xs2p   s2       s1       vdd      vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=
 xs2n   s2       s1       vss      vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58   $ minimum
 xs3p   s3       s2       vdd      vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58   $ minimum
 xs3n   s3       s2       vss      vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58   $ minimum
-
-* The comparator fires about 0.6 ns after strobe rises (1 ns at ss), once
-* the sense nodes have followed the outputs, and resets three gate delays
-* after strobe falls.
-xf1p   f1       s3       vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ long, sets the firing delay
-xf1n   f1       s3       vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ long, sets the firing delay
-xf2p   f2       f1       vdd      vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58   $ minimum
-xf2n   f2       f1       vss      vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58   $ minimum
-xf3p   clock    f2       vdd      vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58   $ drives the tail and four resets
-xf3n   clock    f2       vss      vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58   $ drives the tail and four resets
+xs4p   s4       s3       vdd      vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58   $ minimum
+xs4n   s4       s3       vss      vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58   $ minimum
 
 xm1p   mode_n   mode_q   vdd      vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58   $ minimum, static input
 xm1n   mode_n   mode_q   vss      vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58   $ minimum, static input
@@ -148,52 +140,60 @@ xtlp   corr     mode_on  hold_lp  vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=0.15 ad=
 * ----------------------------------------------------------------------------
 * Sampled sense
 * ----------------------------------------------------------------------------
-* The sense nodes follow the outputs for the whole strobe. The comparator's
-* kickback is mostly common mode and has settled on the outputs by the end
-* of the strobe, when C_az is released.
-xswp   out_p    s3       sense_p  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ twice minimum for the pair's gate load, 0.5 fF on the output
+* Between strobes only the open switches touch the sense nodes, so they hold
+* the last sample and the preamplifier sits still.
+xswp   out_p    s3       sense_p  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ 0.5 fF on the output, settles the pair's gate within the strobe
 xswn   out_n    s3       sense_n  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ matched to xswp
 
 * ----------------------------------------------------------------------------
-* Clocked comparator
+* Preamplifier, two resistively loaded stages
 * ----------------------------------------------------------------------------
-* A StrongARM stage with no static current decides the sign on each strobe
-* from the sense nodes as they are then. Its input pair sets the loop's
-* residual offset.
-xtail  tail     clock    vss      vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58   $ narrow, low overdrive of the pair
-xinp   node_p   sense_p  tail     vss  sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58   $ about 2.9 mV pair sigma, its channel charge is most of the power
-xinn   node_n   sense_n  tail     vss  sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58   $ matched to xinp
-xnp    lat_n    lat_p    node_p   vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58   $ regeneration
-xnn    lat_p    lat_n    node_n   vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58   $ matched to xnp
-xpp    lat_n    lat_p    vdd      vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58   $ regeneration, pulls the loser to vdd
-xpn    lat_p    lat_n    vdd      vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58   $ matched to xpp
-xrlp   lat_p    clock    vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58   $ reset
-xrln   lat_n    clock    vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58   $ reset
-xrnp   node_p   clock    vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58   $ reset
-xrnn   node_n   clock    vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58   $ reset
+* Both tails copy the slice's filtered gate line, which does not move with
+* the mode, so the gain stays near 5 a stage in low-power too. Each load
+* drops about 0.25 V, so no stage swings more than that.
+xa1t   a1s      sg       vss      vss  sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58  m=3   $ three slice units, 1.8 uA
+xa1p   a1n      sense_p  a1s      vss  sky130_fd_pr__nfet_01v8 w=8    l=4    ad=2.32   as=2.32   pd=16.58 ps=16.58  $ large, sets the residual offset
+xa1n   a1p      sense_n  a1s      vss  sky130_fd_pr__nfet_01v8 w=8    l=4    ad=2.32   as=2.32   pd=16.58 ps=16.58  $ matched to xa1p
+xr1p   vdd      a1p      vss      sky130_fd_pr__res_high_po w=0.7  l=600   $ about 290 kohm, wide for matching
+xr1n   vdd      a1n      vss      sky130_fd_pr__res_high_po w=0.7  l=600   $ matched to xr1p
 
-* lat_n falls when out_p is the higher output, which pumps corr up. Each
-* latch node drives one inverter, so both see the same load.
-xupp   up       lat_n    vdd      vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58   $ minimum
-xupn   up       lat_n    vss      vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58   $ minimum
-xdnp   down     lat_p    vdd      vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58   $ minimum
-xdnn   down     lat_p    vss      vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58   $ minimum
-xubp   up_b     up       vdd      vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58   $ minimum
-xubn   up_b     up       vss      vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58   $ minimum
+xa2t   a2s      sg       vss      vss  sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58  m=3   $ three slice units, 1.8 uA
+xa2p   a2n      a1p      a2s      vss  sky130_fd_pr__nfet_01v8 w=4    l=2    ad=1.16   as=1.16   pd=8.58  ps=8.58   $ offset divided by the first stage's gain
+xa2n   a2p      a1n      a2s      vss  sky130_fd_pr__nfet_01v8 w=4    l=2    ad=1.16   as=1.16   pd=8.58  ps=8.58   $ matched to xa2p
+xr2p   vdd      a2p      vss      sky130_fd_pr__res_high_po w=0.35 l=300   $ about 290 kohm
+xr2n   vdd      a2n      vss      sky130_fd_pr__res_high_po w=0.35 l=300   $ matched to xr2p
+
+* The followers take the second stage's outputs down by one gate drive, so
+* the pump pair keeps its drain headroom under the PMOS diodes at ss, where
+* those need about 1 V.
+xf2p   vdd      a2p      f2p      vss  sky130_fd_pr__nfet_01v8 w=4    l=0.5  ad=1.16   as=1.16   pd=8.58  ps=8.58   $ level shift, wide for the pump tail headroom at ss
+xf2n   vdd      a2n      f2n      vss  sky130_fd_pr__nfet_01v8 w=4    l=0.5  ad=1.16   as=1.16   pd=8.58  ps=8.58   $ matched to xf2p
+xf2tp  f2p      sg       vss      vss  sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58   $ slice unit, 0.6 uA
+xf2tn  f2n      sg       vss      vss  sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58   $ matched to xf2tp
 
 * ----------------------------------------------------------------------------
-* Charge pump
+* Pump
 * ----------------------------------------------------------------------------
-* The current sources are switched at their sources, so no switch charge
-* reaches corr. Both carry the nb copy of xt2. The charge that their own
-* channels and sources give up after each pulse is most of the step, so they
-* are small devices.
-xt2    pu       nb       vss      vss  sky130_fd_pr__nfet_01v8 w=0.5  l=2    ad=0.145  as=0.145  pd=1.58  ps=1.58   $ about 0.25 uA in full-rate, small channel charge
-xpud   pu       pu       vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=0.5  ad=0.145  as=0.145  pd=1.58  ps=1.58   $ up diode
-xpuo   corr     pu       su       vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=0.5  ad=0.145  as=0.145  pd=1.58  ps=1.58   $ matched to xpud
-xpus   su       up_b     vdd      vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58   $ on while the comparator says up
-xndo   corr     nb       sd       vss  sky130_fd_pr__nfet_01v8 w=0.5  l=2    ad=0.145  as=0.145  pd=1.58  ps=1.58   $ matched to xt2
-xnds   sd       down     vss      vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58   $ on while the comparator says down
+* A symmetric transconductor whose tail copies nb, so its current scales
+* with the mode and the step is about 0.3 mV in both. Every device stays
+* biased, and the two output currents are steered to corr while strobe is
+* high and to hold_ref otherwise. Switching them off at their sources
+* instead let the source nodes discharge through the output devices into
+* corr after each strobe, a pull of about a third of a full step. A higher
+* out_p raises f2p and pumps corr up.
+xpt    ptail    nb       vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.8  ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ about 0.45 uA in full-rate, single device for the headroom at ss
+xpip   pa       f2p      ptail    vss  sky130_fd_pr__nfet_01v8 w=4    l=0.5  ad=1.16   as=1.16   pd=8.58  ps=8.58   $ wide, low gate drive for the drain headroom at ss
+xpin   pb       f2n      ptail    vss  sky130_fd_pr__nfet_01v8 w=4    l=0.5  ad=1.16   as=1.16   pd=8.58  ps=8.58   $ matched to xpip
+xpda   pa       pa       vdd      vdd  sky130_fd_pr__pfet_01v8 w=4    l=1    ad=1.16   as=1.16   pd=8.58  ps=8.58   $ long, so corr near vdd at ss keeps the up copy within a few %
+xpdb   pb       pb       vdd      vdd  sky130_fd_pr__pfet_01v8 w=4    l=1    ad=1.16   as=1.16   pd=8.58  ps=8.58   $ matched to xpda
+xpmb   pm2      pb       vdd      vdd  sky130_fd_pr__pfet_01v8 w=4    l=1    ad=1.16   as=1.16   pd=8.58  ps=8.58   $ matched to xpdb
+xpnd   pm2      pm2      vss      vss  sky130_fd_pr__nfet_01v8 w=2    l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58   $ down diode, long like the up mirror
+xpou   upx      pa       vdd      vdd  sky130_fd_pr__pfet_01v8 w=4    l=1    ad=1.16   as=1.16   pd=8.58  ps=8.58   $ matched to xpda
+xsuo   upx      s3       corr     vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ minimum, to corr while strobe is high
+xsud   upx      s4       hold_ref vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ minimum, to hold_ref otherwise
+xpod   dnx      pm2      vss      vss  sky130_fd_pr__nfet_01v8 w=2    l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58   $ matched to xpnd
+xsdo   dnx      s3       corr     vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ matched to xsuo, PMOS for the level of corr
+xsdd   dnx      s4       hold_ref vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ matched to xsud
 
 * ----------------------------------------------------------------------------
 * Estimated wire loads
@@ -203,9 +203,11 @@ cw_out_n   out_n   vss 1f   $ estimated wire load
 cw_corr    corr    vss 5f   $ estimated wire load
 cw_sense_p sense_p vss 2f   $ estimated wire load
 cw_sense_n sense_n vss 2f   $ estimated wire load
-cw_node_p  node_p  vss 1f   $ estimated wire load
-cw_node_n  node_n  vss 1f   $ estimated wire load
-cw_lat_p   lat_p   vss 1f   $ estimated wire load
-cw_lat_n   lat_n   vss 1f   $ estimated wire load
+cw_a1p     a1p     vss 1f   $ estimated wire load
+cw_a1n     a1n     vss 1f   $ estimated wire load
+cw_a2p     a2p     vss 1f   $ estimated wire load
+cw_a2n     a2n     vss 1f   $ estimated wire load
+cw_f2p     f2p     vss 1f   $ estimated wire load
+cw_f2n     f2n     vss 1f   $ estimated wire load
 
 .ends dhp_offset
