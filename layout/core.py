@@ -14,15 +14,22 @@ import klayout.db as db
 SUB      = (16, 0.15)      # xm1-xm4, two units each
 FOLLOW   = (16, 0.15)      # xm5-xm8, one unit in each of two wells
 SQUARE   = (6, 0.2)        # xm9-xm12, two fingers each, drains shared
-LOAD     = (3, 0.15)       # xml1, xml2, one finger each
+LOAD     = (2.12, 0.21)    # xml1a-xml2b, one finger each, L on the 5 nm grid
 PBIAS    = (10, 0.5)       # xmb, one unit; xmt and xmr are its copies
 TAIL_M   = 16              # xmt
 PREF_M   = 2               # xmr
 NBIAS    = (5, 0.5)        # xmnd and xmnt copy, one finger
 NTAIL_M  = 24              # xmnt
 NDIODE_M = 2               # xmnd
-GATECAP  = (12, 6)         # xcib, xcnb, one finger
+GATECAP  = (12, 6)         # xcib1-2, xcnb1-2, two fingers each; xcd1-2
 VS_CAP   = 30              # xcvs, side of the square
+FILTER   = (0.35, 200)     # xrfp, xrfn
+DELAY    = (0.35, 300)     # xrd
+SEGMENT  = 50              # folded resistor segment length
+BYPASS   = (2, 0.15)       # xbpn, xbpp, xbnn, xbnp
+SWITCH   = (1, 0.15)       # xsgn, xsgp, xsgu
+LOGIC_P  = (1, 0.15)       # inverter and XOR pfets
+LOGIC_N  = (0.5, 0.15)     # inverter and XOR nfets
 
 RSENSE   = (0.35, 54)      # xrsp, xrsn
 CBIAS    = (4, 0.5)        # xmcb, two units; xmct are its copies
@@ -69,6 +76,7 @@ class Cell:
         self.terminals = []
         self.axis = None
         self.sides = 1
+        self.fence = False
 
     # Shapes and terminals drawn while axis is set are reflected about it
     def box(self, layer, x1, y1, x2, y2):
@@ -113,7 +121,7 @@ class Cell:
     # gives the whole diffusion area of a net to the first device that has no
     # area of its own, and a dummy in a follower well then carried a false
     # junction of 76 um2 between vss and V_Z.
-    def group(self, x0, y0, kind, well, width, length, tokens, mirror=False, sides=1):
+    def group(self, x0, y0, kind, well, width, length, tokens, mirror=False, sides=1, fence=False):
         fingers = (len(tokens) - 1) // 2
         pitch = length + SD
         dummies = length <= 2
@@ -167,9 +175,9 @@ class Cell:
 
 
         # Guard ring and well
-        self.sides = sides
+        self.sides, self.fence = sides, fence
         self.ring(x0, y0, right, top, ring_implant, well if kind == 'p' else 'vss')
-        self.sides = 1
+        self.sides, self.fence = 1, False
         if kind == 'p':
             self.box('nwell', x0 - 0.18, y0 - 0.18, right + 0.18, top + 0.18)
         self.axis = None
@@ -191,6 +199,8 @@ class Cell:
             self.column('mcon', x, y1 + RING + 0.1, y2 - RING - 0.1, 0.17, 0.36)
             self.box('met1', x - 0.13, y1 + RING, x + 0.13, y2 - RING)
             self.terminal(net, x, y2 - RING, 'down', 0.13)
+            if self.fence:
+                self.terminal(net, x, y1 + RING, 'up', 0.13)
 
     # ------------------------------------------------------------------------
     # Pair of res_high_po in one guard ring
@@ -217,6 +227,56 @@ class Cell:
         self.box('npc', low - 0.095, body[0] - 0.095, high + 0.095, body[1] + width + 0.095)
         right = high + 0.2 + 0.8 + RING
         top = body[1] + width + 0.46 + 0.8 + RING
+        self.ring(x0, y0, right, top, 'psdm', 'vss')
+        return right, top
+
+    # ------------------------------------------------------------------------
+    # Folded res_high_po in one guard ring
+    # ------------------------------------------------------------------------
+    # Each chain is (first net, last net, segments, first side, last way) and
+    # is drawn as straight segments stacked upwards, joined head to head on li
+    # so that netgen merges them in series. Only the two ends get met1, each
+    # at its own place along the head, so an end's stub can pass over the
+    # other heads of its side. The first end leaves downwards.
+    def folded(self, x0, y0, width, segment, chains):
+        head, pitch = 2.0, 2.0
+        dx = x0 + RING + 0.8 + 0.2 + head + 0.08
+        base = y0 + RING + 1.2
+        starts = {'left': dx - head, 'right': dx + segment}
+        other = {'left': 'right', 'right': 'left'}
+        slots, k = {'left': 0, 'right': 0}, 0
+        for first, last, segments, side, way in chains:
+            for s in range(segments):
+                y = base + k * pitch
+                middle = y + width / 2
+                self.box('poly', dx - head - 0.08, y, dx + segment + head + 0.08, y + width)
+                self.box('polyres', dx, y, dx + segment, y + width)
+                for start in starts.values():
+                    self.box('licon', start, middle - 0.095, start + head, middle + 0.095)
+                    self.box('li', start - 0.08, y, start + head + 0.08, y + width)
+                if s < segments - 1:
+                    join = starts[other[side] if s % 2 == 0 else side]
+                    self.box('li', join - 0.08, y, join + head + 0.08, y + pitch + width)
+                ends = []
+                if s == 0:
+                    ends.append((first, side, 'down'))
+                if s == segments - 1:
+                    ends.append((last, other[side] if segments % 2 else side, way))
+                for net, end, direction in ends:
+                    x = starts[end] + 0.3 + 0.45 * slots[end]
+                    slots[end] += 1
+                    self.square('mcon', x, middle, 0.17)
+                    self.box('met1', x - 0.145, middle - 0.125, x + 0.145, middle + 0.125)
+                    self.terminal(net, x, middle + (0.125 if direction == 'down' else -0.125),
+                                  direction, 0.145)
+                k += 1
+        low, high = dx - head - 0.08, dx + segment + head + 0.08
+        bottom, roof = base, base + (k - 1) * pitch + width
+        self.box('rpm', low - 0.2, bottom - 0.46, high + 0.2, roof + 0.46)
+        self.box('psdm', low - 0.11, bottom - 0.11, high + 0.11, roof + 0.11)
+        self.box('npc', low - 0.095, bottom - 0.095, high + 0.095, roof + 0.095)
+        right = high + 0.2 + 0.8 + RING
+        top = roof + 0.46 + 0.8 + RING
         self.ring(x0, y0, right, top, 'psdm', 'vss')
         return right, top
 
@@ -250,8 +310,13 @@ def count(width, finger_width):
     return round(units)
 
 
-def device(kind, well, size, units, tokens, mirror=False, sides=1):
-    return lambda cell, x, y: cell.group(x, y, kind, well, finger(size, units), size[1], tokens, mirror, sides)
+def device(kind, well, size, units, tokens, mirror=False, sides=1, fence=False):
+    return lambda cell, x, y: cell.group(x, y, kind, well, finger(size, units), size[1], tokens, mirror, sides,
+                                         fence)
+
+
+def fingers(kind, well, size, tokens):
+    return lambda cell, x, y: cell.group(x, y, kind, well, size[0], size[1], tokens)
 
 
 def gap(size):
@@ -276,11 +341,14 @@ def width(length, fingers):
 # None for the rest. Rows are centred on one axis.
 # The tracks of a matched set within one zone all span the union of their
 # extents, so each runs the same length beside the same neighbours. A shield
-# is a track with no stubs, fed from its net's straps.
+# is a track with no stubs, fed from its net's straps. The stubs of an even
+# set all run on to the set's farthest track, so the members see the same
+# stub length beside the same neighbours. Straps not placed by
+# the caller go near the middle of their net's terminals, clear of the others.
 
 
-def build(layout, name, ports, order, quiet, rows, caps, matched=(), straps=None, mirrored=False,
-          shields=()):
+def build(layout, name, ports, order, quiet, rows, caps, matched=(), straps=None, mirrored=(),
+          shields=(), even=()):
     isolated = {net for group in matched for net in group}
     top = Cell(layout, name)
 
@@ -327,16 +395,20 @@ def build(layout, name, ports, order, quiet, rows, caps, matched=(), straps=None
         for net in lower + upper:
             tracks[net] = tracks.get(net, 0) + 1
     wanted = sorted((sum(places[net]) / len(places[net]), net) for net in tracks if tracks[net] > 1)
-    strap_x, last, previous = {}, -10.0, None
+    axis = max(widths) / 2
+    straps = straps or {}
+    strap_x = {net: [snap(axis + x - 0.2) for x in straps[net]] for _, net in wanted if net in straps}
+    taken = [x for xs in strap_x.values() for x in xs]
+    last, previous = -10.0, None
     for x, net in wanted:
+        if net in straps:
+            continue
         pitch = 2 * STRAP if previous and signal(net, previous) else STRAP
         last = snap(max(x - 0.2, last + pitch))
+        while any(abs(last - other) < 2 * STRAP for other in taken):
+            last = snap(last + STRAP)
         strap_x[net] = [last]
         previous = net
-    axis = max(widths) / 2
-    if straps is not None:
-        assert set(strap_x) <= set(straps), set(strap_x) - set(straps)
-        strap_x = {net: [snap(axis + x - 0.2) for x in straps[net]] for net in strap_x}
 
     # Vertical positions
     track_y, row_y, y = [], [], 0.0
@@ -374,7 +446,12 @@ def build(layout, name, ports, order, quiet, rows, caps, matched=(), straps=None
             channel = index if way == 'down' else index + 1
             yt = track_y[channel][(net, way)]
             reach = -0.16 if way == 'down' else 0.16
-            top.box('met1', tx - half, ty, tx + half, yt + reach)
+            end = yt
+            for group in even:
+                if net in group:
+                    ys = [track_y[channel][(other, way)] for other in group if (other, way) in track_y[channel]]
+                    end = min(ys) if way == 'down' else max(ys)
+            top.box('met1', tx - half, ty, tx + half, end + reach)
             top.square('via1', tx, yt, 0.15)
             low, high = extent.get((channel, net, way), (tx, tx))
             extent[(channel, net, way)] = (min(low, tx), max(high, tx))
@@ -417,7 +494,7 @@ def build(layout, name, ports, order, quiet, rows, caps, matched=(), straps=None
     # Supply and bias tracks of a mirrored floorplan are mirrored too
     if mirrored:
         for key, (low, high) in extent.items():
-            if key[1] not in isolated:
+            if key[1] not in isolated and key[0] in mirrored:
                 extent[key] = (min(low, 2 * axis - high), max(high, 2 * axis - low))
 
     # Tracks, straps and port labels
@@ -456,39 +533,65 @@ def mult(layout):
 
     # Mirrors with the reference in the middle
     unit = PBIAS[0] / 2
-    tail = [('ib_mult', 'vs')] * count(TAIL_M * PBIAS[0], unit)
-    pref = [('ib_mult', 'nb')] * count(PREF_M * PBIAS[0], unit)
+    tail = [('ibq', 'vs')] * count(TAIL_M * PBIAS[0], unit)
+    pref = [('ibq', 'nb')] * count(PREF_M * PBIAS[0], unit)
     mirror = unit_pattern('vdd', tail[::2] + pref[::2] + [('ib_mult', 'ib_mult')] + pref[1::2] + tail[1::2])
 
     # Squarer tail in two mirrored halves, one diode finger at the inner end
     # of each
-    ntail = [('nb', 'vt')] * count(NTAIL_M * NBIAS[0], NBIAS[0])
+    ntail = [('nbq', 'vt')] * count(NTAIL_M * NBIAS[0], NBIAS[0])
     assert NDIODE_M == 2
     nhalf = unit_pattern('vss', ntail[::2]) + ['nb', 'nb']
     nsize = (2 * NBIAS[0], NBIAS[1])
 
     # Every row is mirrored about the middle, so each load, tail half and
-    # gate capacitor half has its twin on the other side. Each load is one
-    # finger with its drain towards the squarers.
+    # gate capacitor has its twin on the other side. Each load is its two
+    # segments around one drain, towards the squarers, with the switched
+    # segment on the inner side.
     loads = (LOAD[0] * 2, LOAD[1])
     sub_width = width(SUB[1], 16)
     rows = [
-        [device('n', 'vss', GATECAP, 1, ['vss', 'nb', 'vss']),
+        [device('n', 'vss', GATECAP, 1, ['vss', 'nbq', 'vss', 'nbq', 'vss']),
          device('n', 'vss', nsize, 1, nhalf),
-         device('p', 'vdd', loads, 1, ['vdd', 'vgl', 'out_p']),
-         device('n', 'vss', (2 * SQUARE[0], SQUARE[1]), 2, square, sides=2),
-         device('p', 'vdd', loads, 1, ['vdd', 'vgl', 'out_n'], True),
+         device('p', 'vdd', loads, 1, ['vdd', 'vglb', 'out_p', 'vgl', 'vdd']),
+         device('n', 'vss', (2 * SQUARE[0], SQUARE[1]), 2, square, sides=2, fence=True),
+         device('p', 'vdd', loads, 1, ['vdd', 'vglb', 'out_n', 'vgl', 'vdd'], True),
          device('n', 'vss', nsize, 1, nhalf, True),
-         device('n', 'vss', GATECAP, 1, ['vss', 'nb', 'vss'], True)],
+         device('n', 'vss', GATECAP, 1, ['vss', 'nbq', 'vss', 'nbq', 'vss'], True)],
         [follower('a'), follower('b'), gap(LANE), device('p', 'vs', SUB, 2, subtract, sides=2),
          gap(LANE), follower('c', True), follower('d', True)],
         [follower('d'), follower('c'), gap(2 * LANE + 2 * SPACE + sub_width),
          follower('b', True), follower('a', True)],
-        [device('p', 'vdd', GATECAP, 1, ['vdd', 'ib_mult', 'vdd']),
+        [device('p', 'vdd', GATECAP, 1, ['vdd', 'ibq', 'vdd', 'ibq', 'vdd']),
          device('p', 'vdd', PBIAS, 1, mirror, sides=2),
-         device('p', 'vdd', GATECAP, 1, ['vdd', 'ib_mult', 'vdd'], True)],
+         device('p', 'vdd', GATECAP, 1, ['vdd', 'ibq', 'vdd', 'ibq', 'vdd'], True)],
+
+        # Tail filters and the delay of the edge detector
+        [lambda cell, x, y: cell.folded(x, y, FILTER[0], SEGMENT, [
+            ('ib_mult', 'ibq', FILTER[1] // SEGMENT, 'left', 'up'),
+            ('nb', 'nbq', FILTER[1] // SEGMENT, 'right', 'up'),
+            ('mode_f', 'del_a', DELAY[1] // SEGMENT, 'left', 'up')]),
+         fingers('n', 'vss', GATECAP, ['vss', 'del_a', 'vss', 'del_a', 'vss'])],
+
+        # Mode buffer, edge detector, bypass gates and the segment switch
+        [fingers('n', 'vss', LOGIC_N, ['mode_b', 'mode_q', 'vss', 'mode_b', 'mode_f',
+                                       'del_b', 'edge', 'del_f', 'mode_b']),
+         fingers('p', 'vdd', LOGIC_P, ['mode_b', 'mode_q', 'vdd', 'mode_b', 'mode_f',
+                                       'del_f', 'edge', 'del_b', 'mode_b']),
+         fingers('n', 'vss', LOGIC_N, ['del_f', 'del_b', 'vss', 'del_a', 'del_b']),
+         fingers('p', 'vdd', LOGIC_P, ['del_f', 'del_b', 'vdd', 'del_a', 'del_b']),
+         fingers('n', 'vss', LOGIC_N, ['bypass', 'bypass_b', 'vss', 'edge', 'bypass_b']),
+         fingers('p', 'vdd', LOGIC_P, ['bypass', 'bypass_b', 'vdd', 'edge', 'bypass_b']),
+         fingers('n', 'vss', BYPASS, ['ib_mult', 'bypass', 'ibq']),
+         fingers('p', 'vdd', BYPASS, ['ib_mult', 'bypass_b', 'ibq']),
+         fingers('n', 'vss', BYPASS, ['nb', 'bypass', 'nbq']),
+         fingers('p', 'vdd', BYPASS, ['nb', 'bypass_b', 'nbq']),
+         fingers('n', 'vss', SWITCH, ['vgl', 'mode_f', 'vglb']),
+         fingers('p', 'vdd', SWITCH, ['vgl', 'mode_b', 'vglb', 'mode_f', 'vdd'])],
     ]
-    ports = 'vdd vss rx_p rx_n tpl_p tpl_n out_p out_n vgl ib_mult nb'.split()
+    assert FILTER[1] % SEGMENT == 0 and DELAY[1] % SEGMENT == 0
+    assert DELAY[0] == FILTER[0]
+    ports = 'vdd vss rx_p rx_n tpl_p tpl_n out_p out_n vgl ib_mult nb mode_q'.split()
 
     # The V_Z tracks lie beyond the supply and bias tracks of their channel,
     # so those stubs stay short and every V_Z stub crosses the same tracks,
@@ -497,28 +600,31 @@ def mult(layout):
     # took the tpl bandwidth at ss from 615 to 654 MHz. The outputs lie
     # nearest the squarers because their stubs run beside the vt stubs.
     zs = ['z1', 'z4', 'z2', 'z3']
+    logic = ['mode_q', 'mode_b', 'mode_f', 'del_a', 'del_b', 'del_f', 'edge', 'bypass', 'bypass_b']
     order = {
-        None: ['vdd', 'vs', 'nb', 'ib_mult', 'vgl', 'tpl_p', 'rx_p', 'tpl_n', 'rx_n'],
+        None: ['vdd', 'vss', 'vs', 'nb', 'nbq', 'ib_mult', 'ibq', 'vgl', 'vglb',
+               'tpl_p', 'rx_p', 'tpl_n', 'rx_n'] + logic,
         0: ['vdd', 'nb', 'vss', 'vt', 'out_p', 'out_n'],
-        (1, 'up'): ['vgl', 'nb', 'vss'] + zs,
+        (1, 'up'): ['vgl', 'vglb', 'nbq', 'nb', 'vss'] + zs,
         (1, 'down'): zs[::-1] + ['vss', 'vs'],
         (2, 'up'): ['tpl_p', 'rx_p', 'tpl_n', 'rx_n', 'vss'],
         (2, 'down'): zs[::-1] + ['vss'],
     }
-    quiet = ['vss', 'vdd', 'vs', 'vt', 'nb', 'ib_mult', 'vgl']
+    quiet = ['vss', 'vdd', 'vs', 'vt', 'nb', 'nbq', 'ib_mult', 'ibq', 'vgl', 'vglb'] + logic
 
-    # V_Z straps run in the lanes beside the subtractors. Supply and bias
-    # straps come in mirrored pairs well outside the followers, because a
-    # vdd strap 1.7 um from an outer follower added 0.1 fF onto its V_Z.
+    # V_Z straps run in the lanes beside the subtractors. Supply, bias and
+    # load gate straps come in mirrored pairs well outside the followers,
+    # because a vdd strap 1.7 um from an outer follower added 0.1 fF onto its
+    # V_Z.
     lane = sub_width / 2 + SPACE + LANE / 2
     outside = lane + LANE / 2 + SPACE + 2 * width(FOLLOW[1], 2) + SPACE + 6
     straps = {'z1': [-lane + STRAP], 'z3': [-lane - STRAP], 'z2': [lane + STRAP], 'z4': [lane - STRAP],
               'rx_p': [-STRAP], 'rx_n': [STRAP]}
-    for k, net in enumerate(['vdd', 'vss', 'vs', 'nb', 'ib_mult']):
+    for k, net in enumerate(['vdd', 'vss', 'vs', 'nb', 'ib_mult', 'nbq', 'vgl', 'vglb']):
         straps[net] = [-outside - k * STRAP, outside + k * STRAP]
     return build(layout, 'dhp_mult', ports, order, quiet, rows, [(1, 'vs', 'vss', VS_CAP)],
-                 matched=[zs, ['out_p', 'out_n']], straps=straps, mirrored=True,
-                 shields=[(1, 'up', 'vss'), (2, 'up', 'vss')])
+                 matched=[zs, ['out_p', 'out_n']], straps=straps, mirrored=range(4),
+                 shields=[(1, 'up', 'vss'), (2, 'up', 'vss')], even=[['out_p', 'out_n']])
 
 
 # ----------------------------------------------------------------------------
