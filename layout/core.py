@@ -77,6 +77,7 @@ class Cell:
         self.axis = None
         self.sides = 1
         self.fence = False
+        self.even = False
 
     # Shapes and terminals drawn while axis is set are reflected about it
     def box(self, layer, x1, y1, x2, y2):
@@ -104,7 +105,7 @@ class Cell:
     def terminal(self, net, x, y, way, half):
         if self.axis is not None:
             x = 2 * self.axis - x
-        self.terminals.append((net, x, y, way, half))
+        self.terminals.append((net, x, y, way, half, self.even))
 
     def label(self, net, x, y):
         self.box('met2pin', x - 0.25, y - 0.15, x + 0.25, y + 0.15)
@@ -121,7 +122,8 @@ class Cell:
     # gives the whole diffusion area of a net to the first device that has no
     # area of its own, and a dummy in a follower well then carried a false
     # junction of 76 um2 between vss and V_Z.
-    def group(self, x0, y0, kind, well, width, length, tokens, mirror=False, sides=1, fence=False):
+    def group(self, x0, y0, kind, well, width, length, tokens, mirror=False, sides=1, fence=False,
+              even=False):
         fingers = (len(tokens) - 1) // 2
         pitch = length + SD
         dummies = length <= 2
@@ -150,7 +152,9 @@ class Cell:
             self.column('mcon', x, dy + 0.09, dy + width - 0.09, 0.17, 0.36)
             count = max(1, int((width - 0.18 - 0.17) / 0.36) + 1)
             high = dy + width / 2 + (count - 1) * 0.18 + 0.085 + 0.06
+            self.even = even
             self.terminal(net, x, high, 'down', 0.13)
+            self.even = False
 
         # Gates, one pad for each run of fingers on one net, pads staggered
         first, level = 0, 0
@@ -310,9 +314,9 @@ def count(width, finger_width):
     return round(units)
 
 
-def device(kind, well, size, units, tokens, mirror=False, sides=1, fence=False):
+def device(kind, well, size, units, tokens, mirror=False, sides=1, fence=False, even=False):
     return lambda cell, x, y: cell.group(x, y, kind, well, finger(size, units), size[1], tokens, mirror, sides,
-                                         fence)
+                                         fence, even)
 
 
 def fingers(kind, well, size, tokens):
@@ -341,14 +345,15 @@ def width(length, fingers):
 # None for the rest. Rows are centred on one axis.
 # The tracks of a matched set within one zone all span the union of their
 # extents, so each runs the same length beside the same neighbours. A shield
-# is a track with no stubs, fed from its net's straps. The stubs of an even
-# set all run on to the set's farthest track, so the members see the same
-# stub length beside the same neighbours. Straps not placed by
+# is a track with no stubs, fed from its net's straps. The source/drain
+# stubs of an even group run on to the farthest track of their matched set,
+# so each member's stub has the same length beside the same neighbours.
+# Straps not placed by
 # the caller go near the middle of their net's terminals, clear of the others.
 
 
 def build(layout, name, ports, order, quiet, rows, caps, matched=(), straps=None, mirrored=(),
-          shields=(), even=()):
+          shields=()):
     isolated = {net for group in matched for net in group}
     top = Cell(layout, name)
 
@@ -367,7 +372,7 @@ def build(layout, name, ports, order, quiet, rows, caps, matched=(), straps=None
     offsets = [snap((max(widths) - w) / 2) for w in widths]
     zones, places = [[[], []] for _ in range(len(rows) + 1)], {}
     for index, terminals in enumerate(found):
-        for net, tx, _, way, _ in terminals:
+        for net, tx, _, way, _, _ in terminals:
             zone = zones[index][1] if way == 'down' else zones[index + 1][0]
             if net not in zone:
                 zone.append(net)
@@ -442,12 +447,12 @@ def build(layout, name, ports, order, quiet, rows, caps, matched=(), straps=None
         top.terminals, x = [], offsets[index]
         for item in row:
             x = item(top, x, row_y[index])[0] + SPACE
-        for net, tx, ty, way, half in top.terminals:
+        for net, tx, ty, way, half, stretch in top.terminals:
             channel = index if way == 'down' else index + 1
             yt = track_y[channel][(net, way)]
             reach = -0.16 if way == 'down' else 0.16
             end = yt
-            for group in even:
+            for group in matched if stretch else ():
                 if net in group:
                     ys = [track_y[channel][(other, way)] for other in group if (other, way) in track_y[channel]]
                     end = min(ys) if way == 'down' else max(ys)
@@ -553,9 +558,9 @@ def mult(layout):
     rows = [
         [device('n', 'vss', GATECAP, 1, ['vss', 'nbq', 'vss', 'nbq', 'vss']),
          device('n', 'vss', nsize, 1, nhalf),
-         device('p', 'vdd', loads, 1, ['vdd', 'vglb', 'out_p', 'vgl', 'vdd']),
+         device('p', 'vdd', loads, 1, ['vdd', 'vglb', 'out_p', 'vgl', 'vdd'], even=True),
          device('n', 'vss', (2 * SQUARE[0], SQUARE[1]), 2, square, sides=2, fence=True),
-         device('p', 'vdd', loads, 1, ['vdd', 'vglb', 'out_n', 'vgl', 'vdd'], True),
+         device('p', 'vdd', loads, 1, ['vdd', 'vglb', 'out_n', 'vgl', 'vdd'], True, even=True),
          device('n', 'vss', nsize, 1, nhalf, True),
          device('n', 'vss', GATECAP, 1, ['vss', 'nbq', 'vss', 'nbq', 'vss'], True)],
         [follower('a'), follower('b'), gap(LANE), device('p', 'vs', SUB, 2, subtract, sides=2),
@@ -624,7 +629,7 @@ def mult(layout):
         straps[net] = [-outside - k * STRAP, outside + k * STRAP]
     return build(layout, 'dhp_mult', ports, order, quiet, rows, [(1, 'vs', 'vss', VS_CAP)],
                  matched=[zs, ['out_p', 'out_n']], straps=straps, mirrored=range(4),
-                 shields=[(1, 'up', 'vss'), (2, 'up', 'vss')], even=[['out_p', 'out_n']])
+                 shields=[(1, 'up', 'vss'), (2, 'up', 'vss')])
 
 
 # ----------------------------------------------------------------------------
