@@ -1,12 +1,12 @@
 # ============================================================================
-# core.py               layout of dhp_mult and dhp_cmfb
+# core.py               layout of dhp_mult, dhp_cmfb and dhp_offset
 # ============================================================================
 
 import sys
 import klayout.db as db
 
 # ----------------------------------------------------------------------------
-# Device sizes (um), as in cells/dhp_mult.spice and cells/dhp_cmfb.spice
+# Device sizes (um), as in the schematics under cells/
 # ----------------------------------------------------------------------------
 # Each pair is (W, L) of one instance. Most devices are drawn in units of two
 # fingers around one drain, so a copy of W in u units has fingers of W / 2u.
@@ -40,6 +40,30 @@ CLEVEL   = (0.5, 2)        # xmla, xmlb, one finger each
 CPAIR    = (6, 0.3)        # xmpa, xmpb, two units each
 CMIRROR  = (4, 1)          # xmna, xmnb, two units each
 CC_CAP   = 13              # xcc, side of the square
+
+SENSE_SWITCH = (0.42, 0.15)  # xswp, xswn
+STEER        = (4, 1)        # xstp, xstn
+SLICE        = (2, 2)        # xsl, xslf, one finger a copy
+SLICE_SWITCH = (8, 0.15)     # xslsw, two fingers
+SLICE_CAP    = (20, 20)      # xcflt
+SLICE_RES    = (0.35, 500)   # xrflt
+REF_RES      = (0.35, 150)   # xrref
+REPLICA      = (2, 2)        # xbrep
+STACK        = (5, 0.5)      # xbn1a-xbn4d
+STACK_SWITCH = (2, 0.15)     # xbsw
+MIRROR_P     = (2, 2)        # xbpd, xbpm
+AMP_TAIL     = (1, 1)        # xt1, xt3
+AMP_PAIR     = (8, 1)        # xa1p, xa1n
+AMP_LOAD     = (8, 0.15)     # xl1d, xl1m, four fingers each
+AMP2_PAIR    = (4, 1)        # xb1d, xb1o
+AMP2_LOAD    = (8, 0.15)     # xl2d, xl2m
+PUMP_TAIL    = (1, 4)        # xt2
+PUMP_PAIR    = (2, 1)        # xa2d, xa2o
+PUMP_UNIT    = (1, 1)        # xpuu, xpud, xpdm, xndd, xpuo, xndo
+PUMP_GATE    = (1, 0.15)     # xpus, xnds
+HOLD_SWITCH  = (0.5, 0.15)   # xtfn, xtfp, xtln, xtlp
+HOLD_CAP     = 32            # xhfr, xhlp, side of the square
+REF_CAP      = 20            # xcref
 
 # ----------------------------------------------------------------------------
 # Layers and rules
@@ -78,6 +102,7 @@ class Cell:
         self.sides = 1
         self.fence = False
         self.even = False
+        self.local = set()
 
     # Shapes and terminals drawn while axis is set are reflected about it
     def box(self, layer, x1, y1, x2, y2):
@@ -149,6 +174,8 @@ class Cell:
             x = dx + SD / 2 + k * pitch
             self.box('li', x - 0.085, dy, x + 0.085, dy + width)
             self.column('licon', x, dy + 0.09, dy + width - 0.09, 0.17, 0.34)
+            if net in self.local:
+                continue
             self.column('mcon', x, dy + 0.09, dy + width - 0.09, 0.17, 0.36)
             count = max(1, int((width - 0.18 - 0.17) / 0.36) + 1)
             high = dy + width / 2 + (count - 1) * 0.18 + 0.085 + 0.06
@@ -319,8 +346,8 @@ def device(kind, well, size, units, tokens, mirror=False, sides=1, fence=False, 
                                          fence, even)
 
 
-def fingers(kind, well, size, tokens):
-    return lambda cell, x, y: cell.group(x, y, kind, well, size[0], size[1], tokens)
+def fingers(kind, well, size, tokens, mirror=False, even=False):
+    return lambda cell, x, y: cell.group(x, y, kind, well, size[0], size[1], tokens, mirror, even=even)
 
 
 def gap(size):
@@ -369,6 +396,16 @@ def build(layout, name, ports, order, quiet, rows, caps, matched=(), straps=None
         widths.append(x - SPACE)
         found.append(scratch.terminals)
     layout.delete_cell(scratch.cell.cell_index())
+
+    # A strip whose net has no other terminal, such as a node inside a
+    # series stack, gets no stub and no track
+    uses = {}
+    for terminals in found:
+        for terminal in terminals:
+            uses[terminal[0]] = uses.get(terminal[0], 0) + 1
+    nets = set(ports) | {net for cap in caps for net in cap[1:3]} | {shield[2] for shield in shields}
+    top.local = {net for net, number in uses.items() if number == 1 and net not in nets}
+    found = [[terminal for terminal in terminals if terminal[0] not in top.local] for terminals in found]
     offsets = [snap((max(widths) - w) / 2) for w in widths]
     zones, places = [[[], []] for _ in range(len(rows) + 1)], {}
     for index, terminals in enumerate(found):
@@ -477,11 +514,12 @@ def build(layout, name, ports, order, quiet, rows, caps, matched=(), straps=None
                         extent[key] = (low, high)
     width = max(max(extent[key][1] for key in extent) + 1.5, max(widths))
 
-    # Capacitors right of the rows
-    for channel, net, bottom, side in caps:
+    # Capacitors right of the rows, 1.8 um apart so that each top plate's
+    # landing clears the next capacitor
+    for number, (channel, net, bottom, side) in enumerate(caps):
         yt = track_y[channel][(net, 'down')]
         yb = track_y[channel][(bottom, 'down')]
-        landing = width
+        landing = width + (1.0 if number else 0.0)
         cx, cy = landing + 2.8, yb - side / 2
         top.box('met3', landing, yt - 0.4, landing + 0.8, yt + 0.4)
         top.square('via2', landing + 0.4, yt, 0.2)
@@ -492,9 +530,13 @@ def build(layout, name, ports, order, quiet, rows, caps, matched=(), straps=None
         top.square('via2', cx - 1.0, yb, 0.2)
         low, high = extent.get((channel, net, 'down'), (landing, landing))
         extent[(channel, net, 'down')] = (low, landing + 0.8)
-        low, high = extent[(channel, bottom, 'down')]
+        low, high = extent.get((channel, bottom, 'down'), (cx - 1.0, cx - 1.0))
         extent[(channel, bottom, 'down')] = (low, cx - 1.0)
         width = cx + side + 1.0
+    for key, (low, high) in extent.items():
+        if key[1] in strap_x:
+            xs = strap_x[key[1]]
+            extent[key] = (min(low, min(xs)), max(high, max(xs) + 0.4))
 
     # Supply and bias tracks of a mirrored floorplan are mirrored too
     if mirrored:
@@ -667,9 +709,88 @@ def cmfb(layout):
     return build(layout, 'dhp_cmfb', ports, order, quiet, rows, [(1, 'vdd', 'vgl', CC_CAP)])
 
 
+# ----------------------------------------------------------------------------
+# dhp_offset
+# ----------------------------------------------------------------------------
+
+
+def offset(layout):
+    # Slice sources: xsl (6 fingers on vss) then xslf (18 on slf)
+    slice_strips = ['cs', 'vss'] * 3 + ['cs'] + ['slf', 'cs'] * 9
+    slice_tokens = [slice_strips[0]]
+    for strip in slice_strips[1:]:
+        slice_tokens += ['sg', strip]
+
+    # Four stacks of four nb units, two of them folded back to back
+    stack_strips = ['vss', 'b13', 'b12', 'b11', 'pm', 'b21', 'b22', 'b23', 'bsw',
+                    'b33', 'b32', 'b31', 'pm', 'b41', 'b42', 'b43', 'bsw']
+    stack_tokens = [stack_strips[0]]
+    for strip in stack_strips[1:]:
+        stack_tokens += ['nb', strip]
+
+    sense = unit_pattern('vdd', [('da', 'da'), ('da', 'o1'), ('da', 'o1'), ('da', 'da')])
+
+    # The steering drains and the sense switches sit in the lowest row, next
+    # to the output tracks, and strobe and its buffers stay in the upper rows.
+    rows = [
+        [fingers('p', 'vdd', SENSE_SWITCH, ['sense_p', 's3', 'out_p'], even=True),
+         fingers('n', 'vss', STEER, ['out_p', 'corr', 'cs', 'hold_ref', 'out_n'], even=True),
+         fingers('p', 'vdd', SENSE_SWITCH, ['sense_n', 's3', 'out_n'], True, even=True)],
+        [fingers('n', 'vss', SLICE, slice_tokens),
+         fingers('n', 'vss', (SLICE_SWITCH[0] / 2, SLICE_SWITCH[1]), ['slf', 'mode_on', 'vss', 'mode_on', 'slf']),
+         fingers('n', 'vss', AMP_TAIL, ['t1', 'nb', 'vss', 'nb', 't3']),
+         fingers('n', 'vss', AMP_PAIR, ['da', 'sense_p', 't1', 'sense_n', 'o1']),
+         fingers('n', 'vss', AMP2_PAIR, ['db', 'o1', 't3', 'da', 'o2']),
+         fingers('n', 'vss', PUMP_PAIR, ['ud', 'db', 't2', 'o2', 'uu']),
+         fingers('n', 'vss', PUMP_TAIL, ['t2', 'nb', 'vss']),
+         fingers('n', 'vss', PUMP_UNIT, ['vss', 'nd', 'nd']),
+         fingers('n', 'vss', PUMP_UNIT, ['corr', 'nd', 'sd']),
+         fingers('n', 'vss', PUMP_GATE, ['sd', 's2', 'vss']),
+         fingers('n', 'vss', HOLD_SWITCH, ['hold_fr', 'mode_on', 'corr', 'mode_n', 'hold_lp'])],
+        [fingers('n', 'vss', STACK, stack_tokens),
+         fingers('n', 'vss', STACK_SWITCH, ['bsw', 'mode_n', 'vss']),
+         fingers('n', 'vss', REPLICA, ['nrep', 'nrep', 'vss']),
+         fingers('n', 'vss', LOGIC_N, ['s1', 'strobe', 'vss', 's1', 's2']),
+         fingers('n', 'vss', LOGIC_N, ['s3', 's2', 'vss', 'mode_q', 'mode_n']),
+         fingers('n', 'vss', LOGIC_N, ['mode_on', 'mode_n', 'vss'])],
+        [fingers('p', 'vdd', AMP_LOAD, sense),
+         fingers('p', 'vdd', AMP2_LOAD, ['db', 'db', 'vdd', 'db', 'o2']),
+         fingers('p', 'vdd', PUMP_UNIT, ['uu', 'uu', 'vdd', 'ud', 'ud']),
+         fingers('p', 'vdd', PUMP_UNIT, ['nd', 'ud', 'vdd']),
+         fingers('p', 'vdd', PUMP_UNIT, ['corr', 'uu', 'su']),
+         fingers('p', 'vdd', PUMP_GATE, ['su', 's3', 'vdd']),
+         fingers('p', 'vdd', HOLD_SWITCH, ['hold_fr', 'mode_n', 'corr', 'mode_on', 'hold_lp']),
+         fingers('p', 'vdd', MIRROR_P, ['pm', 'pm', 'vdd', 'pm', 'hold_ref']),
+         fingers('p', 'vdd', LOGIC_P, ['s1', 'strobe', 'vdd', 's1', 's2']),
+         fingers('p', 'vdd', LOGIC_P, ['s3', 's2', 'vdd', 'mode_q', 'mode_n']),
+         fingers('p', 'vdd', LOGIC_P, ['mode_on', 'mode_n', 'vdd'])],
+        [lambda cell, x, y: cell.folded(x, y, REF_RES[0], SEGMENT, [
+            ('hold_ref', 'nrep', REF_RES[1] // SEGMENT, 'left', 'up'),
+            ('nrep', 'sg', SLICE_RES[1] // SEGMENT, 'left', 'up')]),
+         fingers('n', 'vss', SLICE_CAP, ['vss', 'sg', 'vss'])],
+    ]
+    assert REF_RES[1] % SEGMENT == 0 and SLICE_RES[1] % SEGMENT == 0 and REF_RES[0] == SLICE_RES[0]
+    ports = 'vdd vss out_p out_n nb strobe mode_q hold_fr hold_lp hold_ref'.split()
+    fast = ['strobe', 's1', 's2', 's3']
+    order = {
+        None: ['vdd', 'vss', 'nb', 'pm', 'sg', 'nrep', 'cs', 'slf', 'hold_ref', 'hold_fr', 'hold_lp', 'corr',
+               'mode_q', 'mode_n', 'mode_on', 't1', 't2', 't3', 'da', 'o1', 'db', 'o2', 'uu', 'ud', 'nd',
+               'su', 'sd', 'bsw'] + fast,
+        0: ['vdd', 'vss', 'cs', 'sense_p', 'sense_n', 'out_p', 'out_n'],
+        (1, 'up'): ['hold_ref', 'corr', 'vss', 's3'],
+    }
+    quiet = ['vdd', 'vss', 'nb', 'pm', 'sg', 'nrep', 'cs', 'slf', 'hold_ref', 'hold_fr', 'hold_lp', 'corr',
+             'mode_q', 'mode_n', 'mode_on', 't1', 't2', 't3', 'bsw', 'su', 'sd', 'nd', 'uu', 'ud'] + fast
+    caps = [(2, 'hold_fr', 'hold_ref', HOLD_CAP), (2, 'hold_lp', 'hold_ref', HOLD_CAP),
+            (2, 'hold_ref', 'vss', REF_CAP)]
+    return build(layout, 'dhp_offset', ports, order, quiet, rows, caps,
+                 matched=[['out_p', 'out_n'], ['sense_p', 'sense_n']], mirrored=[0],
+                 shields=[(1, 'up', 'vss')])
+
+
 if __name__ == '__main__':
     folder = sys.argv[1] if len(sys.argv) > 1 else 'build/gds'
-    for draw in (mult, cmfb):
+    for draw in (mult, cmfb, offset):
         layout = db.Layout()
         layout.dbu = 0.001
         cell = draw(layout)
