@@ -346,8 +346,8 @@ def device(kind, well, size, units, tokens, mirror=False, sides=1, fence=False, 
                                          fence, even)
 
 
-def fingers(kind, well, size, tokens, mirror=False, even=False):
-    return lambda cell, x, y: cell.group(x, y, kind, well, size[0], size[1], tokens, mirror, even=even)
+def fingers(kind, well, size, tokens, mirror=False, sides=1):
+    return lambda cell, x, y: cell.group(x, y, kind, well, size[0], size[1], tokens, mirror, sides)
 
 
 def gap(size):
@@ -375,13 +375,16 @@ def width(length, fingers):
 # is a track with no stubs, fed from its net's straps. The source/drain
 # stubs of an even group run on to the farthest track of their matched set,
 # so each member's stub has the same length beside the same neighbours.
-# Straps not placed by
+# The two nets of a shared pair take one track height in their channel, side
+# by side, which
+# suits a mirrored pair of nets that never meet. Straps not placed by
 # the caller go near the middle of their net's terminals, clear of the others.
 
 
 def build(layout, name, ports, order, quiet, rows, caps, matched=(), straps=None, mirrored=(),
-          shields=()):
+          shields=(), shared=()):
     isolated = {net for group in matched for net in group}
+    partners = {(channel, a): b for channel, *pair in shared for a, b in (pair, pair[::-1])}
     top = Cell(layout, name)
 
     # Nets of every channel, from each row drawn once in a scratch cell
@@ -459,6 +462,10 @@ def build(layout, name, ports, order, quiet, rows, caps, matched=(), straps=None
         positions = {}
         for part, way in ((lower, 'up'), (upper, 'down')):
             for k, net in enumerate(part):
+                partner = partners.get((index, net))
+                if partner in part[:k]:
+                    positions[(net, way)] = positions[(partner, way)]
+                    continue
                 if k and (net in isolated) != (part[k - 1] in isolated):
                     y += ISOLATE
                 elif k and net in isolated:
@@ -506,7 +513,8 @@ def build(layout, name, ports, order, quiet, rows, caps, matched=(), straps=None
     for group in matched:
         for channel in range(len(zones)):
             for way in ('up', 'down'):
-                keys = [(channel, net, way) for net in group if (channel, net, way) in extent]
+                keys = [(channel, net, way) for net in group if (channel, net, way) in extent
+                        and (channel, net) not in partners]
                 if len(keys) > 1:
                     low = min(extent[key][0] for key in keys)
                     high = max(extent[key][1] for key in keys)
@@ -514,13 +522,20 @@ def build(layout, name, ports, order, quiet, rows, caps, matched=(), straps=None
                         extent[key] = (low, high)
     width = max(max(extent[key][1] for key in extent) + 1.5, max(widths))
 
-    # Capacitors right of the rows, 1.8 um apart so that each top plate's
-    # landing clears the next capacitor
-    for number, (channel, net, bottom, side) in enumerate(caps):
+    # Capacitors right of the rows, each centred on its bottom plate's track
+    # where the cell's height allows. One that would overlap another goes
+    # 1.8 um right of it, so that its top plate's landing clears the other.
+    base, placed = width, []
+    for channel, net, bottom, side in caps:
         yt = track_y[channel][(net, 'down')]
         yb = track_y[channel][(bottom, 'down')]
-        landing = width + (1.0 if number else 0.0)
-        cx, cy = landing + 2.8, yb - side / 2
+        cy = min(max(yb - side / 2, 0.0, max(yt, yb) - side + 1.0), min(yt, yb) - 1.0)
+        landing = base
+        for x1, y1, x2, y2 in placed:
+            if cy < y2 + 2.0 and cy + side > y1 - 2.0:
+                landing = max(landing, x2 + 1.8)
+        cx = landing + 2.8
+        placed.append((cx - 0.2, cy - 0.2, cx + side + 0.2, cy + side + 0.2))
         top.box('met3', landing, yt - 0.4, landing + 0.8, yt + 0.4)
         top.square('via2', landing + 0.4, yt, 0.2)
         top.square('via3', landing + 0.4, yt, 0.2)
@@ -532,7 +547,7 @@ def build(layout, name, ports, order, quiet, rows, caps, matched=(), straps=None
         extent[(channel, net, 'down')] = (low, landing + 0.8)
         low, high = extent.get((channel, bottom, 'down'), (cx - 1.0, cx - 1.0))
         extent[(channel, bottom, 'down')] = (low, cx - 1.0)
-        width = cx + side + 1.0
+    width = max([base] + [box[2] + 0.8 for box in placed])
     for key, (low, high) in extent.items():
         if key[1] in strap_x:
             xs = strap_x[key[1]]
@@ -559,8 +574,14 @@ def build(layout, name, ports, order, quiet, rows, caps, matched=(), straps=None
         for x in xs:
             top.box('met3', x, min(ys) - 0.3, x + 0.4, max(ys) + 0.3)
     assert labelled == set(ports), set(ports) - labelled
+    for channel, a, b in shared:
+        for way in ('up', 'down'):
+            if (channel, a, way) in extent and (channel, b, way) in extent:
+                (a1, a2), (b1, b2) = extent[(channel, a, way)], extent[(channel, b, way)]
+                assert a2 + 0.6 < b1 or b2 + 0.6 < a1, (channel, a, b)
     drawn = top.cell.dbbox()
-    top.box('boundary', min(-0.5, drawn.left - 0.5), -0.5, max(width, drawn.right + 0.5), height + 0.5)
+    top.box('boundary', min(-0.5, drawn.left - 0.5), min(-0.5, drawn.bottom - 0.5),
+            max(width, drawn.right + 0.5), max(height + 0.5, drawn.top + 0.5))
     return top.cell
 
 # ----------------------------------------------------------------------------
@@ -733,9 +754,9 @@ def offset(layout):
     # The steering drains and the sense switches sit in the lowest row, next
     # to the output tracks, and strobe and its buffers stay in the upper rows.
     rows = [
-        [fingers('p', 'vdd', SENSE_SWITCH, ['sense_p', 's3', 'out_p'], even=True),
-         fingers('n', 'vss', STEER, ['out_p', 'corr', 'cs', 'hold_ref', 'out_n'], even=True),
-         fingers('p', 'vdd', SENSE_SWITCH, ['sense_n', 's3', 'out_n'], True, even=True)],
+        [fingers('p', 'vdd', SENSE_SWITCH, ['sense_p', 's3', 'out_p']),
+         fingers('n', 'vss', STEER, ['out_p', 'corr', 'cs', 'hold_ref', 'out_n'], sides=2),
+         fingers('p', 'vdd', SENSE_SWITCH, ['sense_n', 's3', 'out_n'], True)],
         [fingers('n', 'vss', SLICE, slice_tokens),
          fingers('n', 'vss', (SLICE_SWITCH[0] / 2, SLICE_SWITCH[1]), ['slf', 'mode_on', 'vss', 'mode_on', 'slf']),
          fingers('n', 'vss', AMP_TAIL, ['t1', 'nb', 'vss', 'nb', 't3']),
@@ -781,11 +802,18 @@ def offset(layout):
     }
     quiet = ['vdd', 'vss', 'nb', 'pm', 'sg', 'nrep', 'cs', 'slf', 'hold_ref', 'hold_fr', 'hold_lp', 'corr',
              'mode_q', 'mode_n', 'mode_on', 't1', 't2', 't3', 'bsw', 'su', 'sd', 'nd', 'uu', 'ud'] + fast
-    caps = [(2, 'hold_fr', 'hold_ref', HOLD_CAP), (2, 'hold_lp', 'hold_ref', HOLD_CAP),
-            (2, 'hold_ref', 'vss', REF_CAP)]
-    return build(layout, 'dhp_offset', ports, order, quiet, rows, caps,
+    caps = [(1, 'hold_fr', 'hold_ref', HOLD_CAP), (4, 'hold_lp', 'hold_ref', HOLD_CAP),
+            (5, 'hold_ref', 'vss', REF_CAP)]
+
+    # Sense and supply straps in mirrored pairs outside the lowest row, so
+    # that no track runs under the far output
+    outside = width(SENSE_SWITCH[1], 1) + SPACE + width(STEER[1], 2) / 2 + 1.0
+    straps = {'sense_p': [-outside], 'sense_n': [outside]}
+    for k, net in enumerate(['vdd', 'vss']):
+        straps[net] = [-outside - (k + 1) * 2 * STRAP, outside + (k + 1) * 2 * STRAP]
+    return build(layout, 'dhp_offset', ports, order, quiet, rows, caps, straps=straps,
                  matched=[['out_p', 'out_n'], ['sense_p', 'sense_n']], mirrored=[0],
-                 shields=[(1, 'up', 'vss')])
+                 shields=[(1, 'up', 'vss')], shared=[(0, 'out_p', 'out_n'), (0, 'sense_p', 'sense_n')])
 
 
 if __name__ == '__main__':
