@@ -54,7 +54,7 @@ STACK_SWITCH = (2, 0.15)     # xbsw
 MIRROR_P     = (2, 2)        # xbpd, xbpm
 AMP_TAIL     = (1, 1)        # xt1, xt3
 AMP_PAIR     = (8, 1)        # xa1p, xa1n
-AMP_LOAD     = (8, 0.15)     # xl1d, xl1m, four fingers each
+AMP_LOAD     = (32, 0.15)    # xl1d, xl1m, four fingers each
 AMP2_PAIR    = (4, 1)        # xb1d, xb1o
 AMP2_LOAD    = (8, 0.15)     # xl2d, xl2m
 PUMP_TAIL    = (1, 4)        # xt2
@@ -754,9 +754,12 @@ def offset(layout):
     # The steering drains and the sense switches sit in the lowest row, next
     # to the output tracks, and strobe and its buffers stay in the upper rows.
     rows = [
+        # Steering pair between the sense switches
         [fingers('p', 'vdd', SENSE_SWITCH, ['sense_p', 's3', 'out_p']),
          fingers('n', 'vss', STEER, ['out_p', 'corr', 'cs', 'hold_ref', 'out_n'], sides=2),
          fingers('p', 'vdd', SENSE_SWITCH, ['sense_n', 's3', 'out_n'], True)],
+
+        # Slice, sense amplifier, pump and hold switches, NMOS
         [fingers('n', 'vss', SLICE, slice_tokens),
          fingers('n', 'vss', (SLICE_SWITCH[0] / 2, SLICE_SWITCH[1]), ['slf', 'mode_on', 'vss', 'mode_on', 'slf']),
          fingers('n', 'vss', AMP_TAIL, ['t1', 'nb', 'vss', 'nb', 't3']),
@@ -768,13 +771,17 @@ def offset(layout):
          fingers('n', 'vss', PUMP_UNIT, ['corr', 'nd', 'sd']),
          fingers('n', 'vss', PUMP_GATE, ['sd', 's2', 'vss']),
          fingers('n', 'vss', HOLD_SWITCH, ['hold_fr', 'mode_on', 'corr', 'mode_n', 'hold_lp'])],
+
+        # Bias stacks and logic, NMOS
         [fingers('n', 'vss', STACK, stack_tokens),
          fingers('n', 'vss', STACK_SWITCH, ['bsw', 'mode_n', 'vss']),
          fingers('n', 'vss', REPLICA, ['nrep', 'nrep', 'vss']),
          fingers('n', 'vss', LOGIC_N, ['s1', 'strobe', 'vss', 's1', 's2']),
          fingers('n', 'vss', LOGIC_N, ['s3', 's2', 'vss', 'mode_q', 'mode_n']),
          fingers('n', 'vss', LOGIC_N, ['mode_on', 'mode_n', 'vss'])],
-        [fingers('p', 'vdd', AMP_LOAD, sense),
+
+        # Loads, pump, hold switches, bias mirror and logic, PMOS
+        [fingers('p', 'vdd', (AMP_LOAD[0] / 4, AMP_LOAD[1]), sense),
          fingers('p', 'vdd', AMP2_LOAD, ['db', 'db', 'vdd', 'db', 'o2']),
          fingers('p', 'vdd', PUMP_UNIT, ['uu', 'uu', 'vdd', 'ud', 'ud']),
          fingers('p', 'vdd', PUMP_UNIT, ['nd', 'ud', 'vdd']),
@@ -785,6 +792,8 @@ def offset(layout):
          fingers('p', 'vdd', LOGIC_P, ['s1', 'strobe', 'vdd', 's1', 's2']),
          fingers('p', 'vdd', LOGIC_P, ['s3', 's2', 'vdd', 'mode_q', 'mode_n']),
          fingers('p', 'vdd', LOGIC_P, ['mode_on', 'mode_n', 'vdd'])],
+
+        # Reference and slice gate filters
         [lambda cell, x, y: cell.folded(x, y, REF_RES[0], SEGMENT, [
             ('hold_ref', 'nrep', REF_RES[1] // SEGMENT, 'left', 'up'),
             ('nrep', 'sg', SLICE_RES[1] // SEGMENT, 'left', 'up')]),
