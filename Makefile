@@ -59,10 +59,12 @@ layout:
 # specification's 0.1 fF bound on the spread of vdd
 CORE_NETLISTS := $(BUILD)/signoff/dhowpulse_core/netlists
 COUPLING_NETLISTS := $(CORE_NETLISTS)/dhp_mult.spice $(CORE_NETLISTS)/dhp_cmfb.spice
+COUPLING_LINES    := vglb nbq ibq mode_q
 
 .PHONY: coupling
 coupling:
-	$(PYTHON) tools/coupling.py --max-spread vdd=0.1 $(COUPLING_NETLISTS)
+	$(PYTHON) tools/coupling.py --max-spread vdd=0.1 $(addprefix --line ,$(COUPLING_LINES)) \
+	    $(COUPLING_NETLISTS)
 
 # ----------------------------------------------------------------------------
 # Runs
