@@ -754,9 +754,11 @@ def offset(layout):
     # The steering drains and the sense switches sit in the lowest row, next
     # to the output tracks, and strobe and its buffers stay in the upper rows.
     rows = [
-        # Steering pair between the sense switches
+        # Steering pair between the sense switches, each drain shared by two
+        # fingers, which halves its junction on the output
         [fingers('p', 'vdd', SENSE_SWITCH, ['sense_p', 's3', 'out_p']),
-         fingers('n', 'vss', STEER, ['out_p', 'corr', 'cs', 'hold_ref', 'out_n'], sides=2),
+         device('n', 'vss', STEER, 1, ['cs', 'corr', 'out_p', 'corr', 'cs', 'hold_ref', 'out_n', 'hold_ref', 'cs'],
+                sides=2),
          fingers('p', 'vdd', SENSE_SWITCH, ['sense_n', 's3', 'out_n'], True)],
 
         # Slice, sense amplifier, pump and hold switches, NMOS
@@ -816,7 +818,7 @@ def offset(layout):
 
     # Sense and supply straps in mirrored pairs outside the lowest row, so
     # that no track runs under the far output
-    outside = width(SENSE_SWITCH[1], 1) + SPACE + width(STEER[1], 2) / 2 + 1.0
+    outside = width(SENSE_SWITCH[1], 1) + SPACE + width(STEER[1], 4) / 2 + 1.0
     straps = {'sense_p': [-outside], 'sense_n': [outside]}
     for k, net in enumerate(['vdd', 'vss']):
         straps[net] = [-outside - (k + 1) * 2 * STRAP, outside + (k + 1) * 2 * STRAP]
