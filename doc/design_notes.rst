@@ -796,6 +796,35 @@ extracted loop gives 61.8 deg at tt, 60.5 deg at ss (low-power) and
 the CMFB sizing must be checked on the extracted core. Run: cmfb_loop at
 tt, ss and ff through signoff/dhowpulse.toml, extracted core and schematic.
 
+5.5 Coupling of the split loads and the offset loop
+----------------------------------------------------
+
+The load segments were first drawn with the switched segment's gate (vglb)
+on the inner side, next to the outer squarer fingers, which are z1's. vglb
+then coupled 0.175 fF onto z1 and 0.046 fF onto z4, and with the segments
+swapped vgl did the same (0.185 against 0.059 fF). A vss stub now rises
+from each side of the squarer ring to the shield track between the gate
+lines and the V_Z tracks, which brings the spread to 0.054 fF for vgl and
+0.044 fF for vglb. It adds 0.37 fF of vss onto z1. Run: make coupling
+after the sign-off run of signoff/dhowpulse_core.toml.
+
+The same drawing coupled 1.202 fF from vdd onto out_p and 1.072 fF onto
+out_n (0.130 fF apart), because the stubs of out_p ran one track further
+down between the vdd stubs of the two segments. The load drains now run
+on to the lower of the two output tracks, which gives 1.193 and 1.273 fF
+(0.079 fF apart). Run: as above.
+
+In the first drawing of dhp_offset a sense strap placed near the middle of
+its terminals ran the sense_p track under out_n (0.22 fF) and left vdd
+onto the outputs 0.09 fF apart. The sense and supply straps now come in
+mirrored pairs outside the lowest row, and out_p and out_n share one track
+height, each on its own side, so the block adds equal capacitance to both
+outputs. Run: make coupling with the netlist of dhp_offset.
+
+The loads' L of 0.212 um is off the kit's 5 nm grid, so they are drawn at
+0.21 um, which LVS accepts within its 1% tolerance and which the extracted
+netlist simulates.
+
 6 Crossings and supply ramps
 ============================
 
