@@ -31,9 +31,9 @@ xcnb1 vss     nbq     vss     vss     sky130_fd_pr__nfet_01v8 w=12  l=6    ad=3.
 xcnb2 vss     nbq     vss     vss     sky130_fd_pr__nfet_01v8 w=12  l=6    ad=3.48  as=3.48  pd=24.58 ps=24.58       $ 0.6 pF gate capacitor
 
 * A mode change moves both diodes by about 0.1 V, which the filters would
-* pass only over microseconds. A pulse from the edge detector below shorts
-* both resistors for about 400 ns after each edge of mode_q, five time
-* constants of the low-power diodes on the filter capacitors.
+* pass only over microseconds. The timer below shorts both resistors for
+* about 400 ns after each edge of mode_q, five time constants of the
+* low-power diodes on the filter capacitors.
 xbpn  ib_mult bypass  ibq     vss     sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58        $ bypass, nmos half
 xbpp  ib_mult bypass_b ibq    vdd     sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58        $ bypass, pmos half
 xbnn  nb      bypass  nbq     vss     sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58        $ bypass, nmos half
@@ -47,25 +47,35 @@ xi1n  mode_b  mode_q  vss     vss     sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.
 xi2p  mode_f  mode_b  vdd     vdd     sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58        $ minimum, static input
 xi2n  mode_f  mode_b  vss     vss     sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58        $ minimum, static input
 
-* RC delay of mode_f
-xrd   mode_f  del_a   vss     sky130_fd_pr__res_high_po w=0.35 l=300                                         $ about 280 kohm
-xcd1  vss     del_a   vss     vss     sky130_fd_pr__nfet_01v8 w=12  l=6    ad=3.48  as=3.48  pd=24.58 ps=24.58       $ 0.6 pF of 1.2 pF
-xcd2  vss     del_a   vss     vss     sky130_fd_pr__nfet_01v8 w=12  l=6    ad=3.48  as=3.48  pd=24.58 ps=24.58       $ 0.6 pF of 1.2 pF, about 400 ns with xrd
-xi3p  del_b   del_a   vdd     vdd     sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58        $ minimum
-xi3n  del_b   del_a   vss     vss     sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58        $ minimum
-xi4p  del_f   del_b   vdd     vdd     sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58        $ minimum
-xi4n  del_f   del_b   vss     vss     sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58        $ minimum
+* Short delay of mode_f
+xrq   mode_f  quick_a vss     sky130_fd_pr__res_high_po w=0.35 l=20                                          $ about 20 kohm
+xcq   vss     quick_a vss     vss     sky130_fd_pr__nfet_01v8 w=4   l=4    ad=1.16  as=1.16  pd=8.58  ps=8.58        $ 0.14 pF, about 2 ns with xrq
+xi3p  quick_b quick_a vdd     vdd     sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58        $ minimum
+xi3n  quick_b quick_a vss     vss     sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58        $ minimum
+xi4p  quick_f quick_b vdd     vdd     sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58        $ minimum
+xi4n  quick_f quick_b vss     vss     sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58        $ minimum
 
 * XOR of mode_f and its delayed copy, as a transmission-gate multiplexer:
-* del_b passes while mode_f is high and del_f while it is low.
-xx1n  edge    del_f   mode_b  vss     sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58        $ minimum
-xx1p  edge    del_f   mode_f  vdd     sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58        $ minimum
-xx2n  edge    del_b   mode_f  vss     sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58        $ minimum
-xx2p  edge    del_b   mode_b  vdd     sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58        $ minimum
-xi5p  bypass_b edge  vdd     vdd     sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58        $ minimum
-xi5n  bypass_b edge  vss     vss     sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58        $ minimum
-xi6p  bypass  bypass_b vdd     vdd     sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58        $ minimum
-xi6n  bypass  bypass_b vss     vss     sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58        $ minimum
+* quick_b passes while mode_f is high and quick_f while it is low, so edge
+* pulses for about 2 ns after each change of mode_q.
+xx1n  edge    quick_f mode_b  vss     sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58        $ minimum
+xx1p  edge    quick_f mode_f  vdd     sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58        $ minimum
+xx2n  edge    quick_b mode_f  vss     sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58        $ minimum
+xx2p  edge    quick_b mode_b  vdd     sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58        $ minimum
+
+* Retriggerable timer
+* Each edge pulse empties the timer node, which then charges from vdd
+* through xrd, and bypass stays high until it passes the inverter's
+* threshold. A change that comes while the bypass is still on starts a
+* full period again, so close changes never leave a tail line unsettled.
+xrs   timer   edge    vss     vss     sky130_fd_pr__nfet_01v8 w=4   l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58        $ empties 1.2 pF within the pulse at ss
+xrd   vdd     timer   vss     sky130_fd_pr__res_high_po w=0.35 l=300                                         $ about 280 kohm
+xcd1  vss     timer   vss     vss     sky130_fd_pr__nfet_01v8 w=12  l=6    ad=3.48  as=3.48  pd=24.58 ps=24.58       $ 0.6 pF of 1.2 pF
+xcd2  vss     timer   vss     vss     sky130_fd_pr__nfet_01v8 w=12  l=6    ad=3.48  as=3.48  pd=24.58 ps=24.58       $ 0.6 pF of 1.2 pF, about 400 ns with xrd
+xi5p  bypass  timer   vdd     vdd     sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58        $ minimum
+xi5n  bypass  timer   vss     vss     sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58        $ minimum
+xi6p  bypass_b bypass vdd     vdd     sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58        $ minimum
+xi6n  bypass_b bypass vss     vss     sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58        $ minimum
 
 * ----------------------------------------------------------------------------
 * Subtractors, one well at vs
