@@ -11,35 +11,38 @@ import klayout.db as db
 # Each pair is (W, L) of one instance. Most devices are drawn in units of two
 # fingers around one drain, so a copy of W in u units has fingers of W / 2u.
 # Copies written with m= become more units of the same finger.
-SUB      = (16, 0.15)      # xm1-xm4, two units each
-FOLLOW   = (16, 0.15)      # xm5-xm8, one unit in each of two wells
-SQUARE   = (6, 0.2)        # xm9-xm12, two fingers each, drains shared
-LOAD     = (2.12, 0.21)    # xml1a-xml2b, one finger each, L on the 5 nm grid
-PBIAS    = (10, 0.5)       # xmb, one unit; xmt and xmr are its copies
-TAIL_M   = 16              # xmt
-PREF_M   = 2               # xmr
-NBIAS    = (5, 0.5)        # xmnd and xmnt copy, one finger
-NTAIL_M  = 24              # xmnt
-NDIODE_M = 2               # xmnd
-GATECAP  = (12, 6)         # xcib1-2, xcnb1-2, two fingers each; xcd1-2
-VS_CAP   = 30              # xcvs, side of the square
-FILTER   = (0.35, 200)     # xrfp, xrfn
-DELAY    = (0.35, 300)     # xrd
-SEGMENT  = 50              # folded resistor segment length
-BYPASS   = (2, 0.15)       # xbpn, xbpp, xbnn, xbnp
-SWITCH   = (1, 0.15)       # xsgn, xsgp, xsgu
-LOGIC_P  = (1, 0.15)       # inverter and XOR pfets
-LOGIC_N  = (0.5, 0.15)     # inverter and XOR nfets
+SUB       = (16, 0.15)      # xm1-xm4, two units each
+FOLLOW    = (16, 0.15)      # xm5-xm8, one unit in each of two wells
+SQUARE    = (6, 0.2)        # xm9-xm12, two fingers each, drains shared
+LOAD      = (2.12, 0.21)    # xml1a-xml2b, one finger each, L on the 5 nm grid
+PBIAS     = (10, 0.5)       # xmb, one unit; xmt and xmr are its copies
+TAIL_M    = 16              # xmt
+PREF_M    = 2               # xmr
+NBIAS     = (5, 0.5)        # xmnd and xmnt copy, one finger
+NTAIL_M   = 24              # xmnt
+NDIODE_M  = 2               # xmnd
+GATECAP   = (12, 6)         # xcib1-2, xcnb1-2, two fingers each; xcd1-2 one each
+VS_CAP    = 30              # xcvs, side of the square
+FILTER    = (0.35, 200)     # xrfp, xrfn
+TIMER     = (0.35, 300)     # xrd
+QUICK     = (0.35, 20)      # xrq
+QUICK_CAP = (4, 4)          # xcq
+RESET     = (4, 0.15)       # xrs
+SEGMENT   = 50              # folded resistor segment length
+BYPASS    = (2, 0.15)       # xbpn, xbpp, xbnn, xbnp
+SWITCH    = (1, 0.15)       # xsgn, xsgp, xsgu
+LOGIC_P   = (1, 0.15)       # inverter and XOR pfets
+LOGIC_N   = (0.5, 0.15)     # inverter and XOR nfets
 
-RSENSE   = (0.35, 54)      # xrsp, xrsn
-CBIAS    = (4, 0.5)        # xmcb, two units; xmct are its copies
-CTAIL_M  = 2               # xmct
-CSHIFT   = (2, 0.5)        # xmcf, one unit of the xmcb finger
-CSINK    = (2, 1)          # xmcn, xmsa, xmsb, one unit each
-CLEVEL   = (0.5, 2)        # xmla, xmlb, one finger each
-CPAIR    = (6, 0.3)        # xmpa, xmpb, two units each
-CMIRROR  = (4, 1)          # xmna, xmnb, two units each
-CC_CAP   = 13              # xcc, side of the square
+RSENSE    = (0.35, 54)      # xrsp, xrsn
+CBIAS     = (4, 0.5)        # xmcb, two units; xmct are its copies
+CTAIL_M   = 2               # xmct
+CSHIFT    = (2, 0.5)        # xmcf, one unit of the xmcb finger
+CSINK     = (2, 1)          # xmcn, xmsa, xmsb, one unit each
+CLEVEL    = (0.5, 2)        # xmla, xmlb, one finger each
+CPAIR     = (6, 0.3)        # xmpa, xmpb, two units each
+CMIRROR   = (4, 1)          # xmna, xmnb, two units each
+CC_CAP    = 13              # xcc, side of the square
 
 SENSE_SWITCH = (0.84, 0.15)  # xswp, xswn
 STEER        = (1, 0.25)     # xstp, xstn, two fingers each
@@ -268,24 +271,28 @@ class Cell:
     # ------------------------------------------------------------------------
     # Folded res_high_po in one guard ring
     # ------------------------------------------------------------------------
-    # Each chain is (first net, last net, segments, first side, last way) and
-    # is drawn as straight segments stacked upwards, joined head to head on li
-    # so that netgen merges them in series. Only the two ends get met1, each
-    # at its own place along the head, so an end's stub can pass over the
-    # other heads of its side. The first end leaves downwards.
+    # Each chain is (first net, last net, segments, first side, last way),
+    # with the segment length as a sixth item where it differs from the
+    # block's, and is drawn as straight segments stacked upwards, joined head
+    # to head on li so that netgen merges them in series. Only the two ends
+    # get met1, each at a place along its head that no other end's stub
+    # passes, so a stub can cross the other heads of its side. The first end
+    # leaves downwards.
     def folded(self, x0, y0, width, segment, chains):
         head, pitch = 2.0, 2.0
         dx = x0 + RING + 0.8 + 0.2 + head + 0.08
         base = y0 + RING + 1.2
-        starts = {'left': dx - head, 'right': dx + segment}
         other = {'left': 'right', 'right': 'left'}
-        slots, k = {'left': 0, 'right': 0}, 0
-        for first, last, segments, side, way in chains:
+        total = sum(chain[2] for chain in chains)
+        taken, k = {'left': [], 'right': []}, 0
+        for first, last, segments, side, way, *rest in chains:
+            length = rest[0] if rest else segment
+            starts = {'left': dx - head, 'right': dx + length}
             for s in range(segments):
                 y = base + k * pitch
                 middle = y + width / 2
-                self.box('poly', dx - head - 0.08, y, dx + segment + head + 0.08, y + width)
-                self.box('polyres', dx, y, dx + segment, y + width)
+                self.box('poly', dx - head - 0.08, y, dx + length + head + 0.08, y + width)
+                self.box('polyres', dx, y, dx + length, y + width)
                 for start in starts.values():
                     self.box('licon', start, middle - 0.095, start + head, middle + 0.095)
                     self.box('li', start - 0.08, y, start + head + 0.08, y + width)
@@ -298,14 +305,21 @@ class Cell:
                 if s == segments - 1:
                     ends.append((last, other[side] if segments % 2 else side, way))
                 for net, end, direction in ends:
-                    x = starts[end] + 0.3 + 0.45 * slots[end]
-                    slots[end] += 1
+                    span = (0, k) if direction == 'down' else (k, total)
+                    slot = 0
+                    while any(place == slot and low <= span[1] and span[0] <= high
+                              for place, (low, high) in taken[end]):
+                        slot += 1
+                    taken[end].append((slot, span))
+                    x = starts[end] + 0.3 + 0.45 * slot
+                    assert x + 0.145 < starts[end] + head, 'no room for another end'
                     self.square('mcon', x, middle, 0.17)
                     self.box('met1', x - 0.145, middle - 0.125, x + 0.145, middle + 0.125)
                     self.terminal(net, x, middle + (0.125 if direction == 'down' else -0.125),
                                   direction, 0.145)
                 k += 1
-        low, high = dx - head - 0.08, dx + segment + head + 0.08
+        longest = max([segment] + [chain[5] for chain in chains if len(chain) > 5])
+        low, high = dx - head - 0.08, dx + longest + head + 0.08
         bottom, roof = base, base + (k - 1) * pitch + width
         self.box('rpm', low - 0.2, bottom - 0.46, high + 0.2, roof + 0.46)
         self.box('psdm', low - 0.11, bottom - 0.11, high + 0.11, roof + 0.11)
@@ -638,22 +652,26 @@ def mult(layout):
          device('p', 'vdd', PBIAS, 1, mirror, sides=2),
          device('p', 'vdd', GATECAP, 1, ['vdd', 'ibq', 'vdd', 'ibq', 'vdd'], True)],
 
-        # Tail filters and the delay of the edge detector
+        # Tail filters, bypass timer and the short delay of mode_f
         [lambda cell, x, y: cell.folded(x, y, FILTER[0], SEGMENT, [
             ('ib_mult', 'ibq', FILTER[1] // SEGMENT, 'left', 'up'),
             ('nb', 'nbq', FILTER[1] // SEGMENT, 'right', 'up'),
-            ('mode_f', 'del_a', DELAY[1] // SEGMENT, 'left', 'up')]),
-         fingers('n', 'vss', GATECAP, ['vss', 'del_a', 'vss', 'del_a', 'vss'])],
+            ('vdd', 'timer', TIMER[1] // SEGMENT, 'left', 'up'),
+            ('mode_f', 'quick_a', 1, 'left', 'up', QUICK[1])]),
+         fingers('n', 'vss', GATECAP, ['vss', 'timer', 'vss', 'timer', 'vss']),
+         fingers('n', 'vss', QUICK_CAP, ['vss', 'quick_a', 'vss'])],
 
-        # Mode buffer, edge detector, bypass gates and the segment switch
+        # Mode buffer, edge detector, timer, bypass gates and the segment
+        # switch
         [fingers('n', 'vss', LOGIC_N, ['mode_b', 'mode_q', 'vss', 'mode_b', 'mode_f',
-                                       'del_b', 'edge', 'del_f', 'mode_b']),
+                                       'quick_b', 'edge', 'quick_f', 'mode_b']),
          fingers('p', 'vdd', LOGIC_P, ['mode_b', 'mode_q', 'vdd', 'mode_b', 'mode_f',
-                                       'del_f', 'edge', 'del_b', 'mode_b']),
-         fingers('n', 'vss', LOGIC_N, ['del_f', 'del_b', 'vss', 'del_a', 'del_b']),
-         fingers('p', 'vdd', LOGIC_P, ['del_f', 'del_b', 'vdd', 'del_a', 'del_b']),
-         fingers('n', 'vss', LOGIC_N, ['bypass', 'bypass_b', 'vss', 'edge', 'bypass_b']),
-         fingers('p', 'vdd', LOGIC_P, ['bypass', 'bypass_b', 'vdd', 'edge', 'bypass_b']),
+                                       'quick_f', 'edge', 'quick_b', 'mode_b']),
+         fingers('n', 'vss', LOGIC_N, ['quick_f', 'quick_b', 'vss', 'quick_a', 'quick_b']),
+         fingers('p', 'vdd', LOGIC_P, ['quick_f', 'quick_b', 'vdd', 'quick_a', 'quick_b']),
+         fingers('n', 'vss', RESET, ['timer', 'edge', 'vss']),
+         fingers('n', 'vss', LOGIC_N, ['bypass_b', 'bypass', 'vss', 'timer', 'bypass']),
+         fingers('p', 'vdd', LOGIC_P, ['bypass_b', 'bypass', 'vdd', 'timer', 'bypass']),
          fingers('n', 'vss', BYPASS, ['ib_mult', 'bypass', 'ibq']),
          fingers('p', 'vdd', BYPASS, ['ib_mult', 'bypass_b', 'ibq']),
          fingers('n', 'vss', BYPASS, ['nb', 'bypass', 'nbq']),
@@ -661,8 +679,8 @@ def mult(layout):
          fingers('n', 'vss', SWITCH, ['vgl', 'mode_f', 'vglb']),
          fingers('p', 'vdd', SWITCH, ['vgl', 'mode_b', 'vglb', 'mode_f', 'vdd'])],
     ]
-    assert FILTER[1] % SEGMENT == 0 and DELAY[1] % SEGMENT == 0
-    assert DELAY[0] == FILTER[0]
+    assert FILTER[1] % SEGMENT == 0 and TIMER[1] % SEGMENT == 0
+    assert TIMER[0] == FILTER[0] == QUICK[0]
     ports = 'vdd vss rx_p rx_n tpl_p tpl_n out_p out_n vgl ib_mult nb mode_q'.split()
 
     # The V_Z tracks lie beyond the supply and bias tracks of their channel,
@@ -672,7 +690,8 @@ def mult(layout):
     # took the tpl bandwidth at ss from 615 to 654 MHz. The outputs lie
     # nearest the squarers because their stubs run beside the vt stubs.
     zs = ['z1', 'z4', 'z2', 'z3']
-    logic = ['mode_q', 'mode_b', 'mode_f', 'del_a', 'del_b', 'del_f', 'edge', 'bypass', 'bypass_b']
+    logic = ['mode_q', 'mode_b', 'mode_f', 'quick_a', 'quick_b', 'quick_f', 'edge', 'timer', 'bypass',
+             'bypass_b']
     order = {
         None: ['vdd', 'vss', 'vs', 'nb', 'nbq', 'ib_mult', 'ibq', 'vgl', 'vglb',
                'tpl_p', 'rx_p', 'tpl_n', 'rx_n'] + logic,
