@@ -1127,9 +1127,17 @@ table.
 ==========  =====  =================================================
 Parameter   Value  Symbols held invalid on entering
 ==========  =====  =================================================
-FR_SETTLE   4      full-rate, and the first symbols after reset
-LP_SETTLE   2      low-power
+FR_SETTLE   18     full-rate, and the first symbols after reset
+LP_SETTLE   8      low-power
 ==========  =====  =================================================
+
+The counts were 4 and 2 until the tail lines of dhp_mult were filtered
+(2.6). The multiplier output offset then took 7.8 to 17.4 full-rate symbols
+to settle within 0.5 mV after a change to full-rate and 3.0 to 7.3
+low-power symbols after a change to low-power (mode_settle bench at ss,
+seeds 1 and 2, schematic, with the 400 ns bypass of 2.6), so the counts
+were raised to cover it. Decisions of a 20 mV pulse are correct from the
+first symbol in the channel bench either way.
 
 8.2 Sequencer too slow at the slow corner
 -----------------------------------------
@@ -1223,3 +1231,19 @@ The planted fault tests/faults/logic_valid_kept.patch leaves the settling
 registers uncleared in the other mode. On a patched copy the logic bench
 reports 50 failures, all of them valid high in the first symbols after a
 return to a mode.
+
+8.5 Longer settling counts at the slow corner
+---------------------------------------------
+
+With 18- and 8-bit settling shift registers the flow first failed detailed
+placement at 100% utilisation, and on a 70 um die setup missed by
+0.037 ns at the slow corner: fr_decided drove 18 enables through a
+buffer, a mux and a NOR. A binary counter missed by 0.17 ns and a 5-bit
+LFSR by 0.47 ns, because the mapped incrementer and comparator are slower
+than the shift register's enable. Each register now shifts on every
+second symbol of its mode (fr_tick and lp_tick), which halves the load on
+the enables: setup slack +0.050 ns at ss_100C_1v60 and hold slack
++0.0095 ns at ff_n40C_1v95, with 0 violations (make logic_flow). The plan
+of the logic bench was lengthened to 124 symbols so that every run of a
+mode outlasts its count, and it reports 0 failures. The planted fault
+gives 185 failures on a patched copy.
