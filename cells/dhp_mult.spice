@@ -116,10 +116,10 @@ xm12  out_n   z4      vt      vss     sky130_fd_pr__nfet_01v8 w=6   l=0.2  ad=1.
 * goes to vdd, so the first carries the quarter current at half the drop
 * with nearly the full-rate overdrive. Its drain stays on the output, so the
 * output capacitance does not change with the mode.
-xml1a out_p   vgl     vdd     vdd     sky130_fd_pr__pfet_01v8 w=2.12 l=0.212 ad=0.615 as=0.615 pd=4.82 ps=4.82      $ area of the one-segment load, half its W/L
-xml1b out_p   vglb    vdd     vdd     sky130_fd_pr__pfet_01v8 w=2.12 l=0.212 ad=0.615 as=0.615 pd=4.82 ps=4.82      $ matched to xml1a
-xml2a out_n   vgl     vdd     vdd     sky130_fd_pr__pfet_01v8 w=2.12 l=0.212 ad=0.615 as=0.615 pd=4.82 ps=4.82      $ matched to xml1a
-xml2b out_n   vglb    vdd     vdd     sky130_fd_pr__pfet_01v8 w=2.12 l=0.212 ad=0.615 as=0.615 pd=4.82 ps=4.82      $ matched to xml1a
+xml1a out_p   vgl     vdd     vdd     sky130_fd_pr__pfet_01v8 w=2.2  l=0.22  ad=0.638 as=0.638 pd=4.98 ps=4.98      $ over the one-segment area, half its W/L
+xml1b out_p   vglb    vdd     vdd     sky130_fd_pr__pfet_01v8 w=2.2  l=0.22  ad=0.638 as=0.638 pd=4.98 ps=4.98      $ matched to xml1a
+xml2a out_n   vgl     vdd     vdd     sky130_fd_pr__pfet_01v8 w=2.2  l=0.22  ad=0.638 as=0.638 pd=4.98 ps=4.98      $ matched to xml1a
+xml2b out_n   vglb    vdd     vdd     sky130_fd_pr__pfet_01v8 w=2.2  l=0.22  ad=0.638 as=0.638 pd=4.98 ps=4.98      $ matched to xml1a
 
 * Second-segment gate, vgl in full-rate and vdd in low-power. The pass gate
 * must reach vgl down to 0.085 V at ss with low passives.

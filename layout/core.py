@@ -14,7 +14,7 @@ import klayout.db as db
 SUB       = (16, 0.15)      # xm1-xm4, two units each
 FOLLOW    = (16, 0.15)      # xm5-xm8, one unit in each of two wells
 SQUARE    = (6, 0.2)        # xm9-xm12, two fingers each, drains shared
-LOAD      = (2.12, 0.21)    # xml1a-xml2b, one finger each, L on the 5 nm grid
+LOAD      = (2.2, 0.22)     # xml1a-xml2b, one finger each
 PBIAS     = (10, 0.5)       # xmb, one unit; xmt and xmr are its copies
 TAIL_M    = 16              # xmt
 PREF_M    = 2               # xmr
