@@ -225,6 +225,60 @@ with the tables above. The row stays listed in signoff/pending after four
 attempts. Run: sign-off run of the README, psrr bench at tt, ss and ff,
 20 seeds, extracted core.
 
+2.5 Load segments and quiet tail gates
+--------------------------------------
+
+Each triode load is two matched segments (xml1a and xml1b on out_p, xml2a
+and xml2b on out_n). In low-power the b-segments' gate line vglb is pulled
+to vdd, so the a-segment carries the quarter current at half the drop
+with nearly the full-rate overdrive, and the output capacitance does not
+change with the mode. Both tails hang on lines filtered from their mirror
+diodes through 190 kohm, with 1.2 pF to the tail's own rail (ibq to vdd,
+nbq to vss), so ibq follows vdd and nbq stays still over the band. A mode
+change moves both diodes by about 0.1 V, so a timer shorts both filter
+resistors for about 400 ns after every edge of mode_q. The table gives
+the figures at ss (schematic, no mismatch, bandwidth and cmfb_loop
+benches) before and after the change.
+
+==========================  ===========  ===========
+Figure at ss                Before       After
+==========================  ===========  ===========
+bandwidth_fr                879.6 MHz    828.0 MHz
+bandwidth_lp                392.6 MHz    397.2 MHz
+full-rate gain              4.17 dB      4.59 dB
+low-power gain              3.58 dB      3.17 dB
+CMFB phase margin, worst    85.1 deg     84.8 deg
+==========================  ===========  ===========
+
+With an ideal DC-only null at the outputs standing in for the offset loop,
+the psrr bench at ss on 20 seeds read 27.78 dB worst with the old loads
+and tails, 31.12 dB with the load segments and 35.70 dB with the quiet
+tails as well (schematic, each step a separate run, so the seeds are
+redrawn between them). The tails' share on the worst full-rate sample
+(sample 10, 1 MHz) is 0.0077 V/V against the 0.01 V/V budget (tools/
+psrr_shares.py, make psrr-shares).
+
+Three failures were met on the way.
+
+- The first bypass pulse lasted about 100 ns, shorter than the tail lines'
+  settling through their diodes (1.9 pF on 10 to 40 kohm). The rest then
+  recovered through the filter, and the output offset took 67 to 82
+  full-rate symbols to settle within 0.5 mV after a change to full-rate
+  and 6 to 19 low-power symbols after a change to low-power, against 7 and
+  3 before the change. A pulse of about 400 ns gives 7.8 to 17.4 and 3.0
+  to 7.3 symbols. Run: mode_settle at ss, seeds 1 and 2, schematic (make
+  mode-settle SCHEMATIC=--schematic).
+- The pulse came from an XOR of mode_q and an RC-delayed copy, which ends
+  the pulse instead of restarting it when a second change comes within
+  400 ns. In the power bench the power-up edge and the change to
+  low-power lie 126 ns apart, so low-power power read 0.488 mW 480 ns
+  after the change, with the tails still on their filters. A short XOR
+  pulse now empties a timer capacitor, which charges through 280 kohm, so
+  every change gets its full 400 ns. Low-power power then read 0.387 mW
+  (power at tt, schematic, without the offset loop).
+- The power bench read low-power power 2 symbols after the change, inside
+  the tail lines' settling. It now reads it 12 symbols after the change.
+
 3 Integrator, latch and trim
 ============================
 
@@ -706,6 +760,26 @@ oppoint now runs the bench with --schematic, so the operating-point table
 comes from the schematic without wire loads. Run: oppoint at ss_rc_low
 through benches/crossings.toml, extracted core and schematic.
 
+4.10 Return to full-rate in the trim search
+-------------------------------------------
+
+The trim search waited 28 full-rate symbols after its return from
+low-power, because the Gm gates follow the change of v_az between the
+modes through their 0.73 Mohm legs only, with a 170 ns time constant, and
+that moved the full-rate flip by up to 5 mV. Both gates now return to v_az
+through 1/0.15 um PMOS switches (xcmp, xcmn) while strobe is high, as the
+equaliser does, so the common level is restored in every strobe. This
+adds the common-mode load of D3 of the design review for the strobe
+alone, and the CMFB margin with the equaliser closed stays at 80.2 deg at
+ss (cmfb_loop, schematic). On trim bench seed 2 at tt the full-rate flip
+after the return read 1.5 mV after 28 settling symbols and after 4 (two
+runs of the same sample, schematic), so the search now waits 4 symbols.
+The search also ends the run once it has printed its last figure, and
+skips the return to full-rate where the low-power search keeps the
+full-rate code, because the full-rate flip at that code is already
+known. The trim plan fell from 70 to 48 symbols (1127.5 to 906.5 ns).
+Run: trim bench at tt, seeds 1 and 2, SETTLE_FR of 28 and 4, schematic.
+
 5 Core layout
 =============
 
@@ -821,9 +895,11 @@ mirrored pairs outside the lowest row, and out_p and out_n share one track
 height, each on its own side, so the block adds equal capacitance to both
 outputs. Run: make coupling with the netlist of dhp_offset.
 
-The loads' L of 0.212 um is off the kit's 5 nm grid, so they are drawn at
-0.21 um, which LVS accepts within its 1% tolerance and which the extracted
-netlist simulates.
+The segments were first sized 2.12/0.212 um, whose L is off the kit's
+5 nm grid and whose area is 0.1% under the one-segment load's. They are now
+2.2/0.22 um in the schematic and the drawing. The core's bandwidth at ss
+moved from 619.6 to 617.3 MHz (core_bandwidth, extracted, without the
+offset loop).
 
 6 Crossings and supply ramps
 ============================
