@@ -225,6 +225,60 @@ with the tables above. The row stays listed in signoff/pending after four
 attempts. Run: sign-off run of the README, psrr bench at tt, ss and ff,
 20 seeds, extracted core.
 
+2.5 Load segments and quiet tail gates
+--------------------------------------
+
+Each triode load is two matched segments (xml1a and xml1b on out_p, xml2a
+and xml2b on out_n). In low-power the b-segments' gate line vglb is pulled
+to vdd, so the a-segment carries the quarter current at half the drop
+with nearly the full-rate overdrive, and the output capacitance does not
+change with the mode. Both tails hang on lines filtered from their mirror
+diodes through 190 kohm, with 1.2 pF to the tail's own rail (ibq to vdd,
+nbq to vss), so ibq follows vdd and nbq stays still over the band. A mode
+change moves both diodes by about 0.1 V, so a timer shorts both filter
+resistors for about 400 ns after every edge of mode_q. The table gives
+the figures at ss (schematic, no mismatch, bandwidth and cmfb_loop
+benches) before and after the change.
+
+==========================  ===========  ===========
+Figure at ss                Before       After
+==========================  ===========  ===========
+bandwidth_fr                879.6 MHz    828.0 MHz
+bandwidth_lp                392.6 MHz    397.2 MHz
+full-rate gain              4.17 dB      4.59 dB
+low-power gain              3.58 dB      3.17 dB
+CMFB phase margin, worst    85.1 deg     84.8 deg
+==========================  ===========  ===========
+
+With an ideal DC-only null at the outputs standing in for the offset loop,
+the psrr bench at ss on 20 seeds read 27.78 dB worst with the old loads
+and tails, 31.12 dB with the load segments and 35.70 dB with the quiet
+tails as well (schematic, each step a separate run, so the seeds are
+redrawn between them). The tails' share on the worst full-rate sample
+(sample 10, 1 MHz) is 0.0077 V/V against the 0.01 V/V budget (tools/
+psrr_shares.py, make psrr-shares).
+
+Three failures were met on the way.
+
+- The first bypass pulse lasted about 100 ns, shorter than the tail lines'
+  settling through their diodes (1.9 pF on 10 to 40 kohm). The rest then
+  recovered through the filter, and the output offset took 67 to 82
+  full-rate symbols to settle within 0.5 mV after a change to full-rate
+  and 6 to 19 low-power symbols after a change to low-power, against 7 and
+  3 before the change. A pulse of about 400 ns gives 7.8 to 17.4 and 3.0
+  to 7.3 symbols. Run: mode_settle at ss, seeds 1 and 2, schematic (make
+  mode-settle SCHEMATIC=--schematic).
+- The pulse came from an XOR of mode_q and an RC-delayed copy, which ends
+  the pulse instead of restarting it when a second change comes within
+  400 ns. In the power bench the power-up edge and the change to
+  low-power lie 126 ns apart, so low-power power read 0.488 mW 480 ns
+  after the change, with the tails still on their filters. A short XOR
+  pulse now empties a timer capacitor, which charges through 280 kohm, so
+  every change gets its full 400 ns. Low-power power then read 0.387 mW
+  (power at tt, schematic, without the offset loop).
+- The power bench read low-power power 2 symbols after the change, inside
+  the tail lines' settling. It now reads it 12 symbols after the change.
+
 3 Integrator, latch and trim
 ============================
 
@@ -706,6 +760,26 @@ oppoint now runs the bench with --schematic, so the operating-point table
 comes from the schematic without wire loads. Run: oppoint at ss_rc_low
 through benches/crossings.toml, extracted core and schematic.
 
+4.10 Return to full-rate in the trim search
+-------------------------------------------
+
+The trim search waited 28 full-rate symbols after its return from
+low-power, because the Gm gates follow the change of v_az between the
+modes through their 0.73 Mohm legs only, with a 170 ns time constant, and
+that moved the full-rate flip by up to 5 mV. Both gates now return to v_az
+through 1/0.15 um PMOS switches (xcmp, xcmn) while strobe is high, as the
+equaliser does, so the common level is restored in every strobe. This
+adds the common-mode load of D3 of the design review for the strobe
+alone, and the CMFB margin with the equaliser closed stays at 80.2 deg at
+ss (cmfb_loop, schematic). On trim bench seed 2 at tt the full-rate flip
+after the return read 1.5 mV after 28 settling symbols and after 4 (two
+runs of the same sample, schematic), so the search now waits 4 symbols.
+The search also ends the run once it has printed its last figure, and
+skips the return to full-rate where the low-power search keeps the
+full-rate code, because the full-rate flip at that code is already
+known. The trim plan fell from 70 to 48 symbols (1127.5 to 906.5 ns).
+Run: trim bench at tt, seeds 1 and 2, SETTLE_FR of 28 and 4, schematic.
+
 5 Core layout
 =============
 
@@ -795,6 +869,37 @@ extracted loop gives 61.8 deg at tt, 60.5 deg at ss (low-power) and
 61.0 deg at ff. The margin over the 60 deg row is small, so a change of
 the CMFB sizing must be checked on the extracted core. Run: cmfb_loop at
 tt, ss and ff through signoff/dhowpulse.toml, extracted core and schematic.
+
+5.5 Coupling of the split loads and the offset loop
+----------------------------------------------------
+
+The load segments were first drawn with the switched segment's gate (vglb)
+on the inner side, next to the outer squarer fingers, which are z1's. vglb
+then coupled 0.175 fF onto z1 and 0.046 fF onto z4, and with the segments
+swapped vgl did the same (0.185 against 0.059 fF). A vss stub now rises
+from each side of the squarer ring to the shield track between the gate
+lines and the V_Z tracks, which brings the spread to 0.054 fF for vgl and
+0.044 fF for vglb. It adds 0.37 fF of vss onto z1. Run: make coupling
+after the sign-off run of signoff/dhowpulse_core.toml.
+
+The same drawing coupled 1.202 fF from vdd onto out_p and 1.072 fF onto
+out_n (0.130 fF apart), because the stubs of out_p ran one track further
+down between the vdd stubs of the two segments. The load drains now run
+on to the lower of the two output tracks, which gives 1.193 and 1.273 fF
+(0.079 fF apart). Run: as above.
+
+In the first drawing of dhp_offset a sense strap placed near the middle of
+its terminals ran the sense_p track under out_n (0.22 fF) and left vdd
+onto the outputs 0.09 fF apart. The sense and supply straps now come in
+mirrored pairs outside the lowest row, and out_p and out_n share one track
+height, each on its own side, so the block adds equal capacitance to both
+outputs. Run: make coupling with the netlist of dhp_offset.
+
+The segments were first sized 2.12/0.212 um, whose L is off the kit's
+5 nm grid and whose area is 0.1% under the one-segment load's. They are now
+2.2/0.22 um in the schematic and the drawing. The core's bandwidth at ss
+moved from 619.6 to 617.3 MHz (core_bandwidth, extracted, without the
+offset loop).
 
 6 Crossings and supply ramps
 ============================
@@ -1127,9 +1232,17 @@ table.
 ==========  =====  =================================================
 Parameter   Value  Symbols held invalid on entering
 ==========  =====  =================================================
-FR_SETTLE   4      full-rate, and the first symbols after reset
-LP_SETTLE   2      low-power
+FR_SETTLE   18     full-rate, and the first symbols after reset
+LP_SETTLE   8      low-power
 ==========  =====  =================================================
+
+The counts were 4 and 2 until the tail lines of dhp_mult were filtered
+(2.6). The multiplier output offset then took 7.8 to 17.4 full-rate symbols
+to settle within 0.5 mV after a change to full-rate and 3.0 to 7.3
+low-power symbols after a change to low-power (mode_settle bench at ss,
+seeds 1 and 2, schematic, with the 400 ns bypass of 2.6), so the counts
+were raised to cover it. Decisions of a 20 mV pulse are correct from the
+first symbol in the channel bench either way.
 
 8.2 Sequencer too slow at the slow corner
 -----------------------------------------
@@ -1223,3 +1336,19 @@ The planted fault tests/faults/logic_valid_kept.patch leaves the settling
 registers uncleared in the other mode. On a patched copy the logic bench
 reports 50 failures, all of them valid high in the first symbols after a
 return to a mode.
+
+8.5 Longer settling counts at the slow corner
+---------------------------------------------
+
+With 18- and 8-bit settling shift registers the flow first failed detailed
+placement at 100% utilisation, and on a 70 um die setup missed by
+0.037 ns at the slow corner: fr_decided drove 18 enables through a
+buffer, a mux and a NOR. A binary counter missed by 0.17 ns and a 5-bit
+LFSR by 0.47 ns, because the mapped incrementer and comparator are slower
+than the shift register's enable. Each register now shifts on every
+second symbol of its mode (fr_tick and lp_tick), which halves the load on
+the enables: setup slack +0.050 ns at ss_100C_1v60 and hold slack
++0.0095 ns at ff_n40C_1v95, with 0 violations (make logic_flow). The plan
+of the logic bench was lengthened to 124 symbols so that every run of a
+mode outlasts its count, and it reports 0 failures. The planted fault
+gives 185 failures on a patched copy.

@@ -1,38 +1,76 @@
 # ============================================================================
-# core.py               layout of dhp_mult and dhp_cmfb
+# core.py               layout of dhp_mult, dhp_cmfb and dhp_offset
 # ============================================================================
 
 import sys
 import klayout.db as db
 
 # ----------------------------------------------------------------------------
-# Device sizes (um), as in cells/dhp_mult.spice and cells/dhp_cmfb.spice
+# Device sizes (um), as in the schematics under cells/
 # ----------------------------------------------------------------------------
 # Each pair is (W, L) of one instance. Most devices are drawn in units of two
 # fingers around one drain, so a copy of W in u units has fingers of W / 2u.
 # Copies written with m= become more units of the same finger.
-SUB      = (16, 0.15)      # xm1-xm4, two units each
-FOLLOW   = (16, 0.15)      # xm5-xm8, one unit in each of two wells
-SQUARE   = (6, 0.2)        # xm9-xm12, two fingers each, drains shared
-LOAD     = (3, 0.15)       # xml1, xml2, one finger each
-PBIAS    = (10, 0.5)       # xmb, one unit; xmt and xmr are its copies
-TAIL_M   = 16              # xmt
-PREF_M   = 2               # xmr
-NBIAS    = (5, 0.5)        # xmnd and xmnt copy, one finger
-NTAIL_M  = 24              # xmnt
-NDIODE_M = 2               # xmnd
-GATECAP  = (12, 6)         # xcib, xcnb, one finger
-VS_CAP   = 30              # xcvs, side of the square
+SUB       = (16, 0.15)      # xm1-xm4, two units each
+FOLLOW    = (16, 0.15)      # xm5-xm8, one unit in each of two wells
+SQUARE    = (6, 0.2)        # xm9-xm12, two fingers each, drains shared
+LOAD      = (2.2, 0.22)     # xml1a-xml2b, one finger each
+PBIAS     = (10, 0.5)       # xmb, one unit; xmt and xmr are its copies
+TAIL_M    = 16              # xmt
+PREF_M    = 2               # xmr
+NBIAS     = (5, 0.5)        # xmnd and xmnt copy, one finger
+NTAIL_M   = 24              # xmnt
+NDIODE_M  = 2               # xmnd
+GATECAP   = (12, 6)         # xcib1-2, xcnb1-2, two fingers each; xcd1-2 one each
+VS_CAP    = 30              # xcvs, side of the square
+FILTER    = (0.35, 200)     # xrfp, xrfn
+TIMER     = (0.35, 300)     # xrd
+QUICK     = (0.35, 20)      # xrq
+QUICK_CAP = (4, 4)          # xcq
+RESET     = (4, 0.15)       # xrs
+SEGMENT   = 50              # folded resistor segment length
+BYPASS    = (2, 0.15)       # xbpn, xbpp, xbnn, xbnp
+SWITCH    = (1, 0.15)       # xsgn, xsgp, xsgu
+LOGIC_P   = (1, 0.15)       # inverter and XOR pfets
+LOGIC_N   = (0.5, 0.15)     # inverter and XOR nfets
 
-RSENSE   = (0.35, 54)      # xrsp, xrsn
-CBIAS    = (4, 0.5)        # xmcb, two units; xmct are its copies
-CTAIL_M  = 2               # xmct
-CSHIFT   = (2, 0.5)        # xmcf, one unit of the xmcb finger
-CSINK    = (2, 1)          # xmcn, xmsa, xmsb, one unit each
-CLEVEL   = (0.5, 2)        # xmla, xmlb, one finger each
-CPAIR    = (6, 0.3)        # xmpa, xmpb, two units each
-CMIRROR  = (4, 1)          # xmna, xmnb, two units each
-CC_CAP   = 13              # xcc, side of the square
+RSENSE    = (0.35, 54)      # xrsp, xrsn
+CBIAS     = (4, 0.5)        # xmcb, two units; xmct are its copies
+CTAIL_M   = 2               # xmct
+CSHIFT    = (2, 0.5)        # xmcf, one unit of the xmcb finger
+CSINK     = (2, 1)          # xmcn, xmsa, xmsb, one unit each
+CLEVEL    = (0.5, 2)        # xmla, xmlb, one finger each
+CPAIR     = (6, 0.3)        # xmpa, xmpb, two units each
+CMIRROR   = (4, 1)          # xmna, xmnb, two units each
+CC_CAP    = 13              # xcc, side of the square
+
+SENSE_SWITCH = (0.84, 0.15)  # xswp, xswn
+STEER        = (1, 0.25)     # xstp, xstn, two fingers each
+SLICE        = (2, 2)        # xsl, xslf, one finger a copy
+SLICE_M      = 20            # xsl
+SLICE_F_M    = 76            # xslf
+SLICE_SWITCH = (8, 0.15)     # xslsw, two fingers
+SLICE_CAP    = (20, 20)      # xcflt
+SLICE_RES    = (0.35, 500)   # xrflt
+REPLICA      = (2, 2)        # xbrep
+REF_DIODE    = (2, 1)        # xbrd
+STACK        = (5, 0.5)      # xbn1a-xbn4p
+STACK_UNITS  = 16            # units in each stack
+STACK_SWITCH = (2, 0.15)     # xbsw
+MIRROR_P     = (2, 2)        # xbpd, xbpm
+COMP_PAIR    = (2, 2)        # xinp, xinn
+COMP_CROSS   = (2, 0.15)     # xnp, xnn, xpp, xpn
+COMP_TAIL    = (1, 0.15)     # xtail
+COMP_RESET   = (0.5, 0.15)   # xrlp, xrln, xrnp, xrnn
+PUMP_N       = (0.5, 2)      # xt2, xndo
+PUMP_P       = (0.5, 0.5)    # xpud, xpuo
+PUMP_GATE    = (0.5, 0.15)   # xpus, xnds
+HOLD_SWITCH  = (0.5, 0.15)   # xtfn, xtfp, xtln, xtlp
+DELAY_INV    = (0.42, 1)     # xf1p, xf1n
+CLOCK_P      = (2, 0.15)     # xf3p
+CLOCK_N      = (1, 0.15)     # xf3n
+HOLD_CAP     = 32            # xhfr, xhlp, side of the square
+REF_CAP      = 20            # xcref
 
 # ----------------------------------------------------------------------------
 # Layers and rules
@@ -69,6 +107,9 @@ class Cell:
         self.terminals = []
         self.axis = None
         self.sides = 1
+        self.fence = False
+        self.even = False
+        self.local = set()
 
     # Shapes and terminals drawn while axis is set are reflected about it
     def box(self, layer, x1, y1, x2, y2):
@@ -96,7 +137,7 @@ class Cell:
     def terminal(self, net, x, y, way, half):
         if self.axis is not None:
             x = 2 * self.axis - x
-        self.terminals.append((net, x, y, way, half))
+        self.terminals.append((net, x, y, way, half, self.even))
 
     def label(self, net, x, y):
         self.box('met2pin', x - 0.25, y - 0.15, x + 0.25, y + 0.15)
@@ -113,7 +154,8 @@ class Cell:
     # gives the whole diffusion area of a net to the first device that has no
     # area of its own, and a dummy in a follower well then carried a false
     # junction of 76 um2 between vss and V_Z.
-    def group(self, x0, y0, kind, well, width, length, tokens, mirror=False, sides=1):
+    def group(self, x0, y0, kind, well, width, length, tokens, mirror=False, sides=1, fence=False,
+              even=False):
         fingers = (len(tokens) - 1) // 2
         pitch = length + SD
         dummies = length <= 2
@@ -139,10 +181,14 @@ class Cell:
             x = dx + SD / 2 + k * pitch
             self.box('li', x - 0.085, dy, x + 0.085, dy + width)
             self.column('licon', x, dy + 0.09, dy + width - 0.09, 0.17, 0.34)
+            if net in self.local:
+                continue
             self.column('mcon', x, dy + 0.09, dy + width - 0.09, 0.17, 0.36)
             count = max(1, int((width - 0.18 - 0.17) / 0.36) + 1)
             high = dy + width / 2 + (count - 1) * 0.18 + 0.085 + 0.06
+            self.even = even
             self.terminal(net, x, high, 'down', 0.13)
+            self.even = False
 
         # Gates, one pad for each run of fingers on one net, pads staggered
         first, level = 0, 0
@@ -167,9 +213,9 @@ class Cell:
 
 
         # Guard ring and well
-        self.sides = sides
+        self.sides, self.fence = sides, fence
         self.ring(x0, y0, right, top, ring_implant, well if kind == 'p' else 'vss')
-        self.sides = 1
+        self.sides, self.fence = 1, False
         if kind == 'p':
             self.box('nwell', x0 - 0.18, y0 - 0.18, right + 0.18, top + 0.18)
         self.axis = None
@@ -191,6 +237,8 @@ class Cell:
             self.column('mcon', x, y1 + RING + 0.1, y2 - RING - 0.1, 0.17, 0.36)
             self.box('met1', x - 0.13, y1 + RING, x + 0.13, y2 - RING)
             self.terminal(net, x, y2 - RING, 'down', 0.13)
+            if self.fence:
+                self.terminal(net, x, y1 + RING, 'up', 0.13)
 
     # ------------------------------------------------------------------------
     # Pair of res_high_po in one guard ring
@@ -217,6 +265,67 @@ class Cell:
         self.box('npc', low - 0.095, body[0] - 0.095, high + 0.095, body[1] + width + 0.095)
         right = high + 0.2 + 0.8 + RING
         top = body[1] + width + 0.46 + 0.8 + RING
+        self.ring(x0, y0, right, top, 'psdm', 'vss')
+        return right, top
+
+    # ------------------------------------------------------------------------
+    # Folded res_high_po in one guard ring
+    # ------------------------------------------------------------------------
+    # Each chain is (first net, last net, segments, first side, last way),
+    # with the segment length as a sixth item where it differs from the
+    # block's, and is drawn as straight segments stacked upwards, joined head
+    # to head on li so that netgen merges them in series. Only the two ends
+    # get met1, each at a place along its head that no other end's stub
+    # passes, so a stub can cross the other heads of its side. The first end
+    # leaves downwards.
+    def folded(self, x0, y0, width, segment, chains):
+        head, pitch = 2.0, 2.0
+        dx = x0 + RING + 0.8 + 0.2 + head + 0.08
+        base = y0 + RING + 1.2
+        other = {'left': 'right', 'right': 'left'}
+        total = sum(chain[2] for chain in chains)
+        taken, k = {'left': [], 'right': []}, 0
+        for first, last, segments, side, way, *rest in chains:
+            length = rest[0] if rest else segment
+            starts = {'left': dx - head, 'right': dx + length}
+            for s in range(segments):
+                y = base + k * pitch
+                middle = y + width / 2
+                self.box('poly', dx - head - 0.08, y, dx + length + head + 0.08, y + width)
+                self.box('polyres', dx, y, dx + length, y + width)
+                for start in starts.values():
+                    self.box('licon', start, middle - 0.095, start + head, middle + 0.095)
+                    self.box('li', start - 0.08, y, start + head + 0.08, y + width)
+                if s < segments - 1:
+                    join = starts[other[side] if s % 2 == 0 else side]
+                    self.box('li', join - 0.08, y, join + head + 0.08, y + pitch + width)
+                ends = []
+                if s == 0:
+                    ends.append((first, side, 'down'))
+                if s == segments - 1:
+                    ends.append((last, other[side] if segments % 2 else side, way))
+                for net, end, direction in ends:
+                    span = (0, k) if direction == 'down' else (k, total)
+                    slot = 0
+                    while any(place == slot and low <= span[1] and span[0] <= high
+                              for place, (low, high) in taken[end]):
+                        slot += 1
+                    taken[end].append((slot, span))
+                    x = starts[end] + 0.3 + 0.45 * slot
+                    assert x + 0.145 < starts[end] + head, 'no room for another end'
+                    self.square('mcon', x, middle, 0.17)
+                    self.box('met1', x - 0.145, middle - 0.125, x + 0.145, middle + 0.125)
+                    self.terminal(net, x, middle + (0.125 if direction == 'down' else -0.125),
+                                  direction, 0.145)
+                k += 1
+        longest = max([segment] + [chain[5] for chain in chains if len(chain) > 5])
+        low, high = dx - head - 0.08, dx + longest + head + 0.08
+        bottom, roof = base, base + (k - 1) * pitch + width
+        self.box('rpm', low - 0.2, bottom - 0.46, high + 0.2, roof + 0.46)
+        self.box('psdm', low - 0.11, bottom - 0.11, high + 0.11, roof + 0.11)
+        self.box('npc', low - 0.095, bottom - 0.095, high + 0.095, roof + 0.095)
+        right = high + 0.2 + 0.8 + RING
+        top = roof + 0.46 + 0.8 + RING
         self.ring(x0, y0, right, top, 'psdm', 'vss')
         return right, top
 
@@ -250,8 +359,13 @@ def count(width, finger_width):
     return round(units)
 
 
-def device(kind, well, size, units, tokens, mirror=False, sides=1):
-    return lambda cell, x, y: cell.group(x, y, kind, well, finger(size, units), size[1], tokens, mirror, sides)
+def device(kind, well, size, units, tokens, mirror=False, sides=1, fence=False, even=False):
+    return lambda cell, x, y: cell.group(x, y, kind, well, finger(size, units), size[1], tokens, mirror, sides,
+                                         fence, even)
+
+
+def fingers(kind, well, size, tokens, mirror=False, sides=1):
+    return lambda cell, x, y: cell.group(x, y, kind, well, size[0], size[1], tokens, mirror, sides)
 
 
 def gap(size):
@@ -276,12 +390,19 @@ def width(length, fingers):
 # None for the rest. Rows are centred on one axis.
 # The tracks of a matched set within one zone all span the union of their
 # extents, so each runs the same length beside the same neighbours. A shield
-# is a track with no stubs, fed from its net's straps.
+# is a track with no stubs, fed from its net's straps. The source/drain
+# stubs of an even group run on to the farthest track of their matched set,
+# so each member's stub has the same length beside the same neighbours.
+# The two nets of a shared pair take one track height in their channel, side
+# by side, which
+# suits a mirrored pair of nets that never meet. Straps not placed by
+# the caller go near the middle of their net's terminals, clear of the others.
 
 
-def build(layout, name, ports, order, quiet, rows, caps, matched=(), straps=None, mirrored=False,
-          shields=()):
+def build(layout, name, ports, order, quiet, rows, caps, matched=(), straps=None, mirrored=(),
+          shields=(), shared=()):
     isolated = {net for group in matched for net in group}
+    partners = {(channel, a): b for channel, *pair in shared for a, b in (pair, pair[::-1])}
     top = Cell(layout, name)
 
     # Nets of every channel, from each row drawn once in a scratch cell
@@ -296,10 +417,20 @@ def build(layout, name, ports, order, quiet, rows, caps, matched=(), straps=None
         widths.append(x - SPACE)
         found.append(scratch.terminals)
     layout.delete_cell(scratch.cell.cell_index())
+
+    # A strip whose net has no other terminal, such as a node inside a
+    # series stack, gets no stub and no track
+    uses = {}
+    for terminals in found:
+        for terminal in terminals:
+            uses[terminal[0]] = uses.get(terminal[0], 0) + 1
+    nets = set(ports) | {net for cap in caps for net in cap[1:3]} | {shield[2] for shield in shields}
+    top.local = {net for net, number in uses.items() if number == 1 and net not in nets}
+    found = [[terminal for terminal in terminals if terminal[0] not in top.local] for terminals in found]
     offsets = [snap((max(widths) - w) / 2) for w in widths]
     zones, places = [[[], []] for _ in range(len(rows) + 1)], {}
     for index, terminals in enumerate(found):
-        for net, tx, _, way, _ in terminals:
+        for net, tx, _, way, _, _ in terminals:
             zone = zones[index][1] if way == 'down' else zones[index + 1][0]
             if net not in zone:
                 zone.append(net)
@@ -327,16 +458,20 @@ def build(layout, name, ports, order, quiet, rows, caps, matched=(), straps=None
         for net in lower + upper:
             tracks[net] = tracks.get(net, 0) + 1
     wanted = sorted((sum(places[net]) / len(places[net]), net) for net in tracks if tracks[net] > 1)
-    strap_x, last, previous = {}, -10.0, None
+    axis = max(widths) / 2
+    straps = straps or {}
+    strap_x = {net: [snap(axis + x - 0.2) for x in straps[net]] for _, net in wanted if net in straps}
+    taken = [x for xs in strap_x.values() for x in xs]
+    last, previous = -10.0, None
     for x, net in wanted:
+        if net in straps:
+            continue
         pitch = 2 * STRAP if previous and signal(net, previous) else STRAP
         last = snap(max(x - 0.2, last + pitch))
+        while any(abs(last - other) < 2 * STRAP for other in taken):
+            last = snap(last + STRAP)
         strap_x[net] = [last]
         previous = net
-    axis = max(widths) / 2
-    if straps is not None:
-        assert set(strap_x) <= set(straps), set(strap_x) - set(straps)
-        strap_x = {net: [snap(axis + x - 0.2) for x in straps[net]] for net in strap_x}
 
     # Vertical positions
     track_y, row_y, y = [], [], 0.0
@@ -345,6 +480,10 @@ def build(layout, name, ports, order, quiet, rows, caps, matched=(), straps=None
         positions = {}
         for part, way in ((lower, 'up'), (upper, 'down')):
             for k, net in enumerate(part):
+                partner = partners.get((index, net))
+                if partner in part[:k]:
+                    positions[(net, way)] = positions[(partner, way)]
+                    continue
                 if k and (net in isolated) != (part[k - 1] in isolated):
                     y += ISOLATE
                 elif k and net in isolated:
@@ -370,11 +509,16 @@ def build(layout, name, ports, order, quiet, rows, caps, matched=(), straps=None
         top.terminals, x = [], offsets[index]
         for item in row:
             x = item(top, x, row_y[index])[0] + SPACE
-        for net, tx, ty, way, half in top.terminals:
+        for net, tx, ty, way, half, stretch in top.terminals:
             channel = index if way == 'down' else index + 1
             yt = track_y[channel][(net, way)]
             reach = -0.16 if way == 'down' else 0.16
-            top.box('met1', tx - half, ty, tx + half, yt + reach)
+            end = yt
+            for group in matched if stretch else ():
+                if net in group:
+                    ys = [track_y[channel][(other, way)] for other in group if (other, way) in track_y[channel]]
+                    end = min(ys) if way == 'down' else max(ys)
+            top.box('met1', tx - half, ty, tx + half, end + reach)
             top.square('via1', tx, yt, 0.15)
             low, high = extent.get((channel, net, way), (tx, tx))
             extent[(channel, net, way)] = (min(low, tx), max(high, tx))
@@ -387,7 +531,8 @@ def build(layout, name, ports, order, quiet, rows, caps, matched=(), straps=None
     for group in matched:
         for channel in range(len(zones)):
             for way in ('up', 'down'):
-                keys = [(channel, net, way) for net in group if (channel, net, way) in extent]
+                keys = [(channel, net, way) for net in group if (channel, net, way) in extent
+                        and (channel, net) not in partners]
                 if len(keys) > 1:
                     low = min(extent[key][0] for key in keys)
                     high = max(extent[key][1] for key in keys)
@@ -395,12 +540,20 @@ def build(layout, name, ports, order, quiet, rows, caps, matched=(), straps=None
                         extent[key] = (low, high)
     width = max(max(extent[key][1] for key in extent) + 1.5, max(widths))
 
-    # Capacitors right of the rows
+    # Capacitors right of the rows, each centred on its bottom plate's track
+    # where the cell's height allows. One that would overlap another goes
+    # 1.8 um right of it, so that its top plate's landing clears the other.
+    base, placed = width, []
     for channel, net, bottom, side in caps:
         yt = track_y[channel][(net, 'down')]
         yb = track_y[channel][(bottom, 'down')]
-        landing = width
-        cx, cy = landing + 2.8, yb - side / 2
+        cy = min(max(yb - side / 2, 0.0, max(yt, yb) - side + 1.0), min(yt, yb) - 1.0)
+        landing = base
+        for x1, y1, x2, y2 in placed:
+            if cy < y2 + 2.0 and cy + side > y1 - 2.0:
+                landing = max(landing, x2 + 1.8)
+        cx = landing + 2.8
+        placed.append((cx - 0.2, cy - 0.2, cx + side + 0.2, cy + side + 0.2))
         top.box('met3', landing, yt - 0.4, landing + 0.8, yt + 0.4)
         top.square('via2', landing + 0.4, yt, 0.2)
         top.square('via3', landing + 0.4, yt, 0.2)
@@ -410,14 +563,18 @@ def build(layout, name, ports, order, quiet, rows, caps, matched=(), straps=None
         top.square('via2', cx - 1.0, yb, 0.2)
         low, high = extent.get((channel, net, 'down'), (landing, landing))
         extent[(channel, net, 'down')] = (low, landing + 0.8)
-        low, high = extent[(channel, bottom, 'down')]
+        low, high = extent.get((channel, bottom, 'down'), (cx - 1.0, cx - 1.0))
         extent[(channel, bottom, 'down')] = (low, cx - 1.0)
-        width = cx + side + 1.0
+    width = max([base] + [box[2] + 0.8 for box in placed])
+    for key, (low, high) in extent.items():
+        if key[1] in strap_x:
+            xs = strap_x[key[1]]
+            extent[key] = (min(low, min(xs)), max(high, max(xs) + 0.4))
 
     # Supply and bias tracks of a mirrored floorplan are mirrored too
     if mirrored:
         for key, (low, high) in extent.items():
-            if key[1] not in isolated:
+            if key[1] not in isolated and key[0] in mirrored:
                 extent[key] = (min(low, 2 * axis - high), max(high, 2 * axis - low))
 
     # Tracks, straps and port labels
@@ -435,8 +592,14 @@ def build(layout, name, ports, order, quiet, rows, caps, matched=(), straps=None
         for x in xs:
             top.box('met3', x, min(ys) - 0.3, x + 0.4, max(ys) + 0.3)
     assert labelled == set(ports), set(ports) - labelled
+    for channel, a, b in shared:
+        for way in ('up', 'down'):
+            if (channel, a, way) in extent and (channel, b, way) in extent:
+                (a1, a2), (b1, b2) = extent[(channel, a, way)], extent[(channel, b, way)]
+                assert a2 + 0.6 < b1 or b2 + 0.6 < a1, (channel, a, b)
     drawn = top.cell.dbbox()
-    top.box('boundary', min(-0.5, drawn.left - 0.5), -0.5, max(width, drawn.right + 0.5), height + 0.5)
+    top.box('boundary', min(-0.5, drawn.left - 0.5), min(-0.5, drawn.bottom - 0.5),
+            max(width, drawn.right + 0.5), max(height + 0.5, drawn.top + 0.5))
     return top.cell
 
 # ----------------------------------------------------------------------------
@@ -456,39 +619,69 @@ def mult(layout):
 
     # Mirrors with the reference in the middle
     unit = PBIAS[0] / 2
-    tail = [('ib_mult', 'vs')] * count(TAIL_M * PBIAS[0], unit)
-    pref = [('ib_mult', 'nb')] * count(PREF_M * PBIAS[0], unit)
+    tail = [('ibq', 'vs')] * count(TAIL_M * PBIAS[0], unit)
+    pref = [('ibq', 'nb')] * count(PREF_M * PBIAS[0], unit)
     mirror = unit_pattern('vdd', tail[::2] + pref[::2] + [('ib_mult', 'ib_mult')] + pref[1::2] + tail[1::2])
 
     # Squarer tail in two mirrored halves, one diode finger at the inner end
     # of each
-    ntail = [('nb', 'vt')] * count(NTAIL_M * NBIAS[0], NBIAS[0])
+    ntail = [('nbq', 'vt')] * count(NTAIL_M * NBIAS[0], NBIAS[0])
     assert NDIODE_M == 2
     nhalf = unit_pattern('vss', ntail[::2]) + ['nb', 'nb']
     nsize = (2 * NBIAS[0], NBIAS[1])
 
     # Every row is mirrored about the middle, so each load, tail half and
-    # gate capacitor half has its twin on the other side. Each load is one
-    # finger with its drain towards the squarers.
+    # gate capacitor has its twin on the other side. Each load is its two
+    # segments around one drain, towards the squarers, with the switched
+    # segment on the inner side.
     loads = (LOAD[0] * 2, LOAD[1])
     sub_width = width(SUB[1], 16)
     rows = [
-        [device('n', 'vss', GATECAP, 1, ['vss', 'nb', 'vss']),
+        [device('n', 'vss', GATECAP, 1, ['vss', 'nbq', 'vss', 'nbq', 'vss']),
          device('n', 'vss', nsize, 1, nhalf),
-         device('p', 'vdd', loads, 1, ['vdd', 'vgl', 'out_p']),
-         device('n', 'vss', (2 * SQUARE[0], SQUARE[1]), 2, square, sides=2),
-         device('p', 'vdd', loads, 1, ['vdd', 'vgl', 'out_n'], True),
+         device('p', 'vdd', loads, 1, ['vdd', 'vglb', 'out_p', 'vgl', 'vdd'], even=True),
+         device('n', 'vss', (2 * SQUARE[0], SQUARE[1]), 2, square, sides=2, fence=True),
+         device('p', 'vdd', loads, 1, ['vdd', 'vglb', 'out_n', 'vgl', 'vdd'], True, even=True),
          device('n', 'vss', nsize, 1, nhalf, True),
-         device('n', 'vss', GATECAP, 1, ['vss', 'nb', 'vss'], True)],
+         device('n', 'vss', GATECAP, 1, ['vss', 'nbq', 'vss', 'nbq', 'vss'], True)],
         [follower('a'), follower('b'), gap(LANE), device('p', 'vs', SUB, 2, subtract, sides=2),
          gap(LANE), follower('c', True), follower('d', True)],
         [follower('d'), follower('c'), gap(2 * LANE + 2 * SPACE + sub_width),
          follower('b', True), follower('a', True)],
-        [device('p', 'vdd', GATECAP, 1, ['vdd', 'ib_mult', 'vdd']),
+        [device('p', 'vdd', GATECAP, 1, ['vdd', 'ibq', 'vdd', 'ibq', 'vdd']),
          device('p', 'vdd', PBIAS, 1, mirror, sides=2),
-         device('p', 'vdd', GATECAP, 1, ['vdd', 'ib_mult', 'vdd'], True)],
+         device('p', 'vdd', GATECAP, 1, ['vdd', 'ibq', 'vdd', 'ibq', 'vdd'], True)],
+
+        # Tail filters, bypass timer and the short delay of mode_f
+        [lambda cell, x, y: cell.folded(x, y, FILTER[0], SEGMENT, [
+            ('ib_mult', 'ibq', FILTER[1] // SEGMENT, 'left', 'up'),
+            ('nb', 'nbq', FILTER[1] // SEGMENT, 'right', 'up'),
+            ('vdd', 'timer', TIMER[1] // SEGMENT, 'left', 'up'),
+            ('mode_f', 'quick_a', 1, 'left', 'up', QUICK[1])]),
+         fingers('n', 'vss', GATECAP, ['vss', 'timer', 'vss', 'timer', 'vss']),
+         fingers('n', 'vss', QUICK_CAP, ['vss', 'quick_a', 'vss'])],
+
+        # Mode buffer, edge detector, timer, bypass gates and the segment
+        # switch
+        [fingers('n', 'vss', LOGIC_N, ['mode_b', 'mode_q', 'vss', 'mode_b', 'mode_f',
+                                       'quick_b', 'edge', 'quick_f', 'mode_b']),
+         fingers('p', 'vdd', LOGIC_P, ['mode_b', 'mode_q', 'vdd', 'mode_b', 'mode_f',
+                                       'quick_f', 'edge', 'quick_b', 'mode_b']),
+         fingers('n', 'vss', LOGIC_N, ['quick_f', 'quick_b', 'vss', 'quick_a', 'quick_b']),
+         fingers('p', 'vdd', LOGIC_P, ['quick_f', 'quick_b', 'vdd', 'quick_a', 'quick_b']),
+         fingers('n', 'vss', RESET, ['timer', 'edge', 'vss']),
+         fingers('n', 'vss', LOGIC_N, ['bypass_b', 'bypass', 'vss', 'timer', 'bypass']),
+         fingers('p', 'vdd', LOGIC_P, ['bypass_b', 'bypass', 'vdd', 'timer', 'bypass']),
+         fingers('n', 'vss', BYPASS, ['ib_mult', 'bypass', 'ibq']),
+         fingers('p', 'vdd', BYPASS, ['ib_mult', 'bypass_b', 'ibq']),
+         fingers('n', 'vss', BYPASS, ['nb', 'bypass', 'nbq']),
+         fingers('p', 'vdd', BYPASS, ['nb', 'bypass_b', 'nbq']),
+         fingers('n', 'vss', SWITCH, ['vgl', 'mode_f', 'vglb']),
+         fingers('p', 'vdd', SWITCH, ['vgl', 'mode_b', 'vglb', 'mode_f', 'vdd'])],
     ]
-    ports = 'vdd vss rx_p rx_n tpl_p tpl_n out_p out_n vgl ib_mult nb'.split()
+    assert FILTER[1] % SEGMENT == 0 and TIMER[1] % SEGMENT == 0
+    assert TIMER[0] == FILTER[0] == QUICK[0]
+    ports = 'vdd vss rx_p rx_n tpl_p tpl_n out_p out_n vgl ib_mult nb mode_q'.split()
 
     # The V_Z tracks lie beyond the supply and bias tracks of their channel,
     # so those stubs stay short and every V_Z stub crosses the same tracks,
@@ -497,27 +690,31 @@ def mult(layout):
     # took the tpl bandwidth at ss from 615 to 654 MHz. The outputs lie
     # nearest the squarers because their stubs run beside the vt stubs.
     zs = ['z1', 'z4', 'z2', 'z3']
+    logic = ['mode_q', 'mode_b', 'mode_f', 'quick_a', 'quick_b', 'quick_f', 'edge', 'timer', 'bypass',
+             'bypass_b']
     order = {
-        None: ['vdd', 'vs', 'nb', 'ib_mult', 'vgl', 'tpl_p', 'rx_p', 'tpl_n', 'rx_n'],
+        None: ['vdd', 'vss', 'vs', 'nb', 'nbq', 'ib_mult', 'ibq', 'vgl', 'vglb',
+               'tpl_p', 'rx_p', 'tpl_n', 'rx_n'] + logic,
         0: ['vdd', 'nb', 'vss', 'vt', 'out_p', 'out_n'],
-        (1, 'up'): ['vgl', 'nb', 'vss'] + zs,
+        (1, 'up'): ['vgl', 'vglb', 'nbq', 'nb', 'vss'] + zs,
         (1, 'down'): zs[::-1] + ['vss', 'vs'],
         (2, 'up'): ['tpl_p', 'rx_p', 'tpl_n', 'rx_n', 'vss'],
         (2, 'down'): zs[::-1] + ['vss'],
     }
-    quiet = ['vss', 'vdd', 'vs', 'vt', 'nb', 'ib_mult', 'vgl']
+    quiet = ['vss', 'vdd', 'vs', 'vt', 'nb', 'nbq', 'ib_mult', 'ibq', 'vgl', 'vglb'] + logic
 
-    # V_Z straps run in the lanes beside the subtractors. Supply and bias
-    # straps come in mirrored pairs well outside the followers, because a
-    # vdd strap 1.7 um from an outer follower added 0.1 fF onto its V_Z.
+    # V_Z straps run in the lanes beside the subtractors. Supply, bias and
+    # load gate straps come in mirrored pairs well outside the followers,
+    # because a vdd strap 1.7 um from an outer follower added 0.1 fF onto its
+    # V_Z.
     lane = sub_width / 2 + SPACE + LANE / 2
     outside = lane + LANE / 2 + SPACE + 2 * width(FOLLOW[1], 2) + SPACE + 6
     straps = {'z1': [-lane + STRAP], 'z3': [-lane - STRAP], 'z2': [lane + STRAP], 'z4': [lane - STRAP],
               'rx_p': [-STRAP], 'rx_n': [STRAP]}
-    for k, net in enumerate(['vdd', 'vss', 'vs', 'nb', 'ib_mult']):
+    for k, net in enumerate(['vdd', 'vss', 'vs', 'nb', 'ib_mult', 'nbq', 'vgl', 'vglb']):
         straps[net] = [-outside - k * STRAP, outside + k * STRAP]
     return build(layout, 'dhp_mult', ports, order, quiet, rows, [(1, 'vs', 'vss', VS_CAP)],
-                 matched=[zs, ['out_p', 'out_n']], straps=straps, mirrored=True,
+                 matched=[zs, ['out_p', 'out_n']], straps=straps, mirrored=range(4),
                  shields=[(1, 'up', 'vss'), (2, 'up', 'vss')])
 
 
@@ -556,9 +753,119 @@ def cmfb(layout):
     return build(layout, 'dhp_cmfb', ports, order, quiet, rows, [(1, 'vdd', 'vgl', CC_CAP)])
 
 
+# ----------------------------------------------------------------------------
+# dhp_offset
+# ----------------------------------------------------------------------------
+
+
+def offset(layout):
+    def chain(strips, gate):
+        tokens = [strips[0]]
+        for strip in strips[1:]:
+            tokens += [gate, strip]
+        return tokens
+
+    # Slice sources in four groups of 24 fingers, xsl first
+    fingers_each = 24
+    strips = ['cs', 'vss'] * (SLICE_M // 2) + ['cs'] + ['slf', 'cs'] * ((fingers_each - SLICE_M) // 2)
+    slices = [chain(strips, 'sg')]
+    rest = SLICE_F_M - (fingers_each - SLICE_M)
+    assert SLICE_M % 2 == 0 and rest == 3 * fingers_each
+    slices += [chain(['cs', 'slf'] * (fingers_each // 2) + ['cs'], 'sg')] * 3
+
+    # Four stacks of nb units, two groups of two stacks back to back
+    def stack(number):
+        return [f'b{number}_{k}' for k in range(1, STACK_UNITS)]
+    first = ['vss'] + stack(1)[::-1] + ['pm'] + stack(2) + ['bsw']
+    second = ['bsw'] + stack(3)[::-1] + ['pm'] + stack(4) + ['bsw']
+
+    rows = [
+        # Steering pair between the sense switches, each drain shared by two
+        # fingers, which halves its junction on the output
+        [fingers('p', 'vdd', SENSE_SWITCH, ['sense_p', 's3', 'out_p']),
+         device('n', 'vss', STEER, 1, ['cs', 'corr', 'out_p', 'corr', 'cs', 'hold_ref', 'out_n', 'hold_ref', 'cs'],
+                sides=2),
+         fingers('p', 'vdd', SENSE_SWITCH, ['sense_n', 's3', 'out_n'], True)],
+
+        # Slice sources
+        [fingers('n', 'vss', SLICE, slices[0]), fingers('n', 'vss', SLICE, slices[1])],
+        [fingers('n', 'vss', SLICE, slices[2]), fingers('n', 'vss', SLICE, slices[3]),
+         fingers('n', 'vss', (SLICE_SWITCH[0] / 2, SLICE_SWITCH[1]), ['slf', 'mode_on', 'vss', 'mode_on', 'slf'])],
+
+        # Comparator, pump, hold switches and logic, NMOS
+        [fingers('n', 'vss', COMP_PAIR, ['node_p', 'sense_p', 'tail', 'sense_n', 'node_n']),
+         fingers('n', 'vss', COMP_CROSS, ['node_p', 'lat_p', 'lat_n']),
+         fingers('n', 'vss', COMP_CROSS, ['node_n', 'lat_n', 'lat_p'], True),
+         fingers('n', 'vss', COMP_TAIL, ['tail', 'clock', 'vss']),
+         fingers('n', 'vss', CLOCK_N, ['clock', 'f2', 'vss']),
+         fingers('n', 'vss', PUMP_N, ['pu', 'nb', 'vss']),
+         fingers('n', 'vss', PUMP_N, ['corr', 'nb', 'sd']),
+         fingers('n', 'vss', PUMP_GATE, ['sd', 'down', 'vss']),
+         fingers('n', 'vss', HOLD_SWITCH, ['hold_fr', 'mode_on', 'corr', 'mode_n', 'hold_lp']),
+         fingers('n', 'vss', LOGIC_N, ['up', 'lat_n', 'vss', 'lat_p', 'down']),
+         fingers('n', 'vss', LOGIC_N, ['up_b', 'up', 'vss']),
+         fingers('n', 'vss', LOGIC_N, ['s1', 'strobe', 'vss', 's1', 's2']),
+         fingers('n', 'vss', LOGIC_N, ['s3', 's2', 'vss', 'mode_q', 'mode_n']),
+         fingers('n', 'vss', LOGIC_N, ['mode_on', 'mode_n', 'vss', 'f1', 'f2']),
+         fingers('n', 'vss', DELAY_INV, ['f1', 's3', 'vss']),
+         fingers('n', 'vss', STACK_SWITCH, ['bsw', 'mode_n', 'vss']),
+         fingers('n', 'vss', REF_DIODE, ['hold_ref', 'hold_ref', 'nrep']),
+         fingers('n', 'vss', REPLICA, ['nrep', 'nrep', 'vss'])],
+
+        # Comparator, pump, hold switches, bias mirror and logic, PMOS
+        [fingers('p', 'vdd', COMP_CROSS, ['lat_n', 'lat_p', 'vdd', 'lat_n', 'lat_p']),
+         fingers('p', 'vdd', COMP_RESET, ['node_p', 'clock', 'vdd', 'clock', 'node_n']),
+         fingers('p', 'vdd', COMP_RESET, ['lat_p', 'clock', 'vdd', 'clock', 'lat_n']),
+         fingers('p', 'vdd', CLOCK_P, ['clock', 'f2', 'vdd']),
+         fingers('p', 'vdd', PUMP_P, ['pu', 'pu', 'vdd']),
+         fingers('p', 'vdd', PUMP_P, ['corr', 'pu', 'su']),
+         fingers('p', 'vdd', PUMP_GATE, ['su', 'up_b', 'vdd']),
+         fingers('p', 'vdd', HOLD_SWITCH, ['hold_fr', 'mode_n', 'corr', 'mode_on', 'hold_lp']),
+         fingers('p', 'vdd', LOGIC_P, ['up', 'lat_n', 'vdd', 'lat_p', 'down']),
+         fingers('p', 'vdd', LOGIC_P, ['up_b', 'up', 'vdd']),
+         fingers('p', 'vdd', LOGIC_P, ['s1', 'strobe', 'vdd', 's1', 's2']),
+         fingers('p', 'vdd', LOGIC_P, ['s3', 's2', 'vdd', 'mode_q', 'mode_n']),
+         fingers('p', 'vdd', LOGIC_P, ['mode_on', 'mode_n', 'vdd', 'f1', 'f2']),
+         fingers('p', 'vdd', DELAY_INV, ['f1', 's3', 'vdd']),
+         fingers('p', 'vdd', MIRROR_P, ['pm', 'pm', 'vdd', 'pm', 'hold_ref'])],
+
+        # Bias stacks
+        [fingers('n', 'vss', STACK, chain(first, 'nb')), fingers('n', 'vss', STACK, chain(second, 'nb'))],
+
+        # Slice gate filter
+        [lambda cell, x, y: cell.folded(x, y, SLICE_RES[0], SEGMENT, [
+            ('nrep', 'sg', SLICE_RES[1] // SEGMENT, 'left', 'up')]),
+         fingers('n', 'vss', SLICE_CAP, ['vss', 'sg', 'vss'])],
+    ]
+    assert SLICE_RES[1] % SEGMENT == 0
+    ports = 'vdd vss out_p out_n nb strobe mode_q hold_fr hold_lp hold_ref'.split()
+    fast = ['strobe', 's1', 's2', 's3', 'f1', 'f2', 'clock', 'node_p', 'node_n', 'lat_p', 'lat_n',
+            'up', 'up_b', 'down', 'tail']
+    order = {
+        None: ['vdd', 'vss', 'nb', 'pm', 'sg', 'nrep', 'cs', 'slf', 'hold_ref', 'hold_fr', 'hold_lp', 'corr',
+               'mode_q', 'mode_n', 'mode_on', 'bsw', 'pu', 'su', 'sd', 'sense_p', 'sense_n'] + fast,
+        0: ['vdd', 'vss', 'cs', 'sense_p', 'sense_n', 'out_p', 'out_n'],
+        (1, 'up'): ['hold_ref', 'corr', 'vss', 's3'],
+    }
+    quiet = ['vdd', 'vss', 'nb', 'pm', 'sg', 'nrep', 'cs', 'slf', 'hold_ref', 'hold_fr', 'hold_lp', 'corr',
+             'mode_q', 'mode_n', 'mode_on', 'bsw', 'pu', 'su', 'sd'] + fast
+    caps = [(1, 'hold_fr', 'hold_ref', HOLD_CAP), (4, 'hold_lp', 'hold_ref', HOLD_CAP),
+            (6, 'hold_ref', 'vss', REF_CAP)]
+
+    # Sense and supply straps in mirrored pairs outside the lowest row, so
+    # that no track runs under the far output
+    outside = width(SENSE_SWITCH[1], 1) + SPACE + width(STEER[1], 4) / 2 + 1.0
+    straps = {'sense_p': [-outside], 'sense_n': [outside]}
+    for k, net in enumerate(['vdd', 'vss']):
+        straps[net] = [-outside - (k + 1) * 2 * STRAP, outside + (k + 1) * 2 * STRAP]
+    return build(layout, 'dhp_offset', ports, order, quiet, rows, caps, straps=straps,
+                 matched=[['out_p', 'out_n'], ['sense_p', 'sense_n']], mirrored=[0],
+                 shields=[(1, 'up', 'vss')], shared=[(0, 'out_p', 'out_n'), (0, 'sense_p', 'sense_n')])
+
+
 if __name__ == '__main__':
     folder = sys.argv[1] if len(sys.argv) > 1 else 'build/gds'
-    for draw in (mult, cmfb):
+    for draw in (mult, cmfb, offset):
         layout = db.Layout()
         layout.dbu = 0.001
         cell = draw(layout)
