@@ -60,10 +60,10 @@ save v(out_p) v(out_n) v(vdd) v(x1.xcore.hold_fr) v(x1.xcore.hold_lp) v(x1.xcore
 * which finds its hold where it was left but waits for the multiplier's own
 * settling after the mode change. The presets are offsets of the hold from
 * its fixed point, on opposite sides in the two modes.
-let fr_symbols    = 60
+let fr_symbols    = 64
 let lp_symbols    = 24
 let fr2_symbols   = 12
-let fr_preset_mv  = 20
+let fr_preset_mv  = 12
 let lp_preset_mv  = -10
 
 * ----------------------------------------------------------------------------

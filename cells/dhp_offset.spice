@@ -149,13 +149,14 @@ xswn   out_n    s3       sense_n  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=
 * Preamplifier, two resistively loaded stages
 * ----------------------------------------------------------------------------
 * Both tails copy the slice's filtered gate line, which does not move with
-* the mode, so the gain stays near 5 a stage in low-power too. Each load
-* drops about 0.25 V, so no stage swings more than that.
+* the mode, so the gain stays the same in low-power. The first load drops
+* about 0.43 V and the second about 0.26 V, which bounds every swing and
+* leaves the second stage its input headroom at ss.
 xa1t   a1s      sg       vss      vss  sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58  m=3   $ three slice units, 1.8 uA
 xa1p   a1n      sense_p  a1s      vss  sky130_fd_pr__nfet_01v8 w=8    l=4    ad=2.32   as=2.32   pd=16.58 ps=16.58  $ large, sets the residual offset
 xa1n   a1p      sense_n  a1s      vss  sky130_fd_pr__nfet_01v8 w=8    l=4    ad=2.32   as=2.32   pd=16.58 ps=16.58  $ matched to xa1p
-xr1p   vdd      a1p      vss      sky130_fd_pr__res_high_po w=0.7  l=600   $ about 290 kohm, wide for matching
-xr1n   vdd      a1n      vss      sky130_fd_pr__res_high_po w=0.7  l=600   $ matched to xr1p
+xr1p   vdd      a1p      vss      sky130_fd_pr__res_high_po w=0.35 l=500   $ about 480 kohm, narrow for a small capacitance
+xr1n   vdd      a1n      vss      sky130_fd_pr__res_high_po w=0.35 l=500   $ matched to xr1p
 
 xa2t   a2s      sg       vss      vss  sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58  m=3   $ three slice units, 1.8 uA
 xa2p   a2n      a1p      a2s      vss  sky130_fd_pr__nfet_01v8 w=4    l=2    ad=1.16   as=1.16   pd=8.58  ps=8.58   $ offset divided by the first stage's gain
@@ -181,7 +182,7 @@ xf2tn  f2n      sg       vss      vss  sky130_fd_pr__nfet_01v8 w=2    l=2    ad=
 * instead let the source nodes discharge through the output devices into
 * corr after each strobe, a pull of about a third of a full step. A higher
 * out_p raises f2p and pumps corr up.
-xpt    ptail    nb       vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.8  ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ about 0.45 uA in full-rate, single device for the headroom at ss
+xpt    ptail    nb       vss      vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ about 0.7 uA in full-rate, single device for the headroom at ss
 xpip   pa       f2p      ptail    vss  sky130_fd_pr__nfet_01v8 w=4    l=0.5  ad=1.16   as=1.16   pd=8.58  ps=8.58   $ wide, low gate drive for the drain headroom at ss
 xpin   pb       f2n      ptail    vss  sky130_fd_pr__nfet_01v8 w=4    l=0.5  ad=1.16   as=1.16   pd=8.58  ps=8.58   $ matched to xpip
 xpda   pa       pa       vdd      vdd  sky130_fd_pr__pfet_01v8 w=4    l=1    ad=1.16   as=1.16   pd=8.58  ps=8.58   $ long, so corr near vdd at ss keeps the up copy within a few %
