@@ -196,19 +196,4 @@ xpod   dnx      pm2      vss      vss  sky130_fd_pr__nfet_01v8 w=2    l=1    ad=
 xsdo   dnx      s3       corr     vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ matched to xsuo, PMOS for the level of corr
 xsdd   dnx      s4       hold_ref vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ matched to xsud
 
-* ----------------------------------------------------------------------------
-* Estimated wire loads
-* ----------------------------------------------------------------------------
-cw_out_p   out_p   vss 1f   $ estimated wire load
-cw_out_n   out_n   vss 1f   $ estimated wire load
-cw_corr    corr    vss 5f   $ estimated wire load
-cw_sense_p sense_p vss 2f   $ estimated wire load
-cw_sense_n sense_n vss 2f   $ estimated wire load
-cw_a1p     a1p     vss 1f   $ estimated wire load
-cw_a1n     a1n     vss 1f   $ estimated wire load
-cw_a2p     a2p     vss 1f   $ estimated wire load
-cw_a2n     a2n     vss 1f   $ estimated wire load
-cw_f2p     f2p     vss 1f   $ estimated wire load
-cw_f2n     f2n     vss 1f   $ estimated wire load
-
 .ends dhp_offset
