@@ -124,7 +124,7 @@ let step = 0*vector(3)
 let first = 0*vector(3)
 let final = 0*vector(3)
 while phase <= 3
-  let last_out = count
+  let last_out = 0
   let k = 1
   while k <= count
     let tk = t0 + k*period - 0.1n
