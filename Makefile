@@ -58,8 +58,12 @@ layout:
 # Coupling onto the matched nets of the last core extraction, with the
 # specification's 0.1 fF bound on the spread of vdd
 CORE_NETLISTS := $(BUILD)/signoff/dhowpulse_core/netlists
-COUPLING_NETLISTS := $(CORE_NETLISTS)/dhp_mult.spice $(CORE_NETLISTS)/dhp_cmfb.spice
-COUPLING_LINES    := vglb nbq ibq mode_q
+COUPLING_NETLISTS := $(CORE_NETLISTS)/dhp_mult.spice $(CORE_NETLISTS)/dhp_cmfb.spice \
+                     $(CORE_NETLISTS)/dhp_offset.spice
+OFFSET_LINES      := s1 s2 s3 s4 mode_n mode_on cs corr sense_p sense_n a1p a1n a2p a2n \
+                     f2p f2n pa pb upx dnx
+COUPLING_LINES    := vglb nbq ibq mode_q strobe hold_ref hold_fr hold_lp \
+                     $(addprefix dhp_offset.,$(OFFSET_LINES))
 
 .PHONY: coupling
 coupling:

@@ -865,9 +865,10 @@ def offset(layout):
             (7, 'hold_ref', 'vss', REF_CAP)]
 
     # Sense and supply straps in mirrored pairs outside the lowest row, so
-    # that no track runs under the far output
+    # that no track runs under the far output, and the slice's common source
+    # on the axis
     outside = width(SENSE_SWITCH[1], 1) + SPACE + width(STEER[1], 4) / 2 + 1.0
-    straps = {'sense_p': [-outside], 'sense_n': [outside]}
+    straps = {'sense_p': [-outside], 'sense_n': [outside], 'cs': [0.0]}
     for k, net in enumerate(['vdd', 'vss']):
         straps[net] = [-outside - (k + 1) * 2 * STRAP, outside + (k + 1) * 2 * STRAP]
     return build(layout, 'dhp_offset', ports, order, quiet, rows, caps, straps=straps,

@@ -57,6 +57,12 @@ def test_netlists_join_on_ports_only():
     assert fF(table["z"]["vdd"][0]) == [0.5, 0.6, 3.1, 0.9]
 
 
+def test_internal_net_of_a_later_cell_takes_its_name():
+    pairs, _, nets = coupling.join([MULT, CMFB])
+    assert "z1" in nets and "dhp_cmfb.z1" in nets
+    assert not any(net.startswith("dhp_mult.") for net in nets)
+
+
 def test_spread_limit(capsys):
     assert coupling.main([str(MULT), "--max-spread", "vss=0.1"]) == 0
     assert coupling.main([str(MULT), "--max-spread", "vdd=0.1"]) == 1

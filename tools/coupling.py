@@ -40,11 +40,11 @@ def value(text):
 # Reading
 # ----------------------------------------------------------------------------
 def read(path):
-    """(ports, {frozenset(a, b): farad}, floating nets) of one netlist."""
+    """(name, ports, {frozenset(a, b): farad}, floating nets) of one netlist."""
     path = Path(path)
     if not path.is_file():
         raise NetlistError(f"{path}: no such file")
-    ports, pairs, floating, ended = None, {}, set(), False
+    cell, ports, pairs, floating, ended = None, None, {}, set(), False
     for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
         fields = line.split()
         if not fields or fields[0].startswith("*"):
@@ -53,7 +53,7 @@ def read(path):
         if head == ".subckt":
             if ports is not None:
                 raise NetlistError(f"{path}:{number}: more than one subcircuit")
-            ports = fields[2:]
+            cell, ports = fields[1], fields[2:]
         elif head == ".ends":
             ended = True
         elif ports is None or ended:
@@ -76,18 +76,19 @@ def read(path):
         raise NetlistError(f"{path}: no .subckt line")
     if not ended:
         raise NetlistError(f"{path}: no .ends line")
-    return ports, pairs, floating
+    return cell, ports, pairs, floating
 
 
 def join(paths):
     """Coupling of several netlists joined on their ports. Internal nets keep
-    their names in the first netlist and are set apart in the others."""
+    their names in the first netlist and take their cell's name as a prefix
+    in the others (dhp_offset.s3)."""
     total, floating, nets = {}, set(), set()
     for index, path in enumerate(paths):
-        ports, pairs, loose = read(path)
+        cell, ports, pairs, loose = read(path)
 
         def name(net):
-            return net if index == 0 or net in ports else f"{index}:{net}"
+            return net if index == 0 or net in ports else f"{cell}.{net}"
 
         for key, farad in pairs.items():
             a, b = (name(net) for net in key)
@@ -145,12 +146,13 @@ def tables(pairs, nets, sets, lines):
 
 def render(result, sets):
     text = []
+    name = max([10] + [len(row[0]) + 2 for rows in result.values() for row in rows])
     for label, rows in result.items():
         members = sets[label]
-        text.append(f"{'fF':10s}" + "".join(f"{m:>9s}" for m in members) + f"{'spread':>9s}  high/low")
+        text.append(f"{'fF':{name}s}" + "".join(f"{m:>9s}" for m in members) + f"{'spread':>9s}  high/low")
         for line, values, spread, high, low in rows:
             cells = "".join(f"{v * 1e15:9.3f}" for v in values)
-            text.append(f"{line:10s}{cells}{spread * 1e15:9.3f}  {high}/{low}")
+            text.append(f"{line:{name}s}{cells}{spread * 1e15:9.3f}  {high}/{low}")
         text.append("")
     return "\n".join(text)
 
