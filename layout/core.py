@@ -835,10 +835,10 @@ def offset(layout):
          fingers('n', 'vss', LOGIC_N, ['s3', 's2', 'vss', 's3', 's4']),
          fingers('n', 'vss', STACK_SWITCH, ['bsw', 'mode_n', 'vss']),
          fingers('n', 'vss', REF_DIODE, ['hold_ref', 'hold_ref', 'nrep']),
-         fingers('n', 'vss', REPLICA, ['nrep', 'nrep', 'vss'])],
+         fingers('n', 'vss', REPLICA, ['nrep', 'nrep', 'vss']),
 
-        # Pump, hold switches, logic and bias, PMOS
-        [fingers('p', 'vdd', PUMP_P, ['upx', 'pa', 'vdd', 'pa', 'pa']),
+         # Pump, hold switches, logic and bias, PMOS
+         fingers('p', 'vdd', PUMP_P, ['upx', 'pa', 'vdd', 'pa', 'pa']),
          fingers('p', 'vdd', PUMP_P, ['pb', 'pb', 'vdd', 'pb', 'pm2']),
          fingers('p', 'vdd', PUMP_SWITCH, ['hold_ref', 's4', 'upx', 's3', 'corr', 's3', 'dnx', 's4', 'hold_ref']),
          fingers('p', 'vdd', HOLD_SWITCH, ['hold_fr', 'mode_n', 'corr', 'mode_on', 'hold_lp']),
@@ -861,14 +861,15 @@ def offset(layout):
         0: ['vdd', 'vss', 'cs', 'sense_p', 'sense_n', 'out_p', 'out_n'],
         (1, 'up'): ['hold_ref', 'corr', 'vss', 's3'],
     }
-    caps = [(2, 'hold_fr', 'hold_ref', HOLD_CAP), (5, 'hold_lp', 'hold_ref', HOLD_CAP),
-            (7, 'hold_ref', 'vss', REF_CAP)]
+    caps = [(2, 'hold_fr', 'hold_ref', HOLD_CAP), (4, 'hold_lp', 'hold_ref', HOLD_CAP),
+            (6, 'hold_ref', 'vss', REF_CAP)]
 
     # Sense and supply straps in mirrored pairs outside the lowest row, so
-    # that no track runs under the far output, and the slice's common source
-    # on the axis
+    # that no track runs under the far output. The slice's common source
+    # sits on the axis, between the steering pair's gate lines.
     outside = width(SENSE_SWITCH[1], 1) + SPACE + width(STEER[1], 4) / 2 + 1.0
-    straps = {'sense_p': [-outside], 'sense_n': [outside], 'cs': [0.0]}
+    straps = {'sense_p': [-outside], 'sense_n': [outside], 'cs': [0.0], 'corr': [-2 * STRAP],
+              'hold_ref': [2 * STRAP]}
     for k, net in enumerate(['vdd', 'vss']):
         straps[net] = [-outside - (k + 1) * 2 * STRAP, outside + (k + 1) * 2 * STRAP]
     return build(layout, 'dhp_offset', ports, order, quiet, rows, caps, straps=straps,
