@@ -279,6 +279,67 @@ Three failures were met on the way.
 - The power bench read low-power power 2 symbols after the change, inside
   the tail lines' settling. It now reads it 12 symbols after the change.
 
+2.6 Output offset loop
+----------------------
+
+dhp_offset holds out_p and out_n equal by steering a slice of the squarer
+tail between them through an NMOS pair (xstp, xstn). The slice is 48 uA in
+full-rate and 12 uA in low-power at tt, and xmnt of dhp_mult gave up five
+of its 24 units for it, so the supply current does not grow. The slice's
+gate line comes from stacked nb units through a 480 kohm, 3.5 pF filter
+(about 80 kHz). The loop senses the outputs through PMOS switches that
+close while strobe is high, amplifies the held sample in two resistively
+loaded stages, and a current-limited pump moves the hold of the present
+mode (2 pF to hold_ref, one for each mode) only during the strobe. Its
+figures are below (schematic, offset_loop and offset_settle benches).
+
+=======================================  ========  ========  ========
+Figure                                   tt        ss        ff
+=======================================  ========  ========  ========
+residual offset, worst of 20 seeds       2.50 mV   2.49 mV   2.51 mV
+share of the slice used, worst           39%       67%       32%
+steps near the fixed point, full-rate    0.07 mV   0.09 mV   0.09 mV
+=======================================  ========  ========  ========
+
+The ss column is the worst of 40 seeds. The loop adds about 2.7 fF on
+each output and draws about 6.5 uA in both modes at tt (block alone).
+
+Four schemes were tried before this one.
+
+- Two gain stages with mirror loads at about 0.5 uA and a limited pump
+  converged in an operating point, but after slewing from a cleared hold
+  the loop cycled between -5.4 and +4.8 mV with a period of 15 symbols
+  (ss, seed 1), because the stages' high-impedance outputs saturated and
+  slewed for many symbols, so the pump acted on a stale sign. The loop's
+  own currents also raised low-power power to 0.402 mW. Run: offset_settle
+  at ss, seeds 1 and 2.
+- A StrongARM comparator on the sense nodes, firing partway into the
+  strobe, with a pump for the rest of it: the comparator's kickback on the
+  outputs had not settled by the end of the strobe, which C_az stores, so
+  the loop dithered by 1.5 to 2.2 mV a step at tt and ff and left up to
+  12.7 mV at ss. An operating point also cannot find the fixed point of a
+  loop with a latch. Run: offset_settle and offset_loop at tt, ss, ff.
+- The first resistive preamplifier fed the pump directly, and at ss the
+  pump's PMOS diodes left its pair no drain room, so the loop parked at up
+  to 197 mV. Source followers now shift the second stage down. Run:
+  offset_loop at ss, 20 seeds.
+- The pump was first switched at its sources, whose nodes then discharged
+  into the hold after each strobe, about a third of a step a symbol. Its
+  output currents are now steered between the hold and hold_ref. Run:
+  scratch transients at ss.
+
+Two figures of the plan are not met by this loop. Its gain in the
+transient is only 7 to 17 between the outputs and the pump, so the pump
+does not saturate, the steps near the fixed point are well under the
+0.5 mV ceiling, and at ss the offset is still 1.7 mV from the fixed point
+after 64 full-rate symbols. The slice's supply share on the worst psrr
+sample is 0.0094 V/V against a budget of 0.007 V/V (ss seed 16,
+full-rate, tools/psrr_shares.py, schematic). The likely path is hold_ref,
+which takes supply ripple from its PMOS bias copy, so the steering pair
+sees it unequally. A 1 Gohm hold preset in the benches also failed at ff,
+where switch leakage of about 1 nA moved the held node by about 1 V, so
+the AC benches hold the correction through a DC-only element instead.
+
 3 Integrator, latch and trim
 ============================
 
