@@ -152,17 +152,17 @@ xswn   out_n    s3       sense_n  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=
 * the mode, so the gain stays the same in low-power. The first load drops
 * about 0.43 V and the second about 0.26 V, which bounds every swing and
 * leaves the second stage its input headroom at ss.
-xa1t   a1s      sg       vss      vss  sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58  m=3   $ three slice units, 1.8 uA
+xa1t   a1s      sg       vss      vss  sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58  m=2   $ two slice units, 1.2 uA for the low-power budget
 xa1p   a1n      sense_p  a1s      vss  sky130_fd_pr__nfet_01v8 w=8    l=4    ad=2.32   as=2.32   pd=16.58 ps=16.58  $ large, sets the residual offset
 xa1n   a1p      sense_n  a1s      vss  sky130_fd_pr__nfet_01v8 w=8    l=4    ad=2.32   as=2.32   pd=16.58 ps=16.58  $ matched to xa1p
-xr1p   vdd      a1p      vss      sky130_fd_pr__res_high_po w=0.35 l=500   $ about 480 kohm, narrow for a small capacitance
-xr1n   vdd      a1n      vss      sky130_fd_pr__res_high_po w=0.35 l=500   $ matched to xr1p
+xr1p   vdd      a1p      vss      sky130_fd_pr__res_high_po w=0.35 l=750   $ about 720 kohm, narrow for a small capacitance
+xr1n   vdd      a1n      vss      sky130_fd_pr__res_high_po w=0.35 l=750   $ matched to xr1p
 
-xa2t   a2s      sg       vss      vss  sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58  m=3   $ three slice units, 1.8 uA
+xa2t   a2s      sg       vss      vss  sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58  m=2   $ two slice units, 1.2 uA
 xa2p   a2n      a1p      a2s      vss  sky130_fd_pr__nfet_01v8 w=4    l=2    ad=1.16   as=1.16   pd=8.58  ps=8.58   $ offset divided by the first stage's gain
 xa2n   a2p      a1n      a2s      vss  sky130_fd_pr__nfet_01v8 w=4    l=2    ad=1.16   as=1.16   pd=8.58  ps=8.58   $ matched to xa2p
-xr2p   vdd      a2p      vss      sky130_fd_pr__res_high_po w=0.35 l=300   $ about 290 kohm
-xr2n   vdd      a2n      vss      sky130_fd_pr__res_high_po w=0.35 l=300   $ matched to xr2p
+xr2p   vdd      a2p      vss      sky130_fd_pr__res_high_po w=0.35 l=450   $ about 430 kohm
+xr2n   vdd      a2n      vss      sky130_fd_pr__res_high_po w=0.35 l=450   $ matched to xr2p
 
 * The followers take the second stage's outputs down by one gate drive, so
 * the pump pair keeps its drain headroom under the PMOS diodes at ss, where
