@@ -50,12 +50,12 @@ STEER        = (1, 0.25)     # xstp, xstn, two fingers each
 SLICE        = (2, 2)        # slice unit, one finger a copy
 SLICE_M      = 20            # xsl
 SLICE_F_M    = 76            # xslf
-PRE_TAIL_M   = 3             # xa1t, xa2t
+PRE_TAIL_M   = 2             # xa1t, xa2t
 SLICE_SWITCH = (8, 0.15)     # xslsw, two fingers
 SLICE_CAP    = (20, 20)      # xcflt
 SLICE_RES    = (0.35, 500)   # xrflt
-PRE_LOAD_1   = (0.35, 500)   # xr1p, xr1n
-PRE_LOAD_2   = (0.35, 300)   # xr2p, xr2n
+PRE_LOAD_1   = (0.35, 750)   # xr1p, xr1n
+PRE_LOAD_2   = (0.35, 450)   # xr2p, xr2n
 PRE_PAIR_1   = (8, 4)        # xa1p, xa1n, two fingers each
 PRE_PAIR_2   = (4, 2)        # xa2p, xa2n, two fingers each
 SHIFT        = (4, 0.5)      # xf2p, xf2n
@@ -788,11 +788,11 @@ def offset(layout):
     second = ['bsw'] + stack(3)[::-1] + ['pm'] + stack(4) + ['bsw']
 
     # Preamplifier pairs interleaved ABBA, tails of slice units
-    assert PRE_TAIL_M == 3
+    assert PRE_TAIL_M == 2
     pair_1 = ['a1n', 'sense_p', 'a1s', 'sense_n', 'a1p', 'sense_n', 'a1s', 'sense_p', 'a1n']
     pair_2 = ['a2n', 'a1p', 'a2s', 'a1n', 'a2p', 'a1n', 'a2s', 'a1p', 'a2n']
-    tail_1 = ['a1s', 'sg', 'vss', 'sg', 'a1s', 'sg', 'vss']
-    tail_2 = ['a2s', 'sg', 'vss', 'sg', 'a2s', 'sg', 'vss']
+    tail_1 = ['a1s', 'sg', 'vss', 'sg', 'a1s']
+    tail_2 = ['a2s', 'sg', 'vss', 'sg', 'a2s']
 
     rows = [
         # Steering pair between the sense switches, each drain shared by two
