@@ -14,7 +14,7 @@ SEARCH_RTL := rtl/dhp_seq.sv rtl/dhp_trim_search.sv rtl/dhp_trim_search_cosim.sv
 PLANS      := channel trim power shift trim_ripple
 
 .PHONY: all cosim stim layout channel oppoint crossings ramps test signoff clean \
-        psrr-40 psrr-shares mode-settle
+        psrr-40 psrr-shares mode-settle offset-settle offset-range
 
 all: cosim stim layout
 
@@ -116,6 +116,17 @@ psrr-shares: all
 	    --samples $(SAMPLE) $(SCHEMATIC) -j 2 --out $(SHARES_RUN) || true
 	$(PYTHON) tools/psrr_shares.py $(SHARES_DIR) --spice-init $(SHARES_RUN)/spice \
 	    --out $(BUILD)/psrr-shares/$(CORNER)_sample_$(SAMPLE)
+
+# Offset loop: settling from a hold set off its fixed point and across mode
+# changes, nominal sample, and the share of the slice used on 40 seeds at
+# ss, schematic (device currents)
+offset-settle: all
+	signoff sim $(CONFIG) offset_settle --corner tt,ss,ff $(SCHEMATIC) -j 3 \
+	    --out $(BUILD)/offset-settle
+
+offset-range: all
+	signoff sim $(CONFIG) offset_range --corner ss --samples 40 --schematic -j 2 \
+	    --out $(BUILD)/offset-range
 
 # Multiplier output offset after each mode change, two seeds at ss
 mode-settle: all

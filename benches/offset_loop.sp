@@ -1,4 +1,4 @@
-dhowpulse output offset loop, residual offset and range in both modes
+dhowpulse output offset loop, residual offset and loop sign in both modes
 
 .include $ROOT/cells/dhp_core.spice
 .include $ROOT/benches/hold_preset.spice
@@ -14,77 +14,72 @@ vlp   lp   0 0
 vstb  stb  0 {vdd}
 von   on   0 1
 
-* ----------------------------------------------------------------------------
-* Bias, input network, core and Gm load
-* ----------------------------------------------------------------------------
-* As in the psrr bench, but the template has no DC, as in use.
-.subckt chain vdd mode stb out_p out_n on
-xbias  vdd 0 mode ib_mult ib_cmfb ib_gm ib_trim vcm_rx vcm_tpl vcm_ref vpre dhp_bias
-xtrim  ib_trim ib_trim vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.include $ROOT/benches/offset_chain.spice
 
-* Received input
-rsrx_p  0      rx_p   50
-rsrx_n  0      rx_n   50
-xcrx_p  rx_p   rxi_p  sky130_fd_pr__cap_mim_m3_1 w=31 l=31
-xcrx_n  rx_n   rxi_n  sky130_fd_pr__cap_mim_m3_1 w=31 l=31
-xrrx_p  rxi_p  vcm_rx 0 sky130_fd_pr__res_high_po w=0.35 l=100
-xrrx_n  rxi_n  vcm_rx 0 sky130_fd_pr__res_high_po w=0.35 l=100
-
-* Template input
-rstpl_p 0      tpl_p  50
-rstpl_n 0      tpl_n  50
-xctpl_p tpl_p  tpli_p sky130_fd_pr__cap_mim_m3_1 w=31 l=31
-xctpl_n tpl_n  tpli_n sky130_fd_pr__cap_mim_m3_1 w=31 l=31
-xrtpl_p tpli_p vcm_tpl 0 sky130_fd_pr__res_high_po w=0.35 l=100
-xrtpl_n tpli_n vcm_tpl 0 sky130_fd_pr__res_high_po w=0.35 l=100
-
-xcore  vdd 0 rxi_p rxi_n tpli_p tpli_n out_p out_n vcm_ref ib_mult ib_cmfb stb mode dhp_core
-
-* The other mode's hold sits at hold_ref. The Gm stage draws no DC current
-* from the outputs, so it is left out.
-xhold  out_p out_n xcore.hold_fr xcore.hold_lp xcore.hold_ref xcore.xoffset.sense_p xcore.xoffset.sense_n mode on 0 0 hold_preset
-.ends chain
 
 xfr vdd vdd stb fr_p fr_n on chain
 xlp vdd lp  stb lp_p lp_n on chain
 
 .control
-save fr_p fr_n lp_p lp_n
+save fr_p fr_n lp_p lp_n xfr.xcore.hold_fr xfr.xcore.hold_ref xlp.xcore.hold_lp xlp.xcore.hold_ref
 
 * ----------------------------------------------------------------------------
 * Fixed point of each mode
 * ----------------------------------------------------------------------------
 op
+set fixed = $curplot
 let fr_mv = 1e3*(v(fr_p) - v(fr_n))
 let lp_mv = 1e3*(v(lp_p) - v(lp_n))
 let fr_residual_mv = abs(fr_mv)
 let lp_residual_mv = abs(lp_mv)
 let residual_mv = max(fr_residual_mv, lp_residual_mv)
+let fr_hold = v(xfr.xcore.hold_fr) - v(xfr.xcore.hold_ref)
+let lp_hold = v(xlp.xcore.hold_lp) - v(xlp.xcore.hold_ref)
+let fr_hold_mv = 1e3*fr_hold
+let lp_hold_mv = 1e3*lp_hold
 
-* Share of the slice that the correction steers, in percent
-let fr_ip = @m.xfr.xcore.xoffset.xstp.msky130_fd_pr__nfet_01v8[id]
-let fr_in = @m.xfr.xcore.xoffset.xstn.msky130_fd_pr__nfet_01v8[id]
-let lp_ip = @m.xlp.xcore.xoffset.xstp.msky130_fd_pr__nfet_01v8[id]
-let lp_in = @m.xlp.xcore.xoffset.xstn.msky130_fd_pr__nfet_01v8[id]
-let fr_slice_ua = 1e6*(fr_ip + fr_in)
-let lp_slice_ua = 1e6*(lp_ip + lp_in)
-let fr_range_pct = 100*abs(fr_ip - fr_in)/(fr_ip + fr_in)
-let lp_range_pct = 100*abs(lp_ip - lp_in)/(lp_ip + lp_in)
-let range_pct = max(fr_range_pct, lp_range_pct)
+* ----------------------------------------------------------------------------
+* Loop sign
+* ----------------------------------------------------------------------------
+* An operating point finds an unstable fixed point as readily as a stable
+* one. Each hold is therefore held 20 mV above its fixed point through the
+* preset's 1 mS, with the pump running, and the pump must then pull it
+* down: the hold settles below its set level by the pump current times
+* 1 kohm.
+let fr_set = fr_hold + 0.02
+let lp_set = lp_hold + 0.02
+alter von dc=0
+alter v.xfr.vsfr dc=$&fr_set
+alter v.xlp.vslp dc=$&lp_set
+op
+let fr_pull_mv = 1e3*(v(xfr.xcore.hold_fr) - v(xfr.xcore.hold_ref) - {$fixed}.fr_set)
+let lp_pull_mv = 1e3*(v(xlp.xcore.hold_lp) - v(xlp.xcore.hold_ref) - {$fixed}.lp_set)
+let fr_mv = {$fixed}.fr_mv
+let lp_mv = {$fixed}.lp_mv
+let fr_hold_mv = {$fixed}.fr_hold_mv
+let lp_hold_mv = {$fixed}.lp_hold_mv
+let fr_residual_mv = {$fixed}.fr_residual_mv
+let lp_residual_mv = {$fixed}.lp_residual_mv
+let residual_mv = {$fixed}.residual_mv
 
 * ----------------------------------------------------------------------------
 * Figures
 * ----------------------------------------------------------------------------
+* The residual of a loop that pushes its hold away from the fixed point is
+* not a figure, so it is left out then.
 echo "fr_mv = $&fr_mv"
 echo "lp_mv = $&lp_mv"
-echo "fr_residual_mv = $&fr_residual_mv"
-echo "lp_residual_mv = $&lp_residual_mv"
-echo "residual_mv = $&residual_mv"
-echo "fr_slice_ua = $&fr_slice_ua"
-echo "lp_slice_ua = $&lp_slice_ua"
-echo "fr_range_pct = $&fr_range_pct"
-echo "lp_range_pct = $&lp_range_pct"
-echo "range_pct = $&range_pct"
+echo "fr_hold_mv = $&fr_hold_mv"
+echo "lp_hold_mv = $&lp_hold_mv"
+echo "fr_pull_mv = $&fr_pull_mv"
+echo "lp_pull_mv = $&lp_pull_mv"
+if fr_pull_mv < 0 and lp_pull_mv < 0
+  echo "fr_residual_mv = $&fr_residual_mv"
+  echo "lp_residual_mv = $&lp_residual_mv"
+  echo "residual_mv = $&residual_mv"
+else
+  echo "offset_loop: the loop pushes its hold away from the fixed point"
+end
 rusage
 .endc
 
