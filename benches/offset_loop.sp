@@ -65,20 +65,21 @@ let residual_mv = {$fixed}.residual_mv
 * ----------------------------------------------------------------------------
 * Figures
 * ----------------------------------------------------------------------------
-* The residual of a loop that pushes its hold away from the fixed point is
-* not a figure, so it is left out then.
+* The residual of a loop that does not pull its hold back is not a figure,
+* so it is left out then. A loop stuck at a rail pulls by a few uV either
+* way, and a working one by 0.04 mV or more, so a pull must exceed 0.01 mV.
 echo "fr_mv = $&fr_mv"
 echo "lp_mv = $&lp_mv"
 echo "fr_hold_mv = $&fr_hold_mv"
 echo "lp_hold_mv = $&lp_hold_mv"
 echo "fr_pull_mv = $&fr_pull_mv"
 echo "lp_pull_mv = $&lp_pull_mv"
-if fr_pull_mv < 0 and lp_pull_mv < 0
+if fr_pull_mv < -0.01 and lp_pull_mv < -0.01
   echo "fr_residual_mv = $&fr_residual_mv"
   echo "lp_residual_mv = $&lp_residual_mv"
   echo "residual_mv = $&residual_mv"
 else
-  echo "offset_loop: the loop pushes its hold away from the fixed point"
+  echo "offset_loop: the loop does not pull its hold back to the fixed point"
 end
 rusage
 .endc
