@@ -14,7 +14,7 @@ SEARCH_RTL := rtl/dhp_seq.sv rtl/dhp_trim_search.sv rtl/dhp_trim_search_cosim.sv
 PLANS      := channel trim power shift trim_ripple
 
 .PHONY: all cosim stim layout channel oppoint crossings ramps test signoff clean \
-        psrr-40 psrr-shares mode-settle offset-settle offset-range
+        psrr-40 psrr-shares mode-settle
 
 all: cosim stim layout
 
@@ -58,12 +58,8 @@ layout:
 # Coupling onto the matched nets of the last core extraction, with the
 # specification's 0.1 fF bound on the spread of vdd
 CORE_NETLISTS := $(BUILD)/signoff/dhowpulse_core/netlists
-COUPLING_NETLISTS := $(CORE_NETLISTS)/dhp_mult.spice $(CORE_NETLISTS)/dhp_cmfb.spice \
-                     $(CORE_NETLISTS)/dhp_offset.spice
-OFFSET_LINES      := s1 s2 s3 s4 mode_n mode_on cs corr sense_p sense_n a1p a1n a2p a2n \
-                     f2p f2n pa pb upx dnx
-COUPLING_LINES    := vglb nbq ibq mode_q strobe hold_ref hold_fr hold_lp \
-                     $(addprefix dhp_offset.,$(OFFSET_LINES))
+COUPLING_NETLISTS := $(CORE_NETLISTS)/dhp_mult.spice $(CORE_NETLISTS)/dhp_cmfb.spice
+COUPLING_LINES    := vglb nbq ibq mode_q
 
 .PHONY: coupling
 coupling:
@@ -116,17 +112,6 @@ psrr-shares: all
 	    --samples $(SAMPLE) $(SCHEMATIC) -j 2 --out $(SHARES_RUN) || true
 	$(PYTHON) tools/psrr_shares.py $(SHARES_DIR) --spice-init $(SHARES_RUN)/spice \
 	    --out $(BUILD)/psrr-shares/$(CORNER)_sample_$(SAMPLE)
-
-# Offset loop: settling from a hold set off its fixed point and across mode
-# changes, nominal sample, and the share of the slice used on 40 seeds at
-# ss, schematic (device currents)
-offset-settle: all
-	signoff sim $(CONFIG) offset_settle --corner tt,ss,ff $(SCHEMATIC) -j 3 \
-	    --out $(BUILD)/offset-settle
-
-offset-range: all
-	signoff sim $(CONFIG) offset_range --corner ss --samples 40 --schematic -j 2 \
-	    --out $(BUILD)/offset-range
 
 # Multiplier output offset after each mode change, two seeds at ss
 mode-settle: all

@@ -1,7 +1,6 @@
 dhowpulse core bandwidth from each input, both modes
 
 .include $ROOT/cells/dhp_core.spice
-.include $ROOT/benches/hold_preset.spice
 
 * ----------------------------------------------------------------------------
 * Supply and mode levels
@@ -9,8 +8,6 @@ dhowpulse core bandwidth from each input, both modes
 vdd  vdd  0 {vdd}
 vfr  fr   0 {vdd}
 vlp  lp   0 0
-vstb stb  0 {vdd}
-vhon hon  0 1
 
 * ----------------------------------------------------------------------------
 * One bias, input network, core and Gm load per path and mode
@@ -19,7 +16,7 @@ vhon hon  0 1
 * coupling capacitors and the bias resistors. The swept input carries the AC.
 * The other input holds 100 mV DC differential, applied in series with its
 * bias resistors because the coupling capacitors block it.
-.subckt path vdd mode stb hon out_p out_n rx_ac=0 tpl_ac=0 rx_dc=0 tpl_dc=0
+.subckt path vdd mode out_p out_n rx_ac=0 tpl_ac=0 rx_dc=0 tpl_dc=0
 xbias  vdd 0 mode ib_mult ib_cmfb ib_gm ib_trim vcm_rx vcm_tpl vcm_ref vpre dhp_bias
 xtrim  ib_trim ib_trim vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -47,13 +44,7 @@ vtplr_n tplr_n vcm_tpl dc {-tpl_dc/2}
 xrtpl_p tpli_p tplr_p  0 sky130_fd_pr__res_high_po w=0.35 l=100
 xrtpl_n tpli_n tplr_n  0 sky130_fd_pr__res_high_po w=0.35 l=100
 
-xcore  vdd 0 rxi_p rxi_n tpli_p tpli_n out_p out_n vcm_ref ib_mult ib_cmfb stb mode dhp_core
-
-* Offset loop holds, found with strobe high and the DC inputs at zero, then
-* held
-vhsfr  hset_fr 0 0
-vhslp  hset_lp 0 0
-xhold  out_p out_n xcore.hold_fr xcore.hold_lp xcore.hold_ref xcore.xoffset.sense_p xcore.xoffset.sense_n mode hon hset_fr hset_lp hold_preset
+xcore  vdd 0 rxi_p rxi_n tpli_p tpli_n out_p out_n vcm_ref ib_mult ib_cmfb 0 mode dhp_core
 
 * Gm stage in its integrate state, with its capacitors held 0.3 V down the
 * droop
@@ -62,42 +53,16 @@ vint   int_d int dc -0.3
 xgm    vdd 0 out_p out_n int_d int_d vpre 0 vdd 0 mode ib_gm dhp_gmint
 .ends path
 
-xfr_rx  vdd fr stb hon fr_rx_p  fr_rx_n  path rx_ac=1 tpl_ac=0 rx_dc=0   tpl_dc=0.1
-xfr_tpl vdd fr stb hon fr_tpl_p fr_tpl_n path rx_ac=0 tpl_ac=1 rx_dc=0.1 tpl_dc=0
-xlp_rx  vdd lp stb hon lp_rx_p  lp_rx_n  path rx_ac=1 tpl_ac=0 rx_dc=0   tpl_dc=0.1
-xlp_tpl vdd lp stb hon lp_tpl_p lp_tpl_n path rx_ac=0 tpl_ac=1 rx_dc=0.1 tpl_dc=0
+xfr_rx  vdd fr fr_rx_p  fr_rx_n  path rx_ac=1 tpl_ac=0 rx_dc=0   tpl_dc=0.1
+xfr_tpl vdd fr fr_tpl_p fr_tpl_n path rx_ac=0 tpl_ac=1 rx_dc=0.1 tpl_dc=0
+xlp_rx  vdd lp lp_rx_p  lp_rx_n  path rx_ac=1 tpl_ac=0 rx_dc=0   tpl_dc=0.1
+xlp_tpl vdd lp lp_tpl_p lp_tpl_n path rx_ac=0 tpl_ac=1 rx_dc=0.1 tpl_dc=0
 
+.ac dec 40 1meg 20g
 
 .control
-save fr_rx_p fr_rx_n fr_tpl_p fr_tpl_n lp_rx_p lp_rx_n lp_tpl_p lp_tpl_n xfr_rx.xcore.hold_fr xfr_rx.xcore.hold_lp xfr_rx.xcore.hold_ref xfr_tpl.xcore.hold_fr xfr_tpl.xcore.hold_lp xfr_tpl.xcore.hold_ref xlp_rx.xcore.hold_fr xlp_rx.xcore.hold_lp xlp_rx.xcore.hold_ref xlp_tpl.xcore.hold_fr xlp_tpl.xcore.hold_lp xlp_tpl.xcore.hold_ref
-
-* ----------------------------------------------------------------------------
-* Offset correction, found with the DC inputs at zero and then held
-* ----------------------------------------------------------------------------
-foreach path xfr_rx xfr_tpl xlp_rx xlp_tpl
-  alter v.{$path}.vrxr_p dc=0
-  alter v.{$path}.vrxr_n dc=0
-  alter v.{$path}.vtplr_p dc=0
-  alter v.{$path}.vtplr_n dc=0
-end
-op
-foreach path xfr_rx xfr_tpl xlp_rx xlp_tpl
-  let hold_fr = v({$path}.xcore.hold_fr) - v({$path}.xcore.hold_ref)
-  let hold_lp = v({$path}.xcore.hold_lp) - v({$path}.xcore.hold_ref)
-  alter v.{$path}.vhsfr dc=$&hold_fr
-  alter v.{$path}.vhslp dc=$&hold_lp
-end
-alter v.xfr_rx.vtplr_p dc=0.05
-alter v.xfr_rx.vtplr_n dc=-0.05
-alter v.xlp_rx.vtplr_p dc=0.05
-alter v.xlp_rx.vtplr_n dc=-0.05
-alter v.xfr_tpl.vrxr_p dc=0.05
-alter v.xfr_tpl.vrxr_n dc=-0.05
-alter v.xlp_tpl.vrxr_p dc=0.05
-alter v.xlp_tpl.vrxr_n dc=-0.05
-alter vhon dc=0
-alter vstb dc=0
-ac dec 40 1meg 20g
+save fr_rx_p fr_rx_n fr_tpl_p fr_tpl_n lp_rx_p lp_rx_n lp_tpl_p lp_tpl_n
+run
 
 * ----------------------------------------------------------------------------
 * Low-frequency gain and -3 dB point of each path

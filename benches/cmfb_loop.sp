@@ -1,26 +1,20 @@
 dhowpulse output common-mode loop gain and phase margin, both modes
 
-.include $ROOT/benches/hold_preset.spice
-
 * ----------------------------------------------------------------------------
 * Supply and mode levels
 * ----------------------------------------------------------------------------
 vdd  vdd  0 {vdd}
 vfr  fr   0 {vdd}
 vlp  lp   0 0
-vostb ostb 0 {vdd}
-vhon  hon  0 1
-vone  one  0 1
 
 * ----------------------------------------------------------------------------
-* Multiplier, CMFB and offset loop wired as in dhp_core, loop broken on the
-* load gates
+* Multiplier and CMFB wired as in dhp_core, loop broken on the load gates
 * ----------------------------------------------------------------------------
-* The break needs the vgl net, which dhp_core hides, so the three cells are
+* The break needs the vgl net, which dhp_core hides, so the two cells are
 * placed here as dhp_core places them. The inductor closes the loop at DC and
 * opens it for AC, and the source drives the load gates through a large
 * capacitor. The loop gain is -v(amp)/v(gate).
-.subckt loop vdd mode strobe ostb hon amp gate
+.subckt loop vdd mode strobe amp gate
 xbias  vdd 0 mode ib_mult ib_cmfb ib_gm ib_trim vcm_rx vcm_tpl vcm_ref vpre dhp_bias
 xtrim  ib_trim ib_trim vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -33,14 +27,6 @@ vtpl_n tpl_n  tpls_n dc -0.05
 
 xmult  vdd 0 rx_p rx_n tpl_p tpl_n out_p out_n gate ib_mult nb mode dhp_mult
 xcmfb  vdd 0 out_p out_n vcm_ref amp ib_cmfb dhp_cmfb
-xoffset vdd 0 out_p out_n nb ostb mode hold_fr hold_lp hold_ref dhp_offset
-
-* Offset loop holds. The loop's own correction is found with its strobe
-* (ostb) high and the template at zero, and then held. In the states with
-* strobe high the loop stays closed.
-vhsfr  hset_fr 0 0
-vhslp  hset_lp 0 0
-xhold  out_p out_n hold_fr hold_lp hold_ref xoffset.sense_p xoffset.sense_n mode hon hset_fr hset_lp hold_preset
 lbreak amp  gate 1e9
 cbreak gate inj  1
 vinj   inj  0    dc 0 ac 1
@@ -52,33 +38,16 @@ vint   int_d int dc -0.3
 xgm    vdd 0 out_p out_n int_d int_d vpre 0 vdd strobe mode ib_gm dhp_gmint
 .ends loop
 
-xfr  vdd fr 0   ostb hon fr_amp  fr_gate  loop
-xlp  vdd lp 0   ostb hon lp_amp  lp_gate  loop
-xfrs vdd fr vdd vdd  one frs_amp frs_gate loop
-xlps vdd lp vdd vdd  one lps_amp lps_gate loop
+xfr  vdd fr 0   fr_amp  fr_gate  loop
+xlp  vdd lp 0   lp_amp  lp_gate  loop
+xfrs vdd fr vdd frs_amp frs_gate loop
+xlps vdd lp vdd lps_amp lps_gate loop
+
+.ac dec 40 1k 10g
 
 .control
-save fr_amp fr_gate lp_amp lp_gate frs_amp frs_gate lps_amp lps_gate xfr.hold_fr xfr.hold_lp xfr.hold_ref xlp.hold_fr xlp.hold_lp xlp.hold_ref
-
-* ----------------------------------------------------------------------------
-* Offset correction of the strobe-low states
-* ----------------------------------------------------------------------------
-foreach state xfr xlp
-  alter v.{$state}.vtpl_p dc=0
-  alter v.{$state}.vtpl_n dc=0
-end
-op
-foreach state xfr xlp
-  let hold_fr = v({$state}.hold_fr) - v({$state}.hold_ref)
-  let hold_lp = v({$state}.hold_lp) - v({$state}.hold_ref)
-  alter v.{$state}.vhsfr dc=$&hold_fr
-  alter v.{$state}.vhslp dc=$&hold_lp
-  alter v.{$state}.vtpl_p dc=0.05
-  alter v.{$state}.vtpl_n dc=-0.05
-end
-alter vhon dc=0
-alter vostb dc=0
-ac dec 40 1k 10g
+save fr_amp fr_gate lp_amp lp_gate frs_amp frs_gate lps_amp lps_gate
+run
 
 * ----------------------------------------------------------------------------
 * Unity-gain frequency and phase margin of each mode and strobe state

@@ -1,7 +1,6 @@
 dhowpulse operating point of the core, both modes
 
 .include $ROOT/cells/dhp_core.spice
-.include $ROOT/benches/hold_preset.spice
 
 * ----------------------------------------------------------------------------
 * Supply and mode levels
@@ -9,25 +8,18 @@ dhowpulse operating point of the core, both modes
 vdd  vdd  0 {vdd}
 vfr  fr   0 {vdd}
 vlp  lp   0 0
-vstb stb  0 {vdd}
-vhon hon  0 1
 
 * ----------------------------------------------------------------------------
 * Bias, core and Gm load, inputs at their own vcm levels
 * ----------------------------------------------------------------------------
-.subckt stage vdd mode stb hon out_p out_n
+.subckt stage vdd mode out_p out_n
 xbias  vdd 0 mode ib_mult ib_cmfb ib_gm ib_trim vcm_rx vcm_tpl vcm_ref vpre dhp_bias
 xtrim  ib_trim ib_trim vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 erx_p  rx_p  0 vcm_rx  0 1
 erx_n  rx_n  0 vcm_rx  0 1
 etpl_p tpl_p 0 vcm_tpl 0 1
 etpl_n tpl_n 0 vcm_tpl 0 1
-xcore  vdd 0 rx_p rx_n tpl_p tpl_n out_p out_n vcm_ref ib_mult ib_cmfb stb mode dhp_core
-
-* Offset loop holds, found with strobe high and then held
-vhsfr  hset_fr 0 0
-vhslp  hset_lp 0 0
-xhold  out_p out_n xcore.hold_fr xcore.hold_lp xcore.hold_ref xcore.xoffset.sense_p xcore.xoffset.sense_n mode hon hset_fr hset_lp hold_preset
+xcore  vdd 0 rx_p rx_n tpl_p tpl_n out_p out_n vcm_ref ib_mult ib_cmfb 0 mode dhp_core
 
 * Gm stage integrating, its capacitors held 0.3 V down the droop
 eint   int   0   vpre 0 1
@@ -35,19 +27,10 @@ vint   int_d int dc -0.3
 xgm    vdd 0 out_p out_n int_d int_d vpre 0 vdd 0 mode ib_gm dhp_gmint
 .ends stage
 
-xfr vdd fr stb hon fr_out_p fr_out_n stage
-xlp vdd lp stb hon lp_out_p lp_out_n stage
+xfr vdd fr fr_out_p fr_out_n stage
+xlp vdd lp lp_out_p lp_out_n stage
 
 .control
-op
-foreach mode xfr xlp
-  let hold_fr = v({$mode}.xcore.hold_fr) - v({$mode}.xcore.hold_ref)
-  let hold_lp = v({$mode}.xcore.hold_lp) - v({$mode}.xcore.hold_ref)
-  alter v.{$mode}.vhsfr dc=$&hold_fr
-  alter v.{$mode}.vhslp dc=$&hold_lp
-end
-alter vhon dc=0
-alter vstb dc=0
 op
 foreach mode fr lp
   let v_s     = v(x{$mode}.xcore.xmult.vs)

@@ -1,7 +1,6 @@
 dhowpulse core supply rejection against the received-input gain, both modes
 
 .include $ROOT/cells/dhp_core.spice
-.include $ROOT/benches/hold_preset.spice
 
 * ----------------------------------------------------------------------------
 * Supply and received-input drive
@@ -11,7 +10,6 @@ dhowpulse core supply rejection against the received-input gain, both modes
 vdd   vdd  0 {vdd}
 vrxac rxac 0 dc 0 ac 1
 vlp   lp   0 0
-vstb  strobe 0 dc {vdd}
 
 * ----------------------------------------------------------------------------
 * Bias, input network, core and Gm load
@@ -20,7 +18,7 @@ vstb  strobe 0 dc {vdd}
 * coupling capacitors and the bias resistors. The template sits at 100 mV DC
 * differential, which is applied in series with its bias resistors because
 * the coupling capacitors block it.
-.subckt chain vdd mode strobe out_p out_n rxac
+.subckt chain vdd mode out_p out_n rxac
 xbias  vdd 0 mode ib_mult ib_cmfb ib_gm ib_trim vcm_rx vcm_tpl vcm_ref vpre dhp_bias
 xtrim  ib_trim ib_trim vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -44,15 +42,7 @@ vtpl_n  tplr_n vcm_tpl dc -0.05
 xrtpl_p tpli_p tplr_p 0 sky130_fd_pr__res_high_po w=0.35 l=100
 xrtpl_n tpli_n tplr_n 0 sky130_fd_pr__res_high_po w=0.35 l=100
 
-xcore  vdd 0 rxi_p rxi_n tpli_p tpli_n out_p out_n vcm_ref ib_mult ib_cmfb strobe mode dhp_core
-
-* Offset loop holds. The first operating point, with strobe high, leaves the
-* present mode's hold to the loop, and the later ones keep both at the
-* levels that it found.
-vhon   hon    0 1
-vhsfr  hset_fr 0 0
-vhslp  hset_lp 0 0
-xhold  out_p out_n xcore.hold_fr xcore.hold_lp xcore.hold_ref xcore.xoffset.sense_p xcore.xoffset.sense_n mode hon hset_fr hset_lp hold_preset
+xcore  vdd 0 rxi_p rxi_n tpli_p tpli_n out_p out_n vcm_ref ib_mult ib_cmfb 0 mode dhp_core
 
 * Gm stage in its integrate state, with its capacitors held 0.3 V down the
 * droop
@@ -61,49 +51,12 @@ vint   int_d int dc -0.3
 xgm    vdd 0 out_p out_n int_d int_d vpre 0 vdd 0 mode ib_gm dhp_gmint
 .ends chain
 
-xfr vdd vdd strobe fr_p fr_n rxac chain
-xlp vdd lp  strobe lp_p lp_n rxac chain
+xfr vdd vdd fr_p fr_n rxac chain
+xlp vdd lp  lp_p lp_n rxac chain
 
 .control
-save fr_p fr_n lp_p lp_n xfr.xcore.hold_fr xfr.xcore.hold_ref xlp.xcore.hold_lp xlp.xcore.hold_ref
-
-* ----------------------------------------------------------------------------
-* Offset correction, found with the template at zero and then held
-* ----------------------------------------------------------------------------
-* In use the template has no DC, so the loop nulls the idle offset. With
-* strobe high the loop of each chain closes continuously and finds its own
-* fixed point. Both chains then keep the levels found relative to hold_ref,
-* with strobe low.
-alter v.xfr.vtpl_p dc=0
-alter v.xfr.vtpl_n dc=0
-alter v.xlp.vtpl_p dc=0
-alter v.xlp.vtpl_n dc=0
-op
-let hold_fr = v(xfr.xcore.hold_fr) - v(xfr.xcore.hold_ref)
-let hold_lp = v(xlp.xcore.hold_lp) - v(xlp.xcore.hold_ref)
-let idle_fr_mv = (v(fr_p) - v(fr_n)) * 1e3
-let idle_lp_mv = (v(lp_p) - v(lp_n)) * 1e3
-echo "hold_fr = $&hold_fr"
-echo "hold_lp = $&hold_lp"
-echo "idle_offset_fr_mv = $&idle_fr_mv"
-echo "idle_offset_lp_mv = $&idle_lp_mv"
-alter v.xfr.vhsfr dc=$&hold_fr
-alter v.xfr.vhslp dc=$&hold_lp
-alter v.xlp.vhsfr dc=$&hold_fr
-alter v.xlp.vhslp dc=$&hold_lp
-alter v.xfr.vhon dc=0
-alter v.xlp.vhon dc=0
-alter vstb dc=0
-alter v.xfr.vtpl_p dc=0.05
-alter v.xfr.vtpl_n dc=-0.05
-alter v.xlp.vtpl_p dc=0.05
-alter v.xlp.vtpl_n dc=-0.05
-
-* ----------------------------------------------------------------------------
-* Received-input gain, then supply response, on the held correction
-* ----------------------------------------------------------------------------
+save fr_p fr_n lp_p lp_n
 ac dec 20 1meg 200meg
-set rxplot = $curplot
 alter vrxac acmag=0
 alter vdd acmag=1
 ac dec 20 1meg 200meg
@@ -112,8 +65,8 @@ ac dec 20 1meg 200meg
 * Smallest rejection over the band, each mode
 * ----------------------------------------------------------------------------
 * A measure that fails leaves its figure out, so no stale value is printed.
-let rej_fr = db({$rxplot}.fr_p - {$rxplot}.fr_n) - db(fr_p - fr_n)
-let rej_lp = db({$rxplot}.lp_p - {$rxplot}.lp_n) - db(lp_p - lp_n)
+let rej_fr = db(ac1.fr_p - ac1.fr_n) - db(fr_p - fr_n)
+let rej_lp = db(ac1.lp_p - ac1.lp_n) - db(lp_p - lp_n)
 meas ac fr_db min rej_fr from=1e6 to=200e6
 meas ac lp_db min rej_lp from=1e6 to=200e6
 

@@ -14,12 +14,3 @@ rrx_n  rx_src_n  rx_n  50
 
 xdut vdd 0 rx_p rx_n tpl_p tpl_n rst_int integ strobe mode_q t4 t3 t2 t1 t0 dec
 + dhp_channel
-
-* The offset loop starts cleared. Each hold is tied to hold_ref through
-* 10 Mohm, which sets it in the operating point and lets it leak by under
-* 0.03 mV a symbol during the run. The loop's sense nodes are tied to the
-* outputs through 100 Mohm for the same reason.
-rclear_fr xdut.xcore.hold_fr xdut.xcore.hold_ref 10meg
-rclear_lp xdut.xcore.hold_lp xdut.xcore.hold_ref 10meg
-rsense_p  xdut.out_p xdut.xcore.xoffset.sense_p 100meg
-rsense_n  xdut.out_n xdut.xcore.xoffset.sense_n 100meg

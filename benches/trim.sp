@@ -18,28 +18,7 @@ vdd vdd 0 {vdd}
 * prints "NAME: out of range" and no figure.
 .model trim_search_ctl d_cosim simulation="$ROOT/build/cosim/dhp_trim_search_cosim.so"
 + delay=10p
-xsearch clk rst_n dec rst_int integ strobe_seq mode_seq amp t4 t3 t2 t1 t0 done trim_search
-
-* ----------------------------------------------------------------------------
-* Offset loop held at its own correction
-* ----------------------------------------------------------------------------
-* A part is trimmed with its offset loop settled, which takes longer than
-* this run. The operating points in .control therefore hold strobe high in
-* each mode (vfind), which closes the loop, and each hold is then set to
-* the correction found, relative to hold_ref, through 10 Mohm. The loop's
-* sense nodes are tied to the outputs through 100 Mohm.
-vfind    find    0 dc 0
-vfind_fr find_fr 0 dc 0
-bstrobe  strobe  0 v = v(find) > 0.5 ? {vdd} : v(strobe_seq)
-bmode    mode_q  0 v = v(find) > 0.5 ? {vdd}*v(find_fr) : v(mode_seq)
-vcorr_fr corr_fr 0 dc 0
-vcorr_lp corr_lp 0 dc 0
-bset_fr  set_fr  0 v = v(xdut.xcore.hold_ref) + v(corr_fr)
-bset_lp  set_lp  0 v = v(xdut.xcore.hold_ref) + v(corr_lp)
-rset_fr  set_fr  xdut.xcore.hold_fr 10meg
-rset_lp  set_lp  xdut.xcore.hold_lp 10meg
-rsense_p xdut.out_p xdut.xcore.xoffset.sense_p 100meg
-rsense_n xdut.out_n xdut.xcore.xoffset.sense_n 100meg
+xsearch clk rst_n dec rst_int integ strobe mode_q amp t4 t3 t2 t1 t0 done trim_search
 
 * ----------------------------------------------------------------------------
 * Template and received pulse through 50 ohm
@@ -60,23 +39,7 @@ xdut vdd 0 rx_p rx_n tpl_p tpl_n rst_int integ strobe mode_q t4 t3 t2 t1 t0 dec
 .tran 50p {tstop} 0 50p
 
 .control
-save v(dec) v(done) v(xdut.xcore.hold_fr) v(xdut.xcore.hold_lp) v(xdut.xcore.hold_ref)
-
-* Loop correction of each mode, template at zero
-alter vfind dc=1
-alter vfind_fr dc=1
-op
-let corr_fr = v(xdut.xcore.hold_fr) - v(xdut.xcore.hold_ref)
-alter vfind_fr dc=0
-op
-let corr_lp = v(xdut.xcore.hold_lp) - v(xdut.xcore.hold_ref)
-alter vfind dc=0
-alter vcorr_fr dc=$&corr_fr
-alter vcorr_lp dc=$&corr_lp
-let corr_fr_mv = corr_fr * 1e3
-let corr_lp_mv = corr_lp * 1e3
-echo "hold_fr_mv = $&corr_fr_mv"
-echo "hold_lp_mv = $&corr_lp_mv"
+save v(dec) v(done)
 
 * The run ends once the controller has printed its last figure, which is
 * early where the low-power search keeps the full-rate code.

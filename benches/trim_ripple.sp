@@ -35,10 +35,6 @@ rrrx_p  rx_src_p  r_rx_p  50
 rrrx_n  rx_src_n  r_rx_n  50
 xrip vdd_rip 0 r_rx_p r_rx_n r_tpl_p r_tpl_n rst_int integ strobe mode_q t4 t3 t2 t1 t0
 + r_dec dhp_channel
-rclear_rip_fr xrip.xcore.hold_fr xrip.xcore.hold_ref 10meg
-rclear_rip_lp xrip.xcore.hold_lp xrip.xcore.hold_ref 10meg
-rsense_rip_p  xrip.out_p xrip.xcore.xoffset.sense_p 100meg
-rsense_rip_n  xrip.out_n xrip.xcore.xoffset.sense_n 100meg
 
 * A 50 ps step limit: the levels at the strobe agree with a 10 ps limit to
 * 0.05 mV, in a third of the time.

@@ -13,7 +13,7 @@ xmb   ib_mult ib_mult vdd     vdd     sky130_fd_pr__pfet_01v8 w=10  l=0.5  ad=2.
 xmt   vs      ibq     vdd     vdd     sky130_fd_pr__pfet_01v8 w=10  l=0.5  ad=2.9   as=2.9   pd=20.58 ps=20.58 m=16  $ 160 uA tail, sets the V_Z pole on the drawn core
 xmr   nb      ibq     vdd     vdd     sky130_fd_pr__pfet_01v8 w=10  l=0.5  ad=2.9   as=2.9   pd=20.58 ps=20.58 m=2   $ two units, so nb settles fast in low-power
 xmnd  nb      nb      vss     vss     sky130_fd_pr__nfet_01v8 w=5   l=0.5  ad=1.45  as=1.45  pd=10.58 ps=10.58 m=2   $ NMOS unit, 10 uA each
-xmnt  vt      nbq     vss     vss     sky130_fd_pr__nfet_01v8 w=5   l=0.5  ad=1.45  as=1.45  pd=10.58 ps=10.58 m=19  $ 190 uA squarer tail, 50 uA more in dhp_offset
+xmnt  vt      nbq     vss     vss     sky130_fd_pr__nfet_01v8 w=5   l=0.5  ad=1.45  as=1.45  pd=10.58 ps=10.58 m=24  $ 240 uA squarer tail
 
 * ----------------------------------------------------------------------------
 * Quiet tail gates

@@ -12,11 +12,11 @@ import klayout.lay as lay
 folder, target = sys.argv[1], sys.argv[2]
 properties = os.path.join(os.environ['PDK_ROOT'], 'sky130A/libs.tech/klayout/tech/sky130A.lyp')
 
-# The three cells side by side in one layout
+# Both cells side by side in one layout
 layout = db.Layout()
 top = layout.create_cell('dhp_core_picture')
 x = 0
-for name in ('dhp_mult', 'dhp_cmfb', 'dhp_offset'):
+for name in ('dhp_mult', 'dhp_cmfb'):
     part = db.Layout()
     part.read(os.path.join(folder, name + '.gds'))
     cell = layout.create_cell(name)

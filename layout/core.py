@@ -19,8 +19,7 @@ PBIAS     = (10, 0.5)       # xmb, one unit; xmt and xmr are its copies
 TAIL_M    = 16              # xmt
 PREF_M    = 2               # xmr
 NBIAS     = (5, 0.5)        # xmnd and xmnt copy, one finger
-NTAIL_M   = 19              # xmnt
-NTAIL_F   = 20              # xmnt fingers, two mirrored halves
+NTAIL_M   = 24              # xmnt
 NDIODE_M  = 2               # xmnd
 GATECAP   = (12, 6)         # xcib1-2, xcnb1-2, two fingers each; xcd1-2 one each
 VS_CAP    = 30              # xcvs, side of the square
@@ -47,30 +46,29 @@ CC_CAP    = 13              # xcc, side of the square
 
 SENSE_SWITCH = (0.84, 0.15)  # xswp, xswn
 STEER        = (1, 0.25)     # xstp, xstn, two fingers each
-SLICE        = (2, 2)        # slice unit, one finger a copy
+SLICE        = (2, 2)        # xsl, xslf, one finger a copy
 SLICE_M      = 20            # xsl
 SLICE_F_M    = 76            # xslf
-PRE_TAIL_M   = 2             # xa1t, xa2t
 SLICE_SWITCH = (8, 0.15)     # xslsw, two fingers
 SLICE_CAP    = (20, 20)      # xcflt
 SLICE_RES    = (0.35, 500)   # xrflt
-PRE_LOAD_1   = (0.35, 750)   # xr1p, xr1n
-PRE_LOAD_2   = (0.35, 450)   # xr2p, xr2n
-PRE_PAIR_1   = (8, 4)        # xa1p, xa1n, two fingers each
-PRE_PAIR_2   = (4, 2)        # xa2p, xa2n, two fingers each
-SHIFT        = (4, 0.5)      # xf2p, xf2n
-PUMP_TAIL    = (0.42, 0.5)   # xpt
-PUMP_PAIR    = (4, 0.5)      # xpip, xpin
-PUMP_P       = (4, 1)        # xpda, xpdb, xpmb, xpou
-PUMP_N       = (2, 1)        # xpnd, xpod
-PUMP_SWITCH  = (0.42, 0.15)  # xsuo, xsud, xsdo, xsdd
 REPLICA      = (2, 2)        # xbrep
 REF_DIODE    = (2, 1)        # xbrd
 STACK        = (5, 0.5)      # xbn1a-xbn4p
 STACK_UNITS  = 16            # units in each stack
 STACK_SWITCH = (2, 0.15)     # xbsw
 MIRROR_P     = (2, 2)        # xbpd, xbpm
+COMP_PAIR    = (2, 2)        # xinp, xinn
+COMP_CROSS   = (2, 0.15)     # xnp, xnn, xpp, xpn
+COMP_TAIL    = (1, 0.15)     # xtail
+COMP_RESET   = (0.5, 0.15)   # xrlp, xrln, xrnp, xrnn
+PUMP_N       = (0.5, 2)      # xt2, xndo
+PUMP_P       = (0.5, 0.5)    # xpud, xpuo
+PUMP_GATE    = (0.5, 0.15)   # xpus, xnds
 HOLD_SWITCH  = (0.5, 0.15)   # xtfn, xtfp, xtln, xtlp
+DELAY_INV    = (0.42, 1)     # xf1p, xf1n
+CLOCK_P      = (2, 0.15)     # xf3p
+CLOCK_N      = (1, 0.15)     # xf3n
 HOLD_CAP     = 32            # xhfr, xhlp, side of the square
 REF_CAP      = 20            # xcref
 
@@ -625,13 +623,12 @@ def mult(layout):
     pref = [('ibq', 'nb')] * count(PREF_M * PBIAS[0], unit)
     mirror = unit_pattern('vdd', tail[::2] + pref[::2] + [('ib_mult', 'ib_mult')] + pref[1::2] + tail[1::2])
 
-    # Squarer tail in two mirrored halves, one diode finger inside each. An
-    # odd copy count cannot be split evenly, so the tail's fingers are
-    # narrowed to keep its total width on an even finger count.
-    assert NDIODE_M == 2 and NTAIL_F % 4 == 0
-    nhalf = unit_pattern('vss', [('nbq', 'vt')] * (NTAIL_F // 4))
-    nsize = (2 * NTAIL_M * NBIAS[0] / NTAIL_F, NBIAS[1])
-    diode = ['vss', 'nb', 'nb']
+    # Squarer tail in two mirrored halves, one diode finger at the inner end
+    # of each
+    ntail = [('nbq', 'vt')] * count(NTAIL_M * NBIAS[0], NBIAS[0])
+    assert NDIODE_M == 2
+    nhalf = unit_pattern('vss', ntail[::2]) + ['nb', 'nb']
+    nsize = (2 * NBIAS[0], NBIAS[1])
 
     # Every row is mirrored about the middle, so each load, tail half and
     # gate capacitor has its twin on the other side. Each load is its two
@@ -642,11 +639,9 @@ def mult(layout):
     rows = [
         [device('n', 'vss', GATECAP, 1, ['vss', 'nbq', 'vss', 'nbq', 'vss']),
          device('n', 'vss', nsize, 1, nhalf),
-         fingers('n', 'vss', NBIAS, diode),
          device('p', 'vdd', loads, 1, ['vdd', 'vglb', 'out_p', 'vgl', 'vdd'], even=True),
          device('n', 'vss', (2 * SQUARE[0], SQUARE[1]), 2, square, sides=2, fence=True),
          device('p', 'vdd', loads, 1, ['vdd', 'vglb', 'out_n', 'vgl', 'vdd'], True, even=True),
-         fingers('n', 'vss', NBIAS, diode, True),
          device('n', 'vss', nsize, 1, nhalf, True),
          device('n', 'vss', GATECAP, 1, ['vss', 'nbq', 'vss', 'nbq', 'vss'], True)],
         [follower('a'), follower('b'), gap(LANE), device('p', 'vs', SUB, 2, subtract, sides=2),
@@ -770,9 +765,6 @@ def offset(layout):
             tokens += [gate, strip]
         return tokens
 
-    def half(size):
-        return (size[0] / 2, size[1])
-
     # Slice sources in four groups of 24 fingers, xsl first
     fingers_each = 24
     strips = ['cs', 'vss'] * (SLICE_M // 2) + ['cs'] + ['slf', 'cs'] * ((fingers_each - SLICE_M) // 2)
@@ -787,13 +779,6 @@ def offset(layout):
     first = ['vss'] + stack(1)[::-1] + ['pm'] + stack(2) + ['bsw']
     second = ['bsw'] + stack(3)[::-1] + ['pm'] + stack(4) + ['bsw']
 
-    # Preamplifier pairs interleaved ABBA, tails of slice units
-    assert PRE_TAIL_M == 2
-    pair_1 = ['a1n', 'sense_p', 'a1s', 'sense_n', 'a1p', 'sense_n', 'a1s', 'sense_p', 'a1n']
-    pair_2 = ['a2n', 'a1p', 'a2s', 'a1n', 'a2p', 'a1n', 'a2s', 'a1p', 'a2n']
-    tail_1 = ['a1s', 'sg', 'vss', 'sg', 'a1s']
-    tail_2 = ['a2s', 'sg', 'vss', 'sg', 'a2s']
-
     rows = [
         # Steering pair between the sense switches, each drain shared by two
         # fingers, which halves its junction on the output
@@ -807,76 +792,75 @@ def offset(layout):
         [fingers('n', 'vss', SLICE, slices[2]), fingers('n', 'vss', SLICE, slices[3]),
          fingers('n', 'vss', (SLICE_SWITCH[0] / 2, SLICE_SWITCH[1]), ['slf', 'mode_on', 'vss', 'mode_on', 'slf'])],
 
-        # Slice gate filter and preamplifier loads
-        [lambda cell, x, y: cell.folded(x, y, PRE_LOAD_1[0], SEGMENT, [
-            ('vdd', 'a1p', PRE_LOAD_1[1] // SEGMENT, 'left', 'up'),
-            ('vdd', 'a1n', PRE_LOAD_1[1] // SEGMENT, 'left', 'up')]),
-         lambda cell, x, y: cell.folded(x, y, PRE_LOAD_2[0], SEGMENT, [
-             ('vdd', 'a2p', PRE_LOAD_2[1] // SEGMENT, 'left', 'up'),
-             ('vdd', 'a2n', PRE_LOAD_2[1] // SEGMENT, 'left', 'up'),
-             ('nrep', 'sg', SLICE_RES[1] // SEGMENT, 'left', 'up')]),
-         fingers('n', 'vss', SLICE_CAP, ['vss', 'sg', 'vss'])],
-
-        # Preamplifier, level shift and pump, NMOS
-        [fingers('n', 'vss', half(PRE_PAIR_1), pair_1),
-         fingers('n', 'vss', SLICE, tail_1),
-         fingers('n', 'vss', half(PRE_PAIR_2), pair_2),
-         fingers('n', 'vss', SLICE, tail_2),
-         fingers('n', 'vss', SHIFT, ['f2p', 'a2p', 'vdd', 'a2n', 'f2n']),
-         fingers('n', 'vss', SLICE, ['f2p', 'sg', 'vss', 'sg', 'f2n']),
-         fingers('n', 'vss', PUMP_PAIR, ['pa', 'f2p', 'ptail', 'f2n', 'pb']),
-         fingers('n', 'vss', PUMP_TAIL, ['ptail', 'nb', 'vss']),
-         fingers('n', 'vss', PUMP_N, ['pm2', 'pm2', 'vss', 'pm2', 'dnx'])],
-
-        # Hold switches, logic and bias, NMOS
-        [fingers('n', 'vss', HOLD_SWITCH, ['hold_fr', 'mode_on', 'corr', 'mode_n', 'hold_lp']),
-         fingers('n', 'vss', LOGIC_N, ['mode_n', 'mode_q', 'vss', 'mode_n', 'mode_on']),
+        # Comparator, pump, hold switches and logic, NMOS
+        [fingers('n', 'vss', COMP_PAIR, ['node_p', 'sense_p', 'tail', 'sense_n', 'node_n']),
+         fingers('n', 'vss', COMP_CROSS, ['node_p', 'lat_p', 'lat_n']),
+         fingers('n', 'vss', COMP_CROSS, ['node_n', 'lat_n', 'lat_p'], True),
+         fingers('n', 'vss', COMP_TAIL, ['tail', 'clock', 'vss']),
+         fingers('n', 'vss', CLOCK_N, ['clock', 'f2', 'vss']),
+         fingers('n', 'vss', PUMP_N, ['pu', 'nb', 'vss']),
+         fingers('n', 'vss', PUMP_N, ['corr', 'nb', 'sd']),
+         fingers('n', 'vss', PUMP_GATE, ['sd', 'down', 'vss']),
+         fingers('n', 'vss', HOLD_SWITCH, ['hold_fr', 'mode_on', 'corr', 'mode_n', 'hold_lp']),
+         fingers('n', 'vss', LOGIC_N, ['up', 'lat_n', 'vss', 'lat_p', 'down']),
+         fingers('n', 'vss', LOGIC_N, ['up_b', 'up', 'vss']),
          fingers('n', 'vss', LOGIC_N, ['s1', 'strobe', 'vss', 's1', 's2']),
-         fingers('n', 'vss', LOGIC_N, ['s3', 's2', 'vss', 's3', 's4']),
+         fingers('n', 'vss', LOGIC_N, ['s3', 's2', 'vss', 'mode_q', 'mode_n']),
+         fingers('n', 'vss', LOGIC_N, ['mode_on', 'mode_n', 'vss', 'f1', 'f2']),
+         fingers('n', 'vss', DELAY_INV, ['f1', 's3', 'vss']),
          fingers('n', 'vss', STACK_SWITCH, ['bsw', 'mode_n', 'vss']),
          fingers('n', 'vss', REF_DIODE, ['hold_ref', 'hold_ref', 'nrep']),
-         fingers('n', 'vss', REPLICA, ['nrep', 'nrep', 'vss']),
+         fingers('n', 'vss', REPLICA, ['nrep', 'nrep', 'vss'])],
 
-         # Pump, hold switches, logic and bias, PMOS
-         fingers('p', 'vdd', PUMP_P, ['upx', 'pa', 'vdd', 'pa', 'pa']),
-         fingers('p', 'vdd', PUMP_P, ['pb', 'pb', 'vdd', 'pb', 'pm2']),
-         fingers('p', 'vdd', PUMP_SWITCH, ['hold_ref', 's4', 'upx', 's3', 'corr', 's3', 'dnx', 's4', 'hold_ref']),
+        # Comparator, pump, hold switches, bias mirror and logic, PMOS
+        [fingers('p', 'vdd', COMP_CROSS, ['lat_n', 'lat_p', 'vdd', 'lat_n', 'lat_p']),
+         fingers('p', 'vdd', COMP_RESET, ['node_p', 'clock', 'vdd', 'clock', 'node_n']),
+         fingers('p', 'vdd', COMP_RESET, ['lat_p', 'clock', 'vdd', 'clock', 'lat_n']),
+         fingers('p', 'vdd', CLOCK_P, ['clock', 'f2', 'vdd']),
+         fingers('p', 'vdd', PUMP_P, ['pu', 'pu', 'vdd']),
+         fingers('p', 'vdd', PUMP_P, ['corr', 'pu', 'su']),
+         fingers('p', 'vdd', PUMP_GATE, ['su', 'up_b', 'vdd']),
          fingers('p', 'vdd', HOLD_SWITCH, ['hold_fr', 'mode_n', 'corr', 'mode_on', 'hold_lp']),
-         fingers('p', 'vdd', LOGIC_P, ['mode_n', 'mode_q', 'vdd', 'mode_n', 'mode_on']),
+         fingers('p', 'vdd', LOGIC_P, ['up', 'lat_n', 'vdd', 'lat_p', 'down']),
+         fingers('p', 'vdd', LOGIC_P, ['up_b', 'up', 'vdd']),
          fingers('p', 'vdd', LOGIC_P, ['s1', 'strobe', 'vdd', 's1', 's2']),
-         fingers('p', 'vdd', LOGIC_P, ['s3', 's2', 'vdd', 's3', 's4']),
+         fingers('p', 'vdd', LOGIC_P, ['s3', 's2', 'vdd', 'mode_q', 'mode_n']),
+         fingers('p', 'vdd', LOGIC_P, ['mode_on', 'mode_n', 'vdd', 'f1', 'f2']),
+         fingers('p', 'vdd', DELAY_INV, ['f1', 's3', 'vdd']),
          fingers('p', 'vdd', MIRROR_P, ['pm', 'pm', 'vdd', 'pm', 'hold_ref'])],
 
         # Bias stacks
         [fingers('n', 'vss', STACK, chain(first, 'nb')), fingers('n', 'vss', STACK, chain(second, 'nb'))],
+
+        # Slice gate filter
+        [lambda cell, x, y: cell.folded(x, y, SLICE_RES[0], SEGMENT, [
+            ('nrep', 'sg', SLICE_RES[1] // SEGMENT, 'left', 'up')]),
+         fingers('n', 'vss', SLICE_CAP, ['vss', 'sg', 'vss'])],
     ]
-    assert SLICE_RES[1] % SEGMENT == 0 and PRE_LOAD_1[1] % SEGMENT == 0 and PRE_LOAD_2[1] % SEGMENT == 0
+    assert SLICE_RES[1] % SEGMENT == 0
     ports = 'vdd vss out_p out_n nb strobe mode_q hold_fr hold_lp hold_ref'.split()
-    fast = ['strobe', 's1', 's2', 's3', 's4']
-    signals = ['sense_p', 'sense_n', 'a1p', 'a1n', 'a2p', 'a2n', 'f2p', 'f2n', 'pa', 'pb', 'upx', 'dnx']
-    quiet = ['vdd', 'vss', 'nb', 'pm', 'sg', 'nrep', 'cs', 'slf', 'a1s', 'a2s', 'ptail', 'pm2', 'hold_ref',
-             'hold_fr', 'hold_lp', 'corr', 'mode_q', 'mode_n', 'mode_on', 'bsw']
+    fast = ['strobe', 's1', 's2', 's3', 'f1', 'f2', 'clock', 'node_p', 'node_n', 'lat_p', 'lat_n',
+            'up', 'up_b', 'down', 'tail']
     order = {
-        None: quiet + signals + fast,
+        None: ['vdd', 'vss', 'nb', 'pm', 'sg', 'nrep', 'cs', 'slf', 'hold_ref', 'hold_fr', 'hold_lp', 'corr',
+               'mode_q', 'mode_n', 'mode_on', 'bsw', 'pu', 'su', 'sd', 'sense_p', 'sense_n'] + fast,
         0: ['vdd', 'vss', 'cs', 'sense_p', 'sense_n', 'out_p', 'out_n'],
         (1, 'up'): ['hold_ref', 'corr', 'vss', 's3'],
     }
-    caps = [(2, 'hold_fr', 'hold_ref', HOLD_CAP), (4, 'hold_lp', 'hold_ref', HOLD_CAP),
+    quiet = ['vdd', 'vss', 'nb', 'pm', 'sg', 'nrep', 'cs', 'slf', 'hold_ref', 'hold_fr', 'hold_lp', 'corr',
+             'mode_q', 'mode_n', 'mode_on', 'bsw', 'pu', 'su', 'sd'] + fast
+    caps = [(1, 'hold_fr', 'hold_ref', HOLD_CAP), (4, 'hold_lp', 'hold_ref', HOLD_CAP),
             (6, 'hold_ref', 'vss', REF_CAP)]
 
     # Sense and supply straps in mirrored pairs outside the lowest row, so
-    # that no track runs under the far output. The slice's common source
-    # sits on the axis, between the steering pair's gate lines.
+    # that no track runs under the far output
     outside = width(SENSE_SWITCH[1], 1) + SPACE + width(STEER[1], 4) / 2 + 1.0
-    straps = {'sense_p': [-outside], 'sense_n': [outside], 'cs': [0.0], 'corr': [-2 * STRAP],
-              'hold_ref': [2 * STRAP]}
+    straps = {'sense_p': [-outside], 'sense_n': [outside]}
     for k, net in enumerate(['vdd', 'vss']):
         straps[net] = [-outside - (k + 1) * 2 * STRAP, outside + (k + 1) * 2 * STRAP]
     return build(layout, 'dhp_offset', ports, order, quiet, rows, caps, straps=straps,
-                 matched=[['out_p', 'out_n'], ['sense_p', 'sense_n'], ['a1p', 'a1n'], ['a2p', 'a2n'],
-                          ['f2p', 'f2n']],
-                 mirrored=[0], shields=[(1, 'up', 'vss')],
-                 shared=[(0, 'out_p', 'out_n'), (0, 'sense_p', 'sense_n')])
+                 matched=[['out_p', 'out_n'], ['sense_p', 'sense_n']], mirrored=[0],
+                 shields=[(1, 'up', 'vss')], shared=[(0, 'out_p', 'out_n'), (0, 'sense_p', 'sense_n')])
 
 
 if __name__ == '__main__':
