@@ -235,3 +235,100 @@ table of results is taken from, unless a design note is named.
        CMFB reference drop lowered to 0.24 V to make up for it.
      - core_bandwidth and bandwidth at every corner, extracted core:
        640 MHz at ss (design notes 3.6 and 5.3)
+
+4 Review of the supply-rejection change
+=======================================
+
+The output offset loop and the split load were reviewed against the
+specification and the built circuits before any circuit work. The review
+recomputed the correction current from the triode law on the operating
+point of the worst sample (ss sample 11, loads at about 130 and 107 uA).
+Each finding below was taken into the design, and the last column names
+the run that covers it. The split load and the quiet tails are in this
+revision. The offset loop was built, drawn and run, then taken out of the
+core again because of its simulation cost (design notes 2.7), so the rows
+that cover E1 to E4 name runs of that earlier revision.
+
+.. list-table:: Findings on the supply-rejection change
+   :header-rows: 1
+   :widths: 5 35 14 26 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - A correction of 5 uA removes about 18 mV of the 88 mV output
+       offset of ss sample 11 in full-rate, where equal outputs need
+       about 23 uA of difference, and low-power needs about 6 uA.
+     - supply_rejection at ss
+     - A slice of the squarer tail, 48 uA in full-rate and 12 uA in low-power at tt, taken out of xmnt so the supply current does not grow, steered by an NMOS pair (cell dhp_offset). The loop is built and drawn but not in the core of this revision (design notes 2.6 and 2.7).
+     - offset_loop on the schematic: residual 2.50, 2.49 and 2.51 mV at worst at tt, ss and ff (20 seeds, 40 at ss); 67% of the slice used at worst (ss, 40 seeds)
+   * - E2
+     - A correction current mirrored like the squarer tail carries its
+       own supply ripple into the outputs unequally, about 0.12 V/V at
+       23 uA against 0.067 V/V for the whole 30 dB.
+     - supply_rejection at every corner
+     - The slice's gate line comes from stacked nb units through a 480 kohm, 3.5 pF filter, with 2/2 um devices. The budget of 0.007 V/V is not met: 0.0094 V/V.
+     - tools/psrr_shares.py on ss seed 16, full-rate, schematic, with the loop in the core
+   * - E3
+     - A loop closed with the template at 100 mV DC nulls an offset that
+       the channel never holds, so the row would be met on the bench
+       alone.
+     - supply_rejection met on the bench only
+     - With the loop in the core, the psrr bench found the loop's
+       correction with the template at zero and strobe high, held it
+       relative to hold_ref with strobe low, and then applied the 100 mV
+       template for the AC runs.
+     - psrr bench of the loop's revision (schematic loop, ss, 20 seeds: 30.6 dB). The psrr bench of this revision has no loop to hold
+   * - E4
+     - A continuous loop slow enough not to disturb a low-power window
+       needs about 18 us to settle after a mode change, and the
+       transient benches would run their full-rate rows at a correction
+       the chip never holds.
+     - every transient row after a mode change
+     - A sampled loop: sense switches close while strobe is high, a two-stage resistive preamplifier and a current-limited pump move the hold of the present mode during the strobe only, one 2 pF hold for each mode. Each bench set the holds explicitly, and the trim bench found the loop's correction in operating points with strobe held high.
+     - offset_settle on the schematic, nominal sample: 42 symbols at tt; at ss the offset was still 1.7 mV from the fixed point after 64 symbols (open)
+   * - E5
+     - An extra 15 fF on each output once took the extracted core from
+       597 to 517 MHz at ss, so the change has about 7.5 fF of margin
+       on each output.
+     - bandwidth_fr at ss
+     - Everything that the change adds is checked on the extraction with make coupling.
+     - with the loop drawn, out_p and out_n carried 1.47 and 1.45 fF more than dhp_mult and dhp_cmfb alone and core_bandwidth read 607.4 MHz at ss; without the loop, in this revision, 617.3 MHz at ss (extracted core)
+
+Two changes made while building the loop were not part of the reviewed
+plan, and are listed here with their own cases.
+
+.. list-table:: Cases met while building the change
+   :header-rows: 1
+   :widths: 5 35 14 26 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E6
+     - The filtered tail lines move with a mode change only through
+       their 190 kohm resistors, and a bypass timer that is not
+       retriggered leaves a change within 400 ns of the last one on the
+       slow path: low-power power read 0.488 mW 480 ns after the change.
+     - power_lp, decisions after a mode change
+     - A retriggerable 400 ns timer shorts both filter resistors after
+       every edge of mode_q, and the valid flag waits 18 full-rate or 8
+       low-power symbols.
+     - power at tt (0.387 mW before the loop, schematic), mode_settle at
+       ss, logic_bench
+   * - E7
+     - The Gm gates follow a change of v_az between the modes only
+       through their 0.73 Mohm legs, about 170 ns, so the full-rate flip
+       needs 28 symbols after low-power.
+     - CI time, trimmed_flip after a mode change
+     - Both gates return to v_az through small PMOS switches while
+       strobe is high. This adds the common-mode load of D3 during the
+       strobe only.
+     - cmfb_loop with the equaliser closed: 80.2 deg at ss (schematic);
+       trim bench seed 2 at tt: the same full-rate flip (1.5 mV) after
+       4 and after 28 settling symbols
