@@ -193,24 +193,23 @@ boundary at which the change is wanted.
 
 After a change the multiplier outputs move by about 0.15 V in common mode,
 and C_az passes this step to the Gm gates, which return to their bias
-level v_az with a time constant of about 170 ns. The multiplier offset
-settles within 2% in 91 to 107 ns after a change to low-power and in 37
-to 38 ns after a change back (block deck of dhp_bias with dhp_core, ss,
-seeds 2 and 5, schematic, outside the CI run). The decisions of a 20 mV
-pulse are correct from the first symbol after mode_q changes, in either
-direction (channel bench at tt, ss and ff, extracted core). Measurements
-that need the offset settled, such as the trim search of Section 6, wait
-2 low-power symbols after a change to low-power and 28 full-rate symbols
-(about 300 ns) after the return.
+level v_az within the next strobe, because both gates are tied to v_az
+while strobe is high. The tails of dhp_mult follow their mirror diodes
+through a bypass that a timer closes for about 400 ns after every mode
+change. The multiplier offset settles within 0.5 mV in 3.0 to 7.3
+low-power symbols after a change to low-power and in 7.8 to 17.4
+full-rate symbols after a change back (mode_settle bench, ss, seeds 1 and
+2, schematic, outside the CI run). The decisions of a 20 mV pulse are
+correct from the first symbol after mode_q changes, in either direction
+(channel bench at tt, ss and ff, extracted core). The trim search of
+Section 6 waits 2 low-power symbols after a change to low-power and 4
+full-rate symbols after the return.
 
-The margin at the strobe is smaller in the first symbols after a change.
-At tt the integrator differential of the first two low-power symbols reads
-11.1 and 12.6 mV against 17 to 18 mV once settled, and that of the first
-four full-rate symbols after the return 10.9 to 49.7 mV against about
-20 mV (channel bench, extracted core). The valid flag of dhp_decision is
-therefore held low for the first 2 low-power symbols after a change to
-low-power, for the first 4 full-rate symbols after a change to full-rate,
-and for the first 4 symbols after reset, which always run in full-rate.
+The valid flag of dhp_decision is held low for the first 8 low-power
+symbols after a change to low-power, for the first 18 full-rate symbols
+after a change to full-rate, and for the first 18 symbols after reset,
+which always run in full-rate, so that it covers the offset settling
+above.
 
 4 Operating point
 =================
@@ -798,8 +797,8 @@ settling counts are parameters, listed below.
 ==========  =====  ================================================
 Parameter   Value  Symbols held invalid
 ==========  =====  ================================================
-FR_SETTLE   4      after a change to full-rate, and after reset
-LP_SETTLE   2      after a change to low-power
+FR_SETTLE   18     after a change to full-rate, and after reset
+LP_SETTLE   8      after a change to low-power
 ==========  =====  ================================================
 
 The Icarus bench (benches/logic/dhp_logic_tb.sv) drives dhp_logic and the

@@ -340,6 +340,31 @@ sees it unequally. A 1 Gohm hold preset in the benches also failed at ff,
 where switch leakage of about 1 nA moved the held node by about 1 V, so
 the AC benches hold the correction through a DC-only element instead.
 
+2.7 Offset loop taken out of the core
+------------------------------------
+
+The loop of 2.6 made every bench that holds it several times slower. With
+dhp_offset drawn and extracted, each operating point at ss failed its
+direct and dynamic-gmin steps and took about 150 s through true gmin
+stepping (25 to 35 s with rshunt set to 1e12 ohm), so one psrr sample took
+6 minutes against about 1 before. A 60 ns piece of the channel transient
+at tt took over 145 s (55 s with rshunt), and the trim bench at tt had
+covered about 220 ns after 17 minutes. The trim bench alone would then
+have taken several hundred CPU minutes, against about 180 for the whole
+CI. The cause of the slow steps was not traced. The likely ones are the
+four stacks of sixteen nb units in weak inversion that bias the loop, and
+the preamplifier's nodes of 430 and 720 kohm. Run: psrr at ss, channel
+and trim at tt, extracted core with dhp_offset, and hand runs of their
+decks with .options noopiter, gminsteps and rshunt.
+
+The loop was therefore taken out of dhp_core before the sign-off run,
+and xmnt went back to 24 units. The cell, its drawing, its benches
+(offset_loop with its check of the loop's sign, offset_settle,
+offset_range, hold_preset), the presets of the transient benches and the
+swapped-pair fault are kept in the history at commit eba5e62. Without the
+loop the supply shares still turn differential in proportion to the
+output offset, so supply_rejection stays missed (2.8).
+
 3 Integrator, latch and trim
 ============================
 
@@ -1045,6 +1070,15 @@ extracted core.
 The three attempts show the trade: the loads need more headroom at
 ss_rc_low, and every way found to give it costs the gain, the bandwidth or
 the supply rejection. The case stays listed in signoff/pending.
+
+The crossing was run again on the two-segment load of 2.5. In full-rate
+both segments conduct and their W/L is that of the old load, so vgl still
+reads 0.082 V at ss_rc_low, with 4.9 dB of loop gain and 97 deg of phase
+margin. In low-power the one segment left has its gate at 0.154 V with
+0.51 V of overdrive, inside its range, and the loop gain is 13.7 dB. Every
+bench run there holds its row (bandwidth 1112 and 549 MHz, CMFB phase
+margin 97 deg). The case stays listed. Runs: bandwidth, cmfb_loop and
+oppoint at ss_rc_low, schematic.
 
 6.2 Supply ramps
 ----------------

@@ -36,18 +36,23 @@ offsets behind it are left for the trim code.
 The equalising switch opens when strobe falls, at the symbol boundary,
 where both pulses are at their far tails, so each C_az holds the static
 level of its multiplier output and the Gm pair sees only the change since
-the boundary. In low-power every bias current falls to 1/4, except that of
-the CMFB amplifier, which keeps its full-rate current so that the
-common-mode loop settles quickly after a mode change. The sequencer takes
-the mode pin only at a symbol boundary. Decisions of a 20 mV pulse are
-correct from the first symbol after mode_q changes, in either direction
-(channel bench at tt, ss and ff). The multiplier offset settles within 2%
-in 91 to 107 ns after a change to low-power and in 37 to 38 ns after a
-change back (block deck of dhp_bias with dhp_core at ss, mismatch seeds 2
-and 5, schematic). The margin at the strobe is smaller until then, so the
-valid flag of dhp_decision stays low for the first 2 low-power symbols
-after a change to low-power and for the first 4 full-rate symbols after a
-change to full-rate or a reset.
+the boundary. Both Gm gates also return to v_az while strobe is high. In
+low-power every bias current falls to 1/4, except that of the CMFB
+amplifier, which keeps its full-rate current so that the common-mode loop
+settles quickly after a mode change. Each triode load is two matched
+segments, and in low-power one of them is turned off, so the other runs
+at nearly the full-rate overdrive. The tails of dhp_mult hang on lines
+filtered from their mirror diodes, so they do not follow the supply, and
+a 400 ns timer bypasses the filters after every mode change. The
+sequencer takes the mode pin only at a symbol boundary. Decisions of a
+20 mV pulse are correct from the first symbol after mode_q changes, in
+either direction (channel bench at tt, ss and ff). The multiplier offset
+settles within 0.5 mV in 3.0 to 7.3 low-power symbols after a change to
+low-power and in 7.8 to 17.4 full-rate symbols after a change back
+(mode_settle bench at ss, seeds 1 and 2, schematic), so the valid flag of
+dhp_decision stays low for the first 8 low-power symbols after a change
+to low-power and for the first 18 full-rate symbols after a change to
+full-rate or a reset.
 
 ## 2 Results
 
