@@ -44,34 +44,6 @@ CPAIR     = (6, 0.3)        # xmpa, xmpb, two units each
 CMIRROR   = (4, 1)          # xmna, xmnb, two units each
 CC_CAP    = 13              # xcc, side of the square
 
-SENSE_SWITCH = (0.84, 0.15)  # xswp, xswn
-STEER        = (1, 0.25)     # xstp, xstn, two fingers each
-SLICE        = (2, 2)        # xsl, xslf, one finger a copy
-SLICE_M      = 20            # xsl
-SLICE_F_M    = 76            # xslf
-SLICE_SWITCH = (8, 0.15)     # xslsw, two fingers
-SLICE_CAP    = (20, 20)      # xcflt
-SLICE_RES    = (0.35, 500)   # xrflt
-REPLICA      = (2, 2)        # xbrep
-REF_DIODE    = (2, 1)        # xbrd
-STACK        = (5, 0.5)      # xbn1a-xbn4p
-STACK_UNITS  = 16            # units in each stack
-STACK_SWITCH = (2, 0.15)     # xbsw
-MIRROR_P     = (2, 2)        # xbpd, xbpm
-COMP_PAIR    = (2, 2)        # xinp, xinn
-COMP_CROSS   = (2, 0.15)     # xnp, xnn, xpp, xpn
-COMP_TAIL    = (1, 0.15)     # xtail
-COMP_RESET   = (0.5, 0.15)   # xrlp, xrln, xrnp, xrnn
-PUMP_N       = (0.5, 2)      # xt2, xndo
-PUMP_P       = (0.5, 0.5)    # xpud, xpuo
-PUMP_GATE    = (0.5, 0.15)   # xpus, xnds
-HOLD_SWITCH  = (0.5, 0.15)   # xtfn, xtfp, xtln, xtlp
-DELAY_INV    = (0.42, 1)     # xf1p, xf1n
-CLOCK_P      = (2, 0.15)     # xf3p
-CLOCK_N      = (1, 0.15)     # xf3n
-HOLD_CAP     = 32            # xhfr, xhlp, side of the square
-REF_CAP      = 20            # xcref
-
 # ----------------------------------------------------------------------------
 # Layers and rules
 # ----------------------------------------------------------------------------
@@ -753,119 +725,9 @@ def cmfb(layout):
     return build(layout, 'dhp_cmfb', ports, order, quiet, rows, [(1, 'vdd', 'vgl', CC_CAP)])
 
 
-# ----------------------------------------------------------------------------
-# dhp_offset
-# ----------------------------------------------------------------------------
-
-
-def offset(layout):
-    def chain(strips, gate):
-        tokens = [strips[0]]
-        for strip in strips[1:]:
-            tokens += [gate, strip]
-        return tokens
-
-    # Slice sources in four groups of 24 fingers, xsl first
-    fingers_each = 24
-    strips = ['cs', 'vss'] * (SLICE_M // 2) + ['cs'] + ['slf', 'cs'] * ((fingers_each - SLICE_M) // 2)
-    slices = [chain(strips, 'sg')]
-    rest = SLICE_F_M - (fingers_each - SLICE_M)
-    assert SLICE_M % 2 == 0 and rest == 3 * fingers_each
-    slices += [chain(['cs', 'slf'] * (fingers_each // 2) + ['cs'], 'sg')] * 3
-
-    # Four stacks of nb units, two groups of two stacks back to back
-    def stack(number):
-        return [f'b{number}_{k}' for k in range(1, STACK_UNITS)]
-    first = ['vss'] + stack(1)[::-1] + ['pm'] + stack(2) + ['bsw']
-    second = ['bsw'] + stack(3)[::-1] + ['pm'] + stack(4) + ['bsw']
-
-    rows = [
-        # Steering pair between the sense switches, each drain shared by two
-        # fingers, which halves its junction on the output
-        [fingers('p', 'vdd', SENSE_SWITCH, ['sense_p', 's3', 'out_p']),
-         device('n', 'vss', STEER, 1, ['cs', 'corr', 'out_p', 'corr', 'cs', 'hold_ref', 'out_n', 'hold_ref', 'cs'],
-                sides=2),
-         fingers('p', 'vdd', SENSE_SWITCH, ['sense_n', 's3', 'out_n'], True)],
-
-        # Slice sources
-        [fingers('n', 'vss', SLICE, slices[0]), fingers('n', 'vss', SLICE, slices[1])],
-        [fingers('n', 'vss', SLICE, slices[2]), fingers('n', 'vss', SLICE, slices[3]),
-         fingers('n', 'vss', (SLICE_SWITCH[0] / 2, SLICE_SWITCH[1]), ['slf', 'mode_on', 'vss', 'mode_on', 'slf'])],
-
-        # Comparator, pump, hold switches and logic, NMOS
-        [fingers('n', 'vss', COMP_PAIR, ['node_p', 'sense_p', 'tail', 'sense_n', 'node_n']),
-         fingers('n', 'vss', COMP_CROSS, ['node_p', 'lat_p', 'lat_n']),
-         fingers('n', 'vss', COMP_CROSS, ['node_n', 'lat_n', 'lat_p'], True),
-         fingers('n', 'vss', COMP_TAIL, ['tail', 'clock', 'vss']),
-         fingers('n', 'vss', CLOCK_N, ['clock', 'f2', 'vss']),
-         fingers('n', 'vss', PUMP_N, ['pu', 'nb', 'vss']),
-         fingers('n', 'vss', PUMP_N, ['corr', 'nb', 'sd']),
-         fingers('n', 'vss', PUMP_GATE, ['sd', 'down', 'vss']),
-         fingers('n', 'vss', HOLD_SWITCH, ['hold_fr', 'mode_on', 'corr', 'mode_n', 'hold_lp']),
-         fingers('n', 'vss', LOGIC_N, ['up', 'lat_n', 'vss', 'lat_p', 'down']),
-         fingers('n', 'vss', LOGIC_N, ['up_b', 'up', 'vss']),
-         fingers('n', 'vss', LOGIC_N, ['s1', 'strobe', 'vss', 's1', 's2']),
-         fingers('n', 'vss', LOGIC_N, ['s3', 's2', 'vss', 'mode_q', 'mode_n']),
-         fingers('n', 'vss', LOGIC_N, ['mode_on', 'mode_n', 'vss', 'f1', 'f2']),
-         fingers('n', 'vss', DELAY_INV, ['f1', 's3', 'vss']),
-         fingers('n', 'vss', STACK_SWITCH, ['bsw', 'mode_n', 'vss']),
-         fingers('n', 'vss', REF_DIODE, ['hold_ref', 'hold_ref', 'nrep']),
-         fingers('n', 'vss', REPLICA, ['nrep', 'nrep', 'vss'])],
-
-        # Comparator, pump, hold switches, bias mirror and logic, PMOS
-        [fingers('p', 'vdd', COMP_CROSS, ['lat_n', 'lat_p', 'vdd', 'lat_n', 'lat_p']),
-         fingers('p', 'vdd', COMP_RESET, ['node_p', 'clock', 'vdd', 'clock', 'node_n']),
-         fingers('p', 'vdd', COMP_RESET, ['lat_p', 'clock', 'vdd', 'clock', 'lat_n']),
-         fingers('p', 'vdd', CLOCK_P, ['clock', 'f2', 'vdd']),
-         fingers('p', 'vdd', PUMP_P, ['pu', 'pu', 'vdd']),
-         fingers('p', 'vdd', PUMP_P, ['corr', 'pu', 'su']),
-         fingers('p', 'vdd', PUMP_GATE, ['su', 'up_b', 'vdd']),
-         fingers('p', 'vdd', HOLD_SWITCH, ['hold_fr', 'mode_n', 'corr', 'mode_on', 'hold_lp']),
-         fingers('p', 'vdd', LOGIC_P, ['up', 'lat_n', 'vdd', 'lat_p', 'down']),
-         fingers('p', 'vdd', LOGIC_P, ['up_b', 'up', 'vdd']),
-         fingers('p', 'vdd', LOGIC_P, ['s1', 'strobe', 'vdd', 's1', 's2']),
-         fingers('p', 'vdd', LOGIC_P, ['s3', 's2', 'vdd', 'mode_q', 'mode_n']),
-         fingers('p', 'vdd', LOGIC_P, ['mode_on', 'mode_n', 'vdd', 'f1', 'f2']),
-         fingers('p', 'vdd', DELAY_INV, ['f1', 's3', 'vdd']),
-         fingers('p', 'vdd', MIRROR_P, ['pm', 'pm', 'vdd', 'pm', 'hold_ref'])],
-
-        # Bias stacks
-        [fingers('n', 'vss', STACK, chain(first, 'nb')), fingers('n', 'vss', STACK, chain(second, 'nb'))],
-
-        # Slice gate filter
-        [lambda cell, x, y: cell.folded(x, y, SLICE_RES[0], SEGMENT, [
-            ('nrep', 'sg', SLICE_RES[1] // SEGMENT, 'left', 'up')]),
-         fingers('n', 'vss', SLICE_CAP, ['vss', 'sg', 'vss'])],
-    ]
-    assert SLICE_RES[1] % SEGMENT == 0
-    ports = 'vdd vss out_p out_n nb strobe mode_q hold_fr hold_lp hold_ref'.split()
-    fast = ['strobe', 's1', 's2', 's3', 'f1', 'f2', 'clock', 'node_p', 'node_n', 'lat_p', 'lat_n',
-            'up', 'up_b', 'down', 'tail']
-    order = {
-        None: ['vdd', 'vss', 'nb', 'pm', 'sg', 'nrep', 'cs', 'slf', 'hold_ref', 'hold_fr', 'hold_lp', 'corr',
-               'mode_q', 'mode_n', 'mode_on', 'bsw', 'pu', 'su', 'sd', 'sense_p', 'sense_n'] + fast,
-        0: ['vdd', 'vss', 'cs', 'sense_p', 'sense_n', 'out_p', 'out_n'],
-        (1, 'up'): ['hold_ref', 'corr', 'vss', 's3'],
-    }
-    quiet = ['vdd', 'vss', 'nb', 'pm', 'sg', 'nrep', 'cs', 'slf', 'hold_ref', 'hold_fr', 'hold_lp', 'corr',
-             'mode_q', 'mode_n', 'mode_on', 'bsw', 'pu', 'su', 'sd'] + fast
-    caps = [(1, 'hold_fr', 'hold_ref', HOLD_CAP), (4, 'hold_lp', 'hold_ref', HOLD_CAP),
-            (6, 'hold_ref', 'vss', REF_CAP)]
-
-    # Sense and supply straps in mirrored pairs outside the lowest row, so
-    # that no track runs under the far output
-    outside = width(SENSE_SWITCH[1], 1) + SPACE + width(STEER[1], 4) / 2 + 1.0
-    straps = {'sense_p': [-outside], 'sense_n': [outside]}
-    for k, net in enumerate(['vdd', 'vss']):
-        straps[net] = [-outside - (k + 1) * 2 * STRAP, outside + (k + 1) * 2 * STRAP]
-    return build(layout, 'dhp_offset', ports, order, quiet, rows, caps, straps=straps,
-                 matched=[['out_p', 'out_n'], ['sense_p', 'sense_n']], mirrored=[0],
-                 shields=[(1, 'up', 'vss')], shared=[(0, 'out_p', 'out_n'), (0, 'sense_p', 'sense_n')])
-
-
 if __name__ == '__main__':
     folder = sys.argv[1] if len(sys.argv) > 1 else 'build/gds'
-    for draw in (mult, cmfb, offset):
+    for draw in (mult, cmfb):
         layout = db.Layout()
         layout.dbu = 0.001
         cell = draw(layout)
