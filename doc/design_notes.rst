@@ -361,9 +361,22 @@ The loop was therefore taken out of dhp_core before the sign-off run,
 and xmnt went back to 24 units. The cell, its drawing, its benches
 (offset_loop with its check of the loop's sign, offset_settle,
 offset_range, hold_preset), the presets of the transient benches and the
-swapped-pair fault are kept in the history at commit eba5e62. Without the
-loop the supply shares still turn differential in proportion to the
-output offset, so supply_rejection stays missed (2.8).
+swapped-pair fault are kept in the history at commit eba5e62.
+
+2.8 Supply rejection on the redrawn core
+----------------------------------------
+
+Attempt 5 (supply_rejection): the load segments and quiet tails of 2.5
+with the symmetric drawing of 5.5 and no offset loop. The row is met at
+every corner on the extracted core: the worst of 20 seeds reads 33.3 dB at
+tt (sample 11), 31.9 dB at ss (sample 11) and 33.3 dB at ff (sample 20).
+The trials with ideal elements had put the change without the offset null
+at 22.0 dB at ss, but they kept the old drawing, which coupled 3.1 fF from
+vdd onto z3 alone, and a load segment at half the overdrive of the one
+built here. The design target of 32 dB on the worst of 40 seeds is not
+shown: the worst of 20 at ss already lies 0.1 dB under it, and make
+psrr-40 was not run. Run: CI sign-off run of commit 33842ab, psrr bench at
+tt, ss and ff, 20 seeds, extracted core.
 
 3 Integrator, latch and trim
 ============================
