@@ -378,6 +378,31 @@ shown: the worst of 20 at ss already lies 0.1 dB under it, and make
 psrr-40 was not run. Run: CI sign-off run of commit 33842ab, psrr bench at
 tt, ss and ff, 20 seeds, extracted core.
 
+The shares of the new worst sample (ss sample 11, low-power, 200 MHz,
+31.86 dB against a received-input gain of 1.546) are below, in V/V, from
+make psrr-shares on that run (each group's vdd driven alone, extracted
+core). The groups add up to the whole run.
+
+===================================================  ==================  ==================
+Group driven alone                                   Differential        Common mode
+===================================================  ==================  ==================
+triode loads of dhp_mult                             +0.0941 -0.1296j    +1.3887 -0.6240j
+dhp_cmfb                                             -0.1095 +0.0845j    -0.4713 +0.2675j
+tails' mirrors and gate capacitors, mode logic       -0.0108 +0.0179j    -0.0626 +0.0681j
+dhp_bias                                             -0.0021 +0.0022j    -0.0086 +0.0201j
+wiring capacitance to vdd in the core                -0.0085 +0.0059j    -0.0337 +0.0241j
+dhp_gmint and trim mirror                            +0.0013 +0.0019j    +0.0032 +0.0182j
+sum                                                  -0.0355 -0.0172j    +0.8157 -0.2261j
+===================================================  ==================  ==================
+
+The loads and dhp_cmfb still carry the largest shares, and they cancel to
+within a third of either. Both act through the loads' gate
+transconductance, so the path that limits the figure is the loads'
+mismatch in low-power near the output pole. The wiring share is now
+0.010 V/V against 0.035 V/V on the old drawing's worst sample. The offset
+loop, which nulls the output offset that converts each share, is the next
+step (offset-loop in signoff/pending).
+
 3 Integrator, latch and trim
 ============================
 
