@@ -642,26 +642,23 @@ corner is listed below.
 ======  =========================  ============================  ============================  =================
 Corner  Worst (seed, mode)         Worst full-rate (seed, MHz)   Worst low-power (seed, MHz)   Seeds under 30 dB
 ======  =========================  ============================  ============================  =================
-tt      25.5 dB (15, low-power)    25.6 dB (11, 45)              25.5 dB (15, 200)             6 of 20
-ss      22.6 dB (11, full-rate)    22.6 dB (11, 40)              22.6 dB (15, 200)             9 of 20
-ff      26.6 dB (11, full-rate)    26.6 dB (11, 50)              28.0 dB (15, 200)             5 of 20
+tt      33.3 dB (11, low-power)    35.5 dB (1, 1)                33.3 dB (11, 200)             0 of 20
+ss      31.9 dB (11, low-power)    33.7 dB (2, 1)                31.9 dB (11, 200)             0 of 20
+ff      33.3 dB (20, low-power)    34.4 dB (1, 1)                33.3 dB (20, 200)             0 of 20
 ======  =========================  ============================  ============================  =================
 
-The row is missed at every corner. Mismatch of the loads and squarers
-turns the common-mode response of the outputs to the supply into a
-differential one. The common-mode gain from the supply stays flat, with
-no peak above 0.04 dB over the band on any seed, so the figure is set by
-the conversion and not by a peaking loop. In the curves of the same run,
-every full-rate figure under 30 dB has its minimum between 36
-and 50 MHz, and every low-power one at 200 MHz, the top of the band.
-
-.. figure:: dhp_psrr.png
-
-   Supply rejection and supply-to-output common-mode gain of the worst
-   seed (ss, seed 11) in both modes (psrr bench, extracted core).
-
-The plot comes from the curves that the psrr bench of the same run
-writes, and plots.py checks that ss seed 11 gives the printed 22.567 dB.
+The row is met at every corner (CI sign-off run of commit 33842ab,
+extracted core). Each triode load is two segments, one of them off in
+low-power, so the low-power load runs at nearly the full-rate overdrive,
+and the tails of dhp_mult hang on filtered lines that do not follow the
+supply. Mismatch still turns part of the outputs' common-mode response to
+the supply into a differential one, most of it through the loads and the
+CMFB, which nearly cancel each other (design notes 2.8). The common-mode
+gain from the supply stays flat, with no peak above -0.02 dB over the band
+on any seed. Every low-power worst lies at 200 MHz, the top of the band,
+and every full-rate worst at 1 MHz. The design target of 32 dB on the
+worst of 40 seeds was not run, and the worst of 20 at ss lies 0.1 dB
+under it.
 
 8 Layout of the core
 ====================
