@@ -904,6 +904,21 @@ full-rate code, because the full-rate flip at that code is already
 known. The trim plan fell from 70 to 48 symbols (1127.5 to 906.5 ns).
 Run: trim bench at tt, seeds 1 and 2, SETTLE_FR of 28 and 4, schematic.
 
+4.11 Trim search and the filtered tail lines
+-------------------------------------------
+
+The trim search's waits after each mode change (2 low-power symbols, then
+4 full-rate symbols after the return, 4.10) were set before the tail lines
+of dhp_mult were filtered. With the filters the multiplier offset takes
+7.8 to 17.4 full-rate symbols to settle after the return and 3.0 to 7.3
+low-power symbols after a change to low-power (2.5). In the CI sign-off
+run of 33842ab the full-rate flip after a two-code move read +8.5 mV on
+seed 5 and -8.5 mV on seed 8, 4 to 5 mV off what the full-rate step
+predicts, in opposite directions, against the +-8 mV row. The fix is to
+wait as long as the valid flag does (18 and 8 symbols), at the cost of
+about 380 ns of trim plan a seed. It was not run, and the row is listed.
+Run: trim bench at tt, 20 seeds, extracted core (CI sign-off run).
+
 5 Core layout
 =============
 
