@@ -58,52 +58,61 @@ full-rate or a reset.
 
 The table below gives every row of the specification and the project's own
 trim_ripple and gm_degeneration rows with the worst figure over its
-corners, from the CI run of commit 570e1ca on a clean clone (`signoff run` of both configurations;
-build/signoff/dhowpulse/spec/table.md and
-build/signoff/dhowpulse_core/spec/table.md). The core (dhp_mult and
-dhp_cmfb) is simulated from its extracted layout in every bench, and the
-other blocks from their schematics. The drawn core passes DRC, LVS and its
-own row, and that configuration ends SIGNOFF PASS. The channel
-configuration ends SIGNOFF OPEN on the supply rejection row alone, which
-signoff/pending lists with its figure. The model's figures come from the
+corners. The rows marked 33842ab come from the CI sign-off run of that
+commit on a clean clone (`signoff run` of both configurations), read from
+its run folders while the run went on. That run had not reached the other
+benches when this table was written, so their figures are those of the CI
+run of commit 570e1ca, before the load segments, the quiet tails, the Gm
+gate return and the longer valid counts, and they are still to be read
+from a run of this revision. The core (dhp_mult and dhp_cmfb) is
+simulated from its extracted layout in every bench, and the other blocks
+from their schematics. The drawn core passes DRC, LVS and its own row,
+and that configuration ends SIGNOFF PASS. The channel configuration is
+expected to end SIGNOFF OPEN on the trimmed flip, which signoff/pending
+lists with its figure and cause. The model's figures come from the
 real-number model with parameters extracted at the same corner, and the
-logic's from its Icarus bench and the routed netlist of the OpenROAD flow.
-The four planted faults (two in circuits, one in the layout, one in the
-logic) are each caught by their row. The datasheet is doc/datasheet.rst.
+logic's from its Icarus bench and the routed netlist of the OpenROAD flow
+(make logic_bench and make logic_flow on this revision). The datasheet is
+doc/datasheet.rst.
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |-----|-------|--------------|-------|--------|--------|
-| function_tt: wrong or missing decisions, typical | 0 | 0 | tt | extracted core | met |
-| decisions_extracted: wrong decisions, 32 full-rate symbols | 0 | 0 | every corner | extracted core | met |
-| decisions_ripple: wrong decisions, 100 mV p-p 37 MHz ripple | 0 | 0 | every corner, 1.67 and 1.93 V | extracted core | met |
-| bandwidth_fr: multiplier -3 dB bandwidth, full-rate | >= 600 MHz | 640 MHz | ss | extracted core | met |
-| bandwidth_lp: multiplier -3 dB bandwidth, low-power | >= 200 MHz | 258 MHz | ss | extracted core | met |
-| core_bandwidth_fr: drawn core alone, full-rate | >= 600 MHz | 640 MHz | ss | extracted core | met |
-| supply_rejection: worst of 20 seeds, 1 to 200 MHz | >= 30 dB | 22.6 dB | ss seed 11, full-rate | extracted core | missed |
-| trimmed_flip: flip after a one-code trim, both modes | +-8 mV | 6.5 mV | tt seed 1, low-power | extracted core | met |
+| function_tt: wrong or missing decisions, typical | 0 | 0 | tt | extracted core, 33842ab | met |
+| decisions_extracted: wrong decisions, 32 full-rate symbols | 0 | 0 | every corner | extracted core, 33842ab | met |
+| decisions_ripple: wrong decisions, 100 mV p-p 37 MHz ripple | 0 | 0 | every corner, 1.67 and 1.93 V | extracted core, 33842ab | met |
+| bandwidth_fr: multiplier -3 dB bandwidth, full-rate | >= 600 MHz | 617 MHz | ss | extracted core, 33842ab | met |
+| bandwidth_lp: multiplier -3 dB bandwidth, low-power | >= 200 MHz | 262 MHz | ss | extracted core, 33842ab | met |
+| core_bandwidth_fr: drawn core alone, full-rate | >= 600 MHz | 617 MHz | ss | extracted core, 33842ab | met |
+| supply_rejection: worst of 20 seeds, 1 to 200 MHz | >= 30 dB | 31.9 dB | ss seed 11, low-power | extracted core, 33842ab | met |
+| trimmed_flip: flip after a one-code trim, both modes | +-8 mV | 8.5 mV | tt seeds 5 and 8, full-rate | extracted core, 33842ab | missed |
 | power_fr: supply power, full-rate, trim at full scale | <= 1.2 mW | 1.078 mW | tt | extracted core | met |
 | power_lp: supply power, low-power, trim at full scale | <= 0.4 mW | 0.382 mW | tt | extracted core | met |
 | model_peak: model against transistors | <= 10% | 6.39% | ss | model and extracted core | met |
 | cmfb_stability: common-mode loop phase margin, equaliser open and closed | >= 60 deg | 82.3 deg | ss | extracted core | met |
 | bias_startup: reference start-up after a 1 us ramp | <= 1000 ns | 118.5 ns | ss | schematic | met |
-| logic_bench: logic bench failures around the model | 0 | 0 | no corner | RTL and model | met |
+| logic_bench: logic bench failures around the model | 0 | 0 | no corner | RTL and model, make logic_bench | met |
 | flow_violations: routing, DRC, antenna and electrical violations | 0 | 0 | slow and fast Liberty | routed netlist | met |
-| flow_setup: worst setup slack, 500 MHz, 5% derate | >= 0 ns | 0.056 ns | ss_100C_1v60 | routed netlist | met |
-| flow_hold: worst hold slack, 5% derate | >= 0 ns | 0.090 ns | ff_n40C_1v95 | routed netlist | met |
+| flow_setup: worst setup slack, 500 MHz, 5% derate | >= 0 ns | 0.050 ns | ss_100C_1v60 | routed netlist, make logic_flow | met |
+| flow_hold: worst hold slack, 5% derate | >= 0 ns | 0.0095 ns | ff_n40C_1v95 | routed netlist, make logic_flow | met |
 | trim_ripple: trim charge moved by ripple, codes +-15 | <= 2 mV | 0.84 mV | ff, 1.67 V | extracted core | met |
 | gm_degeneration: Gm pair gm x R_s, full-rate (project row) | >= 0.25 | 0.269 | ss | schematic | met |
 | pretrim_spread (stretch): flip spread before trim | | 8.55 mV sigma | tt, 20 seeds | extracted core | printed |
-| bandwidth_1ghz (stretch): full-rate bandwidth, typical | >= 1000 MHz | 760 MHz | tt | extracted core | missed |
+| bandwidth_1ghz (stretch): full-rate bandwidth, typical | >= 1000 MHz | 743 MHz | tt | extracted core, 33842ab | missed |
 | shift_correlation (stretch): correlation over template shifts | <= 0.1 | 0.48 | tt | extracted core | missed |
 
-The supply rejection misses at every corner (worst of 20 seeds 25.5 dB at
-tt, 22.6 dB at ss and 26.6 dB at ff, 20 of 60 seeds under 30 dB). Mismatch
-of the loads and squarers turns the outputs' common-mode response to the
-supply into a differential one, and four attempts are recorded in
-doc/design_notes.rst. Every trimmed flip lies from -5.5 to +6.5 mV with one
-code a seed. The shift row misses because the template reaches the
-squarers about 0.16 ns later than the received pulse. With the template
-advanced by that much at the source the row reads 0.040 (doc/design_notes.rst
+The supply rejection is met at every corner (worst of 20 seeds 33.3 dB at
+tt, 31.9 dB at ss and 33.3 dB at ff, none under 30 dB), with the load
+segments, the quiet tail lines and the symmetric drawing of dhp_mult. The
+sampled output offset loop of the plan is built and drawn but not in the
+core of this revision, because its extracted netlist made the benches
+several times slower than CI allows (doc/design_notes.rst 2.6 to 2.8, and
+offset-loop in signoff/pending). The trimmed flip misses by 0.5 mV on two
+seeds, because the trim search reads the full-rate flip before the
+filtered tail lines have settled after its return from low-power
+(doc/design_notes.rst 4.11). The shift row misses because the template
+reaches the squarers about 0.16 ns later than the received pulse. With
+the template advanced by that much at the source the row reads 0.040
+(doc/design_notes.rst
 4.5). The drawn core is shown in doc/dhp_core_layout.png, drawn by
 doc/core_picture.py from the GDS of `make layout`. The logic closes
 setup at 500 MHz with 0.056 ns to spare at the flow's slow library
@@ -140,12 +149,11 @@ resistors the common-mode loop runs out of range in full-rate (doc/design_notes.
 6.1).
 
 The CI run of commit 570e1ca on a clean clone took 13 minutes of wall time
-on 8 cores and 83 CPU minutes. Its ngspice benches took 73 CPU minutes,
-most of it the trim bench (20 runs of about 2 minutes), and the model
-bench, the logic bench and the flow took 4.3 minutes of wall time between
-them. Five later runs on clean clones of this revision's last commits
-took 14 to 23 minutes with the same figures, because the trim bench alone
-took 41 to 83 CPU minutes as the machine's load changed.
+on 8 cores and 83 CPU minutes, and later runs 14 to 41 minutes as the
+machine's load changed. The trim plan of this revision is 48 symbols
+against 70, and a seed's run ends once the search has printed its last
+figure. The CI run of 33842ab had run for 35 minutes, most of it the
+trim bench, when this text was written, so its time is not given here.
 
 ## 3 Tools and set-up
 
