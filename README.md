@@ -119,10 +119,12 @@ setup at 500 MHz with 0.056 ns to spare at the flow's slow library
 (100 C), and misses by 0.25 ns at the kit's cold slow library (-40 C),
 which lies outside the specification's range (doc/design_notes.rst 8.2).
 
-The operating point of the core follows, from `make oppoint` in the same
-CI run (the oppoint bench at each corner on the schematic, without wire
-loads, no mismatch, inputs at their bias levels and the template without
-signal). Overdrives are V_GS - V_th of each device, so a negative figure
+The operating point of the core follows, from `make oppoint` in the CI
+run of 570e1ca, before the load segments (the oppoint bench at each corner
+on the schematic, without wire loads, no mismatch, inputs at their bias
+levels and the template without signal). The load figures of this
+revision belong to one segment of two and were not tabulated again; the
+CI log of every run prints the table. Overdrives are V_GS - V_th of each device, so a negative figure
 marks weak inversion.
 
 | Quantity (V) | tt full-rate | tt low-power | ss full-rate | ss low-power | ff full-rate | ff low-power |
