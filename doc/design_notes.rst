@@ -913,7 +913,7 @@ of dhp_mult were filtered. With the filters the multiplier offset takes
 7.8 to 17.4 full-rate symbols to settle after the return and 3.0 to 7.3
 low-power symbols after a change to low-power (2.5). In the CI sign-off
 run of 33842ab the full-rate flip after a two-code move read +8.5 mV on
-seed 5 and -8.5 mV on seed 8, 4 to 5 mV off what the full-rate step
+seed 5 and -8.5 mV on seeds 8 and 9, 4 to 5 mV off what the full-rate step
 predicts, in opposite directions, against the +-8 mV row. The fix is to
 wait as long as the valid flag does (18 and 8 symbols), at the cost of
 about 380 ns of trim plan a seed. It was not run, and the row is listed.

@@ -84,7 +84,7 @@ doc/datasheet.rst.
 | bandwidth_lp: multiplier -3 dB bandwidth, low-power | >= 200 MHz | 262 MHz | ss | extracted core, 33842ab | met |
 | core_bandwidth_fr: drawn core alone, full-rate | >= 600 MHz | 617 MHz | ss | extracted core, 33842ab | met |
 | supply_rejection: worst of 20 seeds, 1 to 200 MHz | >= 30 dB | 31.9 dB | ss seed 11, low-power | extracted core, 33842ab | met |
-| trimmed_flip: flip after a one-code trim, both modes | +-8 mV | 8.5 mV | tt seeds 5 and 8, full-rate | extracted core, 33842ab | missed |
+| trimmed_flip: flip after a one-code trim, both modes | +-8 mV | 8.5 mV | tt seeds 5, 8 and 9, full-rate | extracted core, 33842ab | missed |
 | power_fr: supply power, full-rate, trim at full scale | <= 1.2 mW | 1.078 mW | tt | extracted core | met |
 | power_lp: supply power, low-power, trim at full scale | <= 0.4 mW | 0.382 mW | tt | extracted core | met |
 | model_peak: model against transistors | <= 10% | 6.39% | ss | model and extracted core | met |
@@ -106,7 +106,7 @@ segments, the quiet tail lines and the symmetric drawing of dhp_mult. The
 sampled output offset loop of the plan is built and drawn but not in the
 core of this revision, because its extracted netlist made the benches
 several times slower than CI allows (doc/design_notes.rst 2.6 to 2.8, and
-offset-loop in signoff/pending). The trimmed flip misses by 0.5 mV on two
+offset-loop in signoff/pending). The trimmed flip misses by 0.5 mV on three
 seeds, because the trim search reads the full-rate flip before the
 filtered tail lines have settled after its return from low-power
 (doc/design_notes.rst 4.11). The shift row misses because the template
