@@ -1343,6 +1343,20 @@ in low-power over codes -15 to +15, from +34.9 to -34.8 mV and from +32.6
 to -32.5 mV, and lies at 0.05 mV at code 0 in both modes. The model has no
 mismatch, so these are the trim's own step and range.
 
+7.7 Model after the supply-rejection change
+-------------------------------------------
+
+In the CI sign-off run of 33842ab the model's correlation peak lay 12.9%
+from the transistors' at tt, 30.0% at ss and 9.3% at ff, against 5.8 to
+6.4% before the change and a 10% row. The change touched three things the
+model describes: the multiplier's loads (two segments, one off in
+low-power), its tails (filtered lines with a bypass after a mode change),
+and the Gm gates, which now return to v_az while strobe is high, where the
+model lets them follow the output during the strobe and leak with tau_az
+otherwise. Neither the model's equations nor its extraction decks were
+checked against them, and the cause of the miss was not traced. Run: CI
+sign-off run of 33842ab, model bench at tt, ss and ff.
+
 8 Logic
 =======
 

@@ -68,8 +68,8 @@ from a run of this revision. The core (dhp_mult and dhp_cmfb) is
 simulated from its extracted layout in every bench, and the other blocks
 from their schematics. The drawn core passes DRC, LVS and its own row,
 and that configuration ends SIGNOFF PASS. The channel configuration is
-expected to end SIGNOFF OPEN on the trimmed flip, which signoff/pending
-lists with its figure and cause. The model's figures come from the
+expected to end SIGNOFF OPEN on the trimmed flip and the model's
+agreement, which signoff/pending lists with their figures. The model's figures come from the
 real-number model with parameters extracted at the same corner, and the
 logic's from its Icarus bench and the routed netlist of the OpenROAD flow
 (make logic_bench and make logic_flow on this revision). The datasheet is
@@ -85,9 +85,9 @@ doc/datasheet.rst.
 | core_bandwidth_fr: drawn core alone, full-rate | >= 600 MHz | 617 MHz | ss | extracted core, 33842ab | met |
 | supply_rejection: worst of 20 seeds, 1 to 200 MHz | >= 30 dB | 31.9 dB | ss seed 11, low-power | extracted core, 33842ab | met |
 | trimmed_flip: flip after a one-code trim, both modes | +-8 mV | 8.5 mV | tt seeds 5, 8 and 9, full-rate | extracted core, 33842ab | missed |
-| power_fr: supply power, full-rate, trim at full scale | <= 1.2 mW | 1.078 mW | tt | extracted core | met |
-| power_lp: supply power, low-power, trim at full scale | <= 0.4 mW | 0.382 mW | tt | extracted core | met |
-| model_peak: model against transistors | <= 10% | 6.39% | ss | model and extracted core | met |
+| power_fr: supply power, full-rate, trim at full scale | <= 1.2 mW | 1.088 mW | tt | extracted core, 33842ab | met |
+| power_lp: supply power, low-power, trim at full scale | <= 0.4 mW | 0.384 mW | tt | extracted core, 33842ab | met |
+| model_peak: model against transistors | <= 10% | 30.0% | ss | model and extracted core, 33842ab | missed |
 | cmfb_stability: common-mode loop phase margin, equaliser open and closed | >= 60 deg | 82.3 deg | ss | extracted core | met |
 | bias_startup: reference start-up after a 1 us ramp | <= 1000 ns | 118.5 ns | ss | schematic | met |
 | logic_bench: logic bench failures around the model | 0 | 0 | no corner | RTL and model, make logic_bench | met |
@@ -109,7 +109,9 @@ several times slower than CI allows (doc/design_notes.rst 2.6 to 2.8, and
 offset-loop in signoff/pending). The trimmed flip misses by 0.5 mV on three
 seeds, because the trim search reads the full-rate flip before the
 filtered tail lines have settled after its return from low-power
-(doc/design_notes.rst 4.11). The shift row misses because the template
+(doc/design_notes.rst 4.11). The model's peak now lies 12.9% (tt) to 30.0%
+(ss) from the transistors', and the cause was not traced (doc/design_notes.rst
+7.7). The shift row misses because the template
 reaches the squarers about 0.16 ns later than the received pulse. With
 the template advanced by that much at the source the row reads 0.040
 (doc/design_notes.rst
