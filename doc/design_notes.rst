@@ -1486,10 +1486,10 @@ capacitance, fanout) violations into one count. Both results are below.
 =========================  ==========  ==========================================
 Figure                     Value       Run
 =========================  ==========  ==========================================
-logic_bench.failures       0           signoff sim, 50 symbols, channel model
+logic_bench.failures       0           signoff sim, 124 symbols, channel model
 logic_flow.violations      0           signoff sim, every part 0
-logic_flow.setup_slack_ns  0.0564      slow corner
-logic_flow.hold_slack_ns   0.0896      fast corner
+logic_flow.setup_slack_ns  0.0499      slow corner, make logic_flow (8.5)
+logic_flow.hold_slack_ns   0.0095      fast corner, make logic_flow (8.5)
 cells                      137         46 flops, 30 taps, fill not counted
 CPU time                   80 s        whole flow and both timing runs
 =========================  ==========  ==========================================
