@@ -7,9 +7,11 @@
 // Two Verilator libraries in one ngspice run clash on their class names, so
 // the trim bench runs its sequencer and search controller as one model.
 // d_cosim maps the first node of each vector to its most significant bit.
+// rst_int and mode_q leave inverted, as in dhp_seq_cosim, so the operating
+// point is solved in reset and in full-rate.
 module dhp_trim_search_cosim (
   input  logic [2:0]  search_in,    // {clk, rst_n, dec}
-  output logic [19:0] search_out    // {rst_int, integ, strobe, mode_q,
+  output logic [19:0] search_out    // {rst_int_n, integ, strobe, low_power,
                                     //  amplitude[9:0], trim[4:0], done}
 );
 
@@ -49,6 +51,6 @@ module dhp_trim_search_cosim (
     .done      (done)
   );
 
-  assign search_out = {rst_int, integ, strobe, mode_q, amplitude, trim, done};
+  assign search_out = {!rst_int, integ, strobe, !mode_q, amplitude, trim, done};
 
 endmodule
