@@ -10,7 +10,7 @@ STIM    := $(BUILD)/stim
 CONFIG  := signoff/dhowpulse.toml
 
 SEQ_RTL    := rtl/dhp_seq.sv rtl/dhp_seq_cosim.sv
-SEARCH_RTL := rtl/dhp_seq.sv rtl/dhp_trim_search.sv rtl/dhp_trim_search_cosim.sv
+SEARCH_RTL := rtl/dhp_settle_pkg.sv rtl/dhp_seq.sv rtl/dhp_trim_search.sv rtl/dhp_trim_search_cosim.sv
 PLANS      := channel trim power shift trim_ripple
 
 .PHONY: all cosim stim layout channel oppoint crossings ramps test signoff clean \

@@ -7,7 +7,8 @@ export DESIGN_NAME     = dhp_logic
 export DESIGN_NICKNAME = dhp_logic
 export PLATFORM        = sky130hd
 
-export VERILOG_FILES = $(DHP_ROOT)/rtl/dhp_seq.sv \
+export VERILOG_FILES = $(DHP_ROOT)/rtl/dhp_settle_pkg.sv \
+                       $(DHP_ROOT)/rtl/dhp_seq.sv \
                        $(DHP_ROOT)/rtl/dhp_decision.sv \
                        $(DHP_ROOT)/rtl/dhp_logic.sv
 export SDC_FILE      = $(DHP_ROOT)/flow/dhp_logic.sdc

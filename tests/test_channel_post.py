@@ -154,6 +154,31 @@ def test_missing_and_garbled_inputs_fail(tmp_path, capsys):
         channel_post.read_plan(CASES / "garbled.bits")
 
 
+def test_first_symbol_after_each_change(plan):
+    bits = [s["bit"] for s in plan]
+    # symbol 3 is the first low-power symbol; symbol 4, smaller, is not
+    result = run(synthetic(plan, [6.0, 8.0, -8.0, 4.5, -2.0], bits, [0.3] * 5), plan)
+    assert result["reset_first_diff_mv"] == pytest.approx(6.0, abs=0.05)
+    assert result["lp_first_diff_mv"] == pytest.approx(4.5, abs=0.05)
+    assert "fr_first_diff_mv" not in result
+
+
+def test_smallest_first_symbol_in_either_order():
+    changes = channel_post.read_plan(CASES / "changes.bits")
+    bits = [s["bit"] for s in changes]
+    for lp_pair, fr_pair in (((3.0, 7.0), (2.0, 9.0)), ((7.0, 3.0), (9.0, 2.0))):
+        signed = [8.0, lp_pair[0], fr_pair[0], lp_pair[1], fr_pair[1]]
+        diff = [value if bit else -value for value, bit in zip(signed, bits)]
+        result = run(synthetic(changes, diff, bits, [0.3] * 5), changes)
+        assert result["lp_first_diff_mv"] == pytest.approx(3.0, abs=0.05)
+        assert result["fr_first_diff_mv"] == pytest.approx(2.0, abs=0.05)
+    # a first symbol on the wrong side reads negative
+    diff = [8.0, -5.0, -4.0, 7.0, -9.0]
+    result = run(synthetic(changes, diff, bits, [0.3] * 5), changes)
+    assert result["fr_first_diff_mv"] == pytest.approx(-4.0, abs=0.05)
+    assert result["lp_first_diff_mv"] == pytest.approx(5.0, abs=0.05)
+
+
 def test_run_shorter_than_plan_fails(tmp_path, plan):
     bits = [s["bit"] for s in plan]
     waves = synthetic(plan, [8, 8, -8, 8, -8], bits, [0.3] * 5)

@@ -9,6 +9,7 @@ SIGNOFF_DIR and build/stim/PLAN.bits, and prints the figures as name = value.
 """
 
 import argparse
+import math
 import os
 import sys
 from pathlib import Path
@@ -180,6 +181,18 @@ def figures(rows):
         if group:
             result[f"{mode}_droop_v"] = max(r["droop_v"] for r in group)
             result[f"{mode}_min_diff_mv"] = min(r["signed_diff_mv"] for r in group)
+    result.update(first_symbols(rows))
+    return result
+
+
+def first_symbols(rows):
+    """Signed differential of the first symbol after reset, and the smallest
+    of the first symbols after each change into each mode."""
+    result = {"reset_first_diff_mv": rows[0]["signed_diff_mv"]}
+    for previous, row in zip(rows, rows[1:]):
+        if row["mode"] != previous["mode"]:
+            name = f"{row['mode']}_first_diff_mv"
+            result[name] = min(result.get(name, math.inf), row["signed_diff_mv"])
     return result
 
 

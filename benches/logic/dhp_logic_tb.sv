@@ -23,8 +23,9 @@ module dhp_logic_tb;
   localparam int LP_RESET  = 4;
   localparam int LP_INTEG  = 12;
   localparam int LP_STROBE = 4;
-  localparam int FR_SETTLE = 18;
-  localparam int LP_SETTLE = 8;
+  localparam int FR_SETTLE = dhp_settle_pkg::FR_SETTLE;
+  localparam int LP_SETTLE = dhp_settle_pkg::LP_SETTLE;
+  localparam int RESET_SETTLE = dhp_settle_pkg::RESET_SETTLE;
   localparam int RELEASE_EDGES = 3;     // reset synchroniser, then the first symbol
 
   logic clk   = 1'b0;
@@ -77,6 +78,7 @@ module dhp_logic_tb;
   real  symbol_sigma    = 1000.0;
   int   run_length      = 0;
   bit   run_fr          = 1'b1;
+  bit   since_reset     = 1'b1;     // no mode change since reset
   bit   fr_symbols_seen = 1'b0;
   bit   lp_symbols_seen = 1'b0;
   logic [6:0] prbs      = 7'h5A;
@@ -105,11 +107,19 @@ module dhp_logic_tb;
   endfunction
 
   // Decision of the symbol that ends on this edge
+  // Reset runs in full-rate, so the first run after it is no change of mode
+  // and has a count of its own.
   function automatic void finish_symbol();
-    if (run_length == 0 || symbol_fr != run_fr) run_length = 1;
-    else                                        run_length++;
+    if (run_length == 0) begin
+      run_length = 1;
+    end else if (symbol_fr != run_fr) begin
+      run_length  = 1;
+      since_reset = 1'b0;
+    end else begin
+      run_length++;
+    end
     run_fr         = symbol_fr;
-    expected_valid = run_length > settle_symbols(symbol_fr);
+    expected_valid = run_length > (since_reset ? RESET_SETTLE : settle_symbols(symbol_fr));
     expected_data  = symbol_bit;
   endfunction
 
@@ -136,6 +146,7 @@ module dhp_logic_tb;
       released_edges = 0;
       in_symbol      = 1'b0;
       run_length     = 0;
+      since_reset    = 1'b1;
       symbol_centre  = -1.0e9;
       expected_valid = 1'b0;
       expected_data  = 1'b0;

@@ -10,7 +10,7 @@ mkdir -p "$work"
 model="$root/rtl/dhp_channel_model.sv"
 
 iverilog -g2012 -Wall -o "$work/dhp_logic_tb.vvp" -s dhp_logic_tb \
-  "$root/rtl/dhp_seq.sv" "$root/rtl/dhp_decision.sv" "$root/rtl/dhp_logic.sv" \
+  "$root/rtl/dhp_settle_pkg.sv" "$root/rtl/dhp_seq.sv" "$root/rtl/dhp_decision.sv" "$root/rtl/dhp_logic.sv" \
   "$model" "$root/benches/logic/dhp_logic_tb.sv" > "$work/compile.log" 2>&1 || {
   cat "$work/compile.log"
   echo "run_logic_bench: compilation failed" >&2
