@@ -26,17 +26,15 @@ module dhp_decision #(
 
   // Count encoding
   // A register of ceil(N/2) bits counts N symbols. For an odd N the half
-  // flag starts at 1, so that the ticks fall on the odd symbols. Reset
-  // leaves the full-rate register filled from bit ceil(RESET_SETTLE/2) up,
-  // so that valid rises after RESET_SETTLE symbols. Bits that start at 1
-  // are stored inverted, because the set flops are slower than the cycle
-  // allows.
-  localparam int unsigned FR_WIDTH = (FR_SETTLE + 1) / 2;
-  localparam int unsigned LP_WIDTH = (LP_SETTLE + 1) / 2;
+  // flag starts at 1, so that the ticks fall on the odd symbols. After
+  // reset the full-rate register counts RESET_SETTLE symbols from its top
+  // bit down, until the first change of mode.
+  localparam int unsigned FR_WIDTH      = (FR_SETTLE + 1) / 2;
+  localparam int unsigned LP_WIDTH      = (LP_SETTLE + 1) / 2;
+  localparam int unsigned RESET_BIT     = FR_WIDTH - (RESET_SETTLE + 1) / 2;
   localparam logic        FR_HALF_START = FR_SETTLE % 2;
   localparam logic        LP_HALF_START = LP_SETTLE % 2;
   localparam logic        RESET_HALF    = RESET_SETTLE % 2;
-  localparam logic [FR_WIDTH - 1:0] RESET_FILL = {FR_WIDTH{1'b1}} << ((RESET_SETTLE + 1) / 2);
 
   // Every register sits one gate or two from a flop, because the standard
   // cells leave about two gate delays a cycle at the slow corner.
@@ -52,18 +50,21 @@ module dhp_decision #(
   logic                   lp_tick;
   logic                   fr_half;
   logic                   lp_half;
-  logic [FR_WIDTH - 1:0]  fr_settled;
-  logic [FR_WIDTH - 1:0]  fr_stored;
   logic                   fr_half_stored;
+  logic [FR_WIDTH - 1:0]  fr_settled;
   logic [LP_WIDTH - 1:0]  lp_settled;
+  logic                   changed;
+  logic                   reset_settled;
   logic                   settled;
 
   if (FR_SETTLE < 1 || LP_SETTLE < 1 || RESET_SETTLE > FR_SETTLE) begin : bad_counts
     $error("FR_SETTLE and LP_SETTLE must be at least 1, and RESET_SETTLE at most FR_SETTLE");
   end
 
-  assign fr_settled = fr_stored ^ RESET_FILL;
-  assign fr_half    = fr_half_stored ^ RESET_HALF;
+  // The half flag that starts at 1 after reset is stored inverted, because
+  // the set flops are slower than the cycle allows.
+  assign fr_half       = fr_half_stored ^ RESET_HALF;
+  assign reset_settled = !changed && (RESET_SETTLE == 0 || fr_settled[RESET_BIT]);
 
   // Last strobe cycle, two cycles ahead
   // A full-rate strobe follows the last of FR_INTEG integrate cycles, and a
@@ -125,19 +126,21 @@ module dhp_decision #(
     if (!rst_n) begin
       fr_half_stored <= 1'b0;
       lp_half        <= 1'b0;
-      fr_stored      <= '0;
+      fr_settled     <= '0;
       lp_settled     <= '0;
+      changed        <= 1'b0;
       settled        <= 1'b0;
     end else begin
       if (low_power)       fr_half_stored <= FR_HALF_START ^ RESET_HALF;
       else if (fr_decided) fr_half_stored <= !fr_half_stored;
       if (!low_power)      lp_half <= LP_HALF_START;
       else if (lp_decided) lp_half <= !lp_half;
-      if (low_power)       fr_stored  <= RESET_FILL;
-      else if (fr_tick)    fr_stored  <= FR_WIDTH'({1'b1, fr_settled} >> 1) ^ RESET_FILL;
+      if (low_power)       fr_settled <= '0;
+      else if (fr_tick)    fr_settled <= FR_WIDTH'({1'b1, fr_settled} >> 1);
       if (!low_power)      lp_settled <= '0;
       else if (lp_tick)    lp_settled <= LP_WIDTH'({1'b1, lp_settled} >> 1);
-      settled <= low_power ? lp_settled[0] : fr_settled[0];
+      if (low_power)       changed    <= 1'b1;
+      settled <= low_power ? lp_settled[0] : fr_settled[0] || reset_settled;
     end
   end
 

@@ -5,17 +5,21 @@
 `timescale 1ps / 1ps
 
 module dhp_trim_search #(
-  parameter int WARMUP      = 4,    // full-rate symbols ignored after reset
-  parameter int RAW_RANGE   = 128,  // +-64 mV, 0.5 mV units
-  parameter int RAW_STEPS   = 7,    // down to 1 mV
-  parameter int FLIP_RANGE  = 32,   // +-16 mV
-  parameter int FLIP_STEPS  = 5,    // down to 1 mV
-  // Symbols skipped after each mode change, besides the first symbol of
-  // the new mode, as the valid flag of dhp_decision skips them
-  parameter int SETTLE_LP   = 2,
-  parameter int SETTLE_FR   = 4,
-  parameter int LSB_FR      = 5,    // expected full-rate step, 0.5 mV units
-  parameter int LSB_LP      = 7     // expected low-power step, 0.5 mV units
+  parameter int RAW_RANGE    = 128,  // +-64 mV, 0.5 mV units
+  parameter int RAW_STEPS    = 7,    // down to 1 mV
+  parameter int FLIP_RANGE   = 32,   // +-16 mV
+  parameter int FLIP_STEPS   = 5,    // down to 1 mV
+  // Searches at the one code, around the flip predicted from the expected
+  // steps
+  parameter int FINAL_RANGE  = 16,   // +-8 mV
+  parameter int FINAL_STEPS  = 4,    // down to 1 mV
+  // Symbols skipped after reset and after each mode change, as the valid
+  // flag of dhp_decision skips them
+  parameter int RESET_SETTLE = dhp_settle_pkg::RESET_SETTLE,
+  parameter int FR_SETTLE    = dhp_settle_pkg::FR_SETTLE,
+  parameter int LP_SETTLE    = dhp_settle_pkg::LP_SETTLE,
+  parameter int LSB_FR       = 5,    // expected full-rate step, 0.5 mV units
+  parameter int LSB_LP       = 7     // expected low-power step, 0.5 mV units
 ) (
   input  logic              clk,
   input  logic              rst_n,
@@ -29,17 +33,19 @@ module dhp_trim_search #(
 );
 
   typedef enum logic [3:0] {
-    WARM, RAW, SIGN, MAGNITUDE, NEAR_FR, TO_LP, SETTLE_TO_LP, NEAR_LP,
-    FINAL_LP, TO_FR, SETTLE_TO_FR, FINAL_FR, DONE
+    WARM, RAW, SIGN, MAGNITUDE, NEAR_FR, SETTLE_LP, NEAR_LP, FINAL_LP,
+    SETTLE_FR, FINAL_FR, DONE
   } state_t;
 
   state_t            state;
   logic        [1:0] strobe_cycles;
   logic              boundary;
   logic              last_strobe;
-  logic [4:0]        count;
+  logic [5:0]        count;
   logic signed [9:0] low;
   logic signed [9:0] high;
+  logic signed [9:0] origin;
+  logic signed [9:0] span;
   logic              sign;
   logic        [3:0] magnitude;
   logic        [3:0] probe_bit;
@@ -91,6 +97,14 @@ module dhp_trim_search #(
     return best;
   endfunction
 
+  // Flip predicted at a code from a flip measured at another, 0.5 mV units
+  function automatic logic signed [9:0] predicted(real flip, logic signed [5:0] candidate,
+                                                  logic signed [5:0] from, int lsb);
+    int steps;
+    steps = int'(candidate) - int'(from);
+    return 10'($rtoi(2.0 * flip + (2.0 * flip < 0.0 ? -0.5 : 0.5)) - steps * lsb);
+  endfunction
+
   // The symbol ends on the clock edge that closes its last strobe cycle.
   // The decision is read and the next amplitude set on that edge, so that
   // each change falls at the boundary, where both pulses are at their far
@@ -117,12 +131,12 @@ module dhp_trim_search #(
   // A search whose last interval still touches a bound of its range has
   // found no flip.
   function automatic logic in_range(logic signed [9:0] lo, logic signed [9:0] hi,
-                                    logic signed [9:0] at, logic d, int range);
+                                    logic signed [9:0] at, logic d);
     logic signed [9:0] final_low;
     logic signed [9:0] final_high;
     final_low  = d ? lo : at;
     final_high = d ? at : hi;
-    return final_low != -10'(range) && final_high != 10'(range);
+    return final_low != origin - span && final_high != origin + span;
   endfunction
 
   function automatic real found(logic signed [9:0] lo, logic signed [9:0] hi,
@@ -130,19 +144,26 @@ module dhp_trim_search #(
     return d ? millivolts(lo, at) : millivolts(at, hi);
   endfunction
 
-  task automatic start_search(int range);
+  task automatic start_search(logic signed [9:0] centre, int range);
     count     <= '0;
-    low       <= -10'(range);
-    high      <= 10'(range);
-    amplitude <= '0;
+    origin    <= centre;
+    span      <= 10'(range);
+    low       <= centre - 10'(range);
+    high      <= centre + 10'(range);
+    amplitude <= centre;
   endtask
 
+  // The mode pin is changed one symbol before the last step of a search
+  // that a change of mode follows. The sequencer then takes it at the end
+  // of that step, and no symbol is spent on the change.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      state          <= WARM;
+      state          <= RESET_SETTLE == 0 ? RAW : WARM;
       count          <= '0;
-      low            <= '0;
-      high           <= '0;
+      origin         <= '0;
+      span           <= 10'(RAW_RANGE);
+      low            <= -10'(RAW_RANGE);
+      high           <= 10'(RAW_RANGE);
       amplitude      <= '0;
       trim           <= '0;
       mode           <= 1'b1;
@@ -159,18 +180,18 @@ module dhp_trim_search #(
       final_lp_valid <= 1'b0;
       done           <= 1'b0;
     end else if (boundary) begin
-      count <= count + 5'd1;
+      count <= count + 6'd1;
       case (state)
-        WARM: if (count == 5'(WARMUP - 1)) begin
+        WARM: if (count == 6'(RESET_SETTLE - 1)) begin
           state <= RAW;
-          start_search(RAW_RANGE);
+          start_search('0, RAW_RANGE);
         end
 
         // Full-rate flip at code 0
         RAW: begin
           bisect_step();
-          if (count == 5'(RAW_STEPS - 1)) begin
-            if (in_range(low, high, amplitude, dec, RAW_RANGE)) begin
+          if (count == 6'(RAW_STEPS - 1)) begin
+            if (in_range(low, high, amplitude, dec)) begin
               $display("raw_flip_mv = %.2f", found(low, high, amplitude, dec));
               $display("raw_out_of_range = 0");
             end else begin
@@ -206,7 +227,7 @@ module dhp_trim_search #(
             trim      <= {sign, kept};
             near_code <= sign ? -$signed({2'b00, kept}) : $signed({2'b00, kept});
             state     <= NEAR_FR;
-            start_search(FLIP_RANGE);
+            start_search('0, FLIP_RANGE);
           end else begin
             magnitude <= kept | (probe_bit >> 1);
             probe_bit <= probe_bit >> 1;
@@ -214,107 +235,133 @@ module dhp_trim_search #(
           end
         end
 
-        // Full-rate flip at that code
+        // Full-rate flip at that code, then the change to low-power
         NEAR_FR: begin
           bisect_step();
-          if (count == 5'(FLIP_STEPS - 1)) begin
+          if (count == 6'(FLIP_STEPS - 2)) mode <= 1'b0;
+          if (count == 6'(FLIP_STEPS - 1)) begin
             near_fr    <= found(low, high, amplitude, dec);
-            near_valid <= in_range(low, high, amplitude, dec, FLIP_RANGE);
+            near_valid <= in_range(low, high, amplitude, dec);
             $display("near_code = %0d", near_code);
-            if (in_range(low, high, amplitude, dec, FLIP_RANGE))
+            if (in_range(low, high, amplitude, dec))
               $display("fr_near_flip_mv = %.2f", found(low, high, amplitude, dec));
             else
               $display("fr_near_flip: out of range");
-            amplitude <= '0;
-            mode      <= 1'b0;
-            state     <= TO_LP;
+            if (LP_SETTLE == 0) begin
+              state <= NEAR_LP;
+              start_search('0, FLIP_RANGE);
+            end else begin
+              state     <= SETTLE_LP;
+              count     <= '0;
+              amplitude <= '0;
+            end
           end else begin
             amplitude <= next_amplitude(low, high, amplitude, dec);
           end
         end
 
-        TO_LP: if (!mode_q) begin
-          state <= SETTLE_TO_LP;
-          count <= '0;
-        end
-
-        SETTLE_TO_LP: if (count == 5'(SETTLE_LP - 1)) begin
-          state <= NEAR_LP;
-          start_search(FLIP_RANGE);
+        SETTLE_LP: begin
+          if (mode_q) begin
+            $display("trim search: the sequencer did not change to low-power");
+            state <= DONE;
+            done  <= 1'b1;
+          end else if (count == 6'(LP_SETTLE - 1)) begin
+            state <= NEAR_LP;
+            start_search('0, FLIP_RANGE);
+          end
         end
 
         // Low-power flip at the full-rate code, then the one code of both
-        // modes
+        // modes. A kept code ends the search, because both flips at it are
+        // known.
         NEAR_LP: begin
           bisect_step();
-          if (count == 5'(FLIP_STEPS - 1)) begin
+          if (count == 6'(FLIP_STEPS - 1)) begin
             logic signed [5:0] chosen;
+            logic              valid;
             real               flip;
             flip   = found(low, high, amplitude, dec);
-            chosen = (near_valid && in_range(low, high, amplitude, dec, FLIP_RANGE))
-                     ? best_code(near_code, near_fr, flip) : near_code;
+            valid  = in_range(low, high, amplitude, dec);
+            chosen = (near_valid && valid) ? best_code(near_code, near_fr, flip) : near_code;
             near_lp <= flip;
-            if (in_range(low, high, amplitude, dec, FLIP_RANGE))
-              $display("lp_near_flip_mv = %.2f", flip);
-            else
-              $display("lp_near_flip: out of range");
+            if (valid) $display("lp_near_flip_mv = %.2f", flip);
+            else       $display("lp_near_flip: out of range");
             $display("code = %0d", chosen);
             final_code <= chosen;
             trim       <= encode(chosen);
-            state      <= FINAL_LP;
-            start_search(FLIP_RANGE);
+            if (chosen == near_code) begin
+              if (valid) begin
+                $display("lp_flip_mv = %.2f", flip);
+                $display("flip_mv = %.2f", flip);
+              end else begin
+                $display("lp_flip: out of range");
+              end
+              if (near_valid) begin
+                $display("fr_flip_mv = %.2f", near_fr);
+                $display("flip_mv = %.2f", near_fr);
+              end else begin
+                $display("fr_flip: out of range");
+              end
+              amplitude <= '0;
+              state     <= DONE;
+              done      <= 1'b1;
+            end else begin
+              state <= FINAL_LP;
+              start_search(predicted(flip, chosen, near_code, LSB_LP), FINAL_RANGE);
+            end
           end else begin
             amplitude <= next_amplitude(low, high, amplitude, dec);
           end
         end
 
+        // Low-power flip at the one code, then the change to full-rate
         FINAL_LP: begin
           bisect_step();
-          if (count == 5'(FLIP_STEPS - 1)) begin
+          if (count == 6'(FINAL_STEPS - 2)) mode <= 1'b1;
+          if (count == 6'(FINAL_STEPS - 1)) begin
             final_lp       <= found(low, high, amplitude, dec);
-            final_lp_valid <= in_range(low, high, amplitude, dec, FLIP_RANGE);
-            if (in_range(low, high, amplitude, dec, FLIP_RANGE)) begin
+            final_lp_valid <= in_range(low, high, amplitude, dec);
+            if (in_range(low, high, amplitude, dec)) begin
               $display("lp_flip_mv = %.2f", found(low, high, amplitude, dec));
               $display("flip_mv = %.2f", found(low, high, amplitude, dec));
             end else begin
               $display("lp_flip: out of range");
             end
-            // The full-rate flip at the kept code is already known, so
-            // the return to full-rate and its settling are skipped.
-            amplitude <= '0;
-            if (final_code == near_code && near_valid) begin
-              $display("fr_flip_mv = %.2f", near_fr);
-              $display("flip_mv = %.2f", near_fr);
-              state <= DONE;
+            if (FR_SETTLE == 0) begin
+              state <= FINAL_FR;
+              start_search(predicted(near_fr, final_code, near_code, LSB_FR), FINAL_RANGE);
             end else begin
-              mode  <= 1'b1;
-              state <= TO_FR;
+              state     <= SETTLE_FR;
+              count     <= '0;
+              amplitude <= '0;
             end
           end else begin
             amplitude <= next_amplitude(low, high, amplitude, dec);
           end
         end
 
-        TO_FR: if (mode_q) begin
-          state <= SETTLE_TO_FR;
-          count <= '0;
+        SETTLE_FR: begin
+          if (!mode_q) begin
+            $display("trim search: the sequencer did not change to full-rate");
+            state <= DONE;
+            done  <= 1'b1;
+          end else if (count == 6'(FR_SETTLE - 1)) begin
+            state <= FINAL_FR;
+            start_search(predicted(near_fr, final_code, near_code, LSB_FR), FINAL_RANGE);
+          end
         end
 
-        SETTLE_TO_FR: if (count == 5'(SETTLE_FR - 1)) begin
-          state <= FINAL_FR;
-          start_search(FLIP_RANGE);
-        end
-
+        // Full-rate flip at the one code
         FINAL_FR: begin
           bisect_step();
-          if (count == 5'(FLIP_STEPS - 1)) begin
+          if (count == 6'(FINAL_STEPS - 1)) begin
             real flip;
             flip = found(low, high, amplitude, dec);
-            if (in_range(low, high, amplitude, dec, FLIP_RANGE)) begin
+            if (in_range(low, high, amplitude, dec)) begin
               $display("fr_flip_mv = %.2f", flip);
               $display("flip_mv = %.2f", flip);
-              // steps measured between the two codes, when they differ
-              if (final_code != near_code && near_valid) begin
+              // steps measured between the two codes
+              if (near_valid) begin
                 $display("fr_lsb_mv = %.2f", (near_fr - flip) / real'(final_code - near_code));
                 if (final_lp_valid)
                   $display("lp_lsb_mv = %.2f", (near_lp - final_lp) / real'(final_code - near_code));
@@ -324,12 +371,11 @@ module dhp_trim_search #(
             end
             amplitude <= '0;
             state     <= DONE;
+            done      <= 1'b1;
           end else begin
             amplitude <= next_amplitude(low, high, amplitude, dec);
           end
         end
-
-        DONE: done <= 1'b1;
 
         default: ;
       endcase

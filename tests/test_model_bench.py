@@ -220,3 +220,13 @@ def test_model_parameters_must_be_numbers():
     params["fr_gm_us"] = float("nan")
     with pytest.raises(InputError):
         model_bench.model_defines(params)
+
+
+def test_channel_pairs_follow_the_settling_counts():
+    symbols = model_bench.channel_symbols()
+    scored_fr = [s.index for s in symbols if s.group == "fr"]
+    assert scored_fr[0] == stimulus.SETTLE_SYMBOLS["reset"]
+    low_power = [s for s in symbols if s.mode == "lp"]
+    first_scored = next(k for k, s in enumerate(low_power) if s.group == "lp")
+    assert first_scored == stimulus.SETTLE_SYMBOLS["lp"]
+    assert all(s.mode == "fr" for s in symbols[:scored_fr[-1] + 1])

@@ -17,7 +17,13 @@ DECK = ROOT / "tests" / "cases" / "trim_search_ideal.sp"
 # outlasts the bench's symbol plan loses its last figures here too.
 TRIM_PLAN = stimulus.plan(stimulus.PLANS["trim"])
 STOP_NS = TRIM_PLAN[-1].end_ns + 1.0
-LOW_POWER_END_NS = max(s.end_ns for s in TRIM_PLAN if s.mode == "lp")
+LOW_POWER = [s for s in TRIM_PLAN if s.mode == "lp"]
+LOW_POWER_END_NS = LOW_POWER[-1].end_ns
+RETURN = [s for s in TRIM_PLAN if s.mode == "fr" and s.start_ns >= LOW_POWER_END_NS]
+SETTLE = stimulus.SETTLE_SYMBOLS
+STEPS = stimulus.TRIM_STEPS
+# End of the low-power search at the full-rate code
+NEAR_LP_END_NS = LOW_POWER[SETTLE["lp"] + STEPS["near"] - 1].end_ns
 
 
 def search(tmp_path, **params):
@@ -81,7 +87,7 @@ def test_kept_code_ends_the_run_without_the_return(tmp_path, cosim_built):
     assert result["code"] == result["near_code"] == [4.0]
     assert result["fr_flip_mv"] == result["fr_near_flip_mv"]
     assert result["flip_mv"] == [result["lp_flip_mv"][0], result["fr_flip_mv"][0]]
-    assert result["stop_ns"][0] < LOW_POWER_END_NS + 10.0
+    assert NEAR_LP_END_NS < result["stop_ns"][0] < NEAR_LP_END_NS + 5.0
 
 
 def test_changed_code_returns_to_full_rate(tmp_path, cosim_built):
@@ -161,3 +167,63 @@ def test_inverted_channel_is_not_reported_as_trimmed(tmp_path, cosim_built):
     result = search(tmp_path, offset_fr="23.3m", offset_lp="23.3m", lsb_fr="2.5m", lsb_lp="2.5m",
                     polarity=-1)
     assert all(abs(value - 23.3) > 5.0 for value in result.get("raw_flip_mv", []))
+
+
+def test_final_search_off_its_prediction_gives_no_figure(tmp_path, cosim_built):
+    # The low-power step is 8 mV, not the 3.5 mV expected, so the flip at
+    # the one code (1.3 mV) lies 9 mV from the -7.7 mV predicted, beyond the
+    # +-8 mV of the final search.
+    result = search(tmp_path, offset_fr="10.3m", offset_lp="17.3m", lsb_fr="2.5m", lsb_lp="8m")
+    assert result["near_code"] == [4.0]
+    assert result["lp_near_flip_mv"] == [pytest.approx(-14.7, abs=0.6)]
+    assert result["code"] == [2.0]
+    assert "lp_flip_mv" not in result
+    assert "lp_flip" in result["out_of_range"]
+    assert result["fr_flip_mv"] == [pytest.approx(5.3, abs=0.6)]
+    assert result["flip_mv"] == result["fr_flip_mv"]
+
+
+# ----------------------------------------------------------------------------
+# Settling after reset and after each mode change
+# ----------------------------------------------------------------------------
+def symbol_window(symbols, first, count):
+    """Start and end in seconds of count symbols from index first."""
+    return symbols[first].start_ns * 1e-9, symbols[first + count - 1].end_ns * 1e-9
+
+
+SETTLING_WINDOWS = {
+    "reset": lambda extra: symbol_window(TRIM_PLAN, 0, SETTLE["reset"] + extra),
+    "lp": lambda extra: symbol_window(LOW_POWER, 0, SETTLE["lp"] + extra),
+    "fr": lambda extra: symbol_window(RETURN, 0, SETTLE["fr"] + extra),
+}
+
+
+# Each offset turns the first decision of the search that follows.
+@pytest.mark.parametrize("event, disturb", [("reset", "-30m"), ("lp", "-30m"), ("fr", "30m")])
+def test_settling_symbols_are_skipped(tmp_path, cosim_built, event, disturb):
+    # A 30 mV offset in the settling symbols moves nothing; held one symbol
+    # longer it moves the first search that follows.
+    base = dict(offset_fr="10.3m", offset_lp="17.3m", lsb_fr="2.5m", lsb_lp="3m")
+    clean = search(tmp_path, **base)
+    assert clean["code"] != clean["near_code"]
+    start, stop = SETTLING_WINDOWS[event](0)
+    settling = search(tmp_path, **base, disturb=disturb, disturb_start=f"{start:.6g}",
+                      disturb_stop=f"{stop:.6g}")
+    assert settling == clean
+    start, stop = SETTLING_WINDOWS[event](1)
+    late = search(tmp_path, **base, disturb=disturb, disturb_start=f"{start:.6g}",
+                  disturb_stop=f"{stop:.6g}")
+    assert late != clean
+
+
+def test_plan_counts_match_the_controller():
+    package = (ROOT / "rtl" / "dhp_settle_pkg.sv").read_text()
+    counts = {name.lower(): int(value) for name, value in
+              re.findall(r"localparam int unsigned (\w+)_SETTLE\s*=\s*(\d+);", package)}
+    assert counts == SETTLE
+    controller = (ROOT / "rtl" / "dhp_trim_search.sv").read_text()
+    parameters = {name: int(value) for name, value in
+                  re.findall(r"parameter int (\w+)\s*=\s*(\d+)", controller)}
+    assert parameters["RAW_STEPS"] == STEPS["raw"]
+    assert parameters["FLIP_STEPS"] == STEPS["near"]
+    assert parameters["FINAL_STEPS"] == STEPS["final"]

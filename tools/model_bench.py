@@ -45,9 +45,10 @@ LATCH_STEPS = 41
 LATCH_SPAN_V = 0.004
 
 # Channel run, with alternating bits so that offsets cancel in each pair.
-# The low-power settling covers the 107 ns that the offset takes at ss after
-# a mode change.
-CHANNEL_SEGMENTS = [("fr", 4, "warmup"), ("fr", 4, "fr"), ("lp", 3, "settle"), ("lp", 4, "lp")]
+# Pairs are scored only after the symbols that the valid flag skips after
+# reset and after the change to low-power.
+CHANNEL_SEGMENTS = [("fr", stimulus.SETTLE_SYMBOLS["reset"], "warmup"), ("fr", 4, "fr"),
+                    ("lp", stimulus.SETTLE_SYMBOLS["lp"], "settle"), ("lp", 4, "lp")]
 
 CHANNEL_NODES = "v(xdut.int_p) v(xdut.int_n) v(strobe) v(vdd)"
 

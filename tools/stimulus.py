@@ -219,13 +219,31 @@ def bits_text(symbols):
     return "\n".join(lines) + "\n"
 
 
+# Symbols skipped after reset and after a change into each mode, as the
+# valid flag skips them. rtl/dhp_settle_pkg.sv holds the same counts.
+SETTLE_SYMBOLS = {"reset": 2, "fr": 18, "lp": 8}
+
+# Steps of each search of dhp_trim_search, as its parameters give them
+TRIM_STEPS = {"raw": 7, "sign": 1, "magnitude": 4, "near": 5, "final": 4}
+
+
+def trim_segments():
+    """Longest run of dhp_trim_search: the full-rate searches after reset,
+    the low-power searches after the change, and the full-rate search at
+    the one code after the return. The controller changes the mode pin one
+    symbol ahead, so no symbol is spent on a change."""
+    steps = TRIM_STEPS
+    first = (SETTLE_SYMBOLS["reset"] + steps["raw"] + steps["sign"] + steps["magnitude"]
+             + steps["near"])
+    return [("fr", first, "search"),
+            ("lp", SETTLE_SYMBOLS["lp"] + steps["near"] + steps["final"], "search"),
+            ("fr", SETTLE_SYMBOLS["fr"] + steps["final"], "search")]
+
+
 # Symbol plans of the benches
 PLANS = {
     "channel": [("fr", 4, "warmup"), ("fr", 32, "fr"), ("lp", 10, "lp"), ("fr", 4, "return")],
-    # dhp_trim_search: 4 warm-up, 17 search and 1 switching full-rate
-    # symbols, 3 settling, 10 search and 1 switching low-power symbols, then
-    # 5 settling, 5 search and 2 closing full-rate symbols
-    "trim": [("fr", 22, "search"), ("lp", 14, "search"), ("fr", 12, "search")],
+    "trim": trim_segments(),
     "power": [("fr", 8, "warmup"), ("fr", 4, "fr"), ("lp", 12, "settle"), ("lp", 2, "lp")],
     "trim_ripple": [("fr", 4, "warmup"), ("fr", 2, "fr_gain"), ("fr", 2, "fr_pos"),
                     ("fr", 2, "fr_neg"), ("lp", 2, "settle"), ("lp", 2, "lp_gain"),
