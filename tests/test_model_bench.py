@@ -79,6 +79,17 @@ def test_fit_recovers_gain_and_compression():
     assert fit_pct < 1
 
 
+def test_fit_keeps_the_integral_of_a_slower_output():
+    # An extra pole changes the pulse shape but not its area, and the Gm
+    # stage integrates the area, so K_m and c stay those of the product.
+    time, x, y, out, plan = product_case(12.0, 5.0)
+    slower = model_bench.low_pass(out - 0.03, 800e6, model_bench.MODEL_STEP_S) + 0.03
+    k_m, compression, fit_pct = model_bench.fit_product(time, x, y, slower, plan, 1300e6, 1000e6)
+    assert k_m == pytest.approx(12.0, rel=0.01)
+    assert compression == pytest.approx(5.0, rel=0.03)
+    assert fit_pct > 5
+
+
 def test_fit_of_inverted_product_fails():
     time, x, y, out, plan = product_case(12.0, 5.0, sign=-1)
     with pytest.raises(InputError):

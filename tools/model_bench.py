@@ -222,9 +222,24 @@ def template_pole(output_hz, template_hz):
     return template_hz / math.sqrt(ratio)
 
 
+def integ_window(period_ns):
+    """Start and length in ns of the integrate phase within a symbol of the
+    given period."""
+    for mode in ("fr", "lp"):
+        if abs(stimulus.symbol_ns(mode) - period_ns) < 1e-6:
+            reset, integ, _ = phase_ns(mode)
+            return reset, integ
+    raise InputError(f"no mode has a symbol of {period_ns:g} ns")
+
+
 def fit_product(time, x, y, out, symbols, output_hz, template_hz, step_s=MODEL_STEP_S):
     """K_m and compression c of out = LPF(K_m x y_f (1 - c y_f^2)), y_f the
-    template behind its own pole, from the odd part of each +/- pair."""
+    template behind its own pole, from the odd part of each +/- pair.
+
+    The Gm stage integrates the output over the integrate phase, so K_m and
+    c are fitted to that integral of each pair. The shape residue over the
+    symbol is returned as fit_pct.
+    """
     grid = np.arange(time[0], time[-1], step_s)
     x = np.interp(grid, time, x)
     y = np.interp(grid, time, y)
@@ -232,29 +247,35 @@ def fit_product(time, x, y, out, symbols, output_hz, template_hz, step_s=MODEL_S
     y_f = y if math.isinf(template_hz) else low_pass(y, template_hz, step_s)
     linear = low_pass(x * y_f, output_hz, step_s)
     cubic = low_pass(x * y_f ** 3, output_hz, step_s)
-    rows, target = [], []
+    rows, target, shapes, shape_target = [], [], [], []
     scored = [s for s in symbols if not s["warmup"]]
     for first, second in zip(scored[::2], scored[1::2]):
         if first["sign"] != -second["sign"] or first["template"] != second["template"]:
             raise InputError("product run symbols do not pair up")
-        span = int(round((first["end"] - first["start"]) * 1e-9 / step_s))
+        period = first["end"] - first["start"]
+        span = int(round(period * 1e-9 / step_s))
         a = int(round(first["start"] * 1e-9 / step_s))
         b = int(round(second["start"] * 1e-9 / step_s))
         if b + span > len(grid):
             raise InputError("product run ends inside a pair")
+        offset, length = integ_window(period)
+        window = slice(int(round(offset * 1e-9 / step_s)), int(round((offset + length) * 1e-9 / step_s)))
         sign = first["sign"]
         odd = lambda v: sign * (v[a:a + span] - v[b:b + span]) / 2  # noqa: E731
-        rows.append(np.column_stack([odd(linear), -odd(cubic)]))
-        target.append(odd(out))
+        pair = np.column_stack([odd(linear), -odd(cubic)])
+        rows.append(pair[window].sum(axis=0) * step_s)
+        target.append(odd(out)[window].sum() * step_s)
+        shapes.append(pair)
+        shape_target.append(odd(out))
     if not rows:
         raise InputError("no pair in the product run")
-    matrix = np.vstack(rows)
-    target = np.concatenate(target)
-    (k_m, k_c), *_ = np.linalg.lstsq(matrix, target, rcond=None)
+    (k_m, k_c), *_ = np.linalg.lstsq(np.array(rows), np.array(target), rcond=None)
     if not k_m > 0:
         raise InputError("the product run gives no positive gain")
-    residue = target - matrix @ np.array([k_m, k_c])
-    fit_pct = 100 * math.sqrt(np.mean(residue ** 2) / np.mean(target ** 2))
+    matrix = np.vstack(shapes)
+    shape_target = np.concatenate(shape_target)
+    residue = shape_target - matrix @ np.array([k_m, k_c])
+    fit_pct = 100 * math.sqrt(np.mean(residue ** 2) / np.mean(shape_target ** 2))
     return k_m, k_c / k_m, fit_pct
 
 
