@@ -201,15 +201,18 @@ low-power symbols after a change to low-power and in 7.8 to 17.4
 full-rate symbols after a change back (mode_settle bench, ss, seeds 1 and
 2, schematic, outside the CI run). The decisions of a 20 mV pulse are
 correct from the first symbol after mode_q changes, in either direction
-(channel bench at tt, ss and ff, extracted core). The trim search of
-Section 6 waits 2 low-power symbols after a change to low-power and 4
-full-rate symbols after the return.
+(channel bench at tt, ss and ff, extracted core).
 
 The valid flag of dhp_decision is held low for the first 8 low-power
-symbols after a change to low-power, for the first 18 full-rate symbols
-after a change to full-rate, and for the first 18 symbols after reset,
-which always run in full-rate, so that it covers the offset settling
-above.
+symbols after a change to low-power and for the first 18 full-rate
+symbols after a change to full-rate, so that it covers the offset
+settling above. The channel runs in full-rate while reset is held, and
+the first full-rate symbols after reset read within the settled spread
+from the first symbol on (channel bench at tt, ss and ff, extracted
+core), so valid is held low for 2 symbols after reset. A reset asserted
+in low-power changes mode_q to full-rate at once, so it must then be held
+for at least 16 full-rate symbols (320 ns). The trim search of Section 6
+and the model bench skip the same symbols.
 
 4 Operating point
 =================
@@ -791,12 +794,13 @@ ends each strobe phase and drives data and valid. The SR latch has held
 dec since the first cycle of the strobe, so dec needs no synchroniser. The
 settling counts are parameters, listed below.
 
-==========  =====  ================================================
-Parameter   Value  Symbols held invalid
-==========  =====  ================================================
-FR_SETTLE   18     after a change to full-rate, and after reset
-LP_SETTLE   8      after a change to low-power
-==========  =====  ================================================
+============  =====  ================================================
+Parameter     Value  Symbols held invalid
+============  =====  ================================================
+FR_SETTLE     18     after a change to full-rate
+LP_SETTLE     8      after a change to low-power
+RESET_SETTLE  2      after reset, until the first change of mode
+============  =====  ================================================
 
 The Icarus bench (benches/logic/dhp_logic_tb.sv) drives dhp_logic and the
 channel model with a 500 MHz clock and 20 mV pulses against a 200 mV
@@ -809,17 +813,17 @@ from the first clock edge after reset.
 The flow (flow/run_flow.sh) takes dhp_logic through Yosys and the stock
 OpenROAD flow on sky130hd with the slow (ss_100C_1v60) and fast
 (ff_n40C_1v95) libraries, a 500 MHz clock and a 5% derate, and times the
-routed netlist at each. Its figures in the run of Section 1.1 are listed
-below.
+routed netlist at each. Its figures from make logic_bench and make
+logic_flow with the counts above are listed below.
 
 ================================================  ===============
 Figure                                            Value
 ================================================  ===============
 Failures of the logic bench                       0
 Routing, DRC, antenna and electrical violations   0
-Setup slack, slow library                         0.056 ns
-Hold slack, fast library                          0.090 ns
-Standard cells                                    137
+Setup slack, slow library                         0.0028 ns
+Hold slack, fast library                          0.031 ns
+Standard cells                                    201
 ================================================  ===============
 
 Note that the slow library is 30 C above the specification's range. With

@@ -914,10 +914,53 @@ of dhp_mult were filtered. With the filters the multiplier offset takes
 low-power symbols after a change to low-power (2.5). In the CI sign-off
 run of 33842ab the full-rate flip after a two-code move read +8.5 mV on
 seed 5 and -8.5 mV on seeds 8 and 9, 4 to 5 mV off what the full-rate step
-predicts, in opposite directions, against the +-8 mV row. The fix is to
-wait as long as the valid flag does (18 and 8 symbols), at the cost of
-about 380 ns of trim plan a seed. It was not run, and the row is listed.
-Run: trim bench at tt, 20 seeds, extracted core (CI sign-off run).
+predicts, in opposite directions, against the +-8 mV row. The search now
+waits as long as the valid flag does (4.12). Run: trim bench at tt, 20
+seeds, extracted core (CI sign-off run).
+
+4.12 Trim search on settled symbols
+-----------------------------------
+
+The trim search skips the symbols that the valid flag skips: RESET_SETTLE
+full-rate symbols after reset, LP_SETTLE low-power symbols after the
+change to low-power and FR_SETTLE full-rate symbols after the return. It
+takes the counts from rtl/dhp_settle_pkg.sv, and the trim plan of
+tools/stimulus.py takes them from SETTLE_SYMBOLS, which a test holds
+equal. With 18 and 8 symbols in the old order of steps the plan would
+have grown from 906.5 to about 1290 ns, about 200 s of ngspice a seed.
+Three changes keep it shorter, and each cuts low-power symbols first,
+because a low-power symbol takes four times as long.
+
+- The mode pin changes one symbol ahead of the last step of a search that
+  a change of mode follows. The sequencer takes the pin at the end of that
+  step, so no symbol is spent in the old mode.
+- Where the one code equals the full-rate code, the low-power flip at the
+  full-rate code is already the flip at the one code, and the run ends
+  there. The old search ran the low-power bisection again at the same
+  code.
+- Where the code differs, the flips at the one code are bisected within
+  +-8 mV of the flip predicted from the flip at the full-rate code and the
+  expected step (4 steps to 1 mV, against 5 over +-16 mV). A search that
+  ends at an edge of that range prints no figure and "out of range".
+
+The longest plan and the shortest run follow, in symbols and ns. The run
+ends once the last figure is printed.
+
+==================================  ===========================  ===========================
+Counts (reset, fr, lp)              Code kept                    Code changed
+==================================  ===========================  ===========================
+2, 18, 8                            19 fr + 13 lp, 710 ns        19 fr + 17 lp + 22 fr, 1090 ns
+2, 6, 3                             19 fr + 8 lp, 510 ns         19 fr + 12 lp + 10 fr, 770 ns
+==================================  ===========================  ===========================
+
+Seeds 1 and 2 both change their code. With counts of 2, 18 and 8 each
+took 180 s of analysis, two runs side by side, and with 2, 6 and 3 seed 2
+took 133 s with the machine under the same load. The old plan took 141 s.
+On this circuit the shorter counts moved seed 2's low-power flip at the
+full-rate code from 3.5 to 4.5 mV and seed 1's full-rate flip at the one
+code from 1.5 to 2.5 mV, so they wait for the settling that the circuit
+is still to gain. Runs: trim bench at tt, seeds 1 and 2, extracted core,
+with each set of counts.
 
 5 Core layout
 =============
@@ -1369,9 +1412,9 @@ clock edge that ends each strobe phase and drives data and valid. The SR
 latch has held dec since the first cycle of the strobe, so dec needs no
 synchroniser. valid is updated with data, and is held low for a number of
 symbols after reset and after each mode change, because the integrator
-offset is still settling then (4.2). The first symbol after reset always
-runs in full-rate, so reset is counted as an entry into full-rate. The ports
-of dhp_logic are listed below.
+offset is still settling then (4.2). The channel runs in full-rate while
+reset is held, so reset is no change of mode and has a count of its own.
+The ports of dhp_logic are listed below.
 
 ========  ====  ==========================================================
 Port      Dir   Description
@@ -1388,15 +1431,16 @@ data      out   decision of the last symbol, 0 in reset
 valid     out   data is a settled decision, 0 in reset
 ========  ====  ==========================================================
 
-The settling counts are parameters of dhp_decision, as in the following
-table.
+The settling counts are parameters of dhp_decision, set in
+rtl/dhp_settle_pkg.sv, as in the following table.
 
-==========  =====  =================================================
-Parameter   Value  Symbols held invalid on entering
-==========  =====  =================================================
-FR_SETTLE   18     full-rate, and the first symbols after reset
-LP_SETTLE   8      low-power
-==========  =====  =================================================
+============  =====  =================================================
+Parameter     Value  Symbols held invalid
+============  =====  =================================================
+FR_SETTLE     18     after a change to full-rate
+LP_SETTLE     8      after a change to low-power
+RESET_SETTLE  2      after reset, until the first change of mode
+============  =====  =================================================
 
 The counts were 4 and 2 until the tail lines of dhp_mult were filtered
 (2.6). The multiplier output offset then took 7.8 to 17.4 full-rate symbols
@@ -1488,10 +1532,10 @@ Figure                     Value       Run
 =========================  ==========  ==========================================
 logic_bench.failures       0           signoff sim, 124 symbols, channel model
 logic_flow.violations      0           signoff sim, every part 0
-logic_flow.setup_slack_ns  0.0499      slow corner, make logic_flow (8.5)
-logic_flow.hold_slack_ns   0.0095      fast corner, make logic_flow (8.5)
-cells                      137         46 flops, 30 taps, fill not counted
-CPU time                   80 s        whole flow and both timing runs
+logic_flow.setup_slack_ns  0.0028      slow corner, make logic_flow (8.6)
+logic_flow.hold_slack_ns   0.031       fast corner, make logic_flow (8.6)
+cells                      201         58 flops, fill not counted
+CPU time                   94 s        whole flow and both timing runs
 =========================  ==========  ==========================================
 
 The planted fault tests/faults/logic_valid_kept.patch leaves the settling
@@ -1514,3 +1558,36 @@ the enables: setup slack +0.050 ns at ss_100C_1v60 and hold slack
 of the logic bench was lengthened to 124 symbols so that every run of a
 mode outlasts its count, and it reports 0 failures. The planted fault
 gives 185 failures on a patched copy.
+
+8.6 Count after reset
+---------------------
+
+Since the wrappers solve every bench's operating point in reset and in
+full-rate, reset is no change of mode. The channel bench reads the first
+four full-rate symbols after reset at 20.8, 21.6, 20.0 and 20.4 mV at tt,
+21.4, 21.8, 20.8 and 21.4 mV at ss and 19.8, 20.8, 18.7 and 19.0 mV at ff,
+within the spread that the bit pattern gives the settled symbols (20.0 to
+21.7, 20.8 to 22.0 and 18.7 to 20.9 mV). RESET_SETTLE is 2, which leaves
+two symbols of margin. Runs: channel bench at tt, ss and ff, extracted
+core.
+
+Note that a reset asserted in low-power turns mode_q to full-rate at once,
+so the channel starts its change to full-rate then. The count after reset
+covers it only when reset is held for the rest of the full-rate settling,
+16 full-rate symbols (320 ns) with the counts above.
+
+dhp_decision counts any count N with a register of ceil(N/2) bits, whose
+half flag starts at 1 for an odd N. The first version gave reset its count
+by filling the full-rate register from bit ceil(RESET_SETTLE/2) up, with
+the filled bits stored inverted. Each of those bits then took the tick
+through an a211o gate, and setup missed by 0.192 ns at ss_100C_1v60.
+Reset now leaves the register empty, and a flag that the first low-power
+symbol sets gates a tap of the register into the settled flag, so the
+tick paths are those of 8.5. Setup slack is +0.0028 ns at ss_100C_1v60,
+hold slack +0.031 ns at ff_n40C_1v95, with 0 violations and 201 cells.
+The logic bench reports 0 failures over 124 symbols, and it also ran with
+the counts (FR_SETTLE, LP_SETTLE, RESET_SETTLE) of (18, 8, 0), (6, 3, 0),
+(6, 3, 1), (7, 4, 3), (5, 1, 5), (1, 1, 0), (6, 4, 2), (17, 7, 17) and
+(18, 8, 18) with 0 failures. The planted fault gives 185 failures on a
+patched copy. Runs: make logic_bench and make logic_flow, and the logic
+bench in Icarus with each set of counts.

@@ -52,7 +52,11 @@ low-power and in 7.8 to 17.4 full-rate symbols after a change back
 (mode_settle bench at ss, seeds 1 and 2, schematic), so the valid flag of
 dhp_decision stays low for the first 8 low-power symbols after a change
 to low-power and for the first 18 full-rate symbols after a change to
-full-rate or a reset.
+full-rate. The channel runs in full-rate while reset is held, so reset is
+no change of mode, and valid stays low for the first 2 symbols after it.
+The counts are set once in rtl/dhp_settle_pkg.sv and once, for the bench
+plans, in tools/stimulus.py (SETTLE_SYMBOLS). The trim search and the
+model bench read only the symbols that the valid flag passes.
 
 ## 2 Results
 
