@@ -566,67 +566,75 @@ typical corner.
 
 The trim bench finds the code of each seed in one transient, under a
 search controller in d_cosim (rtl/dhp_trim_search.sv) that reads dec and
-sets the received amplitude and the code at each symbol boundary. Its
-steps are listed below in the order that they run.
+sets the received amplitude and the code at each symbol boundary. It reads
+only the symbols that the valid flag passes. Its steps are listed below in
+the order that they run, with the counts of Section 3.
 
-=======================  =======  =======  ===========  =====================
-Step                     Mode     Symbols  Range        Result
-=======================  =======  =======  ===========  =====================
-Warm-up                  fr       4                     none
-Flip at code 0           fr       7        +-64 mV      raw_flip_mv
-Code nearest zero flip   fr       5                     near_code
-Flip at that code        fr       5        +-16 mV      fr_near_flip_mv
-Change and settling      fr, lp   1 + 3                 none
-Flip at that code        lp       5        +-16 mV      lp_near_flip_mv, code
-Flip at the one code     lp       5        +-16 mV      lp_flip_mv
-Change and settling      lp, fr   1 + 29                none
-Flip at the one code     fr       5        +-16 mV      fr_flip_mv
-=======================  =======  =======  ===========  =====================
+=======================  =======  =======  ==================  =====================
+Step                     Mode     Symbols  Range               Result
+=======================  =======  =======  ==================  =====================
+Settling after reset     fr       2                            none
+Flip at code 0           fr       7        +-64 mV             raw_flip_mv
+Code nearest zero flip   fr       5                            near_code
+Flip at that code        fr       5        +-16 mV             fr_near_flip_mv
+Settling                 lp       8                            none
+Flip at that code        lp       5        +-16 mV             lp_near_flip_mv, code
+Flip at the one code     lp       4        +-8 mV, predicted   lp_flip_mv
+Settling                 fr       18                           none
+Flip at the one code     fr       4        +-8 mV, predicted   fr_flip_mv
+=======================  =======  =======  ==================  =====================
 
 Each bisection ends on a 1 mV interval and reports its centre. A search
 whose last interval touches an edge of its range reports no figure. The
 one code is the code that makes the larger of the two modes' flips
-smallest.
+smallest, predicted from the flips at the full-rate code and the expected
+step of each mode (2.5 and 3.5 mV). Where it equals the full-rate code,
+both flips are already known and the run ends after the low-power flip at
+that code. Otherwise both flips are read again at the one code, within
++-8 mV of the flip predicted there. The mode pin changes one symbol ahead
+of each change, so that no symbol runs in the old mode.
 
 The trim bench gave the codes and flips below for the 20 seeds at tt
-(extracted core). No search ended out of range.
+(`signoff sim signoff/dhowpulse.toml trim --corner tt`, extracted core,
+counts of 2, 18 and 8 symbols). No search ended out of range.
 
 ====  ===================  ====  ====================  ====================
 Seed  Flip at code 0 (mV)  Code  Flip, full-rate (mV)  Flip, low-power (mV)
 ====  ===================  ====  ====================  ====================
-1     -1.5                 +1    -4.5                  +6.5
-2     +12.5                +4    +2.5                  -1.5
-3     +15.5                +9    -1.5                  +0.5
-4     +0.5                 0     -0.5                  -0.5
-5     +4.5                 0     +4.5                  -2.5
-6     -4.5                 0     -4.5                  +5.5
-7     -4.5                 0     -4.5                  +4.5
-8     -4.5                 -3    +3.5                  -0.5
-9     +0.5                 0     -5.5                  +3.5
-10    +5.5                 +1    +2.5                  -3.5
-11    -3.5                 -2    +0.5                  -1.5
-12    +9.5                 +5    -1.5                  +2.5
-13    -0.5                 0     +1.5                  -1.5
-14    -14.5                -4    -3.5                  +0.5
-15    -7.5                 -4    +3.5                  -1.5
-16    +17.5                +8    -1.5                  -1.5
-17    +0.5                 -2    -0.5                  -0.5
-18    -0.5                 +2    -4.5                  +1.5
-19    -8.5                 -2    -2.5                  +3.5
-20    -11.5                -4    -1.5                  -0.5
+1     -0.5                 -1    +1.5                  -3.5                
+2     +12.5                +5    -1.5                  +0.5                
+3     +13.5                +6    -2.5                  +1.5                
+4     +5.5                 +2    +1.5                  -1.5                
+5     -5.5                 -3    +1.5                  +0.5                
+6     -3.5                 -1    -1.5                  -1.5                
+7     +9.5                 +5    -3.0                  +1.0                
+8     +4.5                 +3    -4.0                  +4.0                
+9     -2.5                 +1    -6.0                  +3.0                
+10    -2.5                 -2    +1.5                  -4.5                
+11    +4.5                 +3    -1.5                  +2.5                
+12    +0.5                 +1    -1.5                  +2.5                
+13    -7.5                 -3    -0.5                  +2.5                
+14    +5.5                 +2    -0.5                  -0.5                
+15    +4.5                 +1    +2.5                  -1.5                
+16    +2.5                 0     +3.5                  -5.5                
+17    +8.5                 +4    -3.5                  -2.5                
+18    +7.5                 +3    +2.5                  -1.5                
+19    -4.5                 0     -5.0                  +3.0                
+20    +0.5                 0     +0.5                  +0.5                
 ====  ===================  ====  ====================  ====================
 
-Every flip after trim lies from -5.5 to +6.5 mV, against the
-specification's 8 mV. The worst full-rate flip is -5.5 mV (seed 9) and the
-worst low-power flip +6.5 mV (seed 1). Before trim the flip spreads by
-8.55 mV sigma (pretrim_spread), from -14.5 to +17.5 mV, and the codes run
-from -4 to +9. On the 14 seeds whose one code differs from the code
-nearest the full-rate zero flip, the bench reads a step of 2.0 to 3.0 mV
-in full-rate and 2.0 to 4.0 mV in low-power (fr_lsb_mv and lp_lsb_mv,
-from flips read to 1 mV). Code +15 on the channel without mismatch shifts
-the flip by 31.5 mV in full-rate and by 36.9 mV in low-power (trim_ripple
-bench at tt and 1.67 V, flat supply), so the range covers more than 3.5
-times the pre-trim sigma.
+Every flip after trim lies from -6.0 to +4.0 mV, against the
+specification's 8 mV. The worst full-rate flip is -6.0 mV (seed 9) and the
+worst low-power flip -5.5 mV (seed 16). Before trim the flip spreads by
+5.97 mV sigma (pretrim_spread), from -7.5 to +13.5 mV, and the codes run
+from -3 to +6. The one code differs from the code nearest the full-rate
+zero flip on 17 of 20 seeds, where the bench reads a step of 2.0 to
+4.0 mV in full-rate and 2.0 to 5.0 mV in low-power (fr_lsb_mv and
+lp_lsb_mv, from flips read to 1 mV over one to two codes). At that code
+the low-power flip lies -9.0 to +10.0 mV from the full-rate flip.
+Code +15 on the channel without mismatch shifts the flip by 31.5 mV in
+full-rate and by 36.9 mV in low-power (trim_ripple bench at tt and 1.67 V,
+flat supply), so the range covers more than 5 times the pre-trim sigma.
 
 .. figure:: dhp_trim.png
 

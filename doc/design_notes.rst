@@ -962,6 +962,20 @@ code from 1.5 to 2.5 mV, so they wait for the settling that the circuit
 is still to gain. Runs: trim bench at tt, seeds 1 and 2, extracted core,
 with each set of counts.
 
+On all 20 seeds at tt with counts of 2, 18 and 8 every flip after trim
+lies from -6.0 to +4.0 mV (worst full-rate -6.0 mV on seed 9, worst
+low-power -5.5 mV on seed 16), and no search ended out of range. The one
+code differs from the full-rate code on 17 seeds, and the flips at it lie
+within 1.5 mV of their prediction, well inside the +-8 mV of the final
+searches. The pre-trim spread, now read from
+settled symbols, is 5.97 mV sigma against 8.55 mV in the CI run of
+33842ab, and no raw flip sits at exactly +-0.5 mV in the way that 4.11
+noted. The 20 runs took 129 to 244 s of analysis each (70 CPU minutes in
+all), three side by side while two other jobs of three runs each shared
+the 8 cores; the three seeds that keep their code took 129 to 159 s.
+Run: `signoff sim signoff/dhowpulse.toml trim --corner tt -j 3`, extracted
+core.
+
 5 Core layout
 =============
 
@@ -1399,6 +1413,67 @@ model lets them follow the output during the strobe and leak with tau_az
 otherwise. Neither the model's equations nor its extraction decks were
 checked against them, and the cause of the miss was not traced. Run: CI
 sign-off run of 33842ab, model bench at tt, ss and ff.
+
+7.8 Model on settled pairs
+--------------------------
+
+The circuit changes of 7.7 were checked against the model and its
+extraction decks one by one.
+
+- Two-segment loads. The multiplier and product decks run dhp_core with
+  its mode pin, so the b-segment is off in low-power there as in the
+  channel, and K_m, c and the poles of each mode are those of the loads
+  as built.
+- Gm gates returned to v_az while strobe is high. The equaliser and the
+  two return switches together hold the gate differential at zero during
+  the strobe, which the model gives by storing m then. The return acts on
+  the common level, which the model does not carry. The Gm deck drives
+  strobe in every symbol, so the divider and the leak that it reads
+  include the switches.
+- Filtered tail lines. Every extraction deck holds its mode from the
+  operating point on, so the tails sit at their settled level. Only the
+  channel deck changes mode.
+
+The miss came from the channel deck. Its full-rate pairs, 4 to 7 symbols
+after reset, were read while the channel was still changing into
+full-rate from the low-power operating point (31.9 and 25.4 mV at ss in
+the CI run of 33842ab, against 21.2 mV settled in the runs below), and
+its low-power pairs 3 symbols after the change. With the operating point solved in full-rate, the deck now scores
+full-rate pairs after RESET_SETTLE symbols and low-power pairs after
+LP_SETTLE symbols (CHANNEL_SEGMENTS, from SETTLE_SYMBOLS). At ss every
+scored pair then agrees with the others of its mode within 0.02 mV.
+
+Attempt 1 (model_peak): settled pairs alone gave 7.28% at tt and 8.23% at
+ss, with the model 3 to 8% above the transistors in both modes. The
+product fit left 11 to 16% of the odd output (fr_fit_pct, lp_fit_pct),
+against 3 to 8% before the load segments, and its least-squares fit over
+the samples put the window integral of the product 2% (full-rate) and 6%
+(low-power) above the transistors' at 200 mV of template at ss.
+
+Attempt 2 (model_peak): K_m and c are now fitted to the integral of each
+pair's odd output over the integrate phase, which is what the Gm stage
+passes to the integrator, and the residue over the symbol is still
+printed as fr_fit_pct and lp_fit_pct. The figures follow.
+
+======================== ======== ======== ========
+Figure                   tt       ss       ff
+======================== ======== ======== ========
+peak_error_pct           4.60     3.05     5.53
+fr_peak_mv (transistors) 20.28    21.17    18.92
+fr_model_peak_mv         21.21    21.81    19.96
+lp_peak_mv (transistors) 16.42    16.26    15.76
+lp_model_peak_mv         16.89    16.55    16.43
+fr_fit_pct               16.3     17.2     16.0
+lp_fit_pct               11.2     15.8     7.5
+fr_degeneration          0.271    0.269    0.277
+======================== ======== ======== ========
+
+The model still lies above the transistors in both modes at every
+corner. The shape residue of 7 to 17% shows that the output is no longer
+one product behind two poles, and the cause was not traced. Runs: model
+bench at tt, ss and ff (`signoff sim signoff/dhowpulse.toml model`),
+schematic blocks with the extracted core, no mismatch, and for Attempt 1
+the same bench at tt and ss before the fit changed.
 
 8 Logic
 =======

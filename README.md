@@ -71,9 +71,9 @@ gate return and the longer valid counts, and they are still to be read
 from a run of this revision. The core (dhp_mult and dhp_cmfb) is
 simulated from its extracted layout in every bench, and the other blocks
 from their schematics. The drawn core passes DRC, LVS and its own row,
-and that configuration ends SIGNOFF PASS. The channel configuration is
-expected to end SIGNOFF OPEN on the trimmed flip and the model's
-agreement, which signoff/pending lists with their figures. The model's figures come from the
+and that configuration ends SIGNOFF PASS. The trimmed flip and the
+model's agreement were read again on this revision with the bench alone
+(signoff sim), and both are met. The model's figures come from the
 real-number model with parameters extracted at the same corner, and the
 logic's from its Icarus bench and the routed netlist of the OpenROAD flow
 (make logic_bench and make logic_flow on this revision). The datasheet is
@@ -88,19 +88,19 @@ doc/datasheet.rst.
 | bandwidth_lp: multiplier -3 dB bandwidth, low-power | >= 200 MHz | 262 MHz | ss | extracted core, 33842ab | met |
 | core_bandwidth_fr: drawn core alone, full-rate | >= 600 MHz | 617 MHz | ss | extracted core, 33842ab | met |
 | supply_rejection: worst of 20 seeds, 1 to 200 MHz | >= 30 dB | 31.9 dB | ss seed 11, low-power | extracted core, 33842ab | met |
-| trimmed_flip: flip after a one-code trim, both modes | +-8 mV | 8.5 mV | tt seeds 5, 8 and 9, full-rate | extracted core, 33842ab | missed |
+| trimmed_flip: flip after a one-code trim, both modes | +-8 mV | -6.0 mV | tt seed 9, full-rate | extracted core, trim bench alone, this revision | met |
 | power_fr: supply power, full-rate, trim at full scale | <= 1.2 mW | 1.088 mW | tt | extracted core, 33842ab | met |
 | power_lp: supply power, low-power, trim at full scale | <= 0.4 mW | 0.384 mW | tt | extracted core, 33842ab | met |
-| model_peak: model against transistors | <= 10% | 30.0% | ss | model and extracted core, 33842ab | missed |
+| model_peak: model against transistors | <= 10% | 5.53% | ff | model and extracted core, model bench alone, this revision | met |
 | cmfb_stability: common-mode loop phase margin, equaliser open and closed | >= 60 deg | 82.3 deg | ss | extracted core | met |
 | bias_startup: reference start-up after a 1 us ramp | <= 1000 ns | 118.5 ns | ss | schematic | met |
 | logic_bench: logic bench failures around the model | 0 | 0 | no corner | RTL and model, make logic_bench | met |
 | flow_violations: routing, DRC, antenna and electrical violations | 0 | 0 | slow and fast Liberty | routed netlist | met |
-| flow_setup: worst setup slack, 500 MHz, 5% derate | >= 0 ns | 0.050 ns | ss_100C_1v60 | routed netlist, make logic_flow | met |
-| flow_hold: worst hold slack, 5% derate | >= 0 ns | 0.0095 ns | ff_n40C_1v95 | routed netlist, make logic_flow | met |
+| flow_setup: worst setup slack, 500 MHz, 5% derate | >= 0 ns | 0.0028 ns | ss_100C_1v60 | routed netlist, make logic_flow | met |
+| flow_hold: worst hold slack, 5% derate | >= 0 ns | 0.031 ns | ff_n40C_1v95 | routed netlist, make logic_flow | met |
 | trim_ripple: trim charge moved by ripple, codes +-15 | <= 2 mV | 0.84 mV | ff, 1.67 V | extracted core | met |
 | gm_degeneration: Gm pair gm x R_s, full-rate (project row) | >= 0.25 | 0.269 | ss | schematic | met |
-| pretrim_spread (stretch): flip spread before trim | | 8.55 mV sigma | tt, 20 seeds | extracted core | printed |
+| pretrim_spread (stretch): flip spread before trim | | 5.97 mV sigma | tt, 20 seeds | extracted core, trim bench alone, this revision | printed |
 | bandwidth_1ghz (stretch): full-rate bandwidth, typical | >= 1000 MHz | 743 MHz | tt | extracted core, 33842ab | missed |
 | shift_correlation (stretch): correlation over template shifts | <= 0.1 | 0.48 | tt | extracted core | missed |
 
@@ -110,18 +110,17 @@ segments, the quiet tail lines and the symmetric drawing of dhp_mult. The
 sampled output offset loop of the plan is built and drawn but not in the
 core of this revision, because its extracted netlist made the benches
 several times slower than CI allows (doc/design_notes.rst 2.6 to 2.8, and
-offset-loop in signoff/pending). The trimmed flip misses by 0.5 mV on three
-seeds, because the trim search reads the full-rate flip before the
-filtered tail lines have settled after its return from low-power
-(doc/design_notes.rst 4.11). The model's peak now lies 12.9% (tt) to 30.0%
-(ss) from the transistors', and the cause was not traced (doc/design_notes.rst
-7.7). The shift row misses because the template
+offset-loop in signoff/pending). The trim search and the model bench now
+read only the symbols that the valid flag passes. Every flip after trim
+then lies from -6.0 to +4.0 mV on the 20 seeds at tt (doc/design_notes.rst
+4.12), and the model's peak lies 3.05% (ss) to 5.53% (ff) from the
+transistors' (doc/design_notes.rst 7.8). The shift row misses because the template
 reaches the squarers about 0.16 ns later than the received pulse. With
 the template advanced by that much at the source the row reads 0.040
 (doc/design_notes.rst
 4.5). The drawn core is shown in doc/dhp_core_layout.png, drawn by
 doc/core_picture.py from the GDS of `make layout`. The logic closes
-setup at 500 MHz with 0.056 ns to spare at the flow's slow library
+setup at 500 MHz with 0.0028 ns to spare at the flow's slow library
 (100 C), and misses by 0.25 ns at the kit's cold slow library (-40 C),
 which lies outside the specification's range (doc/design_notes.rst 8.2).
 
@@ -158,10 +157,14 @@ resistors the common-mode loop runs out of range in full-rate (doc/design_notes.
 
 The CI run of commit 570e1ca on a clean clone took 13 minutes of wall time
 on 8 cores and 83 CPU minutes, and later runs 14 to 41 minutes as the
-machine's load changed. The trim plan of this revision is 48 symbols
-against 70, and a seed's run ends once the search has printed its last
-figure. The CI run of 33842ab had run for 35 minutes, most of it the
-trim bench, when this text was written, so its time is not given here.
+machine's load changed. The trim plan of this revision is 19 full-rate,
+17 low-power and 22 full-rate symbols (1090 ns) with the valid counts of
+18 and 8, and a seed's run ends once the search has printed its last
+figure, after 710 ns where the code is kept. Its 20 seeds at tt took 129
+to 244 s of analysis each and 70 CPU minutes in all, three side by side
+with other work on the machine. With counts of 6 and 3 the plan is
+770 ns (doc/design_notes.rst 4.12). The CI time of this revision was not
+measured.
 
 ## 3 Tools and set-up
 
