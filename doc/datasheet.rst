@@ -736,40 +736,45 @@ and the schematic blocks at that corner, runs a short transistor run of
 the whole channel and the model on the same symbols, and compares the
 correlation peak (the integrated differential at the strobe for a 20 mV
 pulse at zero shift, half the difference of a +20 mV and a -20 mV symbol).
-Its figures in the run of Section 1.1 are listed below.
+The channel run scores its pairs only after the symbols that the valid
+flag skips, after reset and after the change to low-power. Its figures
+from the model bench alone on this revision (`signoff sim
+signoff/dhowpulse.toml model` at each corner, no mismatch) are listed
+below.
 
 ================================  ========  ========  ========
 Figure                            tt        ss        ff
 ================================  ========  ========  ========
-peak_error_pct (%)                5.78      6.39      5.70
-Full-rate peak, transistors (mV)  19.85     20.91     18.73
-Full-rate peak, model (mV)        20.67     21.33     19.73
-Low-power peak, transistors (mV)  16.90     17.45     15.75
-Low-power peak, model (mV)        17.87     18.55     16.63
-K_m, full-rate (1/V)              11.71     16.10     8.57
-K_m, low-power (1/V)              11.41     15.49     8.00
-c, full-rate (1/V^2)              4.93      7.21      3.00
-c, low-power (1/V^2)              9.36      11.32     6.99
-f_m, full-rate (MHz)              1316      1091      1460
-f_m, low-power (MHz)              588       458       747
-f_t, full-rate (MHz)              1006      863       1191
-f_t, low-power (MHz)              400       343       478
-Gm, full-rate (uS)                279.0     239.9     319.5
-Gm, low-power (uS)                67.2      57.7      78.3
+peak_error_pct (%)                4.60      3.05      5.53
+Full-rate peak, transistors (mV)  20.27     21.17     18.91
+Full-rate peak, model (mV)        21.21     21.81     19.96
+Low-power peak, transistors (mV)  16.42     16.26     15.76
+Low-power peak, model (mV)        16.89     16.55     16.43
+K_m, full-rate (1/V)              11.11     15.46     7.96
+K_m, low-power (1/V)              10.82     14.24     7.78
+c, full-rate (1/V^2)              5.97      9.12      3.46
+c, low-power (1/V^2)              10.79     13.81     7.54
+f_m, full-rate (MHz)              1186      978       1343
+f_m, low-power (MHz)              537       428       674
+f_t, full-rate (MHz)              1787      1330      2757
+f_t, low-power (MHz)              650       525       850
+Gm, full-rate (uS)                283.6     243.5     323.6
+Gm, low-power (uS)                68.3      58.5      79.3
 gm x R_s, full-rate               0.271     0.269     0.277
-a_az, full-rate                   0.848     0.880     0.810
-tau_az, full-rate (ns)            192       231       155
-C_int (fF)                        510       553       462
-Trim step, full-rate (mV a code)  2.32      1.80      3.07
-Trim step, low-power (mV a code)  2.17      1.63      3.16
+a_az, full-rate                   0.842     0.874     0.805
+tau_az, full-rate (ns)            192       231       156
+C_int (fF)                        518       561       468
+Trim step, full-rate (mV a code)  2.22      1.75      2.99
+Trim step, low-power (mV a code)  2.29      1.81      3.20
 Latch offset V_os (mV)            0.05      0.05      0.05
 ================================  ========  ========  ========
 
 A pure product does not hold at 20 mV by 200 mV, so the model has the
 compression term c. The template path is slower than the received path,
-so the template has its own pole. The model reads 2 to 6% above the
-transistors, and the part of that not explained by the product fit has
-not been traced (doc/design_notes.rst 7.2).
+so the template has its own pole. K_m and c are fitted to the integral of
+the multiplier output over the integrate phase. The model reads 2 to 6%
+above the transistors, and the part of that not explained by the product
+fit has not been traced (doc/design_notes.rst 7.8).
 
 The long records below come from `make records` at commit c3c64ee, which
 runs the model bench at tt (with the parameters of the run of Section 1.1)
