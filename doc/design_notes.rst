@@ -617,8 +617,9 @@ The trim bench runs one transient a seed under the search controller
 (dhp_trim_search in d_cosim). Each decision is read, and the next
 amplitude and code set, on the clock edge that ends the strobe phase, so
 that every change falls at the symbol boundary while the gates are being
-released. The first cut set them 1 ns into the reset phase. The steps are
-listed below in the order that they run.
+released. The first cut set them 1 ns into the reset phase. The steps of
+this version are listed below in the order that they ran, and 4.12 gives
+the present ones.
 
 =======================  =======  ==========  ===========  ======================
 Step                     Mode     Symbols     Range        Result
