@@ -1665,5 +1665,8 @@ The logic bench reports 0 failures over 124 symbols, and it also ran with
 the counts (FR_SETTLE, LP_SETTLE, RESET_SETTLE) of (18, 8, 0), (6, 3, 0),
 (6, 3, 1), (7, 4, 3), (5, 1, 5), (1, 1, 0), (6, 4, 2), (17, 7, 17) and
 (18, 8, 18) with 0 failures. The planted fault gives 185 failures on a
-patched copy. Runs: make logic_bench and make logic_flow, and the logic
-bench in Icarus with each set of counts.
+patched copy. With the target counts of 6, 3 and 2 the flow gives setup
+slack +0.0156 ns, hold slack +0.094 ns, 0 violations and 166 cells, and
+the logic bench 0 failures. Runs: make logic_bench and make logic_flow
+with each set of counts in rtl/dhp_settle_pkg.sv, and the logic bench in
+Icarus with the other sets.
