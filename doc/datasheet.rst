@@ -256,7 +256,10 @@ every corner. The tightest margin is the subtractor tail at ss, with
 
 Every row of the specification, and the project's own trim_ripple row, is
 listed below with its worst figure over its corners. Rows marked stretch
-are printed and gate nothing.
+are printed and gate nothing. The trimmed_flip, pretrim_spread,
+model_peak, flow_setup and flow_hold figures come from those benches run
+alone on this revision (doc/design_notes.rst 4.12, 7.8 and 8.6), and the
+others from the run of Section 1.1.
 
 .. list-table:: Electrical characteristics
    :header-rows: 1
@@ -330,8 +333,8 @@ are printed and gate nothing.
      - Flip amplitude after a one-code trim, both modes, 20 seeds
      - -8 to +8 mV
      - tt
-     - +6.5 mV
-     - seed 1, low-power
+     - -6.0 mV
+     - seed 9, full-rate
      - extracted core
      - met
    * - power_fr
@@ -354,8 +357,8 @@ are printed and gate nothing.
      - Model correlation peak against the transistors
      - <= 10%
      - tt, ss, ff
-     - 6.39%
-     - ss
+     - 5.53%
+     - ff
      - model and extracted core
      - met
    * - cmfb_stability
@@ -394,7 +397,7 @@ are printed and gate nothing.
      - Logic worst setup slack, 500 MHz, 5% derate
      - >= 0 ns
      - slow and fast Liberty
-     - 0.056 ns
+     - 0.0028 ns
      - ss_100C_1v60
      - routed netlist
      - met
@@ -402,7 +405,7 @@ are printed and gate nothing.
      - Logic worst hold slack, 5% derate
      - >= 0 ns
      - slow and fast Liberty
-     - 0.090 ns
+     - 0.031 ns
      - ff_n40C_1v95
      - routed netlist
      - met
@@ -426,7 +429,7 @@ are printed and gate nothing.
      - Flip spread before trim, full-rate, 20 seeds (stretch)
      - none
      - tt
-     - 8.55 mV sigma
+     - 5.97 mV sigma
      - tt
      - extracted core
      - printed
@@ -877,7 +880,7 @@ Three stretch rows are printed and gate nothing:
   doc/design_notes.rst 4.5). For the correlation peak the template must
   therefore lead the received pulse at the pins by about 0.16 ns in
   full-rate.
-* pretrim_spread reads 8.55 mV sigma over 20 seeds at tt and has no limit.
+* pretrim_spread reads 5.97 mV sigma over 20 seeds at tt and has no limit.
 
 .. figure:: dhp_shift.png
 
