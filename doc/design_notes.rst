@@ -1354,8 +1354,10 @@ fault tests/faults/gm_short_degeneration.patch draws xr1p and xr1n at half
 their length. The ratio then falls by only 17%, to 0.224 (tt), 0.223 (ss)
 and 0.230 (ff), and full-rate Gm rises by 4%, so the row fails at every
 corner while the model still agrees with the transistors (5.8 to 6.4%).
-Run: `signoff sim signoff/dhowpulse.toml model` at tt, ss and ff on a
-patched copy of the tree, schematic with the extracted core.
+With the settled pairs and the integral fit of 7.8 the fault reads 0.224,
+0.223 and 0.230 again, and the model agrees within 3.1 to 5.7%. Runs:
+`signoff sim signoff/dhowpulse.toml model` at tt, ss and ff on a patched
+copy of the tree, schematic with the extracted core.
 
 7.6 Records
 -----------
