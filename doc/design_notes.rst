@@ -977,6 +977,30 @@ the 8 cores; the three seeds that keep their code took 129 to 159 s.
 Run: `signoff sim signoff/dhowpulse.toml trim --corner tt -j 3`, extracted
 core.
 
+4.13 First symbol after each change
+-----------------------------------
+
+The channel bench prints the signed differential at the strobe of the
+first symbol after reset (reset_first_diff_mv) and the smallest of the
+first symbols after each change into each mode (lp_first_diff_mv and
+fr_first_diff_mv), so that a circuit change that shortens the settling
+shows in every run. The figures of this revision follow, in mV, for a
+20 mV pulse. The settled symbols read about 20 to 21 mV in full-rate and
+17 mV in low-power.
+
+======================  =======  =======  =======
+Figure                  tt       ss       ff
+======================  =======  =======  =======
+reset_first_diff_mv     20.84    21.37    19.80
+lp_first_diff_mv        23.63    39.16    18.13
+fr_first_diff_mv        4.65     3.08     7.06
+======================  =======  =======  =======
+
+The first full-rate symbol after the return from low-power keeps its sign
+but carries a fifth of the settled differential, which is the margin that
+the settling change in the circuit is to restore. Runs: channel bench at
+tt, ss and ff, extracted core.
+
 5 Core layout
 =============
 
