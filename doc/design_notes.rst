@@ -997,9 +997,9 @@ fr_first_diff_mv        4.65     3.08     7.06
 ======================  =======  =======  =======
 
 The first full-rate symbol after the return from low-power keeps its sign
-but carries a seventh to a third of the settled differential, which is the margin that
-the settling change in the circuit is to restore. Runs: channel bench at
-tt, ss and ff, extracted core.
+but carries a seventh to a third of the settled differential, which is the
+margin that the settling change in the circuit is to restore. Runs:
+channel bench at tt, ss and ff, extracted core.
 
 5 Core layout
 =============
