@@ -212,7 +212,7 @@ The repository is organised as follows.
 |-----------|----------|
 | cells/    | one SPICE subcircuit a block: dhp_mult, dhp_cmfb, dhp_core, dhp_gmint, dhp_latch, dhp_trim, dhp_bias, dhp_channel |
 | layout/   | the klayout.db script that draws dhp_mult and dhp_cmfb |
-| rtl/      | dhp_seq with its d_cosim wrapper, dhp_decision, the logic top dhp_logic, the channel model dhp_channel_model, and the trim search controller of the trim bench |
+| rtl/      | dhp_seq with its d_cosim wrapper, dhp_decision with its settling counts (dhp_settle_pkg), the logic top dhp_logic, the channel model dhp_channel_model, and the trim search controller of the trim bench |
 | benches/  | ngspice decks, one a bench, the subcircuits that they share, the corners of the crossings run, the Icarus bench of the logic (logic/) and the model's testbench (model/) |
 | flow/     | the OpenROAD flow configuration, SDC and script of dhp_logic, and its report reader |
 | tools/    | stimulus generator, the model bench and records, and the measurement scripts that the benches run after ngspice |
