@@ -33,11 +33,12 @@ def test_each_device_moves_to_its_group():
     assert line_of(text, "xcc").split()[1] == "vdd_cmfb"
     assert line_of(text, "c1").split()[1] == "vdd_wiring"
     assert line_of(text, "xm3a").split()[3] == "vdd_bias"
-    assert line_of(text, "xsl").split()[3] == "vdd_offset"
+    # a cell of no group of its own
+    assert line_of(text, "xsl").split()[3] == "vdd_rest"
     assert line_of(text, "xtrim").split()[3] == "vdd_gmint"
     # a hierarchical instance keeps its port on the bench's supply
     assert line_of(text, "xbias").split()[1] == "vdd"
-    assert used == {"loads", "tails", "wiring", "cmfb", "bias", "offset", "gmint"}
+    assert used == {"loads", "tails", "wiring", "cmfb", "bias", "rest", "gmint"}
 
 
 def test_deck_without_control_fails():
@@ -143,3 +144,93 @@ def test_one_mode_only(tmp_path):
     result = psrr_shares.shares(tmp_path, ["loads", "cmfb"], ["fr"])
     assert result["mode"] == "fr"
     assert result["frequency"] == 100e6
+
+
+# ----------------------------------------------------------------------------
+# Shares at fixed frequencies
+# ----------------------------------------------------------------------------
+POINTS = [30e6, 100e6, 200e6]
+
+
+def test_control_adds_one_point_runs():
+    deck = "title\nvdd vdd 0 {vdd}\n.control\nac dec 20 1meg 200meg\nalter vdd acmag=1\n.endc\n.end\n"
+    text = psrr_shares.control_split(deck, ["loads"], POINTS)
+    lines = text.splitlines()
+    for frequency in ("3e+07", "1e+08", "2e+08"):
+        assert f"ac lin 1 {frequency} {frequency}" in lines
+    # the gain's points come before the received input is switched off
+    rx_points = text.index("wrdata shares_rx_points.txt")
+    assert rx_points < text.index("alter vrxac acmag=0")
+    assert text.count("wrdata shares_loads_points.txt") == 3
+    assert text.count("wrdata shares_whole_points.txt") == 3
+    # later writes of a run append below the first one's names
+    loads = text.split("wrdata shares_loads.txt")[1].split("wrdata shares_whole.txt")[0]
+    assert loads.index("set appendwrite") < loads.rindex("wrdata shares_loads_points.txt")
+    assert loads.index("set appendwrite") > loads.index("wrdata shares_loads_points.txt")
+    assert "unset appendwrite" in loads
+
+
+def write_points(folder, name, names, columns):
+    write(folder / f"shares_{name}_points.txt", ["frequency"] + names, [POINTS] + columns)
+
+
+def write_point_run(folder, name, fr, lp):
+    columns = []
+    for series in (fr, [0j] * 3, lp, [0.5j] * 3):
+        columns += [[value.real for value in series], [value.imag for value in series]]
+    write_points(folder, name, ["d_fr_re", "d_fr_im", "c_fr_re", "c_fr_im",
+                                "d_lp_re", "d_lp_im", "c_lp_re", "c_lp_im"], columns)
+
+
+def write_point_case(folder, loads_lp, cmfb_lp, gain_lp=(1.5, 1.5, 1.0)):
+    write_points(folder, "rx", ["rx_fr_re", "rx_fr_im", "rx_lp_re", "rx_lp_im"],
+                 [[2.0] * 3, [0.0] * 3, list(gain_lp), [0.0] * 3])
+    fr = [0.001 + 0j] * 3
+    write_point_run(folder, "loads", fr, loads_lp)
+    write_point_run(folder, "cmfb", fr, cmfb_lp)
+    write_point_run(folder, "whole", [2 * value for value in fr],
+                    [a + b for a, b in zip(loads_lp, cmfb_lp)])
+
+
+def test_shares_at_each_frequency(tmp_path):
+    loads = [0.01 + 0.02j, 0.05 - 0.01j, 0.09 - 0.13j]
+    cmfb = [-0.005 + 0j, -0.02 + 0.01j, -0.11 + 0.08j]
+    write_point_case(tmp_path, loads, cmfb)
+    points = psrr_shares.shares_at(tmp_path, ["loads", "cmfb"], "lp", POINTS)
+    assert [point["frequency"] for point in points] == POINTS
+    assert points[2]["rows"][0][1] == pytest.approx(0.09 - 0.13j)
+    assert points[2]["rows"][1][1] == pytest.approx(-0.11 + 0.08j)
+    assert points[1]["sum"] == pytest.approx(0.03 + 0j)
+    assert points[2]["rejection_db"] == pytest.approx(20 * math.log10(1.0 / abs(-0.02 - 0.05j)))
+    assert points[0]["rows"][0][2] == pytest.approx(0.5j)
+    for point in points:
+        psrr_shares.check_sum(point)
+    table = psrr_shares.format_points(points)
+    assert "200 MHz" in table and "low-power" in table
+
+
+def test_shares_at_reads_the_named_mode(tmp_path):
+    write_point_case(tmp_path, [0.04 + 0j] * 3, [0.0j] * 3)
+    full_rate = psrr_shares.shares_at(tmp_path, ["loads", "cmfb"], "fr", POINTS)
+    low_power = psrr_shares.shares_at(tmp_path, ["loads", "cmfb"], "lp", POINTS)
+    assert full_rate[0]["rows"][0][1] == pytest.approx(0.001)
+    assert low_power[0]["rows"][0][1] == pytest.approx(0.04)
+    assert full_rate[0]["rejection_db"] == pytest.approx(20 * math.log10(2 / 0.002))
+
+
+def test_shares_at_other_frequencies_fail(tmp_path):
+    write_point_case(tmp_path, [0.04 + 0j] * 3, [0.0j] * 3)
+    with pytest.raises(psrr_shares.SharesError):
+        psrr_shares.shares_at(tmp_path, ["loads", "cmfb"], "lp", [30e6, 100e6, 150e6])
+    with pytest.raises(psrr_shares.SharesError):
+        psrr_shares.shares_at(tmp_path, ["loads", "cmfb"], "lp", POINTS[:2])
+
+
+def test_shares_at_missing_or_garbled_run_fails(tmp_path):
+    write_point_case(tmp_path, [0.04 + 0j] * 3, [0.0j] * 3)
+    (tmp_path / "shares_cmfb_points.txt").write_text((CASES / "garbled.txt").read_text())
+    with pytest.raises(psrr_shares.SharesError):
+        psrr_shares.shares_at(tmp_path, ["loads", "cmfb"], "lp", POINTS)
+    (tmp_path / "shares_cmfb_points.txt").unlink()
+    with pytest.raises(psrr_shares.SharesError):
+        psrr_shares.shares_at(tmp_path, ["loads", "cmfb"], "lp", POINTS)

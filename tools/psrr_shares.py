@@ -20,14 +20,22 @@ GROUPS = [
     ("bias",    "dhp_bias"),
     ("wiring",  "wiring capacitance to vdd in the core"),
     ("gmint",   "dhp_gmint and trim mirror"),
-    ("offset",  "offset loop slice (dhp_offset)"),
     ("rest",    "other devices on vdd"),
 ]
 LABELS = dict(GROUPS)
-CELL_GROUPS = {"dhp_bias": "bias", "dhp_gmint": "gmint", "dhp_trim": "gmint",
-               "dhp_offset": "offset"}
+CELL_GROUPS = {"dhp_bias": "bias", "dhp_gmint": "gmint", "dhp_trim": "gmint"}
 OUTPUTS = {"out_p", "out_n"}
 SUPPLY = "vdd"
+
+
+# differential and common-mode output of each mode
+OUTPUT_COLUMNS = [
+    "let d_fr_re = real(fr_p - fr_n)",         "let d_fr_im = imag(fr_p - fr_n)",
+    "let c_fr_re = real((fr_p + fr_n) / 2)",   "let c_fr_im = imag((fr_p + fr_n) / 2)",
+    "let d_lp_re = real(lp_p - lp_n)",         "let d_lp_im = imag(lp_p - lp_n)",
+    "let c_lp_re = real((lp_p + lp_n) / 2)",   "let c_lp_im = imag((lp_p + lp_n) / 2)",
+]
+FREQUENCIES = (30e6, 100e6, 200e6)
 
 
 class SharesError(Exception):
@@ -107,8 +115,25 @@ def split_supply(text):
     return "\n".join(out) + "\n", used
 
 
-def control_split(deck, groups):
-    """Replace the deck's supply AC run by one AC run per group and one whole."""
+def point_runs(name, frequencies, columns):
+    """One-point AC runs at each frequency, appended to shares_NAME_points.txt."""
+    lines = []
+    for index, frequency in enumerate(frequencies):
+        if index == 0:
+            lines.append("set wr_vecnames")
+        lines.append(f"ac lin 1 {frequency:g} {frequency:g}")
+        lines += columns
+        names = " ".join(line.split()[1] for line in columns)
+        lines.append(f"wrdata shares_{name}_points.txt {names}")
+        if index == 0:
+            lines += ["unset wr_vecnames", "set appendwrite"]
+    lines += ["unset appendwrite", "set wr_vecnames"]
+    return lines
+
+
+def control_split(deck, groups, frequencies=()):
+    """Replace the deck's supply AC run by one AC run per group and one whole,
+    each followed by one-point runs at the given frequencies."""
     lines = deck.splitlines()
     try:
         start = next(i for i, line in enumerate(lines) if line.strip().lower() == ".control")
@@ -122,28 +147,26 @@ def control_split(deck, groups):
 
     sources = [".global " + " ".join(f"{SUPPLY}_{g}" for g in groups)]
     sources += [f"vsup_{g} {SUPPLY}_{g} 0 {level}" for g in groups]
-    control = [
-        "let rx_fr_re = real(fr_p - fr_n)", "let rx_fr_im = imag(fr_p - fr_n)",
-        "let rx_lp_re = real(lp_p - lp_n)", "let rx_lp_im = imag(lp_p - lp_n)",
+    gain = ["let rx_fr_re = real(fr_p - fr_n)", "let rx_fr_im = imag(fr_p - fr_n)",
+            "let rx_lp_re = real(lp_p - lp_n)", "let rx_lp_im = imag(lp_p - lp_n)"]
+    control = gain + [
         "set wr_singlescale", "set wr_vecnames",
         "wrdata shares_rx.txt rx_fr_re rx_fr_im rx_lp_re rx_lp_im",
-        "alter vrxac acmag=0",
     ]
+    if frequencies:
+        control += point_runs("rx", frequencies, gain)
+    control.append("alter vrxac acmag=0")
     for run in groups + ["whole"]:
         for g in groups:
             magnitude = 1 if run in (g, "whole") else 0
             control.append(f"alter vsup_{g} acmag={magnitude}")
         control.append(f"alter vdd acmag={1 if run == 'whole' else 0}")
         control.append(sweep)
-        for mode in ("fr", "lp"):
-            control += [
-                f"let d_{mode}_re = real({mode}_p - {mode}_n)",
-                f"let d_{mode}_im = imag({mode}_p - {mode}_n)",
-                f"let c_{mode}_re = real(({mode}_p + {mode}_n) / 2)",
-                f"let c_{mode}_im = imag(({mode}_p + {mode}_n) / 2)",
-            ]
+        control += OUTPUT_COLUMNS
         control.append(f"wrdata shares_{run}.txt d_fr_re d_fr_im c_fr_re c_fr_im "
                        "d_lp_re d_lp_im c_lp_re c_lp_im")
+        if frequencies:
+            control += point_runs(run, frequencies, OUTPUT_COLUMNS)
     control.append(".endc")
     body = lines[:vdd_line + 1] + sources + lines[vdd_line + 1:first_ac + 1] + control + [".end"]
     return "\n".join(body) + "\n"
@@ -219,6 +242,37 @@ def shares(folder, groups, modes=("fr", "lp")):
     }
 
 
+def shares_at(folder, groups, mode, frequencies):
+    """Shares of one mode at each frequency of the one-point runs."""
+    folder = Path(folder)
+    tables = {run: read_table(folder / f"shares_{run}_points.txt")
+              for run in ["rx"] + groups + ["whole"]}
+    found = tables["rx"]["frequency"]
+    if len(found) != len(frequencies) or any(
+            abs(a - b) > 1e-6 * b for a, b in zip(found, frequencies)):
+        raise SharesError(f"shares_rx_points.txt: frequencies {found}, "
+                          f"expected {list(frequencies)}")
+    for run, table in tables.items():
+        if table["frequency"] != found:
+            raise SharesError(f"shares_{run}_points.txt: frequencies differ from the gain run")
+    gains = complex_column(tables["rx"], f"rx_{mode}", "rx")
+    columns = {run: {key: complex_column(tables[run], f"{key}_{mode}", run) for key in ("d", "c")}
+               for run in groups + ["whole"]}
+    points = []
+    for index, frequency in enumerate(found):
+        whole = columns["whole"]["d"][index]
+        if whole == 0:
+            raise SharesError(f"zero supply response, {mode} at {frequency:g} Hz")
+        rows = [(g, columns[g]["d"][index], columns[g]["c"][index]) for g in groups]
+        points.append({
+            "mode": mode, "frequency": frequency, "gain": gains[index], "whole": whole,
+            "whole_cm": columns["whole"]["c"][index], "rows": rows,
+            "rejection_db": 20 * math.log10(abs(gains[index]) / abs(whole)),
+            "sum": sum(row[1] for row in rows), "sum_cm": sum(row[2] for row in rows),
+        })
+    return points
+
+
 def check_sum(result, tolerance=0.01):
     error = abs(result["sum"] - result["whole"])
     if error > tolerance * abs(result["whole"]):
@@ -248,6 +302,26 @@ def format_table(result):
     return "\n".join(lines)
 
 
+def format_points(points):
+    mode = {"fr": "full-rate", "lp": "low-power"}[points[0]["mode"]]
+    heads = [f"{point['frequency'] / 1e6:g} MHz" for point in points]
+    lines = [
+        f"differential shares, {mode}, in V/V",
+        "",
+        f"| {'Group driven alone':58} |" + "".join(f" {head:20} |" for head in heads),
+        f"|{'-' * 60}|" + f"{'-' * 22}|" * len(points),
+    ]
+    for index, (group, _, _) in enumerate(points[0]["rows"]):
+        values = "".join(f" {number(point['rows'][index][1]):20} |" for point in points)
+        lines.append(f"| {LABELS[group]:58} |{values}")
+    for label, key in (("sum", "sum"), ("whole supply driven", "whole")):
+        values = "".join(f" {number(point[key]):20} |" for point in points)
+        lines.append(f"| {label:58} |{values}")
+    values = "".join(f" {point['rejection_db']:17.2f} dB |" for point in points)
+    lines.append(f"| {'rejection':58} |{values}")
+    return "\n".join(lines)
+
+
 # ----------------------------------------------------------------------------
 # Run
 # ----------------------------------------------------------------------------
@@ -257,6 +331,9 @@ def main(argv=None):
     parser.add_argument("--spice-init", required=True, help="the run's spice folder")
     parser.add_argument("--out", required=True)
     parser.add_argument("--mode", choices=["fr", "lp"], help="worst point of one mode only")
+    parser.add_argument("--frequency", type=float, action="append",
+                        help="frequency of a share table in Hz, repeated "
+                             "(default 30, 100 and 200 MHz)")
     args = parser.parse_args(argv)
 
     sample = Path(args.sample)
@@ -271,7 +348,8 @@ def main(argv=None):
         cells, used_cells = split_supply(cells)
         deck, used_deck = split_supply(deck)
         groups = [g for g, _ in GROUPS if g in used_cells | used_deck]
-        deck = control_split(deck, groups)
+        frequencies = args.frequency or list(FREQUENCIES)
+        deck = control_split(deck, groups, frequencies)
     except SharesError as error:
         print(f"psrr_shares: {error}", file=sys.stderr)
         return 1
@@ -291,10 +369,15 @@ def main(argv=None):
     try:
         result = shares(out, groups, [args.mode] if args.mode else ["fr", "lp"])
         check_sum(result)
+        points = shares_at(out, groups, result["mode"], frequencies)
+        for point in points:
+            check_sum(point)
     except SharesError as error:
         print(f"psrr_shares: {error}", file=sys.stderr)
         return 1
     print(format_table(result))
+    print()
+    print(format_points(points))
     return 0
 
 

@@ -15,7 +15,7 @@ c1 vdd vgl 0.2f
 .subckt dhp_bias vdd vss ng
 xm3a ng pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2
 .ends
-.subckt dhp_offset vdd vss out_p
+.subckt dhp_latch vdd vss out_p
 xsl out_p hs vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2
 .ends
 .subckt chain vdd mode
