@@ -47,3 +47,22 @@ def test_command_run_without_its_command_file_is_untimed(tmp_path):
     folder.mkdir(parents=True)
     (folder / "command.log").write_text("violations = 0\n")
     assert run_times.collect_commands(tmp_path) == {"logic_flow": [None]}
+
+
+def test_total_cpu_minutes_over_folders(tmp_path, capsys):
+    for folder, bench, seconds in (("core", "core_bandwidth", 30), ("channel", "ripple", 570),
+                                   ("channel", "psrr", 120)):
+        run = tmp_path / folder / "spec" / bench / f"tt_{seconds}"
+        run.mkdir(parents=True)
+        (run / "run.log").write_text(f"Total analysis time (seconds) = {seconds}\n")
+    untimed = tmp_path / "channel" / "spec" / "shift" / "tt"
+    untimed.mkdir(parents=True)
+    (untimed / "run.log").write_text("crashed\n")
+    assert run_times.total_minutes(run_times.collect(tmp_path / "channel")) == 11.5
+    assert run_times.main([str(tmp_path / "core"), str(tmp_path / "channel")]) == 0
+    assert "12.0 CPU minutes" in capsys.readouterr().out
+
+
+def test_one_missing_folder_of_several_fails(tmp_path):
+    (tmp_path / "spec").mkdir()
+    assert run_times.main([str(tmp_path), str(tmp_path / "absent")]) == 1

@@ -53,21 +53,31 @@ def table(times):
     return lines
 
 
+def total_minutes(times):
+    """Analysis time of every timed run, in minutes."""
+    return sum(t for runs in times.values() for t in runs if t is not None) / 60
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1:
-        print("usage: run_times.py SIGNOFF_OUTPUT_FOLDER", file=sys.stderr)
+    if not argv:
+        print("usage: run_times.py SIGNOFF_OUTPUT_FOLDER...", file=sys.stderr)
         return 2
-    try:
-        times = collect(argv[0])
-        commands = collect_commands(argv[0])
-    except FileNotFoundError as error:
-        print(f"run_times: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(table(times)))
-    if commands:
-        print("command benches, wall time of each run (seconds)")
-        print("\n".join(table(commands)))
+    minutes = 0.0
+    for folder in argv:
+        try:
+            times = collect(folder)
+            commands = collect_commands(folder)
+        except FileNotFoundError as error:
+            print(f"run_times: {error}", file=sys.stderr)
+            return 1
+        print(folder)
+        print("\n".join(table(times)))
+        if commands:
+            print("command benches, wall time of each run (seconds)")
+            print("\n".join(table(commands)))
+        minutes += total_minutes(times)
+    print(f"ngspice analysis time of the deck runs: {minutes:.1f} CPU minutes")
     return 0
 
 
