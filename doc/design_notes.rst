@@ -403,6 +403,57 @@ mismatch in low-power near the output pole. The wiring share is now
 loop, which nulls the output offset that converts each share, is the next
 step (offset-loop in signoff/pending).
 
+2.9 Supply rejection on 40 seeds
+--------------------------------
+
+The design target of 32 dB on the worst of 40 seeds at every corner
+(benches/psrr_target.toml, make psrr-40) is missed at ss by 0.5 dB and met
+at tt and ff. The worst sample of each corner is given below, from the psrr
+bench at tt, ss and ff with seeds 1 to 40 on commit 1e041da (extracted
+core, the other blocks from their schematics).
+
+======  =========  ========  ==========  =========  ===========================
+Corner  Worst      Sample    Mode        Frequency  Worst full-rate sample
+======  =========  ========  ==========  =========  ===========================
+tt      32.95 dB   37        low-power   200 MHz    35.47 dB, sample 1, 1 MHz
+ss      31.54 dB   37        low-power   200 MHz    33.66 dB, sample 2, 1 MHz
+ff      33.30 dB   20        low-power   200 MHz    34.35 dB, sample 1, 1 MHz
+======  =========  ========  ==========  =========  ===========================
+
+None of the 120 samples lies under the specification's 30 dB, and three
+lie under 32 dB, all at ss in low-power at 200 MHz (samples 37, 38 and 11
+at 31.54, 31.67 and 31.86 dB). Seeds 1 to 20 repeat the figures of 2.8.
+
+The table below gives the low-power shares of ss sample 37 at 30, 100 and
+200 MHz in V/V, from tools/psrr_shares.py on that sample (each group's vdd
+driven alone, extracted core). The groups add up to the whole run at each
+frequency, and the received-input gain is 1.337 at 200 MHz.
+
+===================================================  ==================  ==================  ==================
+Group driven alone                                   30 MHz              100 MHz             200 MHz
+===================================================  ==================  ==================  ==================
+triode loads of dhp_mult                             +0.1868 +0.0905j    +0.1702 -0.0483j    +0.1194 -0.0965j
+dhp_cmfb                                             -0.1483 -0.0214j    -0.1449 +0.0282j    -0.1209 +0.0572j
+tails' mirrors and gate capacitors, mode logic       -0.0351 +0.0002j    -0.0257 +0.0126j    -0.0176 +0.0161j
+dhp_bias                                             -0.0141 -0.0744j    -0.0124 -0.0061j    -0.0027 +0.0014j
+wiring capacitance to vdd in the core                -0.0093 -0.0021j    -0.0100 +0.0006j    -0.0101 +0.0031j
+dhp_gmint and trim mirror                            -0.0001 +0.0005j    +0.0001 +0.0010j    +0.0007 +0.0018j
+sum                                                  -0.0201 -0.0067j    -0.0228 -0.0120j    -0.0312 -0.0169j
+rejection                                            36.17 dB            34.60 dB            31.54 dB
+===================================================  ==================  ==================  ==================
+
+The loads and dhp_cmfb carry the largest shares at every frequency and
+cancel to 18 to 38% of the loads' share (0.079 V/V at 30 MHz,
+0.032 V/V at 100 MHz and 0.039 V/V at 200 MHz). At 30 MHz what they leave
+lies mostly in quadrature, and dhp_bias (0.076 V/V, also in quadrature)
+cancels most of it. At 200 MHz their remainder is the largest part of the
+whole, and the tails and the wiring add about 0.02 V/V to it. The whole
+grows from 0.021 V/V at 30 MHz to 0.035 V/V at 200 MHz. The figure is
+therefore set by the balance of the loads against dhp_cmfb near the
+low-power output pole, both acting through the loads' gate
+transconductance, as on ss sample 11 in 2.8, and the next change of the
+low-power output starts from that path (psrr-target in signoff/pending).
+
 3 Integrator, latch and trim
 ============================
 
