@@ -3,6 +3,7 @@
 # ============================================================================
 
 import math
+import re
 
 import pytest
 
@@ -54,12 +55,32 @@ def test_include_names_every_source():
         assert name in text
 
 
+def shifted_template(text, time_ns):
+    """Value of a shifted template expression, from its terms."""
+    term = re.compile(r"\(abs\(time-([\d.]+)n\)<([\d.]+)n \? dhp_pulse\(\(time-\1n\)/([\d.]+)n\) : 0\)")
+    terms = [(float(c), float(cut), float(s)) for c, cut, s in term.findall(text)]
+    assert len(terms) == text.count("dhp_pulse")
+    return sum(float(stimulus.pulse((time_ns - c) / s)) for c, cut, s in terms
+               if abs(time_ns - c) < cut), terms
+
+
 def test_shifted_template_peaks_at_the_shifted_centre():
     symbols = stimulus.plan([("fr", 3, "shift")], bits=[1, 1, 1], shifts=[0.0, 1.5, -2.0])
-    text = stimulus.shifted_template_pwl(symbols, symbols[-1].end_ns)
-    values = dict(zip(text.split()[0::2], map(float, text.split()[1::2])))
+    text = stimulus.shifted_template_expression(symbols)
+    _, terms = shifted_template(text, 0.0)
+    assert [c for c, _, _ in terms] == pytest.approx(
+        [s.centre_ns + s.shift_ns for s in symbols], abs=1e-3)
     for symbol in symbols:
-        peak = round((symbol.centre_ns + symbol.shift_ns) / 0.02) * 0.02
-        assert values[f"{peak:.2f}n"] == pytest.approx(0.1, abs=2e-3)
+        value, _ = shifted_template(text, symbol.centre_ns + symbol.shift_ns)
+        assert value == pytest.approx(1.0, abs=2e-3)
     # one sigma from a centre the pulse has its first negative lobe
-    assert values[f"{symbols[0].centre_ns + 1.0:.2f}n"] < -0.02
+    value, _ = shifted_template(text, symbols[0].centre_ns + 1.0)
+    assert value < -0.2
+
+
+def test_shifted_plan_drives_the_template_by_expression():
+    symbols = stimulus.plan([("fr", 2, "shift")], bits=[1, 0], shifts=[0.5, -0.5])
+    text = stimulus.include_text(symbols)
+    line = next(line for line in text.splitlines() if line.startswith("btpl_p"))
+    assert line.startswith("btpl_p tpl_src_p 0 v = 0.1000*(")
+    assert "pwl" not in line

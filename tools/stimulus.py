@@ -134,21 +134,17 @@ def pulse_expression(symbols):
     return " + ".join(terms)
 
 
-def shifted_template_pwl(symbols, stop_ns, step_ns=0.02):
+def shifted_template_expression(symbols):
     """Template half with each symbol's pulse moved by its shift. Whole
     pulses are summed, because a pulse cut at a symbol edge has a DC part
     that the coupling capacitors would carry into the next window."""
-    points = []
-    for k in range(int(stop_ns / step_ns) + 1):
-        time = k * step_ns
-        value = 0.0
-        for symbol in symbols:
-            sigma = PHASES[symbol.mode]["sigma_ns"]
-            x = (time - symbol.centre_ns - symbol.shift_ns) / sigma
-            if abs(x) < 8:
-                value += float(pulse(x))
-        points.append(f"{time:.2f}n {TEMPLATE_MV / 2000 * value:.6g}")
-    return " ".join(points)
+    terms = []
+    for symbol in symbols:
+        sigma = PHASES[symbol.mode]["sigma_ns"]
+        centre = symbol.centre_ns + symbol.shift_ns
+        terms.append(f"(abs(time-{centre:.3f}n)<{8 * sigma:g}n ? "
+                     f"dhp_pulse((time-{centre:.3f}n)/{sigma}n) : 0)")
+    return " + ".join(terms)
 
 
 def step_pwl(symbols, level, edge_ns=0.1):
@@ -186,7 +182,9 @@ def include_text(symbols, received_mv=RECEIVED_MV, controlled=False, polarity=si
         lines.append("vmode mode 0 pwl(" + " ".join(mode_points) + ")")
     lines += ["", "* template and received pulse sources, differential halves"]
     if any(s.shift_ns for s in symbols):
-        lines.append("vtpl_p tpl_src_p 0 pwl(" + shifted_template_pwl(symbols, stop) + ")")
+        # A PWL of the shifted template put a breakpoint every 20 ps.
+        lines.append(f"btpl_p tpl_src_p 0 v = {TEMPLATE_MV / 2000:.4f}*("
+                     + shifted_template_expression(symbols) + ")")
     else:
         lines.append(f"btpl_p tpl_src_p 0 v = {TEMPLATE_MV / 2000:.4f}*("
                      + pulse_expression(symbols) + ")")
