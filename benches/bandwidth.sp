@@ -58,6 +58,9 @@ xfr_tpl vdd fr fr_tpl_p fr_tpl_n path rx_ac=0 tpl_ac=1 rx_dc=0.1 tpl_dc=0
 xlp_rx  vdd lp lp_rx_p  lp_rx_n  path rx_ac=1 tpl_ac=0 rx_dc=0   tpl_dc=0.1
 xlp_tpl vdd lp lp_tpl_p lp_tpl_n path rx_ac=0 tpl_ac=1 rx_dc=0.1 tpl_dc=0
 
+* KLU gives the figures of Sparse to every printed digit (ss) in a quarter
+* of the time.
+.options klu
 .ac dec 40 1meg 20g
 
 .control

@@ -18,9 +18,10 @@ vcode2 t2 0 0
 vcode1 t1 0 0
 vcode0 t0 0 0
 
-* A 50 ps step limit: the levels at the strobe agree with a 10 ps limit to
-* 0.05 mV, in a third of the time.
-.tran 50p {tstop} 0 50p
+* KLU and a 100 ps step limit: the levels at the strobe agree with Sparse
+* and a 50 ps limit to 0.1 mV (channel at ss), in half the time.
+.options klu
+.tran 100p {tstop} 0 100p
 
 .control
 save v(xdut.int_p) v(xdut.int_n) v(xdut.vpre) v(strobe) v(dec) v(vdd) v(xdut.xlatch.out_p) v(xdut.xlatch.out_n)

@@ -54,6 +54,10 @@ xgm    vdd 0 out_p out_n int_d int_d vpre 0 vdd 0 mode ib_gm dhp_gmint
 xfr vdd vdd fr_p fr_n rxac chain
 xlp vdd lp  lp_p lp_n rxac chain
 
+* KLU gives the figures of Sparse to every printed digit (ss) in about
+* half the time.
+.options klu
+
 .control
 save fr_p fr_n lp_p lp_n
 ac dec 20 1meg 200meg

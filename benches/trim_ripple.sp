@@ -36,9 +36,10 @@ rrrx_n  rx_src_n  r_rx_n  50
 xrip vdd_rip 0 r_rx_p r_rx_n r_tpl_p r_tpl_n rst_int integ strobe mode_q t4 t3 t2 t1 t0
 + r_dec dhp_channel
 
-* A 50 ps step limit: the levels at the strobe agree with a 10 ps limit to
-* 0.05 mV, in a third of the time.
-.tran 50p {tstop} 0 50p
+* KLU and a 100 ps step limit: the levels at the strobe agree with Sparse
+* and a 50 ps limit to 0.1 mV (channel at ss), in half the time.
+.options klu
+.tran 100p {tstop} 0 100p
 
 .control
 save v(xdut.int_p) v(xdut.int_n) v(xrip.int_p) v(xrip.int_n) v(strobe) v(vdd)
