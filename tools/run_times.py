@@ -2,7 +2,8 @@
 # ============================================================================
 # run_times.py           ngspice analysis time of each bench run
 # ============================================================================
-"""Sums the 'Total analysis time' that each deck's rusage prints, by bench.
+"""Sums the 'Total analysis time' that each deck's rusage prints, by bench,
+and over every run as CPU minutes.
 
 A command bench writes command.log instead of run.log. Its run is timed by
 the wall clock, from the modification time of command.log.cmd, written at
@@ -77,6 +78,8 @@ def main(argv=None):
             print("command benches, wall time of each run (seconds)")
             print("\n".join(table(commands)))
         minutes += total_minutes(times)
+    # ngspice's analysis time is each run's wall clock, so it counts CPU
+    # minutes only while no run waits for a core.
     print(f"ngspice analysis time of the deck runs: {minutes:.1f} CPU minutes")
     return 0
 
