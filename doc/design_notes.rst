@@ -925,6 +925,91 @@ Run: CI on a
 clean clone (tools/run_times.py prints each bench's time, and the wall
 time of each command bench's run).
 
+After the settled-channel change the CI run on a clean clone took 52.8
+minutes of wall time, and the analysis times of its runs summed to about
+300 minutes (trim 149, trim_ripple 44, ripple 38, channel 19, shift 14,
+psrr 13, model 12, fault reruns 7), against 30 minutes and 180 CPU
+minutes. ngspice's analysis time is the wall clock of its run, not its
+CPU time: the 60 ns deck below, sharing its core with a busy loop, read
+58.2 s of analysis time for 30.2 s of CPU. Standalone, a trim seed takes
+about 140 s and the channel bench at ss 141 to 160 s, so most of that sum
+is runs that waited for a core while other work shared the machine.
+
+The table below gives the mean analysis time of a 60 ns piece of the
+channel deck at ss (Sparse, 50 ps step limit) when N identical copies are
+started together on the 8 cores. Other work was running when the window
+opened (three to four ngspice runs of other benches, load average 5.5 to
+6.3), and most of it had ended before the runs of 6 and 8.
+
+===  ===============================  ==============
+N    Mean analysis time               Against one
+===  ===============================  ==============
+1    16.6 s first, 16.1 s last        1.00
+4    16.5 s                           1.01
+6    17.7 s                           1.08
+8    17.9 s                           1.10
+===  ===============================  ==============
+
+Eight runs on eight otherwise idle cores therefore cost about 10% each,
+while every run beyond the free cores stretches all of them in
+proportion. With -j 8, the default of signoff run, the summed time is
+about 1.1 times the standalone CPU time and the wall time is the lowest.
+The standalone CPU time of the channel configuration's runs is estimated
+from the times below at about 120 minutes before the changes below and
+85 minutes after them, of which the trim bench's 20 seeds take 47, so
+-j 8 stays within 180 minutes unless other work keeps more than about
+eight runs going beside it. A lower -j does not shorten the wall time,
+and it lowers the summed time only when other work holds cores.
+tools/run_times.py prints that sum over both configurations as its last
+line. Run: hand runs of the copied channel deck at ss, commit 1e041da.
+
+The benches below were made cheaper without changing what they check.
+Every deck now uses KLU, which takes the same timepoints and Newton
+iterations as Sparse at about half the time an iteration (channel at ss:
+82,205 iterations in 160.5 s with Sparse, 82,201 in 82.1 s with KLU). The
+transient benches take a 100 ps step limit in place of 50 ps, so the
+channel at ss needs 20,757 timepoints against 26,683. The shift bench
+drove its shifted template from a PWL with a point every 20 ps, and each
+point is a breakpoint, so its transient averaged 4.3 ps a step (71,385
+timepoints over 307 ns). A B-source now sums the whole shifted pulses,
+and the run takes 8,235 timepoints. The table gives each bench at one
+corner before and after (extracted core). The channel and trim_ripple
+pairs ran side by side, and the other pairs at different times of a
+shared machine.
+
+===========  ===============  ==============  ==============  ==========================================================
+Bench        Corner           Before          After           Figures, before and after
+===========  ===============  ==============  ==============  ==========================================================
+channel      ss               160.5 s         67.3 s          fr_min_diff 20.753 and 20.777 mV, lp_min_diff 12.927 and
+                                                              12.926 mV, fr_droop 0.1793 and 0.1795 V, no errors
+ripple       ss, 1.67 V       161.2 s         82.2 s          fr_min_diff 20.046 and 20.068 mV, lp_min_diff 11.856 and
+                                                              11.855 mV, no errors
+ripple       ss, 1.93 V       160.8 s         75.5 s          fr_min_diff 20.744 and 20.771 mV, lp_min_diff 11.068 and
+                                                              11.067 mV, no errors
+trim_ripple  ss, 1.67 V       206.8 s         105.9 s         moved 0.8005 and 0.8009 mV
+trim_ripple  ss, 1.93 V       202.4 s         82.2 s          moved 0.8484 and 0.8485 mV
+shift        ss               411.4 s         34.1 s          max_deviation 0.5924 and 0.5960
+psrr         ss, 20 seeds     236.9 s, sum    88.0 s, sum     worst 31.865 and 31.865 dB, largest change of a seed 0.006 dB
+power        tt               134.4 s         55.5 s          fr 1.0802 and 1.0803 mW, lp 0.3839 and 0.3839 mW
+bandwidth    ss               22.8 s          8.1 s           fr 617.26 and 617.26 MHz, lp 261.63 and 261.63 MHz
+===========  ===============  ==============  ==============  ==========================================================
+
+No figure moved by more than its resolution (0.05 mV for a level at the
+strobe, which is how far the 50 ps limit lay from a 10 ps limit, 0.01 dB,
+0.001 mW and 0.01 of the normalised correlation). Single symbols moved by
+up to 0.09 mV, the largest in the fourth symbol after the return to
+full-rate. The warm-up groups were kept. With KLU the first two symbols
+after reset read 1.40 and 0.41 mV away from the Sparse run, because the
+two solvers settle the operating point at slightly different levels, and
+from the third symbol on they agree within 0.11 mV. A shorter warm-up
+would save about 1% of a channel run and move the PRBS bits under the
+scored groups, which moves the smallest differential by more than its
+resolution. The trim bench keeps Sparse and its 50 ps limit in this
+revision. Run: channel, ripple, trim_ripple, shift, psrr and bandwidth at
+ss and power at tt (signoff sim), before on commit 1e041da and after on
+the decks of this revision, and the side-by-side pairs by hand from their
+run folders.
+
 4.9 Operating point on the extracted core
 -----------------------------------------
 
