@@ -92,18 +92,21 @@ crossings: all
 	done; exit $$status
 
 # Supply rejection on 40 seeds at every corner, against the design target of
-# benches/psrr_target.toml (about 30 CPU minutes)
+# benches/psrr_target.toml (about 12 CPU minutes)
 psrr-40: all
 	signoff sim benches/psrr_target.toml psrr --corner tt,ss,ff --samples 40 -j 2 \
 	    --out $(BUILD)/psrr-40
 
-# Supply shares of one psrr sample, each device group driven alone. The psrr
-# run is made first unless SHARES_RUN already holds the sample; for the
-# sign-off's extracted core use SHARES_RUN=build/signoff/dhowpulse.
-# SCHEMATIC=--schematic simulates the core from its schematic instead.
+# Supply shares of one psrr sample, each device group driven alone, at the
+# sample's worst point and at 30, 100 and 200 MHz. The psrr run is made
+# first unless SHARES_RUN already holds the sample; for the sign-off's
+# extracted core use SHARES_RUN=build/signoff/dhowpulse, and for the 40-seed
+# run SHARES_RUN=build/psrr-40. SCHEMATIC=--schematic simulates the core
+# from its schematic instead, and MODE=lp or fr keeps one mode.
 CORNER     ?= ss
 SAMPLE     ?= 11
 SCHEMATIC  ?=
+MODE       ?=
 SHARES_RUN ?= $(BUILD)/psrr-shares/run-$(CORNER)
 SHARES_DIR := $(SHARES_RUN)/spec/psrr/$(CORNER)_sample_$(SAMPLE)
 
@@ -111,7 +114,7 @@ psrr-shares: all
 	test -d $(SHARES_DIR) || signoff sim $(CONFIG) psrr --corner $(CORNER) \
 	    --samples $(SAMPLE) $(SCHEMATIC) -j 2 --out $(SHARES_RUN) || true
 	$(PYTHON) tools/psrr_shares.py $(SHARES_DIR) --spice-init $(SHARES_RUN)/spice \
-	    --out $(BUILD)/psrr-shares/$(CORNER)_sample_$(SAMPLE)
+	    $(if $(MODE),--mode $(MODE)) --out $(BUILD)/psrr-shares/$(CORNER)_sample_$(SAMPLE)
 
 # Multiplier output offset after each mode change, two seeds at ss
 mode-settle: all

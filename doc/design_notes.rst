@@ -425,8 +425,8 @@ lie under 32 dB, all at ss in low-power at 200 MHz (samples 37, 38 and 11
 at 31.54, 31.67 and 31.86 dB). Seeds 1 to 20 repeat the figures of 2.8.
 
 The table below gives the low-power shares of ss sample 37 at 30, 100 and
-200 MHz in V/V, from tools/psrr_shares.py on that sample (each group's vdd
-driven alone, extracted core). The groups add up to the whole run at each
+200 MHz in V/V, from make psrr-shares SHARES_RUN=build/psrr-40 SAMPLE=37
+MODE=lp (each group's vdd driven alone, extracted core). The groups add up to the whole run at each
 frequency, and the received-input gain is 1.337 at 200 MHz.
 
 ===================================================  ==================  ==================  ==================
