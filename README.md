@@ -102,7 +102,10 @@ doc/datasheet.rst.
 
 The supply rejection is met at every corner (worst of 20 seeds 33.3 dB at
 tt, 31.9 dB at ss and 33.3 dB at ff, none under 30 dB), with the load
-segments, the quiet tail lines and the symmetric drawing of dhp_mult. The
+segments, the quiet tail lines and the symmetric drawing of dhp_mult. On
+40 seeds (make psrr-40, extracted core, commit 1e041da) the worst reads
+32.95 dB at tt, 31.54 dB at ss and 33.30 dB at ff, so the design target of
+32 dB is missed at ss (doc/design_notes.rst 2.9). The
 sampled output offset loop of the plan is built and drawn but not in the
 core of this revision, because its extracted netlist made the benches
 several times slower than CI allows (doc/design_notes.rst 2.6 to 2.8, and
@@ -158,6 +161,11 @@ machine's load changed. The trim plan of this revision is 48 symbols
 against 70, and a seed's run ends once the search has printed its last
 figure. The CI run of 33842ab had run for 35 minutes, most of it the
 trim bench, when this text was written, so its time is not given here.
+The CI run of 1e041da took 52.8 minutes. The channel, ripple, trim_ripple,
+shift, power, psrr and bandwidth decks now run with KLU, the transients
+with a 100 ps step limit and the shift bench without its PWL template,
+which takes each of them under half its time at one corner with its
+figures unchanged (doc/design_notes.rst 4.8).
 
 ## 3 Tools and set-up
 
