@@ -988,6 +988,8 @@ ripple       ss, 1.93 V       160.8 s         75.5 s          fr_min_diff 20.744
                                                               11.067 mV, no errors
 trim_ripple  ss, 1.67 V       206.8 s         105.9 s         moved 0.8005 and 0.8009 mV
 trim_ripple  ss, 1.93 V       202.4 s         82.2 s          moved 0.8484 and 0.8485 mV
+trim_ripple  ff, 1.67 V       210.1 s         76.7 s          moved 1.1849 and 1.1854 mV
+trim_ripple  ff, 1.93 V       203.2 s         77.5 s          moved 1.1908 and 1.1908 mV
 shift        ss               411.4 s         34.1 s          max_deviation 0.5924 and 0.5960
 psrr         ss, 20 seeds     236.9 s, sum    88.0 s, sum     worst 31.865 and 31.865 dB, largest change of a seed 0.006 dB
 power        tt               134.4 s         55.5 s          fr 1.0802 and 1.0803 mW, lp 0.3839 and 0.3839 mW
@@ -1004,11 +1006,15 @@ two solvers settle the operating point at slightly different levels, and
 from the third symbol on they agree within 0.11 mV. A shorter warm-up
 would save about 1% of a channel run and move the PRBS bits under the
 scored groups, which moves the smallest differential by more than its
-resolution. The trim bench keeps Sparse and its 50 ps limit in this
-revision. Run: channel, ripple, trim_ripple, shift, psrr and bandwidth at
-ss and power at tt (signoff sim), before on commit 1e041da and after on
-the decks of this revision, and the side-by-side pairs by hand from their
-run folders.
+resolution. At tt and ff the changed benches keep every row they hold
+(no wrong decisions, supply rejection 33.29 and 33.30 dB on 20 seeds,
+trim_ripple 1.19 mV worst at ff and 1.93 V), and their runs take 68 to 74 s
+(channel, ripple), 77 to 99 s (trim_ripple) and 31 s (shift). The trim
+bench keeps Sparse and its 50 ps limit in this revision. Run: channel,
+ripple, trim_ripple, shift, psrr and bandwidth at ss, tt and ff and power
+at tt (signoff sim), before on commit 1e041da and after on the decks of
+commit 684fd54, and the side-by-side pairs and the ff trim_ripple runs
+before the change by hand from their run folders.
 
 4.9 Operating point on the extracted core
 -----------------------------------------

@@ -94,7 +94,7 @@ doc/datasheet.rst.
 | flow_violations: routing, DRC, antenna and electrical violations | 0 | 0 | slow and fast Liberty | routed netlist | met |
 | flow_setup: worst setup slack, 500 MHz, 5% derate | >= 0 ns | 0.050 ns | ss_100C_1v60 | routed netlist, make logic_flow | met |
 | flow_hold: worst hold slack, 5% derate | >= 0 ns | 0.0095 ns | ff_n40C_1v95 | routed netlist, make logic_flow | met |
-| trim_ripple: trim charge moved by ripple, codes +-15 | <= 2 mV | 0.84 mV | ff, 1.67 V | extracted core | met |
+| trim_ripple: trim charge moved by ripple, codes +-15 | <= 2 mV | 1.19 mV | ff, 1.93 V | extracted core, 684fd54 | met |
 | gm_degeneration: Gm pair gm x R_s, full-rate (project row) | >= 0.25 | 0.269 | ss | schematic | met |
 | pretrim_spread (stretch): flip spread before trim | | 8.55 mV sigma | tt, 20 seeds | extracted core | printed |
 | bandwidth_1ghz (stretch): full-rate bandwidth, typical | >= 1000 MHz | 743 MHz | tt | extracted core, 33842ab | missed |
