@@ -973,9 +973,9 @@ drove its shifted template from a PWL with a point every 20 ps, and each
 point is a breakpoint, so its transient averaged 4.3 ps a step (71,385
 timepoints over 307 ns). A B-source now sums the whole shifted pulses,
 and the run takes 8,235 timepoints. The table gives each bench at one
-corner before and after (extracted core). The channel and trim_ripple
-pairs ran side by side, and the other pairs at different times of a
-shared machine.
+corner before and after (extracted core). The channel pair and the
+trim_ripple pair at ss and 1.93 V ran side by side, and the others at
+different times of a shared machine, so their times scatter by about 30%.
 
 ===========  ===============  ==============  ==============  ==========================================================
 Bench        Corner           Before          After           Figures, before and after
