@@ -1010,11 +1010,15 @@ resolution. At tt and ff the changed benches keep every row they hold
 (no wrong decisions, supply rejection 33.29 and 33.30 dB on 20 seeds,
 trim_ripple 1.19 mV worst at ff and 1.93 V), and their runs take 68 to 74 s
 (channel, ripple), 77 to 99 s (trim_ripple) and 31 s (shift). The trim
-bench keeps Sparse and its 50 ps limit in this revision. Run: channel,
+bench keeps Sparse and its 50 ps limit in this revision. Hand runs of its
+seeds 1 and 2 at tt with KLU and a 100 ps limit printed every figure of
+the Sparse runs (raw flip, codes, flips and steps in both modes) in 70
+and 72 s against 176 and 185 s. Run: channel,
 ripple, trim_ripple, shift, psrr and bandwidth at ss, tt and ff and power
 at tt (signoff sim), before on commit 1e041da and after on the decks of
-commit 684fd54, and the side-by-side pairs and the ff trim_ripple runs
-before the change by hand from their run folders.
+commit 684fd54, trim at tt on seeds 1 and 2, and the side-by-side pairs,
+the ff trim_ripple runs before the change and the trim runs with KLU by
+hand from their run folders.
 
 4.9 Operating point on the extracted core
 -----------------------------------------
