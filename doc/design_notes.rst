@@ -403,6 +403,57 @@ mismatch in low-power near the output pole. The wiring share is now
 loop, which nulls the output offset that converts each share, is the next
 step (offset-loop in signoff/pending).
 
+2.9 Supply rejection on 40 seeds
+--------------------------------
+
+The design target of 32 dB on the worst of 40 seeds at every corner
+(benches/psrr_target.toml, make psrr-40) is missed at ss by 0.5 dB and met
+at tt and ff. The worst sample of each corner is given below, from the psrr
+bench at tt, ss and ff with seeds 1 to 40 on commit 1e041da (extracted
+core, the other blocks from their schematics).
+
+======  =========  ========  ==========  =========  ===========================
+Corner  Worst      Sample    Mode        Frequency  Worst full-rate sample
+======  =========  ========  ==========  =========  ===========================
+tt      32.95 dB   37        low-power   200 MHz    35.47 dB, sample 1, 1 MHz
+ss      31.54 dB   37        low-power   200 MHz    33.66 dB, sample 2, 1 MHz
+ff      33.30 dB   20        low-power   200 MHz    34.35 dB, sample 1, 1 MHz
+======  =========  ========  ==========  =========  ===========================
+
+None of the 120 samples lies under the specification's 30 dB, and three
+lie under 32 dB, all at ss in low-power at 200 MHz (samples 37, 38 and 11
+at 31.54, 31.67 and 31.86 dB). Seeds 1 to 20 repeat the figures of 2.8.
+
+The table below gives the low-power shares of ss sample 37 at 30, 100 and
+200 MHz in V/V, from make psrr-shares SHARES_RUN=build/psrr-40 SAMPLE=37
+MODE=lp (each group's vdd driven alone, extracted core). The groups add up to the whole run at each
+frequency, and the received-input gain is 1.337 at 200 MHz.
+
+===================================================  ==================  ==================  ==================
+Group driven alone                                   30 MHz              100 MHz             200 MHz
+===================================================  ==================  ==================  ==================
+triode loads of dhp_mult                             +0.1868 +0.0905j    +0.1702 -0.0483j    +0.1194 -0.0965j
+dhp_cmfb                                             -0.1483 -0.0214j    -0.1449 +0.0282j    -0.1209 +0.0572j
+tails' mirrors and gate capacitors, mode logic       -0.0351 +0.0002j    -0.0257 +0.0126j    -0.0176 +0.0161j
+dhp_bias                                             -0.0141 -0.0744j    -0.0124 -0.0061j    -0.0027 +0.0014j
+wiring capacitance to vdd in the core                -0.0093 -0.0021j    -0.0100 +0.0006j    -0.0101 +0.0031j
+dhp_gmint and trim mirror                            -0.0001 +0.0005j    +0.0001 +0.0010j    +0.0007 +0.0018j
+sum                                                  -0.0201 -0.0067j    -0.0228 -0.0120j    -0.0312 -0.0169j
+rejection                                            36.17 dB            34.60 dB            31.54 dB
+===================================================  ==================  ==================  ==================
+
+The loads and dhp_cmfb carry the largest shares at every frequency and
+cancel to 18 to 38% of the loads' share (0.079 V/V at 30 MHz,
+0.032 V/V at 100 MHz and 0.039 V/V at 200 MHz). At 30 MHz what they leave
+lies mostly in quadrature, and dhp_bias (0.076 V/V, also in quadrature)
+cancels most of it. At 200 MHz their remainder is the largest part of the
+whole, and the tails and the wiring add about 0.02 V/V to it. The whole
+grows from 0.021 V/V at 30 MHz to 0.035 V/V at 200 MHz. The figure is
+therefore set by the balance of the loads against dhp_cmfb near the
+low-power output pole, both acting through the loads' gate
+transconductance, as on ss sample 11 in 2.8, and the next change of the
+low-power output starts from that path (psrr-target in signoff/pending).
+
 3 Integrator, latch and trim
 ============================
 
@@ -874,6 +925,101 @@ later runs took 14 to 23 minutes with the same figures (the trim bench's
 Run: CI on a
 clean clone (tools/run_times.py prints each bench's time, and the wall
 time of each command bench's run).
+
+After the settled-channel change the CI run on a clean clone took 52.8
+minutes of wall time, and the analysis times of its runs summed to about
+300 minutes (trim 149, trim_ripple 44, ripple 38, channel 19, shift 14,
+psrr 13, model 12, fault reruns 7), against 30 minutes and 180 CPU
+minutes. ngspice's analysis time is the wall clock of its run, not its
+CPU time: the 60 ns deck below, sharing its core with a busy loop, read
+58.2 s of analysis time for 30.2 s of CPU. Standalone, a trim seed takes
+about 140 s and the channel bench at ss 141 to 160 s, so most of that sum
+is runs that waited for a core while other work shared the machine.
+
+The table below gives the mean analysis time of a 60 ns piece of the
+channel deck at ss (Sparse, 50 ps step limit) when N identical copies are
+started together on the 8 cores. Other work was running when the window
+opened (three to four ngspice runs of other benches, load average 5.5 to
+6.3), and most of it had ended before the runs of 6 and 8.
+
+===  ===============================  ==============
+N    Mean analysis time               Against one
+===  ===============================  ==============
+1    16.6 s first, 16.1 s last        1.00
+4    16.5 s                           1.01
+6    17.7 s                           1.08
+8    17.9 s                           1.10
+===  ===============================  ==============
+
+Eight runs on eight otherwise idle cores therefore cost about 10% each,
+while every run beyond the free cores stretches all of them in
+proportion. With -j 8, the default of signoff run, the summed time is
+about 1.1 times the standalone CPU time and the wall time is the lowest.
+The standalone CPU time of the channel configuration's runs is estimated
+from the times below at about 120 minutes before the changes below and
+85 minutes after them, of which the trim bench's 20 seeds take 47, so
+-j 8 stays within 180 minutes unless other work keeps more than about
+eight runs going beside it. A lower -j does not shorten the wall time,
+and it lowers the summed time only when other work holds cores.
+tools/run_times.py prints that sum over both configurations as its last
+line. Run: hand runs of the copied channel deck at ss, commit 1e041da.
+
+The benches below were made cheaper without changing what they check.
+Every deck now uses KLU, which takes the same timepoints and Newton
+iterations as Sparse at about half the time an iteration (channel at ss:
+82,205 iterations in 160.5 s with Sparse, 82,201 in 82.1 s with KLU). The
+transient benches take a 100 ps step limit in place of 50 ps, so the
+channel at ss needs 20,757 timepoints against 26,683. The shift bench
+drove its shifted template from a PWL with a point every 20 ps, and each
+point is a breakpoint, so its transient averaged 4.3 ps a step (71,385
+timepoints over 307 ns). A B-source now sums the whole shifted pulses,
+and the run takes 8,235 timepoints. The table gives each bench at one
+corner before and after (extracted core). The channel pair and the
+trim_ripple pair at ss and 1.93 V ran side by side, and the others at
+different times of a shared machine, so their times scatter by about 30%.
+
+===========  ===============  ==============  ==============  ==========================================================
+Bench        Corner           Before          After           Figures, before and after
+===========  ===============  ==============  ==============  ==========================================================
+channel      ss               160.5 s         67.3 s          fr_min_diff 20.753 and 20.777 mV, lp_min_diff 12.927 and
+                                                              12.926 mV, fr_droop 0.1793 and 0.1795 V, no errors
+ripple       ss, 1.67 V       161.2 s         82.2 s          fr_min_diff 20.046 and 20.068 mV, lp_min_diff 11.856 and
+                                                              11.855 mV, no errors
+ripple       ss, 1.93 V       160.8 s         75.5 s          fr_min_diff 20.744 and 20.771 mV, lp_min_diff 11.068 and
+                                                              11.067 mV, no errors
+trim_ripple  ss, 1.67 V       206.8 s         105.9 s         moved 0.8005 and 0.8009 mV
+trim_ripple  ss, 1.93 V       202.4 s         82.2 s          moved 0.8484 and 0.8485 mV
+trim_ripple  ff, 1.67 V       210.1 s         76.7 s          moved 1.1849 and 1.1854 mV
+trim_ripple  ff, 1.93 V       203.2 s         77.5 s          moved 1.1908 and 1.1908 mV
+shift        ss               411.4 s         34.1 s          max_deviation 0.5924 and 0.5960
+psrr         ss, 20 seeds     236.9 s, sum    88.0 s, sum     worst 31.865 and 31.865 dB, largest change of a seed 0.006 dB
+power        tt               134.4 s         55.5 s          fr 1.0802 and 1.0803 mW, lp 0.3839 and 0.3839 mW
+bandwidth    ss               22.8 s          8.1 s           fr 617.26 and 617.26 MHz, lp 261.63 and 261.63 MHz
+===========  ===============  ==============  ==============  ==========================================================
+
+No figure moved by more than its resolution (0.05 mV for a level at the
+strobe, which is how far the 50 ps limit lay from a 10 ps limit, 0.01 dB,
+0.001 mW and 0.01 of the normalised correlation). Single symbols moved by
+up to 0.09 mV, the largest in the fourth symbol after the return to
+full-rate. The warm-up groups were kept. With KLU the first two symbols
+after reset read 1.40 and 0.41 mV away from the Sparse run, because the
+two solvers settle the operating point at slightly different levels, and
+from the third symbol on they agree within 0.11 mV. A shorter warm-up
+would save about 1% of a channel run and move the PRBS bits under the
+scored groups, which moves the smallest differential by more than its
+resolution. At tt and ff the changed benches keep every row they hold
+(no wrong decisions, supply rejection 33.29 and 33.30 dB on 20 seeds,
+trim_ripple 1.19 mV worst at ff and 1.93 V), and their runs take 68 to 74 s
+(channel, ripple), 77 to 99 s (trim_ripple) and 31 s (shift). The trim
+bench keeps Sparse and its 50 ps limit in this revision. Hand runs of its
+seeds 1 and 2 at tt with KLU and a 100 ps limit printed every figure of
+the Sparse runs (raw flip, codes, flips and steps in both modes) in 70
+and 72 s against 176 and 185 s. Run: channel,
+ripple, trim_ripple, shift, psrr and bandwidth at ss, tt and ff and power
+at tt (signoff sim), before on commit 1e041da and after on the decks of
+commit 684fd54, trim at tt on seeds 1 and 2, and the side-by-side pairs,
+the ff trim_ripple runs before the change and the trim runs with KLU by
+hand from their run folders.
 
 4.9 Operating point on the extracted core
 -----------------------------------------

@@ -2,7 +2,8 @@
 # ============================================================================
 # run_times.py           ngspice analysis time of each bench run
 # ============================================================================
-"""Sums the 'Total analysis time' that each deck's rusage prints, by bench.
+"""Sums the 'Total analysis time' that each deck's rusage prints, by bench,
+and over every run as CPU minutes.
 
 A command bench writes command.log instead of run.log. Its run is timed by
 the wall clock, from the modification time of command.log.cmd, written at
@@ -53,21 +54,33 @@ def table(times):
     return lines
 
 
+def total_minutes(times):
+    """Analysis time of every timed run, in minutes."""
+    return sum(t for runs in times.values() for t in runs if t is not None) / 60
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1:
-        print("usage: run_times.py SIGNOFF_OUTPUT_FOLDER", file=sys.stderr)
+    if not argv:
+        print("usage: run_times.py SIGNOFF_OUTPUT_FOLDER...", file=sys.stderr)
         return 2
-    try:
-        times = collect(argv[0])
-        commands = collect_commands(argv[0])
-    except FileNotFoundError as error:
-        print(f"run_times: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(table(times)))
-    if commands:
-        print("command benches, wall time of each run (seconds)")
-        print("\n".join(table(commands)))
+    minutes = 0.0
+    for folder in argv:
+        try:
+            times = collect(folder)
+            commands = collect_commands(folder)
+        except FileNotFoundError as error:
+            print(f"run_times: {error}", file=sys.stderr)
+            return 1
+        print(folder)
+        print("\n".join(table(times)))
+        if commands:
+            print("command benches, wall time of each run (seconds)")
+            print("\n".join(table(commands)))
+        minutes += total_minutes(times)
+    # ngspice's analysis time is each run's wall clock, so it counts CPU
+    # minutes only while no run waits for a core.
+    print(f"ngspice analysis time of the deck runs: {minutes:.1f} CPU minutes")
     return 0
 
 

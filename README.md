@@ -98,7 +98,7 @@ doc/datasheet.rst.
 | flow_violations: routing, DRC, antenna and electrical violations | 0 | 0 | slow and fast Liberty | routed netlist | met |
 | flow_setup: worst setup slack, 500 MHz, 5% derate | >= 0 ns | 0.0028 ns | ss_100C_1v60 | routed netlist, make logic_flow | met |
 | flow_hold: worst hold slack, 5% derate | >= 0 ns | 0.031 ns | ff_n40C_1v95 | routed netlist, make logic_flow | met |
-| trim_ripple: trim charge moved by ripple, codes +-15 | <= 2 mV | 0.84 mV | ff, 1.67 V | extracted core | met |
+| trim_ripple: trim charge moved by ripple, codes +-15 | <= 2 mV | 1.19 mV | ff, 1.93 V | extracted core, 684fd54 | met |
 | gm_degeneration: Gm pair gm x R_s, full-rate (project row) | >= 0.25 | 0.269 | ss | schematic | met |
 | pretrim_spread (stretch): flip spread before trim | | 5.97 mV sigma | tt, 20 seeds | extracted core, trim bench alone, this revision | printed |
 | bandwidth_1ghz (stretch): full-rate bandwidth, typical | >= 1000 MHz | 743 MHz | tt | extracted core, 33842ab | missed |
@@ -106,7 +106,10 @@ doc/datasheet.rst.
 
 The supply rejection is met at every corner (worst of 20 seeds 33.3 dB at
 tt, 31.9 dB at ss and 33.3 dB at ff, none under 30 dB), with the load
-segments, the quiet tail lines and the symmetric drawing of dhp_mult. The
+segments, the quiet tail lines and the symmetric drawing of dhp_mult. On
+40 seeds (make psrr-40, extracted core, commit 1e041da) the worst reads
+32.95 dB at tt, 31.54 dB at ss and 33.30 dB at ff, so the design target of
+32 dB is missed at ss (doc/design_notes.rst 2.9). The
 sampled output offset loop of the plan is built and drawn but not in the
 core of this revision, because its extracted netlist made the benches
 several times slower than CI allows (doc/design_notes.rst 2.6 to 2.8, and
@@ -165,6 +168,11 @@ to 244 s of analysis each and 70 CPU minutes in all, three side by side
 with other work on the machine. With counts of 6 and 3 the plan is
 770 ns (doc/design_notes.rst 4.12). The CI time of this revision was not
 measured.
+The CI run of 1e041da took 52.8 minutes. The channel, ripple, trim_ripple,
+shift, power, psrr and bandwidth decks now run with KLU, the transients
+with a 100 ps step limit and the shift bench without its PWL template,
+which takes each of them under half its time at one corner with its
+figures unchanged (doc/design_notes.rst 4.8).
 
 ## 3 Tools and set-up
 
