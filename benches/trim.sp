@@ -34,9 +34,10 @@ rrx_n  rx_src_n  rx_n  50
 xdut vdd 0 rx_p rx_n tpl_p tpl_n rst_int integ strobe mode_q t4 t3 t2 t1 t0 dec
 + dhp_channel
 
-* A 50 ps step limit: the levels at the strobe agree with a 10 ps limit to
-* 0.05 mV, in a third of the time.
-.tran 50p {tstop} 0 50p
+* KLU and a 100 ps step limit: seeds 1 and 2 at tt give every figure of
+* Sparse with a 50 ps limit, in 40% of the time.
+.options klu
+.tran 100p {tstop} 0 100p
 
 .control
 save v(dec) v(done)

@@ -443,7 +443,7 @@ def channel_deck(env, include):
              f".include {ROOT}/benches/rig.spice", "",
              "vdd vdd 0 {vdd}",
              "vcode4 t4 0 0", "vcode3 t3 0 0", "vcode2 t2 0 0", "vcode1 t1 0 0", "vcode0 t0 0 0", "",
-             ".tran 50p {tstop} 0 50p", "", ".control",
+             ".options klu", ".tran 100p {tstop} 0 100p", "", ".control",
              f"save {CHANNEL_NODES}",
              "run", "set wr_singlescale", "set wr_vecnames",
              f"wrdata channel.txt {CHANNEL_NODES}",
