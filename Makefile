@@ -11,7 +11,7 @@ CONFIG  := signoff/dhowpulse.toml
 
 SEQ_RTL    := rtl/dhp_seq.sv rtl/dhp_seq_cosim.sv
 SEARCH_RTL := rtl/dhp_seq.sv rtl/dhp_trim_search.sv rtl/dhp_trim_search_cosim.sv
-PLANS      := channel trim power shift trim_ripple
+PLANS      := channel trim power shift trim_ripple mode_settle
 
 .PHONY: all cosim stim layout channel oppoint crossings ramps test signoff clean \
         psrr-40 psrr-shares mode-settle

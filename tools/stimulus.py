@@ -233,6 +233,13 @@ PLANS = {
 }
 CONTROLLED = {"trim"}
 
+# Mode settling: settled full-rate reference symbols, a change to low-power
+# with its own reference at the end, and the change back. The received
+# pulses alternate in polarity.
+PLANS["mode_settle"] = [("fr", 1, "warmup"), ("fr", 4, "fr_ref"), ("lp", 6, "lp"),
+                        ("lp", 4, "lp_ref"), ("fr", 10, "fr")]
+MODE_SETTLE_BITS = [1, 0] * 13
+
 # Template shifts of -3 to 3 ns, each with both received polarities
 SHIFTS_NS = [0.5 * step for step in range(-6, 7)]
 SHIFT_BITS = [1] * 4 + [bit for _ in SHIFTS_NS for bit in (1, 0)]
@@ -264,6 +271,8 @@ def main(argv=None):
         symbols = plan(PLANS["shift"], bits=SHIFT_BITS, shifts=SHIFT_DELAYS)
     elif args.plan == "trim_ripple":
         symbols = plan(PLANS["trim_ripple"], bits=TRIM_RIPPLE_BITS)
+    elif args.plan == "mode_settle":
+        symbols = plan(PLANS["mode_settle"], bits=MODE_SETTLE_BITS)
     else:
         symbols = plan(PLANS[args.plan])
     args.outdir.mkdir(parents=True, exist_ok=True)
