@@ -72,7 +72,10 @@ def synthetic(plan, correlation, offset):
 
 
 def run(plan, correlation, offset):
-    return mode_settle_post.figures(mode_settle_post.readings(synthetic(plan, correlation, offset), plan))
+    result, unsettled = mode_settle_post.figures(
+        mode_settle_post.readings(synthetic(plan, correlation, offset), plan))
+    assert not unsettled
+    return result
 
 
 def test_settled_channel_needs_no_symbol(plan):
@@ -121,6 +124,25 @@ def test_wrong_sign_symbol_is_outside(plan):
     assert run(plan, correlation, offset)["lp_corr_settle_symbols"] == 2
 
 
+def test_unsettled_at_the_last_symbol_gives_no_figure(plan, tmp_path, capsys):
+    correlation, offset = settled(plan)
+    last = position(plan, "fr", 16)
+    offset[last] = FR_OFFSET_MV + 1.0
+    correlation[position(plan, "lp", 2)] = 2 * LP_MV
+    rows = mode_settle_post.readings(synthetic(plan, correlation, offset), plan)
+    result, unsettled = mode_settle_post.figures(rows)
+    assert unsettled == ["fr_offset_settle_symbols", "fr_settle_symbols"]
+    assert "fr_settle_symbols" not in result
+    assert "fr_offset_settle_symbols" not in result
+    assert result["fr_corr_settle_symbols"] == 0
+    assert result["lp_settle_symbols"] == 2
+    write(tmp_path / "mode_settle.txt", synthetic(plan, correlation, offset))
+    assert mode_settle_post.main(["--dir", str(tmp_path), "--stim", str(CASES)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert not any(line.startswith("fr_settle_symbols =") for line in lines)
+    assert "fr_settle_symbols: not settled by the last symbol of the run, no figure" in lines
+
+
 def test_reference_without_correlation_fails(plan):
     correlation, offset = settled(plan)
     for symbol in plan:
@@ -161,7 +183,7 @@ def test_missing_garbled_and_short_inputs_fail(tmp_path, plan, capsys):
     write(tmp_path / "mode_settle.txt", {k: v[waves["time"] < 400e-9] for k, v in waves.items()})
     assert mode_settle_post.main(["--dir", str(tmp_path), "--stim", str(CASES)]) == 1
     assert "no strobe near 408.56 ns" in capsys.readouterr().err
-    write(tmp_path / "mode_settle.txt", {k: v[waves["time"] < 556.0e-9] for k, v in waves.items()})
+    write(tmp_path / "mode_settle.txt", {k: v[waves["time"] < 616.0e-9] for k, v in waves.items()})
     assert mode_settle_post.main(["--dir", str(tmp_path), "--stim", str(CASES)]) == 1
     assert "ends before" in capsys.readouterr().err
     waves.pop("out_n")

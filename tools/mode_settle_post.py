@@ -98,21 +98,35 @@ def settling(rows, mode):
 
     correlation_count = last_outside(run, lambda r: abs(r["correlation_mv"] - settled[r["bit"]]) <= band)
     offset_count = last_outside(run, lambda r: abs(r["offset_mv"] - final_offset) <= OFFSET_BAND_MV)
-    return {
+    result = {
         f"{mode}_settled_corr_mv": scale,
         f"{mode}_first_corr_mv": run[0]["correlation_mv"],
         f"{mode}_final_offset_mv": final_offset,
-        f"{mode}_corr_settle_symbols": correlation_count,
-        f"{mode}_offset_settle_symbols": offset_count,
-        f"{mode}_settle_symbols": max(correlation_count, offset_count),
     }
+
+    # A count at the end of the run has found no settling, so it is left
+    # out and its row fails.
+    unsettled = []
+    for name, count in (("corr", correlation_count), ("offset", offset_count)):
+        if count < len(run):
+            result[f"{mode}_{name}_settle_symbols"] = count
+        else:
+            unsettled.append(f"{mode}_{name}_settle_symbols")
+    if not unsettled:
+        result[f"{mode}_settle_symbols"] = max(correlation_count, offset_count)
+    else:
+        unsettled.append(f"{mode}_settle_symbols")
+    return result, unsettled
 
 
 def figures(rows):
-    result = {}
+    """Figures of both changes, and the names left out as unsettled."""
+    result, unsettled = {}, []
     for mode in ("lp", "fr"):
-        result.update(settling(rows, mode))
-    return result
+        found, missing = settling(rows, mode)
+        result.update(found)
+        unsettled += missing
+    return result, unsettled
 
 
 def main(argv=None):
@@ -125,7 +139,7 @@ def main(argv=None):
         waves = read_waveforms(Path(args.dir) / "mode_settle.txt", COLUMNS)
         symbols = read_plan(Path(args.stim) / "mode_settle.bits")
         rows = readings(waves, symbols)
-        result = figures(rows)
+        result, unsettled = figures(rows)
     except InputError as error:
         print(f"mode_settle: {error}", file=sys.stderr)
         return 1
@@ -134,6 +148,8 @@ def main(argv=None):
               f"correlation {r['correlation_mv']:8.2f} mV offset {r['offset_mv']:8.3f} mV")
     for name, value in result.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    for name in unsettled:
+        print(f"{name}: not settled by the last symbol of the run, no figure")
     return 0
 
 

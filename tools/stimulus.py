@@ -237,8 +237,8 @@ CONTROLLED = {"trim"}
 # with its own reference at the end, and the change back. The received
 # pulses alternate in polarity.
 PLANS["mode_settle"] = [("fr", 1, "warmup"), ("fr", 4, "fr_ref"), ("lp", 6, "lp"),
-                        ("lp", 4, "lp_ref"), ("fr", 10, "fr")]
-MODE_SETTLE_BITS = [1, 0] * 13
+                        ("lp", 4, "lp_ref"), ("fr", 16, "fr")]
+MODE_SETTLE_BITS = [1, 0] * 16
 
 # Template shifts of -3 to 3 ns, each with both received polarities
 SHIFTS_NS = [0.5 * step for step in range(-6, 7)]
