@@ -36,8 +36,13 @@ xcnb2 vss     nbq     vss     vss     sky130_fd_pr__nfet_01v8 w=12  l=6    ad=3.
 * low-power diodes on the filter capacitors.
 xbpn  ib_mult bypass  ibq     vss     sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58        $ bypass, nmos half
 xbpp  ib_mult bypass_b ibq    vdd     sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58        $ bypass, pmos half
-xbnn  nb      bypass  nbq     vss     sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58        $ bypass, nmos half
+xbnn  nb      bypass  nbq     vss     sky130_fd_pr__nfet_01v8 w=8   l=0.15 ad=2.32  as=2.32  pd=16.58 ps=16.58       $ bypass, nmos half, about 0.1 V overdrive at nb near 0.7 V at ss
 xbnp  nb      bypass_b nbq    vdd     sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58        $ bypass, pmos half
+
+* Each edge of mode_b moves ibq by about the step between the two modes'
+* diode levels, so the bypass only finishes the last part of it. nbq follows
+* through xmr and the wide bypass.
+xkib  ibq     mode_b  sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5                                                $ about 65 fF, 80 mV on the line at ss
 
 * ----------------------------------------------------------------------------
 * Mode buffer and edge detector

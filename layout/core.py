@@ -29,7 +29,9 @@ QUICK     = (0.35, 20)      # xrq
 QUICK_CAP = (4, 4)          # xcq
 RESET     = (4, 0.15)       # xrs
 SEGMENT   = 50              # folded resistor segment length
-BYPASS    = (2, 0.15)       # xbpn, xbpp, xbnn, xbnp
+BYPASS    = (2, 0.15)       # xbpn, xbpp, xbnp
+BYPASS_NB = (4, 0.15)       # xbnn, two fingers
+KICK_CAP  = 5.5             # xkib, side of the square
 SWITCH    = (1, 0.15)       # xsgn, xsgp, xsgu
 LOGIC_P   = (1, 0.15)       # inverter and XOR pfets
 LOGIC_N   = (0.5, 0.15)     # inverter and XOR nfets
@@ -646,7 +648,7 @@ def mult(layout):
          fingers('p', 'vdd', LOGIC_P, ['bypass_b', 'bypass', 'vdd', 'timer', 'bypass']),
          fingers('n', 'vss', BYPASS, ['ib_mult', 'bypass', 'ibq']),
          fingers('p', 'vdd', BYPASS, ['ib_mult', 'bypass_b', 'ibq']),
-         fingers('n', 'vss', BYPASS, ['nb', 'bypass', 'nbq']),
+         fingers('n', 'vss', BYPASS_NB, ['nb', 'bypass', 'nbq', 'bypass', 'nb']),
          fingers('p', 'vdd', BYPASS, ['nb', 'bypass_b', 'nbq']),
          fingers('n', 'vss', SWITCH, ['vgl', 'mode_f', 'vglb']),
          fingers('p', 'vdd', SWITCH, ['vgl', 'mode_b', 'vglb', 'mode_f', 'vdd'])],
@@ -685,7 +687,8 @@ def mult(layout):
               'rx_p': [-STRAP], 'rx_n': [STRAP]}
     for k, net in enumerate(['vdd', 'vss', 'vs', 'nb', 'ib_mult', 'nbq', 'vgl', 'vglb']):
         straps[net] = [-outside - k * STRAP, outside + k * STRAP]
-    return build(layout, 'dhp_mult', ports, order, quiet, rows, [(1, 'vs', 'vss', VS_CAP)],
+    caps = [(1, 'vs', 'vss', VS_CAP), (5, 'ibq', 'mode_b', KICK_CAP)]
+    return build(layout, 'dhp_mult', ports, order, quiet, rows, caps,
                  matched=[zs, ['out_p', 'out_n']], straps=straps, mirrored=range(4),
                  shields=[(1, 'up', 'vss'), (2, 'up', 'vss')])
 
