@@ -37,7 +37,7 @@ xcnb2 vss     nbq     vss     vss     sky130_fd_pr__nfet_01v8 w=12  l=6    ad=3.
 xbpn  ib_mult bypass  ibq     vss     sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58        $ bypass, nmos half
 xbpp  ib_mult bypass_b ibq    vdd     sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58        $ bypass, pmos half
 xbnn  nb      bypass  nbq     vss     sky130_fd_pr__nfet_01v8 w=8   l=0.15 ad=2.32  as=2.32  pd=16.58 ps=16.58       $ bypass, nmos half, about 0.1 V overdrive at nb near 0.7 V at ss
-xbnp  nb      bypass_b nbq    vdd     sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58        $ bypass, pmos half
+xbnp  nb      bypass_b nbq    vdd     sky130_fd_pr__pfet_01v8 w=8   l=0.15 ad=2.32  as=2.32  pd=16.58 ps=16.58       $ bypass, pmos half, cancels the overlap charge of xbnn
 
 * Each edge of mode_b moves ibq by about the step between the two modes'
 * diode levels, so the bypass only finishes the last part of it. nbq follows
@@ -128,8 +128,22 @@ xml2b out_n   vglb    vdd     vdd     sky130_fd_pr__pfet_01v8 w=2.2  l=0.22  ad=
 
 * Second-segment gate, vgl in full-rate and vdd in low-power. The pass gate
 * must reach vgl down to 0.085 V at ss with low passives.
-xsgn  vgl     mode_f  vglb    vss     sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58        $ passes low vgl
-xsgp  vgl     mode_b  vglb    vdd     sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58        $ passes high vgl
-xsgu  vglb    mode_f  vdd     vdd     sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58        $ turns the segment off
+xsgn  vgl     seg_on  vglb    vss     sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58        $ passes low vgl
+xsgp  vgl     seg_off vglb    vdd     sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58        $ passes high vgl
+xsgu  vglb    seg_on  vdd     vdd     sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58        $ turns the segment off
+
+* Segment switch drive
+* The segments turn on with mode_f and turn off about 25 ns after it, once
+* the tails have fallen most of the way to their low-power currents. Turned
+* off at once, they left the loads at half their conductance under the
+* full-rate squarer current, and dhp_cmfb drove vgl into its rail.
+xrsl  mode_f  slow    vss     sky130_fd_pr__res_high_po w=0.35 l=50                                          $ about 50 kohm
+xcsl  vss     slow    vss     vss     sky130_fd_pr__nfet_01v8 w=12  l=6    ad=3.48  as=3.48  pd=24.58 ps=24.58       $ 0.6 pF, about 25 ns with xrsl
+xo1p  nor_mid mode_f  vdd     vdd     sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58        $ minimum
+xo2p  seg_off slow    nor_mid vdd     sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58        $ minimum
+xo1n  seg_off mode_f  vss     vss     sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58        $ minimum
+xo2n  seg_off slow    vss     vss     sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58        $ minimum
+xo3p  seg_on  seg_off vdd     vdd     sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58        $ minimum
+xo3n  seg_on  seg_off vss     vss     sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58        $ minimum
 
 .ends dhp_mult

@@ -21,20 +21,21 @@ PREF_M    = 2               # xmr
 NBIAS     = (5, 0.5)        # xmnd and xmnt copy, one finger
 NTAIL_M   = 24              # xmnt
 NDIODE_M  = 2               # xmnd
-GATECAP   = (12, 6)         # xcib1-2, xcnb1-2, two fingers each; xcd1-2 one each
+GATECAP   = (12, 6)         # xcib1-2, xcnb1-2, two fingers each; xcd1-2 and xcsl one each
 VS_CAP    = 30              # xcvs, side of the square
 FILTER    = (0.35, 200)     # xrfp, xrfn
 TIMER     = (0.35, 300)     # xrd
 QUICK     = (0.35, 20)      # xrq
 QUICK_CAP = (4, 4)          # xcq
 RESET     = (4, 0.15)       # xrs
+SLOW      = (0.35, 50)      # xrsl
 SEGMENT   = 50              # folded resistor segment length
 BYPASS    = (2, 0.15)       # xbpn, xbpp, xbnp
-BYPASS_NB = (4, 0.15)       # xbnn, two fingers
+BYPASS_NB = (4, 0.15)       # xbnn, xbnp, two fingers each
 KICK_CAP  = 5.5             # xkib, side of the square
 SWITCH    = (1, 0.15)       # xsgn, xsgp, xsgu
-LOGIC_P   = (1, 0.15)       # inverter and XOR pfets
-LOGIC_N   = (0.5, 0.15)     # inverter and XOR nfets
+LOGIC_P   = (1, 0.15)       # inverter, XOR and NOR pfets
+LOGIC_N   = (0.5, 0.15)     # inverter, XOR and NOR nfets
 
 RSENSE    = (0.35, 54)      # xrsp, xrsn
 CBIAS     = (4, 0.5)        # xmcb, two units; xmct are its copies
@@ -626,17 +627,19 @@ def mult(layout):
          device('p', 'vdd', PBIAS, 1, mirror, sides=2),
          device('p', 'vdd', GATECAP, 1, ['vdd', 'ibq', 'vdd', 'ibq', 'vdd'], True)],
 
-        # Tail filters, bypass timer and the short delay of mode_f
+        # Tail filters, bypass timer and the two delays of mode_f
         [lambda cell, x, y: cell.folded(x, y, FILTER[0], SEGMENT, [
             ('ib_mult', 'ibq', FILTER[1] // SEGMENT, 'left', 'up'),
             ('nb', 'nbq', FILTER[1] // SEGMENT, 'right', 'up'),
             ('vdd', 'timer', TIMER[1] // SEGMENT, 'left', 'up'),
-            ('mode_f', 'quick_a', 1, 'left', 'up', QUICK[1])]),
+            ('mode_f', 'quick_a', 1, 'left', 'up', QUICK[1]),
+            ('mode_f', 'slow', SLOW[1] // SEGMENT, 'left', 'up')]),
          fingers('n', 'vss', GATECAP, ['vss', 'timer', 'vss', 'timer', 'vss']),
+         fingers('n', 'vss', GATECAP, ['vss', 'slow', 'vss']),
          fingers('n', 'vss', QUICK_CAP, ['vss', 'quick_a', 'vss'])],
 
         # Mode buffer, edge detector, timer, bypass gates and the segment
-        # switch
+        # switch with its drive
         [fingers('n', 'vss', LOGIC_N, ['mode_b', 'mode_q', 'vss', 'mode_b', 'mode_f',
                                        'quick_b', 'edge', 'quick_f', 'mode_b']),
          fingers('p', 'vdd', LOGIC_P, ['mode_b', 'mode_q', 'vdd', 'mode_b', 'mode_f',
@@ -649,12 +652,14 @@ def mult(layout):
          fingers('n', 'vss', BYPASS, ['ib_mult', 'bypass', 'ibq']),
          fingers('p', 'vdd', BYPASS, ['ib_mult', 'bypass_b', 'ibq']),
          fingers('n', 'vss', BYPASS_NB, ['nb', 'bypass', 'nbq', 'bypass', 'nb']),
-         fingers('p', 'vdd', BYPASS, ['nb', 'bypass_b', 'nbq']),
-         fingers('n', 'vss', SWITCH, ['vgl', 'mode_f', 'vglb']),
-         fingers('p', 'vdd', SWITCH, ['vgl', 'mode_b', 'vglb', 'mode_f', 'vdd'])],
+         fingers('p', 'vdd', BYPASS_NB, ['nb', 'bypass_b', 'nbq', 'bypass_b', 'nb']),
+         fingers('n', 'vss', LOGIC_N, ['seg_on', 'seg_off', 'vss', 'mode_f', 'seg_off', 'slow', 'vss']),
+         fingers('p', 'vdd', LOGIC_P, ['seg_on', 'seg_off', 'vdd', 'mode_f', 'nor_mid', 'slow', 'seg_off']),
+         fingers('n', 'vss', SWITCH, ['vgl', 'seg_on', 'vglb']),
+         fingers('p', 'vdd', SWITCH, ['vgl', 'seg_off', 'vglb', 'seg_on', 'vdd'])],
     ]
     assert FILTER[1] % SEGMENT == 0 and TIMER[1] % SEGMENT == 0
-    assert TIMER[0] == FILTER[0] == QUICK[0]
+    assert TIMER[0] == FILTER[0] == QUICK[0] == SLOW[0] and SLOW[1] % SEGMENT == 0
     ports = 'vdd vss rx_p rx_n tpl_p tpl_n out_p out_n vgl ib_mult nb mode_q'.split()
 
     # The V_Z tracks lie beyond the supply and bias tracks of their channel,
@@ -665,7 +670,7 @@ def mult(layout):
     # nearest the squarers because their stubs run beside the vt stubs.
     zs = ['z1', 'z4', 'z2', 'z3']
     logic = ['mode_q', 'mode_b', 'mode_f', 'quick_a', 'quick_b', 'quick_f', 'edge', 'timer', 'bypass',
-             'bypass_b']
+             'bypass_b', 'slow', 'seg_off', 'seg_on']
     order = {
         None: ['vdd', 'vss', 'vs', 'nb', 'nbq', 'ib_mult', 'ibq', 'vgl', 'vglb',
                'tpl_p', 'rx_p', 'tpl_n', 'rx_n'] + logic,
