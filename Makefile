@@ -113,7 +113,7 @@ psrr-shares: all
 	$(PYTHON) tools/psrr_shares.py $(SHARES_DIR) --spice-init $(SHARES_RUN)/spice \
 	    --out $(BUILD)/psrr-shares/$(CORNER)_sample_$(SAMPLE)
 
-# Multiplier output offset after each mode change, two seeds at ss
+# Channel settling after each mode change, two seeds at ss
 mode-settle: all
 	signoff sim $(CONFIG) mode_settle --corner ss --samples 2 $(SCHEMATIC) \
 	    --out $(BUILD)/mode-settle

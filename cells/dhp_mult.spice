@@ -39,10 +39,13 @@ xbpp  ib_mult bypass_b ibq    vdd     sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.
 xbnn  nb      bypass  nbq     vss     sky130_fd_pr__nfet_01v8 w=8   l=0.15 ad=2.32  as=2.32  pd=16.58 ps=16.58       $ bypass, nmos half, about 0.1 V overdrive at nb near 0.7 V at ss
 xbnp  nb      bypass_b nbq    vdd     sky130_fd_pr__pfet_01v8 w=8   l=0.15 ad=2.32  as=2.32  pd=16.58 ps=16.58       $ bypass, pmos half, cancels the overlap charge of xbnn
 
-* Each edge of mode_b moves ibq by about the step between the two modes'
-* diode levels, so the bypass only finishes the last part of it. nbq follows
-* through xmr and the wide bypass.
-xkib  ibq     mode_b  sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5                                                $ about 65 fF, 80 mV on the line at ss
+* Each edge of quick_b moves the ibq line by about the step between the two
+* modes' diode levels, so the bypass only finishes the last part of it, and
+* nbq follows through xmr and the wide bypass. quick_b switches about 2 ns
+* after mode_q, once the bypass has closed, because a kick onto the diode
+* node alone would be lost through xmb. On ibq itself the capacitor would
+* hold the line to vss and cost about 3 dB of full-rate supply rejection.
+xkib  ib_mult quick_b sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5                                                $ about 65 fF, 80 mV on the line at ss
 
 * ----------------------------------------------------------------------------
 * Mode buffer and edge detector

@@ -403,6 +403,97 @@ mismatch in low-power near the output pole. The wiring share is now
 loop, which nulls the output offset that converts each share, is the next
 step (offset-loop in signoff/pending).
 
+2.9 Settling after a mode change
+--------------------------------
+
+The mode_settle bench runs the whole channel with the sequencer in
+d_cosim and 20 mV received pulses of alternating polarity at code 0. Its
+plan has one warm-up and four reference full-rate symbols, ten low-power
+symbols of which the last four give the low-power reference, and sixteen
+full-rate symbols after the return. tools/mode_settle_post.py reads
+int_p - int_n at each strobe and out_p - out_n at the end of each symbol,
+where both pulses are at their far tails. A symbol of the new mode is
+unsettled while its correlation lies more than 10% of the settled
+correlation from the settled value of its own polarity, or its offset
+more than 0.5 mV from the reference mean. The figure is the position of
+the last unsettled symbol, and a run whose last symbol is still unsettled
+gives no figure. One run takes about 110 s at ss on the extracted core.
+
+The table gives the settling in symbols of the new mode before and after
+the changes below (mode_settle at each corner, seeds 1 and 2, extracted
+core). The added devices redraw the mismatch, so the two columns compare
+as ranges.
+
+======  ===================  ===================  ===================  ===================
+Corner  Low-power, before    Low-power, after     Full-rate, before    Full-rate, after
+======  ===================  ===================  ===================  ===================
+tt      3 to 4               2                    7 to 8               5
+ss      4                    2                    10 to 11             6 to 7
+ff      3 to 4               2                    5 to 6               5
+======  ===================  ===================  ===================  ===================
+
+Three causes were found at ss on the schematic (seed 1, nodes saved by
+hand), and each has its change in dhp_mult.
+
+- The bypass of nbq was weak. At nb near 0.7 V the nmos half had about
+  0.1 V of overdrive at ss, and the pmos half was off, so nbq lagged nb by
+  about 10 mV for 40 ns, as through 16 kohm. xbnn is now 8 um wide. With
+  xbnn alone widened, its gate-drain overlap stepped nbq by 2 mV when the
+  bypass ended and moved the offset by up to 0.5 mV, so xbnp is 8 um wide
+  too and cancels that charge.
+- ibq settled through the xmb diode with a time constant near 14 ns, and
+  nbq followed through xmr. xkib, 65 fF from mode_b onto ibq, moves the
+  line by about its step between the modes (80 mV at ss) at each edge.
+  After the return to full-rate ibq and nbq now lie within 2 mV of their
+  final levels 20 ns after the change, against 25 mV and 41 mV before.
+- At the change to low-power the b-segments turned off at once while the
+  squarer tail still carried its full-rate current. With the two changes
+  above in place, the output common mode still fell to 0.81 V, dhp_cmfb
+  drove vgl to 0.04 V, and vgl took about 190 ns to climb back, which moved
+  the offset by 2.4 mV over four low-power symbols. The b-segments now turn off about 25 ns after mode_f falls,
+  through a NOR of mode_f and a copy delayed by xrsl and xcsl, and turn on
+  with mode_f.
+
+What is left in full-rate is the return of vgl after the b-segments switch
+on ahead of the tails (a time constant near 10 ns through dhp_cmfb) and the
+first full-rate window, which still reads 2 to 5 mV for a 20 mV pulse
+because the Gm gates and ib_gm come from their low-power levels. The
+worst figure is 7 full-rate symbols (ss, seed 2), one over the 6 of the
+plan. The rows fr_settle and lp_settle hold the measured settling to 8
+full-rate and 3 low-power symbols. The valid flag's present counts (18
+and 8) cover both.
+
+The attempts before the changes are listed below with their full-rate and
+low-power figures (mode_settle at ss, schematic). Each attempt's added or
+removed devices redraw the mismatch, so a figure moves by a symbol or two
+from the draw alone.
+
+========================================================  ==================  ==================
+Attempt                                                   Full-rate, seeds    Low-power, seeds
+                                                          1 and 2             1 and 2
+========================================================  ==================  ==================
+as built                                                  10, 8               3, 3
+b-segments turned off about 60 ns late, alone             10 (seed 1)         4 (seed 1)
+24 ns RC on vglb, seed 1 drawn without the start-up file  10 (seed 1)         3 (seed 1)
+both of the above                                         10 (seed 1)         3 (seed 1)
+nb diode and xmr doubled                                  10 (seed 1)         3 (seed 1)
+filter capacitors halved, resistors 1.5 times longer      7, 7                3, 3
+filter capacitors at a quarter, resistors 2 times         8, 6                3, 3
+no filter capacitors, resistors 3 times                   6, 7                4, 3
+kick capacitors on ibq and nbq                            9, 7                4, 3
+kick on ibq alone                                         8 (seed 1)          2 (seed 1)
+wide nbq bypass alone                                     9, 8                3, 3
+wide nbq bypass with the ibq kick                         5, 3                2, 2
+the same with the late turn-off of the b-segments         5, 5                1, 1
+========================================================  ==================  ==================
+
+The smaller filter capacitors keep the filter corner but leave the tail
+gates' gate-drain capacitance a larger part of each line, which would
+raise the tails' supply share, so they were not kept. The doubled nb
+diode did nothing while the bypass limited nbq. A kick on nbq would need
+its capacitor on mode_f, which sits at vdd in full-rate and would carry
+supply ripple onto the quiet squarer tail line.
+
 3 Integrator, latch and trim
 ============================
 

@@ -692,7 +692,7 @@ def mult(layout):
               'rx_p': [-STRAP], 'rx_n': [STRAP]}
     for k, net in enumerate(['vdd', 'vss', 'vs', 'nb', 'ib_mult', 'nbq', 'vgl', 'vglb']):
         straps[net] = [-outside - k * STRAP, outside + k * STRAP]
-    caps = [(1, 'vs', 'vss', VS_CAP), (5, 'ibq', 'mode_b', KICK_CAP)]
+    caps = [(1, 'vs', 'vss', VS_CAP), (5, 'ib_mult', 'quick_b', KICK_CAP)]
     return build(layout, 'dhp_mult', ports, order, quiet, rows, caps,
                  matched=[zs, ['out_p', 'out_n']], straps=straps, mirrored=range(4),
                  shields=[(1, 'up', 'vss'), (2, 'up', 'vss')])

@@ -46,13 +46,14 @@ filtered from their mirror diodes, so they do not follow the supply, and
 a 400 ns timer bypasses the filters after every mode change. The
 sequencer takes the mode pin only at a symbol boundary. Decisions of a
 20 mV pulse are correct from the first symbol after mode_q changes, in
-either direction (channel bench at tt, ss and ff). The multiplier offset
-settles within 0.5 mV in 3.0 to 7.3 low-power symbols after a change to
-low-power and in 7.8 to 17.4 full-rate symbols after a change back
-(mode_settle bench at ss, seeds 1 and 2, schematic), so the valid flag of
-dhp_decision stays low for the first 8 low-power symbols after a change
-to low-power and for the first 18 full-rate symbols after a change to
-full-rate or a reset.
+either direction (channel bench at tt, ss and ff). After a change the
+correlation at the strobe lies within 10% of its settled value and the
+multiplier offset within 0.5 mV from the third low-power symbol and from
+the eighth full-rate symbol at the latest (mode_settle bench at tt, ss and
+ff, seeds 1 and 2, extracted core), and the valid flag of dhp_decision
+stays low for the first 8 low-power symbols after a change to low-power
+and for the first 18 full-rate symbols after a change to full-rate or a
+reset.
 
 ## 2 Results
 
