@@ -442,10 +442,13 @@ hand), and each has its change in dhp_mult.
   bypass ended and moved the offset by up to 0.5 mV, so xbnp is 8 um wide
   too and cancels that charge.
 - ibq settled through the xmb diode with a time constant near 14 ns, and
-  nbq followed through xmr. xkib, 65 fF from mode_b onto ibq, moves the
-  line by about its step between the modes (80 mV at ss) at each edge.
-  After the return to full-rate ibq and nbq now lie within 2 mV of their
-  final levels 20 ns after the change, against 25 mV and 41 mV before.
+  nbq followed through xmr. xkib, 65 fF from quick_b onto ib_mult, moves
+  the line by about its step between the modes (80 mV at ss) at each
+  edge. quick_b switches about 2 ns after mode_q, once the bypass has
+  closed, so the charge reaches the whole line instead of being lost
+  through xmb. After the return to full-rate ibq and nbq now lie within
+  2 mV of their final levels 20 ns after the change, against 25 mV and
+  41 mV before.
 - At the change to low-power the b-segments turned off at once while the
   squarer tail still carried its full-rate current. With the two changes
   above in place, the output common mode still fell to 0.81 V, dhp_cmfb
