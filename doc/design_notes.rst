@@ -427,9 +427,9 @@ as ranges.
 ======  ===================  ===================  ===================  ===================
 Corner  Low-power, before    Low-power, after     Full-rate, before    Full-rate, after
 ======  ===================  ===================  ===================  ===================
-tt      3 to 4               2                    7 to 8               5
-ss      4                    2                    10 to 11             6 to 7
-ff      3 to 4               2                    5 to 6               5
+tt      3 to 4               1 to 2               7 to 8               4 to 6
+ss      4                    1 to 2               10 to 11             4 to 7
+ff      3 to 4               2                    5 to 6               4 to 5
 ======  ===================  ===================  ===================  ===================
 
 Three causes were found at ss on the schematic (seed 1, nodes saved by
@@ -461,10 +461,32 @@ What is left in full-rate is the return of vgl after the b-segments switch
 on ahead of the tails (a time constant near 10 ns through dhp_cmfb) and the
 first full-rate window, which still reads 2 to 5 mV for a 20 mV pulse
 because the Gm gates and ib_gm come from their low-power levels. The
-worst figure is 7 full-rate symbols (ss, seed 2), one over the 6 of the
+worst figure is 7 full-rate symbols (ss, seed 1), one over the 6 of the
 plan. The rows fr_settle and lp_settle hold the measured settling to 8
 full-rate and 3 low-power symbols. The valid flag's present counts (18
 and 8) cover both.
+
+The kick capacitor first sat on ibq itself, driven from mode_b. In
+full-rate it then held the line to vss, against the 1.2 pF that make ibq
+follow vdd, and the full-rate supply rejection fell to 27.1 dB on ff
+sample 3, against 30.25 dB with the capacitor shorted in the same draw
+(psrr at ff, 20 seeds, extracted core, tools/psrr_shares.py). On the
+diode side, where xmb holds ib_mult at about 4 kohm, the same sample reads
+30.1 dB. A kick onto ib_mult alone would be lost through xmb before the
+bypass closes, so quick_b drives it.
+
+Every added device redraws the mismatch of the sign-off's seeds. The
+supply rejection on the 20 seeds now reads 31.0 dB at tt, 30.2 dB at ss
+and 30.0 dB at ff, each on a full-rate sample at 1 MHz, against 33.3,
+31.9 and 33.3 dB before (psrr at tt, ss and ff, 20 seeds, extracted core,
+this revision and commit 1e041da rerun). With the kick capacitor shorted
+and the nbq side of xbnp moved to nb in the same draw, ss sample 3 reads
+30.59 dB against 30.18 dB, so the changes themselves cost about 0.4 dB
+and the draw the rest. The tails' share on that sample is 0.041 V/V at
+1 MHz, and 0.039 V/V with the changes shorted. On the previous core's own
+worst full-rate sample (ss sample 2, 33.66 dB) it reads 0.0138 V/V, so
+the 0.01 V/V budget of the tails is missed on the extracted core before
+and after this change (make psrr-shares on those samples).
 
 The attempts before the changes are listed below with their full-rate and
 low-power figures (mode_settle at ss, schematic). Each attempt's added or

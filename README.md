@@ -103,7 +103,10 @@ doc/datasheet.rst.
 
 The supply rejection is met at every corner (worst of 20 seeds 33.3 dB at
 tt, 31.9 dB at ss and 33.3 dB at ff, none under 30 dB), with the load
-segments, the quiet tail lines and the symmetric drawing of dhp_mult. The
+segments, the quiet tail lines and the symmetric drawing of dhp_mult. With
+the faster mode settling of doc/design_notes.rst 2.9, whose devices
+redraw the seeds, it reads 31.0, 30.2 and 30.0 dB (psrr bench at tt, ss
+and ff, 20 seeds, extracted core, not yet from a CI run). The
 sampled output offset loop of the plan is built and drawn but not in the
 core of this revision, because its extracted netlist made the benches
 several times slower than CI allows (doc/design_notes.rst 2.6 to 2.8, and
