@@ -488,6 +488,31 @@ worst full-rate sample (ss sample 2, 33.66 dB) it reads 0.0138 V/V, so
 the 0.01 V/V budget of the tails is missed on the extracted core before
 and after this change (make psrr-shares on those samples).
 
+The other rows that the change could move hold on the extracted core at
+this revision, as the following table shows. The kick on the wrong phase of quick_b
+(tests/faults/tail_kick_wrong_phase.patch) reads 8 to 12 full-rate and 3
+to 5 low-power symbols, so it fails both settling rows at tt and ss.
+
+========================================  ==========================  ======================================
+Row                                       Figure                      Run
+========================================  ==========================  ======================================
+bandwidth_fr                              617.3 MHz at ss             bandwidth at tt, ss and ff
+bandwidth_lp                              261.6 MHz at ss             bandwidth at tt, ss and ff
+core_bandwidth_fr                         617.3 MHz at ss             sign-off of dhowpulse_core.toml, PASS
+cmfb_stability                            77.5 deg at ff              cmfb_loop at tt, ss and ff
+power_lp                                  0.381 mW at tt              power at tt
+bias_startup                              118.5 ns at ss              bias_start at tt, ss and ff
+function_tt, decisions_extracted          no errors                   channel at tt, ss and ff
+decisions_ripple                          no errors                   ripple at tt, ss and ff, 1.67 and 1.93 V
+vdd onto z1 to z4, onto out_p and out_n   spread 0.059 and 0.080 fF   make coupling on that sign-off run
+========================================  ==========================  ======================================
+
+In the channel bench at ss (no mismatch) the first low-power symbols now
+read 9.2, 16.3 and 16.4 mV against about 17 mV settled, and the first
+full-rate symbols after the return 3.7, 0.6, 32.5 and 24.0 mV against
+about 21 mV. The second of these is decided right with 0.6 mV, inside the
+valid flag's blanking.
+
 The attempts before the changes are listed below with their full-rate and
 low-power figures (mode_settle at ss, schematic). Each attempt's added or
 removed devices redraw the mismatch, so a figure moves by a symbol or two
