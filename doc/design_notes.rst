@@ -459,14 +459,15 @@ hand), and each has its change in dhp_mult.
 
 What is left in full-rate is the b-segments switching on ahead of the
 squarer tail. On the extracted core (ss, seed 1, nodes saved by hand) ibq
-reaches its full-rate level within 10 ns, but nbq still lies 15 mV low
-after 20 ns. Meanwhile the output common mode rises, dhp_cmfb lifts vgl
+reaches its full-rate level within 10 ns, but nbq still lies about 12 mV
+low after 20 ns. Meanwhile the output common mode rises, dhp_cmfb lifts vgl
 from 0.29 to 0.44 V, and when the tail current arrives the common mode
 falls to 0.73 V and the offset swings by over 100 mV. vgl then returns to
 0.21 V with a time constant near 12 ns. A turn-on of the b-segments
 delayed by about 10 ns, in step with nbq, is the next lever. The first
-full-rate window also still reads 1 to 5 mV for a 20 mV pulse, because
-the Gm gates and ib_gm come from their low-power levels. The
+full-rate window also still reads between -3 and 7 mV for a 20 mV pulse
+(tt, ss and ff, seeds 1 and 2), because the Gm gates and ib_gm come from
+their low-power levels. The
 worst figure is 7 full-rate symbols (ss, seed 1), one over the 6 of the
 plan. The rows fr_settle and lp_settle hold the measured settling to 8
 full-rate and 3 low-power symbols. The valid flag's present counts (18
