@@ -417,7 +417,8 @@ unsettled while its correlation lies more than 10% of the settled
 correlation from the settled value of its own polarity, or its offset
 more than 0.5 mV from the reference mean. The figure is the position of
 the last unsettled symbol, and a run whose last symbol is still unsettled
-gives no figure. One run takes about 110 s at ss on the extracted core.
+gives no figure. One run takes 110 to 150 s at ss on the extracted core,
+depending on the load of the machine.
 
 The table gives the settling in symbols of the new mode before and after
 the changes below (mode_settle at each corner, seeds 1 and 2, extracted
