@@ -11,7 +11,7 @@ CONFIG  := signoff/dhowpulse.toml
 
 SEQ_RTL    := rtl/dhp_seq.sv rtl/dhp_seq_cosim.sv
 SEARCH_RTL := rtl/dhp_settle_pkg.sv rtl/dhp_seq.sv rtl/dhp_trim_search.sv rtl/dhp_trim_search_cosim.sv
-PLANS      := channel trim power shift trim_ripple
+PLANS      := channel trim power shift trim_ripple mode_settle
 
 .PHONY: all cosim stim layout channel oppoint crossings ramps test signoff clean \
         psrr-40 psrr-shares mode-settle
@@ -116,7 +116,7 @@ psrr-shares: all
 	$(PYTHON) tools/psrr_shares.py $(SHARES_DIR) --spice-init $(SHARES_RUN)/spice \
 	    $(if $(MODE),--mode $(MODE)) --out $(BUILD)/psrr-shares/$(CORNER)_sample_$(SAMPLE)
 
-# Multiplier output offset after each mode change, two seeds at ss
+# Channel settling after each mode change, two seeds at ss
 mode-settle: all
 	signoff sim $(CONFIG) mode_settle --corner ss --samples 2 $(SCHEMATIC) \
 	    --out $(BUILD)/mode-settle

@@ -403,8 +403,157 @@ mismatch in low-power near the output pole. The wiring share is now
 loop, which nulls the output offset that converts each share, is the next
 step (offset-loop in signoff/pending).
 
-2.9 Supply rejection on 40 seeds
+2.9 Settling after a mode change
 --------------------------------
+
+The mode_settle bench runs the whole channel with the sequencer in
+d_cosim and 20 mV received pulses of alternating polarity at code 0. Its
+plan has one warm-up and four reference full-rate symbols, ten low-power
+symbols of which the last four give the low-power reference, and sixteen
+full-rate symbols after the return. tools/mode_settle_post.py reads
+int_p - int_n at each strobe and out_p - out_n at the end of each symbol,
+where both pulses are at their far tails. A symbol of the new mode is
+unsettled while its correlation lies more than 10% of the settled
+correlation from the settled value of its own polarity, or its offset
+more than 0.5 mV from the reference mean. The figure is the position of
+the last unsettled symbol, and a run whose last symbol is still unsettled
+gives no figure. One run takes 110 to 150 s at ss on the extracted core,
+depending on the load of the machine.
+
+The table gives the settling in symbols of the new mode before and after
+the changes below (mode_settle at each corner, seeds 1 and 2, extracted
+core). The added devices redraw the mismatch, so the two columns compare
+as ranges.
+
+======  ===================  ===================  ===================  ===================
+Corner  Low-power, before    Low-power, after     Full-rate, before    Full-rate, after
+======  ===================  ===================  ===================  ===================
+tt      3 to 4               1 to 2               7 to 8               4 to 6
+ss      4                    1 to 2               10 to 11             4 to 7
+ff      3 to 4               2                    5 to 6               4 to 5
+======  ===================  ===================  ===================  ===================
+
+Three causes were found at ss on the schematic (seed 1, nodes saved by
+hand), and each has its change in dhp_mult.
+
+- The bypass of nbq was weak. At nb near 0.7 V the nmos half had about
+  0.1 V of overdrive at ss, and the pmos half was off, so nbq lagged nb by
+  about 10 mV for 40 ns, as through 16 kohm. xbnn is now 8 um wide. With
+  xbnn alone widened, its gate-drain overlap stepped nbq by 2 mV when the
+  bypass ended and moved the offset by up to 0.5 mV, so xbnp is 8 um wide
+  too and cancels that charge.
+- ibq settled through the xmb diode with a time constant near 14 ns, and
+  nbq followed through xmr. xkib, 65 fF from quick_b onto ib_mult, moves
+  the line by about its step between the modes (80 mV at ss) at each
+  edge. quick_b switches about 2 ns after mode_q, once the bypass has
+  closed, so the charge reaches the whole line instead of being lost
+  through xmb. After the return to full-rate ibq and nbq now lie within
+  2 mV of their final levels 20 ns after the change, against 25 mV and
+  41 mV before.
+- At the change to low-power the b-segments turned off at once while the
+  squarer tail still carried its full-rate current. With the two changes
+  above in place, the output common mode still fell to 0.81 V, dhp_cmfb
+  drove vgl to 0.04 V, and vgl took about 190 ns to climb back, which moved
+  the offset by 2.4 mV over four low-power symbols. The b-segments now turn off about 25 ns after mode_f falls,
+  through a NOR of mode_f and a copy delayed by xrsl and xcsl, and turn on
+  with mode_f.
+
+What is left in full-rate is the b-segments switching on ahead of the
+squarer tail. On the extracted core (ss, seed 1, nodes saved by hand) ibq
+reaches its full-rate level within 10 ns, but nbq still lies about 12 mV
+low after 20 ns. Meanwhile the output common mode rises, dhp_cmfb lifts vgl
+from 0.29 to 0.44 V, and when the tail current arrives the common mode
+falls to 0.73 V and the offset swings by over 100 mV. vgl then returns to
+0.21 V with a time constant near 12 ns. A turn-on of the b-segments
+delayed by about 10 ns, in step with nbq, is the next lever. The first
+full-rate window also still reads between -3 and 7 mV for a 20 mV pulse
+(tt, ss and ff, seeds 1 and 2), because the Gm gates and ib_gm come from
+their low-power levels. The
+worst figure is 7 full-rate symbols (ss, seed 1), one over the 6 of the
+plan. The rows fr_settle and lp_settle hold the measured settling to 8
+full-rate and 3 low-power symbols. The valid flag's present counts (18
+and 8) cover both.
+
+The kick capacitor first sat on ibq itself, driven from mode_b. In
+full-rate it then held the line to vss, against the 1.2 pF that make ibq
+follow vdd, and the full-rate supply rejection fell to 27.1 dB on ff
+sample 3, against 30.25 dB with the capacitor shorted in the same draw
+(psrr at ff, 20 seeds, extracted core, tools/psrr_shares.py). On the
+diode side, where xmb holds ib_mult at about 4 kohm, the same sample reads
+30.1 dB. A kick onto ib_mult alone would be lost through xmb before the
+bypass closes, so quick_b drives it.
+
+Every added device redraws the mismatch of the sign-off's seeds. The
+supply rejection on the 20 seeds now reads 31.0 dB at tt, 30.2 dB at ss
+and 30.0 dB at ff, each on a full-rate sample at 1 MHz, against 33.3,
+31.9 and 33.3 dB before (psrr at tt, ss and ff, 20 seeds, extracted core,
+this revision and commit 1e041da rerun). With the kick capacitor shorted
+and the nbq side of xbnp moved to nb in the same draw, ss sample 3 reads
+30.59 dB against 30.18 dB, so the changes themselves cost about 0.4 dB
+and the draw the rest. The tails' share on that sample is 0.041 V/V at
+1 MHz, and 0.039 V/V with the changes shorted. On the previous core's own
+worst full-rate sample (ss sample 2, 33.66 dB) it reads 0.0138 V/V, so
+the 0.01 V/V budget of the tails is missed on the extracted core before
+and after this change (make psrr-shares on those samples).
+
+The other rows that the change could move hold on the extracted core at
+this revision, as the following table shows. The kick on the wrong phase of quick_b
+(tests/faults/tail_kick_wrong_phase.patch) reads 8 to 12 full-rate and 3
+to 5 low-power symbols, so it fails both settling rows at tt and ss.
+
+========================================  ==========================  ======================================
+Row                                       Figure                      Run
+========================================  ==========================  ======================================
+bandwidth_fr                              617.3 MHz at ss             bandwidth at tt, ss and ff
+bandwidth_lp                              261.6 MHz at ss             bandwidth at tt, ss and ff
+core_bandwidth_fr                         617.3 MHz at ss             sign-off of dhowpulse_core.toml, PASS
+cmfb_stability                            77.5 deg at ff              cmfb_loop at tt, ss and ff
+power_lp                                  0.381 mW at tt              power at tt
+bias_startup                              118.5 ns at ss              bias_start at tt, ss and ff
+function_tt, decisions_extracted          no errors                   channel at tt, ss and ff
+decisions_ripple                          no errors                   ripple at tt, ss and ff, 1.67 and 1.93 V
+vdd onto z1 to z4, onto out_p and out_n   spread 0.059 and 0.080 fF   make coupling on that sign-off run
+========================================  ==========================  ======================================
+
+In the channel bench at ss (no mismatch) the first low-power symbols now
+read 9.2, 16.3 and 16.4 mV against about 17 mV settled, and the first
+full-rate symbols after the return 3.7, 0.6, 32.5 and 24.0 mV against
+about 21 mV. The second of these is decided right with 0.6 mV, inside the
+valid flag's blanking.
+
+The attempts before the changes are listed below with their full-rate and
+low-power figures (mode_settle at ss, schematic). Each attempt's added or
+removed devices redraw the mismatch, so a figure moves by a symbol or two
+from the draw alone.
+
+========================================================  ==================  ==================
+Attempt                                                   Full-rate, seeds    Low-power, seeds
+                                                          1 and 2             1 and 2
+========================================================  ==================  ==================
+as built                                                  10, 8               3, 3
+b-segments turned off about 60 ns late, alone             10 (seed 1)         4 (seed 1)
+24 ns RC on vglb, seed 1 drawn without the start-up file  10 (seed 1)         3 (seed 1)
+both of the above                                         10 (seed 1)         3 (seed 1)
+nb diode and xmr doubled                                  10 (seed 1)         3 (seed 1)
+filter capacitors halved, resistors 1.5 times longer      7, 7                3, 3
+filter capacitors at a quarter, resistors 2 times         8, 6                3, 3
+no filter capacitors, resistors 3 times                   6, 7                4, 3
+kick capacitors on ibq and nbq                            9, 7                4, 3
+kick on ibq alone                                         8 (seed 1)          2 (seed 1)
+wide nbq bypass alone                                     9, 8                3, 3
+wide nbq bypass with the ibq kick                         5, 3                2, 2
+the same with the late turn-off of the b-segments         5, 5                1, 1
+========================================================  ==================  ==================
+
+The smaller filter capacitors keep the filter corner but leave the tail
+gates' gate-drain capacitance a larger part of each line, which would
+raise the tails' supply share, so they were not kept. The doubled nb
+diode did nothing while the bypass limited nbq. A kick on nbq would need
+its capacitor on mode_f, which sits at vdd in full-rate and would carry
+supply ripple onto the quiet squarer tail line.
+
+2.10 Supply rejection on 40 seeds
+---------------------------------
 
 The design target of 32 dB on the worst of 40 seeds at every corner
 (benches/psrr_target.toml, make psrr-40) is missed at ss by 0.5 dB and met
