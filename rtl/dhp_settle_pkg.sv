@@ -11,10 +11,10 @@
 package dhp_settle_pkg;
 
   // Full-rate symbols after a change to full-rate
-  localparam int unsigned FR_SETTLE    = 18;
+  localparam int unsigned FR_SETTLE    = 8;
 
   // Low-power symbols after a change to low-power
-  localparam int unsigned LP_SETTLE    = 8;
+  localparam int unsigned LP_SETTLE    = 3;
 
   // Full-rate symbols after reset, which runs in full-rate and is no change
   // of mode

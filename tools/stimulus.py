@@ -219,7 +219,7 @@ def bits_text(symbols):
 
 # Symbols skipped after reset and after a change into each mode, as the
 # valid flag skips them. rtl/dhp_settle_pkg.sv holds the same counts.
-SETTLE_SYMBOLS = {"reset": 2, "fr": 18, "lp": 8}
+SETTLE_SYMBOLS = {"reset": 2, "fr": 8, "lp": 3}
 
 # Steps of each search of dhp_trim_search, as its parameters give them
 TRIM_STEPS = {"raw": 7, "sign": 1, "magnitude": 4, "near": 5, "final": 4}
