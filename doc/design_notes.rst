@@ -363,6 +363,14 @@ and xmnt went back to 24 units. The cell, its drawing, its benches
 offset_range, hold_preset), the presets of the transient benches and the
 swapped-pair fault are kept in the history at commit eba5e62.
 
+The loop has since left the design. The supply rejection row is met
+without it on the redrawn core (2.8), and the loop missed three of its
+own figures: its slice's supply share read 0.0094 V/V against a budget of
+0.007 V/V, it had not settled after 64 full-rate symbols at ss, and its
+extracted netlist made an operating point take about 150 s and a psrr
+sample about 6 minutes, which no CI budget holds. It is not carried as an
+open item.
+
 2.8 Supply rejection on the redrawn core
 ----------------------------------------
 
@@ -399,9 +407,7 @@ The loads and dhp_cmfb still carry the largest shares, and they cancel to
 within a third of either. Both act through the loads' gate
 transconductance, so the path that limits the figure is the loads'
 mismatch in low-power near the output pole. The wiring share is now
-0.010 V/V against 0.035 V/V on the old drawing's worst sample. The offset
-loop, which nulls the output offset that converts each share, is the next
-step (offset-loop in signoff/pending).
+0.010 V/V against 0.035 V/V on the old drawing's worst sample.
 
 2.9 Settling after a mode change
 --------------------------------
@@ -556,52 +562,61 @@ supply ripple onto the quiet squarer tail line.
 ---------------------------------
 
 The design target of 32 dB on the worst of 40 seeds at every corner
-(benches/psrr_target.toml, make psrr-40) is missed at ss by 0.5 dB and met
-at tt and ff. The worst sample of each corner is given below, from the psrr
-bench at tt, ss and ff with seeds 1 to 40 on commit 1e041da (extracted
-core, the other blocks from their schematics).
+(benches/psrr_target.toml, make psrr-40) is missed at every corner on the
+present core. The worst samples are given below, from the psrr bench at
+tt, ss and ff with seeds 1 to 40 on commit c57e05a (extracted core with
+the settling changes of 2.9, the other blocks from their schematics).
 
-======  =========  ========  ==========  =========  ===========================
-Corner  Worst      Sample    Mode        Frequency  Worst full-rate sample
-======  =========  ========  ==========  =========  ===========================
-tt      32.95 dB   37        low-power   200 MHz    35.47 dB, sample 1, 1 MHz
-ss      31.54 dB   37        low-power   200 MHz    33.66 dB, sample 2, 1 MHz
-ff      33.30 dB   20        low-power   200 MHz    34.35 dB, sample 1, 1 MHz
-======  =========  ========  ==========  =========  ===========================
+======  ========  ======  =========  =========  ================================
+Corner  Worst     Sample  Mode       Frequency  Other mode's worst sample
+======  ========  ======  =========  =========  ================================
+tt      30.48 dB  33      low-power  200 MHz    31.04 dB, full-rate, 3, 1 MHz
+ss      28.08 dB  33      low-power  200 MHz    30.18 dB, full-rate, 3, 1 MHz
+ff      30.04 dB  3       full-rate  1 MHz      32.09 dB, low-power, 33, 200 MHz
+======  ========  ======  =========  =========  ================================
 
-None of the 120 samples lies under the specification's 30 dB, and three
-lie under 32 dB, all at ss in low-power at 200 MHz (samples 37, 38 and 11
-at 31.54, 31.67 and 31.86 dB). Seeds 1 to 20 repeat the figures of 2.8.
+Nine of the 120 samples lie under 32 dB and one under the specification's
+30 dB (ss sample 33). On seeds 1 to 20, which the sign-off runs, the worst
+figures are 31.04, 30.18 and 30.04 dB, all on sample 3 in full-rate at
+1 MHz, so the binding row holds with 0.04 dB to spare at ff. Low-power
+samples are weakest near 200 MHz and full-rate samples at 1 MHz, where
+the tail filters (about 465 kHz) attenuate little.
 
-The table below gives the low-power shares of ss sample 37 at 30, 100 and
-200 MHz in V/V, from make psrr-shares SHARES_RUN=build/psrr-40 SAMPLE=37
-MODE=lp (each group's vdd driven alone, extracted core). The groups add up to the whole run at each
-frequency, and the received-input gain is 1.337 at 200 MHz.
+The table below gives the low-power shares of ss sample 33 at 30, 100 and
+200 MHz in V/V, from make psrr-shares CORNER=ss SAMPLE=33 MODE=lp
+SHARES_RUN=build/psrr-40 (each group's vdd driven alone, extracted core).
+The groups add up to the whole run at each frequency, and the
+received-input gain is 1.296 at 200 MHz.
 
 ===================================================  ==================  ==================  ==================
 Group driven alone                                   30 MHz              100 MHz             200 MHz
 ===================================================  ==================  ==================  ==================
-triode loads of dhp_mult                             +0.1868 +0.0905j    +0.1702 -0.0483j    +0.1194 -0.0965j
-dhp_cmfb                                             -0.1483 -0.0214j    -0.1449 +0.0282j    -0.1209 +0.0572j
-tails' mirrors and gate capacitors, mode logic       -0.0351 +0.0002j    -0.0257 +0.0126j    -0.0176 +0.0161j
-dhp_bias                                             -0.0141 -0.0744j    -0.0124 -0.0061j    -0.0027 +0.0014j
-wiring capacitance to vdd in the core                -0.0093 -0.0021j    -0.0100 +0.0006j    -0.0101 +0.0031j
-dhp_gmint and trim mirror                            -0.0001 +0.0005j    +0.0001 +0.0010j    +0.0007 +0.0018j
-sum                                                  -0.0201 -0.0067j    -0.0228 -0.0120j    -0.0312 -0.0169j
-rejection                                            36.17 dB            34.60 dB            31.54 dB
+triode loads of dhp_mult                             -0.3604 -0.1732j    -0.3094 +0.1124j    -0.1937 +0.1865j
+dhp_cmfb                                             +0.2875 +0.0461j    +0.2625 -0.0781j    +0.1955 -0.1249j
+tails' mirrors and gate capacitors, mode logic       +0.0637 +0.0027j    +0.0495 -0.0240j    +0.0311 -0.0341j
+dhp_bias                                             +0.0226 +0.1333j    +0.0217 +0.0094j    +0.0043 -0.0032j
+wiring capacitance to vdd in the core                +0.0144 +0.0040j    +0.0152 -0.0025j    +0.0138 -0.0075j
+dhp_gmint and trim mirror                            +0.0002 -0.0009j    -0.0003 -0.0020j    -0.0017 -0.0034j
+sum                                                  +0.0280 +0.0120j    +0.0391 +0.0152j    +0.0493 +0.0134j
+rejection                                            33.27 dB            30.59 dB            28.08 dB
 ===================================================  ==================  ==================  ==================
 
-The loads and dhp_cmfb carry the largest shares at every frequency and
-cancel to 18 to 38% of the loads' share (0.079 V/V at 30 MHz,
-0.032 V/V at 100 MHz and 0.039 V/V at 200 MHz). At 30 MHz what they leave
-lies mostly in quadrature, and dhp_bias (0.076 V/V, also in quadrature)
-cancels most of it. At 200 MHz their remainder is the largest part of the
-whole, and the tails and the wiring add about 0.02 V/V to it. The whole
-grows from 0.021 V/V at 30 MHz to 0.035 V/V at 200 MHz. The figure is
-therefore set by the balance of the loads against dhp_cmfb near the
-low-power output pole, both acting through the loads' gate
-transconductance, as on ss sample 11 in 2.8, and the next change of the
-low-power output starts from that path (psrr-target in signoff/pending).
+The loads and dhp_cmfb carry the largest shares at every frequency, and
+what they leave sets the figure: 0.147 V/V at 30 MHz, largely cancelled
+by dhp_bias in quadrature, 0.058 V/V at 100 MHz and 0.062 V/V at 200 MHz.
+At 200 MHz the tails and the wiring cancel most of that remainder's
+quadrature part and add 0.045 V/V in phase, which leaves 0.049 V/V in
+all. Both large shares act through the loads' gate
+transconductance, as on ss sample 11 in 2.8, so the next change of the
+low-power output starts from the balance of the loads against dhp_cmfb
+near the low-power output pole (psrr-target in signoff/pending).
+
+On the core before the settling changes (commit 1e041da, the same 40
+seeds) the worst figures were 32.95 dB at tt, 31.54 dB at ss and
+33.30 dB at ff, all in low-power at 200 MHz, with three samples under
+32 dB and none under 30 dB. The devices added in 2.9 redraw the mismatch
+of every seed, so the two runs compare as distributions. The 40-seed run
+takes about 1 minute of wall time with -j 8.
 
 3 Integrator, latch and trim
 ============================

@@ -332,3 +332,91 @@ plan, and are listed here with their own cases.
      - cmfb_loop with the equaliser closed: 80.2 deg at ss (schematic);
        trim bench seed 2 at tt: the same full-rate flip (1.5 mV) after
        4 and after 28 settling symbols
+
+5 Review of the settled-channel change
+======================================
+
+The change that shortens the settling after a mode change, removes the
+mode change at reset and lets the benches read settled symbols was
+reviewed against the specification, the plan and the landed circuits
+before any circuit work. The review recomputed the CI budget from the
+bench times of the CI run of commit fc6283a and the supply-rejection
+levers from the plan's own model of the conversion. Each finding below
+was taken into the design, and the last column names the run that covers
+it.
+
+.. list-table:: Findings on the settled-channel change
+   :header-rows: 1
+   :widths: 5 35 14 26 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - Waits of 18 full-rate and 8 low-power symbols after each change
+       add about 380 ns to a trim seed that returns to full-rate (906 to
+       1286 ns), and 140 ns more with the reset entry. The trim bench
+       then costs about 200 CPU minutes, more than the 180 of the whole
+       CI, and three rounds of 20 seeds take 27 to 34 minutes on 8
+       cores.
+     - CI budget
+     - The settling is shortened in the circuit first (design notes
+       2.9), reset is no change of mode, and the benches wait the shorter
+       counts of 8 full-rate and 3 low-power symbols. The trim search
+       skips its repeated low-power search where the code is kept and
+       searches the one code in a narrower window, and the long benches
+       run with KLU and a 100 ps step limit (design notes 4.8 and 4.12).
+     - mode_settle at tt, ss and ff; the bench-time table of .ci/run
+       (CI_RUN_TIMES)
+   * - F2
+     - On the worst sample of another 40-seed draw (26.4 dB at ss,
+       low-power, 200 MHz) the rejection goes as omega C_g (dR/R) over
+       abs(1 + j omega R C). Capacitance to vdd buys about 1.3 dB for all
+       of bandwidth_lp's margin at ss, and a lower low-power load
+       resistance within the power left about 1.2 dB, so both stop near
+       28.9 dB.
+     - the 32 dB design target
+     - Both dropped as candidates. The target stays open, and the next
+       change of the low-power output starts from a table of shares at
+       30, 100 and 200 MHz on the worst low-power sample of make
+       psrr-40.
+     - make psrr-40 at tt, ss and ff and the shares of ss sample 33
+       (design notes 2.10); psrr-target in signoff/pending
+   * - F3
+     - The low-power segment also conducts in full-rate and keeps its
+       drain on the output. Scaling it 1.6 times for the 4 dB that even
+       30 dB needs adds about 4 fF to each full-rate output, where about
+       3 fF of room is left, and bandwidth_fr falls to about 596 MHz at
+       ss.
+     - bandwidth_fr at ss
+     - No device was added on out_p or out_n. The segment switch drive
+       and the tail-line changes sit on vglb and on the bias lines.
+     - core_bandwidth and bandwidth at ss, extracted core (CI_BANDWIDTH)
+   * - F4
+     - The trim search's warm-up after reset was 4 symbols, while reset
+       was the same change into full-rate as a return from low-power, so
+       its raw flip, full-rate code and near flip were read unsettled. On
+       another draw of 10 seeds 6 raw flips read exactly +-0.5 mV.
+     - trimmed_flip and the pre-trim spread
+     - The d_cosim wrappers pass rst_int and mode_q inverted, so every
+       operating point is solved in reset and in full-rate, and the
+       search waits the reset count of 2 symbols and the valid counts
+       after each change.
+     - trim bench, 20 seeds at tt (CI_TRIM); logic_bench; the first
+       symbols after reset on the channel bench (CI_RESET)
+   * - F5
+     - The tail filter was given as 190 kohm and 1.2 pF, which is
+       700 kHz, not 400 kHz. About 465 kHz holds only with the tails' own
+       gate capacitance (about 1.8 pF in all). A trial with 1.2 pF as the
+       whole line would lose 2.7 dB at 1 MHz and put the tails' full-rate
+       share near 0.0105 V/V.
+     - misleading settling trials
+     - The filter capacitors were kept, and the faster settling comes
+       from a wider bypass on nbq and a charge kick on the diode side of
+       ibq at the same corner. Trials with smaller capacitors are
+       recorded but were not kept (design notes 2.9).
+     - psrr shares of the tails' group (design notes 2.9): 0.041 V/V on ss
+       sample 3 at 1 MHz, over its 0.01 V/V budget before and after the
+       change (tails-share in signoff/pending)
