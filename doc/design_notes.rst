@@ -477,8 +477,11 @@ full-rate window also still reads between -3 and 7 mV for a 20 mV pulse
 their low-power levels. The
 worst figure is 7 full-rate symbols (ss, seed 1), one over the 6 of the
 plan. The rows fr_settle and lp_settle hold the measured settling to 8
-full-rate and 3 low-power symbols. The valid flag's present counts (18
-and 8) cover both.
+full-rate and 3 low-power symbols at tt, ss and ff, and the valid flag
+waits the same counts (8.1). In the CI sign-off run of commit 1af9b6c
+the bench read 6 and 4 full-rate symbols at tt, 7 and 4 at ss and 5 and 4
+at ff, and 2 and 1, 2 and 1, and 2 and 2 low-power symbols (seeds 1 and
+2, extracted core).
 
 The kick capacitor first sat on ibq itself, driven from mode_b. In
 full-rate it then held the line to vss, against the 1.2 pF that make ibq
@@ -1185,6 +1188,36 @@ commit 684fd54, trim at tt on seeds 1 and 2, and the side-by-side pairs,
 the ff trim_ripple runs before the change and the trim runs with KLU by
 hand from their run folders.
 
+The trim bench and the channel deck of the model bench now take KLU and
+the 100 ps limit too. With them, the settling changes of 2.9 and the
+counts of 8 and 3, the CI run of commit 1af9b6c on a clean clone took
+16 minutes 5 s of wall time on 8 cores, of which 922 s went to the
+channel configuration, and its deck runs summed to 60.2 minutes of
+analysis. The table gives each bench's share, from the table that .ci/run
+prints. The planted faults' reruns (338 s of wall time) are not in it.
+
+===========  ======  =============
+Bench        Runs    Analysis (s)
+===========  ======  =============
+trim         20      1344
+mode_settle  6       784
+trim_ripple  6       578
+ripple       6       400
+model        3       383 (wall)
+channel      3       196
+psrr         60      115
+logic_flow   1       90 (wall)
+power        1       79
+cmfb_loop    3       49
+shift        1       37
+others       10      30
+===========  ======  =============
+
+Against the CI run of commit fc6283a (52.8 minutes of wall time and about
+300 analysis minutes), the trim bench fell from 149 to 22 minutes: the
+shorter counts and the skipped low-power search shorten its plan, and KLU
+with the 100 ps limit halves the time of each symbol.
+
 4.9 Operating point on the extracted core
 -----------------------------------------
 
@@ -1273,19 +1306,21 @@ code from 1.5 to 2.5 mV, so they wait for the settling that the circuit
 is still to gain. Runs: trim bench at tt, seeds 1 and 2, extracted core,
 with each set of counts.
 
-On all 20 seeds at tt with counts of 2, 18 and 8 every flip after trim
-lies from -6.0 to +4.0 mV (worst full-rate -6.0 mV on seed 9, worst
-low-power -5.5 mV on seed 16), and no search ended out of range. The one
-code differs from the full-rate code on 17 seeds, and the flips at it lie
-within 1.5 mV of their prediction, well inside the +-8 mV of the final
-searches. The pre-trim spread, now read from
-settled symbols, is 5.97 mV sigma against 8.55 mV in the CI run of
-33842ab, and no raw flip sits at exactly +-0.5 mV in the way that 4.11
-noted. The 20 runs took 129 to 244 s of analysis each (70 CPU minutes in
-all), three side by side while two other jobs of three runs each shared
-the 8 cores; the three seeds that keep their code took 129 to 159 s.
-Run: `signoff sim signoff/dhowpulse.toml trim --corner tt -j 3`, extracted
-core.
+On all 20 seeds at tt with counts of 2, 18 and 8, before the settling
+changes of 2.9, every flip after trim lay from -6.0 to +4.0 mV, and the
+20 runs took 129 to 244 s of analysis each (Sparse, 50 ps limit, three
+side by side with other work on the machine). Run: `signoff sim
+signoff/dhowpulse.toml trim --corner tt -j 3`, extracted core.
+
+With the settling changes the counts are 2, 8 and 3 (2.9), and the trim
+bench runs with KLU and a 100 ps step limit (4.8). On the 20 seeds at tt
+every flip after trim lies from -3.5 to +4.5 mV (worst +4.5 mV in
+full-rate on seed 12, worst low-power +3.5 mV on seeds 1 and 3), and no
+search ended out of range. The one code differs from the full-rate code
+on 15 seeds. The pre-trim spread is 6.73 mV sigma, with raw flips from
+-15.5 to +13.5 mV. The 20 runs took 42 to 97 s of analysis each and
+23 CPU minutes in all. Run: CI sign-off run of commit 1af9b6c, trim bench
+at tt, extracted core.
 
 4.13 First symbol after each change
 -----------------------------------
@@ -1294,22 +1329,32 @@ The channel bench prints the signed differential at the strobe of the
 first symbol after reset (reset_first_diff_mv) and the smallest of the
 first symbols after each change into each mode (lp_first_diff_mv and
 fr_first_diff_mv), so that a circuit change that shortens the settling
-shows in every run. The figures of this revision follow, in mV, for a
-20 mV pulse. The settled symbols read about 20 to 21 mV in full-rate and
-17 mV in low-power.
+shows in every run. The figures follow in mV for a 20 mV pulse, first before the settling
+changes of 2.9 (channel bench at tt, ss and ff with the counts of 2, 18
+and 8, extracted core) and then after them (CI sign-off run of commit
+1af9b6c). The settled symbols read about 19 to 21 mV in full-rate and
+17 to 18 mV in low-power.
 
-======================  =======  =======  =======
-Figure                  tt       ss       ff
-======================  =======  =======  =======
-reset_first_diff_mv     20.84    21.37    19.80
-lp_first_diff_mv        23.63    39.16    18.13
-fr_first_diff_mv        4.65     3.08     7.06
-======================  =======  =======  =======
+======================  =======  =======  =======  =======  =======  =======
+Figure                  tt       ss       ff       tt       ss       ff
+                        before   before   before   after    after    after
+======================  =======  =======  =======  =======  =======  =======
+reset_first_diff_mv     20.84    21.37    19.80    20.88    21.81    19.85
+lp_first_diff_mv        23.63    39.16    18.13    11.52    9.19     16.06
+fr_first_diff_mv        4.65     3.08     7.06     6.99     3.70     11.22
+======================  =======  =======  =======  =======  =======  =======
 
-The first full-rate symbol after the return from low-power keeps its sign
-but carries a seventh to a third of the settled differential, which is the
-margin that the settling change in the circuit is to restore. Runs:
-channel bench at tt, ss and ff, extracted core.
+The first symbol after reset is settled at every corner. The first
+low-power symbol now carries 53 to 92% of the settled differential
+(9.19 mV against about 17.4 mV at ss), where it carried up to twice it
+before. The first two
+full-rate symbols after the return still carry a differential of the
+right sign but far from the settled one (3.70 and 0.64 mV at ss, with
+the integrator drooping 0.04 and -0.01 V against 0.18 V settled, and
+6.99 and 73.7 mV at tt), because the Gm gates and ib_gm start from their
+low-power levels and the b-segments switch on ahead of the tail current.
+Both lie inside the 8 symbols that the
+valid flag skips. Runs: channel bench at tt, ss and ff, extracted core.
 
 5 Core layout
 =============
@@ -1812,6 +1857,23 @@ bench at tt, ss and ff (`signoff sim signoff/dhowpulse.toml model`),
 schematic blocks with the extracted core, no mismatch, and for Attempt 1
 the same bench at tt and ss before the fit changed.
 
+With the settling changes of 2.9, the counts of 8, 3 and 2, and the
+channel deck on KLU with a 100 ps step limit, the figures are below (CI
+sign-off run of commit 1af9b6c, model bench at tt, ss and ff, extracted
+core). The fit residues are unchanged, because the extraction decks hold
+their mode throughout.
+
+======================== ======== ======== ========
+Figure                   tt       ss       ff
+======================== ======== ======== ========
+peak_error_pct           4.39     2.86     5.27
+fr_peak_mv (transistors) 20.31    21.21    18.96
+fr_model_peak_mv         21.21    21.81    19.96
+lp_peak_mv (transistors) 16.60    16.63    15.84
+lp_model_peak_mv         16.89    16.55    16.43
+fr_degeneration          0.271    0.269    0.277
+======================== ======== ======== ========
+
 8 Logic
 =======
 
@@ -1849,8 +1911,8 @@ rtl/dhp_settle_pkg.sv, as in the following table.
 ============  =====  =================================================
 Parameter     Value  Symbols held invalid
 ============  =====  =================================================
-FR_SETTLE     18     after a change to full-rate
-LP_SETTLE     8      after a change to low-power
+FR_SETTLE     8      after a change to full-rate
+LP_SETTLE     3      after a change to low-power
 RESET_SETTLE  2      after reset, until the first change of mode
 ============  =====  =================================================
 
@@ -1861,6 +1923,12 @@ low-power symbols after a change to low-power (mode_settle bench at ss,
 seeds 1 and 2, schematic, with the 400 ns bypass of 2.6), so the counts
 were raised to cover it. Decisions of a 20 mV pulse are correct from the
 first symbol in the channel bench either way.
+
+With the settling changes of 2.9 the worst measured settling is 7
+full-rate and 2 low-power symbols (mode_settle at tt, ss and ff, seeds 1
+and 2, extracted core), and the counts are 8 and 3, one symbol over each.
+Reset runs in full-rate and is no change of mode, and the first symbols
+after it are settled at every corner (4.13 and 8.6).
 
 8.2 Sequencer too slow at the slow corner
 -----------------------------------------
@@ -1986,7 +2054,7 @@ core.
 Note that a reset asserted in low-power turns mode_q to full-rate at once,
 so the channel starts its change to full-rate then. The count after reset
 covers it only when reset is held for the rest of the full-rate settling,
-16 full-rate symbols (320 ns) with the counts above.
+8 full-rate symbols (80 ns) with the counts of 8 and 3.
 
 dhp_decision counts any count N with a register of ceil(N/2) bits, whose
 half flag starts at 1 for an odd N. The first version gave reset its count
@@ -2006,3 +2074,8 @@ slack +0.0156 ns, hold slack +0.094 ns, 0 violations and 166 cells, and
 the logic bench 0 failures. Runs: make logic_bench and make logic_flow
 with each set of counts in rtl/dhp_settle_pkg.sv, and the logic bench in
 Icarus with the other sets.
+
+With the counts of 8, 3 and 2 that the settling of 2.9 sets, the flow
+gives setup slack +0.0111 ns at ss_100C_1v60, hold slack +0.1017 ns at
+ff_n40C_1v95, 0 violations and 173 cells, and the logic bench 0 failures
+over 124 symbols. Run: CI sign-off run of commit 1af9b6c.

@@ -368,8 +368,10 @@ it.
        skips its repeated low-power search where the code is kept and
        searches the one code in a narrower window, and the long benches
        run with KLU and a 100 ps step limit (design notes 4.8 and 4.12).
-     - mode_settle at tt, ss and ff; the bench-time table of .ci/run
-       (CI_RUN_TIMES)
+     - mode_settle at tt, ss and ff (at most 7 full-rate and 2
+       low-power symbols); the bench-time table of .ci/run: 16 minutes of
+       wall time and 60.2 minutes of ngspice analysis in the CI run of
+       commit 1af9b6c
    * - F2
      - On the worst sample of another 40-seed draw (26.4 dB at ss,
        low-power, 200 MHz) the rejection goes as omega C_g (dR/R) over
@@ -393,7 +395,8 @@ it.
      - bandwidth_fr at ss
      - No device was added on out_p or out_n. The segment switch drive
        and the tail-line changes sit on vglb and on the bias lines.
-     - core_bandwidth and bandwidth at ss, extracted core (CI_BANDWIDTH)
+     - core_bandwidth and bandwidth at ss, extracted core: 617.3 MHz, as
+       before the change (CI run of commit 1af9b6c)
    * - F4
      - The trim search's warm-up after reset was 4 symbols, while reset
        was the same change into full-rate as a return from low-power, so
@@ -404,8 +407,10 @@ it.
        operating point is solved in reset and in full-rate, and the
        search waits the reset count of 2 symbols and the valid counts
        after each change.
-     - trim bench, 20 seeds at tt (CI_TRIM); logic_bench; the first
-       symbols after reset on the channel bench (CI_RESET)
+     - trim bench, 20 seeds at tt: flips after trim from -3.5 to +4.5 mV,
+       pre-trim spread 6.73 mV sigma; logic_bench; the first symbol after
+       reset on the channel bench, 20.88, 21.81 and 19.85 mV at tt, ss and
+       ff (CI run of commit 1af9b6c)
    * - F5
      - The tail filter was given as 190 kohm and 1.2 pF, which is
        700 kHz, not 400 kHz. About 465 kHz holds only with the tails' own

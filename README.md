@@ -43,136 +43,136 @@ settles quickly after a mode change. Each triode load is two matched
 segments, and in low-power one of them is turned off, so the other runs
 at nearly the full-rate overdrive. The tails of dhp_mult hang on lines
 filtered from their mirror diodes, so they do not follow the supply, and
-a 400 ns timer bypasses the filters after every mode change. The
-sequencer takes the mode pin only at a symbol boundary. Decisions of a
-20 mV pulse are correct from the first symbol after mode_q changes, in
-either direction (channel bench at tt, ss and ff). The multiplier offset
-settles within 0.5 mV in 3.0 to 7.3 low-power symbols after a change to
-low-power and in 7.8 to 17.4 full-rate symbols after a change back
-(mode_settle bench at ss, seeds 1 and 2, schematic), so the valid flag of
-dhp_decision stays low for the first 8 low-power symbols after a change
-to low-power and for the first 18 full-rate symbols after a change to
-full-rate. The channel runs in full-rate while reset is held, so reset is
-no change of mode, and valid stays low for the first 2 symbols after it.
-The counts are set once in rtl/dhp_settle_pkg.sv and once, for the bench
-plans, in tools/stimulus.py (SETTLE_SYMBOLS). The trim search and the
-model bench read only the symbols that the valid flag passes.
+a 400 ns timer bypasses the filters after every mode change. A charge
+kick on the diode side of the subtractor tail's line and a wide bypass
+on the squarer tail's line bring both lines to their new level within
+about 20 ns, and the switched load segments turn off about 25 ns after a
+change to low-power, once the tail current has fallen. The sequencer
+takes the mode pin only at a symbol boundary.
+
+After a change the correlation at the strobe lies within 10% of its
+settled value and the multiplier offset within 0.5 mV after at most 2
+low-power symbols following a change to low-power and at most 7
+full-rate symbols following a change to full-rate (mode_settle bench at
+tt, ss and ff, seeds 1 and 2, extracted core, worst at ss on seed 1). The
+valid flag of dhp_decision therefore stays low for the first 3 low-power
+symbols after a change to low-power and for the first 8 full-rate symbols
+after a change to full-rate. The channel runs in full-rate while reset is
+held, so reset is no change of mode, and valid stays low for the first 2
+symbols after it. A reset asserted in low-power switches to full-rate at
+once, so it must then be held for at least 80 ns. The counts are set once
+in rtl/dhp_settle_pkg.sv and once, for the bench plans, in
+tools/stimulus.py (SETTLE_SYMBOLS). The trim search and the model bench
+read only the symbols that the valid flag passes.
 
 ## 2 Results
 
-The table below gives every row of the specification and the project's own
-trim_ripple and gm_degeneration rows with the worst figure over its
-corners. The rows marked 33842ab come from the CI sign-off run of that
-commit on a clean clone (`signoff run` of both configurations), read from
-its run folders while the run went on. That run had not reached the other
-benches when this table was written, so their figures are those of the CI
-run of commit 570e1ca, before the load segments, the quiet tails, the Gm
-gate return and the longer valid counts, and they are still to be read
-from a run of this revision. The core (dhp_mult and dhp_cmfb) is
+The table below gives every row of the specification and the project's
+own rows with the worst figure over their corners, from the CI sign-off
+run of commit 1af9b6c on a clean clone (`.ci/run`, which runs `signoff
+run` on both configurations). The core (dhp_mult and dhp_cmfb) is
 simulated from its extracted layout in every bench, and the other blocks
-from their schematics. The drawn core passes DRC, LVS and its own row,
-and that configuration ends SIGNOFF PASS. The trimmed flip and the
-model's agreement were read again on this revision with the bench alone
-(signoff sim), and both are met. The model's figures come from the
-real-number model with parameters extracted at the same corner, and the
-logic's from its Icarus bench and the routed netlist of the OpenROAD flow
-(make logic_bench and make logic_flow on this revision). The datasheet is
-doc/datasheet.rst.
+from their schematics. The model's figures come from the real-number
+model with parameters extracted at the same corner, and the logic's from
+its Icarus bench and the routed netlist of the OpenROAD flow. Both
+configurations ended SIGNOFF PASS, and every planted fault was caught.
+The datasheet is doc/datasheet.rst.
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |-----|-------|--------------|-------|--------|--------|
-| function_tt: wrong or missing decisions, typical | 0 | 0 | tt | extracted core, 33842ab | met |
-| decisions_extracted: wrong decisions, 32 full-rate symbols | 0 | 0 | every corner | extracted core, 33842ab | met |
-| decisions_ripple: wrong decisions, 100 mV p-p 37 MHz ripple | 0 | 0 | every corner, 1.67 and 1.93 V | extracted core, 33842ab | met |
-| bandwidth_fr: multiplier -3 dB bandwidth, full-rate | >= 600 MHz | 617 MHz | ss | extracted core, 33842ab | met |
-| bandwidth_lp: multiplier -3 dB bandwidth, low-power | >= 200 MHz | 262 MHz | ss | extracted core, 33842ab | met |
-| core_bandwidth_fr: drawn core alone, full-rate | >= 600 MHz | 617 MHz | ss | extracted core, 33842ab | met |
-| supply_rejection: worst of 20 seeds, 1 to 200 MHz | >= 30 dB | 31.9 dB | ss seed 11, low-power | extracted core, 33842ab | met |
-| trimmed_flip: flip after a one-code trim, both modes | +-8 mV | -6.0 mV | tt seed 9, full-rate | extracted core, trim bench alone, this revision | met |
-| power_fr: supply power, full-rate, trim at full scale | <= 1.2 mW | 1.088 mW | tt | extracted core, 33842ab | met |
-| power_lp: supply power, low-power, trim at full scale | <= 0.4 mW | 0.384 mW | tt | extracted core, 33842ab | met |
-| model_peak: model against transistors | <= 10% | 5.53% | ff | model and extracted core, model bench alone, this revision | met |
-| cmfb_stability: common-mode loop phase margin, equaliser open and closed | >= 60 deg | 82.3 deg | ss | extracted core | met |
+| function_tt: wrong or missing decisions, typical | 0 | 0 | tt | extracted core | met |
+| decisions_extracted: wrong decisions, 32 full-rate symbols | 0 | 0 | every corner | extracted core | met |
+| decisions_ripple: wrong decisions, 100 mV p-p 37 MHz ripple | 0 | 0 | every corner, 1.67 and 1.93 V | extracted core | met |
+| bandwidth_fr: multiplier -3 dB bandwidth, full-rate | >= 600 MHz | 617.3 MHz | ss | extracted core | met |
+| bandwidth_lp: multiplier -3 dB bandwidth, low-power | >= 200 MHz | 261.6 MHz | ss | extracted core | met |
+| core_bandwidth_fr: drawn core alone, full-rate | >= 600 MHz | 617.3 MHz | ss | extracted core | met |
+| supply_rejection: worst of 20 seeds, 1 to 200 MHz | >= 30 dB | 30.04 dB | ff seed 3, full-rate, 1 MHz | extracted core | met |
+| trimmed_flip: flip after a one-code trim, both modes | +-8 mV | +4.5 mV | tt seed 12, full-rate | extracted core | met |
+| power_fr: supply power, full-rate, trim at full scale | <= 1.2 mW | 1.080 mW | tt | extracted core | met |
+| power_lp: supply power, low-power, trim at full scale | <= 0.4 mW | 0.381 mW | tt | extracted core | met |
+| model_peak: model against transistors | <= 10% | 5.27% | ff | model and extracted core | met |
+| cmfb_stability: common-mode loop phase margin, equaliser open and closed | >= 60 deg | 77.5 deg | ff | extracted core | met |
 | bias_startup: reference start-up after a 1 us ramp | <= 1000 ns | 118.5 ns | ss | schematic | met |
-| logic_bench: logic bench failures around the model | 0 | 0 | no corner | RTL and model, make logic_bench | met |
+| logic_bench: logic bench failures around the model | 0 | 0 | no corner | RTL and model | met |
 | flow_violations: routing, DRC, antenna and electrical violations | 0 | 0 | slow and fast Liberty | routed netlist | met |
-| flow_setup: worst setup slack, 500 MHz, 5% derate | >= 0 ns | 0.0028 ns | ss_100C_1v60 | routed netlist, make logic_flow | met |
-| flow_hold: worst hold slack, 5% derate | >= 0 ns | 0.031 ns | ff_n40C_1v95 | routed netlist, make logic_flow | met |
-| trim_ripple: trim charge moved by ripple, codes +-15 | <= 2 mV | 1.19 mV | ff, 1.93 V | extracted core, 684fd54 | met |
+| flow_setup: worst setup slack, 500 MHz, 5% derate | >= 0 ns | 0.0111 ns | ss_100C_1v60 | routed netlist | met |
+| flow_hold: worst hold slack, 5% derate | >= 0 ns | 0.1017 ns | ff_n40C_1v95 | routed netlist | met |
+| trim_ripple: trim charge moved by ripple, codes +-15 (project row) | <= 2 mV | 1.18 mV | ff, 1.93 V | extracted core | met |
 | gm_degeneration: Gm pair gm x R_s, full-rate (project row) | >= 0.25 | 0.269 | ss | schematic | met |
-| pretrim_spread (stretch): flip spread before trim | | 5.97 mV sigma | tt, 20 seeds | extracted core, trim bench alone, this revision | printed |
-| bandwidth_1ghz (stretch): full-rate bandwidth, typical | >= 1000 MHz | 743 MHz | tt | extracted core, 33842ab | missed |
-| shift_correlation (stretch): correlation over template shifts | <= 0.1 | 0.48 | tt | extracted core | missed |
+| fr_settle: full-rate symbols to settle after a change (project row) | <= 8 | 7 | ss seed 1 | extracted core | met |
+| lp_settle: low-power symbols to settle after a change (project row) | <= 3 | 2 | every corner | extracted core | met |
+| pretrim_spread (stretch): flip spread before trim | | 6.73 mV sigma | tt, 20 seeds | extracted core | printed |
+| bandwidth_1ghz (stretch): full-rate bandwidth, typical | >= 1000 MHz | 742.7 MHz | tt | extracted core | missed |
+| shift_correlation (stretch): correlation over template shifts | <= 0.1 | 0.509 | tt | extracted core | missed |
 
-The supply rejection is met at every corner (worst of 20 seeds 33.3 dB at
-tt, 31.9 dB at ss and 33.3 dB at ff, none under 30 dB), with the load
-segments, the quiet tail lines and the symmetric drawing of dhp_mult. With
-the faster mode settling of doc/design_notes.rst 2.9, whose devices
-redraw the seeds, it reads 31.0, 30.2 and 30.0 dB (psrr bench at tt, ss
-and ff, 20 seeds, extracted core, not yet from a CI run). The
-sampled output offset loop of the plan is built and drawn but not in the
-core of this revision, because its extracted netlist made the benches
-several times slower than CI allows (doc/design_notes.rst 2.6 to 2.8, and
-offset-loop in signoff/pending). The trim search and the model bench now
-read only the symbols that the valid flag passes. Every flip after trim
-then lies from -6.0 to +4.0 mV on the 20 seeds at tt (doc/design_notes.rst
-4.12), and the model's peak lies 3.05% (ss) to 5.53% (ff) from the
-transistors' (doc/design_notes.rst 7.8). The shift row misses because the template
-reaches the squarers about 0.16 ns later than the received pulse. With
-the template advanced by that much at the source the row reads 0.040
-(doc/design_notes.rst
-4.5). The drawn core is shown in doc/dhp_core_layout.png, drawn by
-doc/core_picture.py from the GDS of `make layout`. The logic closes
-setup at 500 MHz with 0.0028 ns to spare at the flow's slow library
-(100 C), and misses by 0.25 ns at the kit's cold slow library (-40 C),
-which lies outside the specification's range (doc/design_notes.rst 8.2).
+The settling changes of doc/design_notes.rst 2.9 added devices to dhp_mult,
+which redraw the mismatch of every seed. The supply rejection on the
+sign-off's 20 seeds fell from 33.3, 31.9 and 33.3 dB at tt, ss and ff to
+31.04, 30.18 and 30.04 dB, every one on seed 3 in full-rate at 1 MHz, so
+the row holds with 0.04 dB to spare at ff. On 40 seeds (make psrr-40,
+extracted core, commit c57e05a, the same circuit) the worst reads
+30.48 dB at tt, 28.08 dB at ss and 30.04 dB at ff, against the design
+target of 32 dB (doc/design_notes.rst 2.10, psrr-target in
+signoff/pending). The trim search and the model bench read only the
+symbols that the valid flag passes, and every flip after trim lies from
+-3.5 to +4.5 mV on the 20 seeds at tt (doc/design_notes.rst 4.12). The
+shift row misses because the template reaches the squarers about 0.16 ns
+later than the received pulse. With the template advanced by that much at
+the source the row read 0.040 (doc/design_notes.rst 4.5). The drawn core
+is shown in doc/dhp_core_layout.png, drawn by doc/core_picture.py from the
+GDS of `make layout`. The logic closes setup at 500 MHz with 0.0111 ns to
+spare at the flow's slow library (100 C), and misses at the kit's cold
+slow library (-40 C), which lies outside the specification's range
+(doc/design_notes.rst 8.2).
 
-The operating point of the core follows, from `make oppoint` in the CI
-run of 570e1ca, before the load segments (the oppoint bench at each corner
-on the schematic, without wire loads, no mismatch, inputs at their bias
-levels and the template without signal). The load figures of this
-revision belong to one segment of two and were not tabulated again; the
-CI log of every run prints the table. Overdrives are V_GS - V_th of each device, so a negative figure
-marks weak inversion.
+signoff/pending lists four open items of the project's own, which gate no
+row: the 32 dB design target on 40 seeds (psrr-target), the common-mode
+loop out of range at the ss crossing with low resistors and capacitors
+(crossing-cmfb), the tails' full-rate supply share over its 0.01 V/V
+budget (tails-share), and the full-rate settling target of about 6
+symbols at ss (settle-target).
+
+The operating point of the core follows, from `make oppoint` in the same
+CI run (the oppoint bench at each corner on the schematic, without wire
+loads, no mismatch, inputs at their bias levels and the template without
+signal). Overdrives are V_GS - V_th of each device, so a negative figure
+marks weak inversion. The load figures belong to the a-segment, which
+conducts in both modes.
 
 | Quantity (V) | tt full-rate | tt low-power | ss full-rate | ss low-power | ff full-rate | ff low-power |
 |--------------|-------------:|-------------:|-------------:|-------------:|-------------:|-------------:|
 | vcm_rx | 0.280 | 0.280 | 0.251 | 0.251 | 0.316 | 0.316 |
 | vcm_tpl | 0.520 | 0.520 | 0.467 | 0.467 | 0.588 | 0.588 |
-| vcm_ref | 1.555 | 1.678 | 1.405 | 1.512 | 1.699 | 1.840 |
-| vpre | 1.592 | 1.595 | 1.439 | 1.442 | 1.741 | 1.743 |
-| V_S | 1.364 | 1.267 | 1.430 | 1.348 | 1.280 | 1.166 |
+| vcm_ref | 1.555 | 1.677 | 1.405 | 1.512 | 1.699 | 1.839 |
+| vpre | 1.592 | 1.595 | 1.439 | 1.442 | 1.740 | 1.743 |
+| V_S | 1.363 | 1.267 | 1.430 | 1.348 | 1.280 | 1.166 |
 | V_Z | 1.032 | 0.945 | 1.138 | 1.062 | 0.907 | 0.807 |
 | squarer source | 0.230 | 0.228 | 0.291 | 0.290 | 0.147 | 0.143 |
-| load gate vgl | 0.431 | 0.723 | 0.219 | 0.473 | 0.641 | 0.976 |
+| load gate vgl | 0.394 | 0.457 | 0.200 | 0.267 | 0.600 | 0.648 |
+| output common mode | 1.547 | 1.671 | 1.389 | 1.500 | 1.698 | 1.839 |
 | subtractor tail V_SD | 0.437 | 0.533 | 0.190 | 0.272 | 0.700 | 0.814 |
-| load drop V_SD | 0.252 | 0.121 | 0.230 | 0.114 | 0.281 | 0.130 |
+| load drop V_SD | 0.253 | 0.129 | 0.231 | 0.120 | 0.282 | 0.141 |
 | overdrive, subtractor | 0.075 | -0.023 | 0.054 | -0.029 | 0.111 | -0.006 |
 | overdrive, follower | 0.076 | -0.022 | 0.049 | -0.033 | 0.120 | 0.000 |
-| overdrive, squarer | 0.084 | 0.003 | 0.062 | -0.011 | 0.112 | 0.020 |
-| overdrive, load | 0.607 | 0.302 | 0.506 | 0.244 | 0.749 | 0.390 |
+| overdrive, squarer | 0.084 | 0.003 | 0.062 | -0.011 | 0.113 | 0.020 |
+| overdrive, load segment a | 0.540 | 0.476 | 0.459 | 0.392 | 0.625 | 0.576 |
 
-Each load keeps its overdrive above its drop, so it stays in triode at
-every corner. The tightest margin is the subtractor tail at ss, with
-0.19 V across it in full-rate. At the crossing of ss transistors with low
-resistors the common-mode loop runs out of range in full-rate (doc/design_notes.rst
-6.1).
+Each load segment keeps its overdrive above its drop, so it stays in
+triode at every corner. The tightest margin is the subtractor tail at ss,
+with 0.19 V across it in full-rate. At the crossing of ss transistors
+with low resistors the common-mode loop runs out of range in full-rate
+(doc/design_notes.rst 6.1).
 
-The CI run of commit 570e1ca on a clean clone took 13 minutes of wall time
-on 8 cores and 83 CPU minutes, and later runs 14 to 41 minutes as the
-machine's load changed. The trim plan of this revision is 19 full-rate,
-17 low-power and 22 full-rate symbols (1090 ns) with the valid counts of
-18 and 8, and a seed's run ends once the search has printed its last
-figure, after 710 ns where the code is kept. Its 20 seeds at tt took 129
-to 244 s of analysis each and 70 CPU minutes in all, three side by side
-with other work on the machine. With counts of 6 and 3 the plan is
-770 ns (doc/design_notes.rst 4.12). The CI time of this revision was not
-measured.
-The CI run of 1e041da took 52.8 minutes. The channel, ripple, trim_ripple,
-shift, power, psrr and bandwidth decks now run with KLU, the transients
-with a 100 ps step limit and the shift bench without its PWL template,
-which takes each of them under half its time at one corner with its
-figures unchanged (doc/design_notes.rst 4.8).
+The CI run of commit 1af9b6c took 16 minutes 5 s of wall time on 8 cores,
+of which the channel configuration took 922 s. The ngspice analysis times
+of its deck runs sum to 60.2 minutes, and the command benches (model,
+logic_bench, logic_flow) took 7.9 minutes more, from the table that
+.ci/run prints. The trim bench's 20 seeds took 22.4 minutes of it, and
+the planted faults' reruns, which the table does not count, 338 s of
+wall time. The decks run with KLU and a 100 ps step limit, and the
+trim search waits the short counts above, which took the run from
+52.8 minutes and about 300 analysis minutes for commit fc6283a
+(doc/design_notes.rst 4.8).
 
 ## 3 Tools and set-up
 
