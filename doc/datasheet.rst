@@ -26,7 +26,8 @@ Three features set the design apart.
 * The multiplier uses MOS devices only. PMOS subtractors on the template
   and PMOS source followers on the received input drive four NMOS squaring
   devices into two triode PMOS loads, whose gates a continuous-time
-  common-mode feedback loop (dhp_cmfb) holds. Only the sign of the
+  common-mode feedback loop (dhp_cmfb) holds. Each load is two segments,
+  and one of them is off in low-power. Only the sign of the
   integrated product matters, so the multiplier trades linearity for
   bandwidth and power.
 * The static output offset of the multiplier is stored at the input of
@@ -45,7 +46,7 @@ dhp_core) is drawn and extracted, and the other blocks are schematics.
 ============  ============================================================  ==========
 Block         Contents                                                      View
 ============  ============================================================  ==========
-dhp_mult      subtractors, followers, squarers and triode loads             layout
+dhp_mult      subtractors, followers, squarers, two-segment triode loads    layout
 dhp_cmfb      res_high_po averaging resistors and error amplifier           layout
 dhp_gmint     C_az with equaliser, degenerated Gm pair, 2 x 0.5 pF C_int    schematic
 dhp_latch     StrongARM latch with strobe driver and SR output latch        schematic
@@ -59,16 +60,21 @@ dhp_seq       reset, integrate and strobe sequencer (SystemVerilog)         RTL
 -------------------------
 
 Every figure in this datasheet comes from the CI sign-off run of commit
-570e1ca, unless its text names another run. That run built a clean clone,
-ran `signoff run` on signoff/dhowpulse_core.toml and signoff/dhowpulse.toml
-and then `make oppoint`. In every channel bench of that run the core is
-simulated from its extracted layout (capacitance only) and the other
-blocks from their schematics with estimated wire loads. A figure marked
-"extracted core" comes from such a bench. A figure marked "schematic"
-comes from schematics alone, and a figure marked "model" from the
-real-number model with the parameters that the model bench extracts at the
-same corner (Section 9). Mismatch figures are the sign-off's fixed
-samples, numbered 1 to 20 at each corner and called seeds here.
+1af9b6c on a clean clone, unless its text names another run. That run
+built the clone, ran `signoff run` on signoff/dhowpulse_core.toml and
+signoff/dhowpulse.toml and then `make oppoint`. Both configurations end
+SIGNOFF PASS. The run took 16 minutes 5 s of wall time on 8 cores, of
+which the channel configuration took 922 s, and its ngspice decks took
+60.2 CPU minutes of analysis (the model and logic commands not included).
+
+In every channel bench of that run the core is simulated from its
+extracted layout (capacitance only) and the other blocks from their
+schematics with estimated wire loads. A figure marked "extracted core"
+comes from such a bench. A figure marked "schematic" comes from
+schematics alone, and a figure marked "model" from the real-number model
+with the parameters that the model bench extracts at the same corner
+(Section 9). Mismatch figures are the sign-off's fixed samples, numbered
+1 to 20 at each corner and called seeds here.
 
 The corners of the specification are listed below.
 
@@ -134,7 +140,8 @@ valid    out  data is a settled decision
 =======  ===  =========================================================================
 
 In reset, mode_q and rst_int are high, integ and strobe are low, and data
-and valid are low.
+and valid are low. The channel therefore runs in full-rate while reset is
+held.
 
 3 Modes and timing
 ==================
@@ -165,11 +172,12 @@ a mode change.
 
 The precharge switches set int_p and int_n to vpre while rst_int is
 high. While integ is high the Gm pair draws current from both nodes, and
-their difference integrates the product. While strobe is high the StrongARM latch resolves the difference
-and the SR latch takes its result, and at the same time the equaliser
-shorts the Gm gates. The equaliser opens when strobe falls, at the symbol
-boundary, and each C_az then holds the static level of its multiplier
-output. dec holds its value for the following symbol. The benches read it
+their difference integrates the product. While strobe is high the
+StrongARM latch resolves the difference and the SR latch takes its
+result, and at the same time the equaliser shorts the Gm gates and two
+PMOS switches return both gates to v_az. These switches open when strobe
+falls, at the symbol boundary, and each C_az then holds the static level
+of its multiplier output. dec holds its value for the following symbol. The benches read it
 0.8 ns after the strobe phase ends, and count a decision only when the
 StrongARM outputs have split 50 ps before strobe falls.
 
@@ -189,30 +197,84 @@ output falls in each strobe phase.
 dhp_seq samples the mode pin through two flip-flops and changes mode_q
 only at the start of a reset phase, so no window runs with the bias of
 the other mode. The benches move the mode pin 5.05 ns ahead of the
-boundary at which the change is wanted.
+boundary at which the change is wanted. mode_q is high while reset is
+held, so reset is no change of mode.
 
-After a change the multiplier outputs move by about 0.15 V in common mode,
-and C_az passes this step to the Gm gates, which return to their bias
-level v_az within the next strobe, because both gates are tied to v_az
-while strobe is high. The tails of dhp_mult follow their mirror diodes
-through a bypass that a timer closes for about 400 ns after every mode
-change. The multiplier offset settles within 0.5 mV in 3.0 to 7.3
-low-power symbols after a change to low-power and in 7.8 to 17.4
-full-rate symbols after a change back (mode_settle bench, ss, seeds 1 and
-2, schematic, outside the CI run). The decisions of a 20 mV pulse are
-correct from the first symbol after mode_q changes, in either direction
-(channel bench at tt, ss and ff, extracted core).
+At a change every bias current of dhp_mult moves by a factor of four.
+Four parts of dhp_mult and dhp_gmint bring the channel to its new level:
 
-The valid flag of dhp_decision is held low for the first 8 low-power
-symbols after a change to low-power and for the first 18 full-rate
-symbols after a change to full-rate, so that it covers the offset
-settling above. The channel runs in full-rate while reset is held, and
-the first full-rate symbols after reset read within the settled spread
-from the first symbol on (channel bench at tt, ss and ff, extracted
-core), so valid is held low for 2 symbols after reset. A reset asserted
-in low-power changes mode_q to full-rate at once, so it must then be held
-for at least 16 full-rate symbols (320 ns). The trim search of Section 6
-and the model bench skip the same symbols.
+* The tails of dhp_mult hang on lines filtered from their mirror diodes
+  (190 kohm into about 1.8 pF). A timer shorts both filter resistors for
+  about 400 ns after every edge of mode_q, and a second change within
+  that time restarts it.
+* A 65 fF capacitor from quick_b onto ib_mult moves the tail line by about
+  its step between the modes. quick_b switches about 2 ns after mode_q,
+  once the bypass has closed.
+* The b-segments of the triode loads turn off about 25 ns after mode_f
+  falls (a NOR of mode_f and an RC-delayed copy), once the squarer tail
+  current has fallen, and turn on with mode_f.
+* Both Gm gates return to v_az in every strobe, so the step of the
+  multiplier outputs' common mode is gone from the Gm input after one
+  strobe.
+
+The mode_settle bench runs the channel with the sequencer through a
+change to low-power and back, with 20 mV pulses of alternating polarity
+at code 0. A symbol of the new mode is unsettled while its correlation
+(the integrator differential at the strobe) lies more than 10% of the
+settled correlation from its settled value, or while the multiplier's
+output offset at the end of the symbol lies more than 0.5 mV from the
+settled mean. The settling is the number of the last unsettled symbol.
+It is listed below in symbols of the new mode, in total and for the
+correlation and the offset alone (mode_settle bench, seeds 1 and 2,
+extracted core).
+
+======  ====  ======================================  ======================================
+Corner  Seed  Low-power: total (correlation, offset)  Full-rate: total (correlation, offset)
+======  ====  ======================================  ======================================
+tt      1     2 (2, 2)                                6 (5, 6)
+tt      2     1 (0, 1)                                4 (4, 3)
+ss      1     2 (2, 2)                                7 (7, 6)
+ss      2     1 (0, 1)                                4 (4, 1)
+ff      1     2 (2, 2)                                5 (5, 5)
+ff      2     2 (2, 1)                                4 (3, 4)
+======  ====  ======================================  ======================================
+
+The valid flag of dhp_decision is low for the first LP_SETTLE = 3
+low-power symbols after a change to low-power and the first
+FR_SETTLE = 8 full-rate symbols after a change to full-rate. Each count
+lies one symbol over the worst settling measured above, 2 low-power
+symbols (seed 1 at every corner) and 7 full-rate symbols (ss seed 1, set
+by the correlation). The rows lp_settle and fr_settle hold the measured
+settling to these counts.
+
+The channel bench prints the differential at the strobe of the first
+symbol after reset, after the change to low-power and after the return to
+full-rate (20 mV pulse, code 0, no mismatch). These are listed below with
+the range that the bit pattern gives the settled symbols of each mode,
+the low-power ones from the fourth on (channel bench, extracted core).
+
+======  ===========  ===========  ===========  =================  =================
+Corner  After reset  First lp     First fr     Settled fr         Settled lp
+======  ===========  ===========  ===========  =================  =================
+tt      20.88 mV     11.52 mV     6.99 mV      20.03 to 21.72 mV  16.37 to 17.89 mV
+ss      21.81 mV     9.19 mV      3.70 mV      20.78 to 22.03 mV  16.56 to 17.46 mV
+ff      19.85 mV     16.06 mV     11.22 mV     18.71 to 20.98 mV  15.58 to 17.58 mV
+======  ===========  ===========  ===========  =================  =================
+
+The first symbol after reset reads within the settled full-rate range at
+every corner, so the valid flag waits RESET_SETTLE = 2 symbols after
+reset. The first low-power symbol reads 9.19 to 16.06 mV and the first
+full-rate symbol after the return 3.70 to 11.22 mV. The next full-rate
+symbols overshoot (up to 73.74 mV at tt) before they settle, inside the
+symbols that the valid flag skips. Every symbol after the warm-up, the
+skipped ones included, is decided correctly at every corner.
+
+A reset asserted in low-power changes mode_q to full-rate at once, and
+the channel then starts its change to full-rate while reset is held. The
+count of 2 after reset holds only if reset lasts for the full-rate
+settling, so a reset asserted in low-power must be held for at least 8
+full-rate symbols (80 ns). The trim search of Section 6 and the model
+bench of Section 9 skip the same symbols as the valid flag.
 
 4 Operating point
 =================
@@ -221,8 +283,9 @@ The operating point of the core is given below in both modes at each
 corner, from `make oppoint` in the same CI run. The oppoint bench runs on
 the schematic, because it reads device probes that the extracted netlist
 renumbers. It has no wire loads and no mismatch, its inputs sit at their
-bias levels and the template carries no signal. Overdrives are V_GS - V_th, so a negative figure
-marks weak inversion.
+bias levels and the template carries no signal. Overdrives are
+V_GS - V_th, so a negative figure marks weak inversion. The load figures
+are those of the a-segment, which conducts in both modes.
 
 =========================  =======  =======  =======  =======  =======  =======
 Quantity (V)               tt fr    tt lp    ss fr    ss lp    ff fr    ff lp
@@ -234,14 +297,14 @@ vpre                       1.592    1.595    1.439    1.442    1.740    1.743
 V_S (subtractor sources)   1.363    1.267    1.430    1.348    1.280    1.166
 V_Z (squarer gates)        1.032    0.945    1.138    1.062    0.907    0.807
 Squarer common source      0.230    0.228    0.291    0.290    0.147    0.143
-Load gates vgl             0.431    0.723    0.219    0.473    0.641    0.976
-Output common mode         1.548    1.679    1.390    1.506    1.699    1.850
+Load gates vgl             0.394    0.457    0.200    0.267    0.600    0.648
+Output common mode         1.547    1.671    1.389    1.500    1.698    1.839
 Subtractor tail V_SD       0.437    0.533    0.190    0.272    0.700    0.814
-Load drop V_SD             0.252    0.121    0.230    0.114    0.281    0.130
+Load drop V_SD             0.253    0.129    0.231    0.120    0.282    0.141
 Overdrive, subtractor      0.075    -0.023   0.054    -0.029   0.111    -0.006
 Overdrive, follower        0.076    -0.022   0.049    -0.033   0.120    0.000
-Overdrive, squarer         0.084    0.003    0.062    -0.011   0.112    0.020
-Overdrive, load            0.607    0.302    0.506    0.244    0.749    0.390
+Overdrive, squarer         0.084    0.003    0.062    -0.011   0.113    0.020
+Overdrive, load            0.540    0.476    0.459    0.392    0.625    0.576
 =========================  =======  =======  =======  =======  =======  =======
 
 Each load keeps its overdrive above its drop, so it stays in triode at
@@ -254,12 +317,9 @@ every corner. The tightest margin is the subtractor tail at ss, with
 5.1 Summary
 -----------
 
-Every row of the specification, and the project's own trim_ripple row, is
-listed below with its worst figure over its corners. Rows marked stretch
-are printed and gate nothing. The trimmed_flip, pretrim_spread,
-model_peak, flow_setup and flow_hold figures come from those benches run
-alone on this revision (doc/design_notes.rst 4.12, 7.8 and 8.6), and the
-others from the run of Section 1.1.
+Every row of the specification and the project's own rows are listed
+below with the worst figure of each over its corners. Rows marked stretch
+are printed and gate nothing.
 
 .. list-table:: Electrical characteristics
    :header-rows: 1
@@ -301,7 +361,7 @@ others from the run of Section 1.1.
      - Multiplier -3 dB bandwidth from either input, full-rate
      - >= 600 MHz
      - tt, ss, ff
-     - 640 MHz
+     - 617 MHz
      - ss
      - extracted core
      - met
@@ -309,7 +369,7 @@ others from the run of Section 1.1.
      - Multiplier -3 dB bandwidth from either input, low-power
      - >= 200 MHz
      - tt, ss, ff
-     - 258 MHz
+     - 262 MHz
      - ss
      - extracted core
      - met
@@ -317,7 +377,7 @@ others from the run of Section 1.1.
      - Bandwidth of the drawn core alone, full-rate bias
      - >= 600 MHz
      - tt, ss, ff
-     - 640 MHz
+     - 617 MHz
      - ss
      - extracted core
      - met
@@ -325,23 +385,23 @@ others from the run of Section 1.1.
      - Supply rejection at the multiplier output against the received-input gain, 1 to 200 MHz, worst of 20 seeds
      - >= 30 dB
      - tt, ss, ff
-     - 22.6 dB
-     - ss seed 11, full-rate
+     - 30.04 dB
+     - ff seed 3, full-rate, 1 MHz
      - extracted core
-     - missed
+     - met
    * - trimmed_flip
      - Flip amplitude after a one-code trim, both modes, 20 seeds
      - -8 to +8 mV
      - tt
-     - -6.0 mV
-     - seed 9, full-rate
+     - +4.5 mV
+     - seed 12, full-rate
      - extracted core
      - met
    * - power_fr
      - Analog supply power, trim at full scale, sequencer excluded, full-rate
      - <= 1.2 mW
      - tt
-     - 1.078 mW
+     - 1.080 mW
      - tt
      - extracted core
      - met
@@ -349,7 +409,7 @@ others from the run of Section 1.1.
      - Analog supply power, trim at full scale, sequencer excluded, low-power
      - <= 0.4 mW
      - tt
-     - 0.382 mW
+     - 0.381 mW
      - tt
      - extracted core
      - met
@@ -357,7 +417,7 @@ others from the run of Section 1.1.
      - Model correlation peak against the transistors
      - <= 10%
      - tt, ss, ff
-     - 5.53%
+     - 5.27%
      - ff
      - model and extracted core
      - met
@@ -365,8 +425,8 @@ others from the run of Section 1.1.
      - Common-mode loop phase margin, both modes, equaliser open and closed
      - >= 60 deg
      - tt, ss, ff
-     - 82.3 deg
-     - ss
+     - 77.5 deg
+     - ff
      - extracted core
      - met
    * - bias_startup
@@ -382,7 +442,7 @@ others from the run of Section 1.1.
      - 0
      - no corner
      - 0
-     - 50 symbols
+     - 124 symbols
      - RTL and model
      - met
    * - flow_violations
@@ -397,7 +457,7 @@ others from the run of Section 1.1.
      - Logic worst setup slack, 500 MHz, 5% derate
      - >= 0 ns
      - slow and fast Liberty
-     - 0.0028 ns
+     - 0.0111 ns
      - ss_100C_1v60
      - routed netlist
      - met
@@ -405,7 +465,7 @@ others from the run of Section 1.1.
      - Logic worst hold slack, 5% derate
      - >= 0 ns
      - slow and fast Liberty
-     - 0.031 ns
+     - 0.1017 ns
      - ff_n40C_1v95
      - routed netlist
      - met
@@ -413,8 +473,8 @@ others from the run of Section 1.1.
      - Trim charge moved by 100 mV p-p 37 MHz ripple, codes +15 and -15, both modes (project row)
      - <= 2 mV
      - tt, ss, ff at 1.67 and 1.93 V
-     - 0.84 mV
-     - ff, 1.67 V, full-rate
+     - 1.18 mV
+     - ff, 1.93 V, full-rate
      - extracted core
      - met
    * - gm_degeneration
@@ -425,11 +485,27 @@ others from the run of Section 1.1.
      - ss
      - schematic
      - met
+   * - fr_settle
+     - Full-rate symbols to settle after a change from low-power, seeds 1 and 2 (project row)
+     - <= 8
+     - tt, ss, ff
+     - 7
+     - ss seed 1
+     - extracted core
+     - met
+   * - lp_settle
+     - Low-power symbols to settle after a change from full-rate, seeds 1 and 2 (project row)
+     - <= 3
+     - tt, ss, ff
+     - 2
+     - seed 1 at every corner
+     - extracted core
+     - met
    * - pretrim_spread
      - Flip spread before trim, full-rate, 20 seeds (stretch)
      - none
      - tt
-     - 5.97 mV sigma
+     - 6.73 mV sigma
      - tt
      - extracted core
      - printed
@@ -437,7 +513,7 @@ others from the run of Section 1.1.
      - Full-rate bandwidth, typical (stretch)
      - >= 1000 MHz
      - tt
-     - 760 MHz
+     - 743 MHz
      - tt
      - extracted core
      - missed
@@ -445,7 +521,7 @@ others from the run of Section 1.1.
      - Correlation over template shifts of -3 to 3 ns against the ideal, full-rate (stretch)
      - <= 0.1
      - tt
-     - 0.48
+     - 0.51
      - tt
      - extracted core
      - missed
@@ -453,9 +529,20 @@ others from the run of Section 1.1.
 The sign-off table prints the rows on the extracted core as "met on the
 schematic" or "missed on the schematic", because the blocks around the
 core are schematics. The core_bandwidth_fr row belongs to
-signoff/dhowpulse_core.toml and the others to signoff/dhowpulse.toml. The
-drawn core configuration ends SIGNOFF PASS and the channel configuration
-SIGNOFF OPEN, with every failing row listed as open (Section 11).
+signoff/dhowpulse_core.toml and the others to signoff/dhowpulse.toml.
+Both configurations end SIGNOFF PASS. The project's open items, which
+gate no row, are listed in Section 11. Each planted fault of the channel
+configuration (tests/faults) fails its row on a patched copy, as listed
+below.
+
+======================  ================  ===========================================
+Fault                   Row that fails    Figure on the patched copy
+======================  ================  ===========================================
+logic_valid_kept        logic_bench       85 failures
+cmfb_no_compensation    cmfb_stability    -9.13 deg at ss
+tail_kick_wrong_phase   fr_settle         12 symbols at ss seed 1, 3 of 6 samples over 8
+gm_short_degeneration   gm_degeneration   0.223 at ss
+======================  ================  ===========================================
 
 5.2 Decisions
 -------------
@@ -472,15 +559,15 @@ integrator common mode from vpre.
 ================  ======  ==================  ==================  ============  ============
 Run               Errors  Smallest diff. fr   Smallest diff. lp   Droop fr      Droop lp
 ================  ======  ==================  ==================  ============  ============
-channel, tt       0       19.26 mV            11.05 mV            0.252 V       0.339 V
-channel, ss       0       19.85 mV            10.53 mV            0.176 V       0.248 V
-channel, ff       0       18.36 mV            9.92 mV             0.373 V       0.478 V
-ripple, tt 1.67   0       17.35 mV            11.57 mV            0.344 V       0.352 V
-ripple, tt 1.93   0       17.97 mV            11.49 mV            0.358 V       0.365 V
-ripple, ss 1.67   0       18.27 mV            9.98 mV             0.278 V       0.283 V
-ripple, ss 1.93   0       19.16 mV            10.94 mV            0.289 V       0.294 V
-ripple, ff 1.67   0       16.45 mV            10.18 mV            0.450 V       0.461 V
-ripple, ff 1.93   0       16.93 mV            10.28 mV            0.469 V       0.479 V
+channel, tt       0       20.03 mV            11.52 mV            0.255 V       0.336 V
+channel, ss       0       20.78 mV            9.19 mV             0.179 V       0.251 V
+channel, ff       0       18.71 mV            15.07 mV            0.375 V       0.474 V
+ripple, tt 1.67   0       19.20 mV            13.33 mV            0.350 V       0.351 V
+ripple, tt 1.93   0       19.68 mV            12.09 mV            0.364 V       0.364 V
+ripple, ss 1.67   0       20.04 mV            9.77 mV             0.284 V       0.284 V
+ripple, ss 1.93   0       20.75 mV            9.56 mV             0.295 V       0.294 V
+ripple, ff 1.67   0       18.06 mV            10.51 mV            0.455 V       0.459 V
+ripple, ff 1.93   0       18.29 mV            13.95 mV            0.474 V       0.478 V
 ================  ======  ==================  ==================  ============  ============
 
 5.3 Multiplier bandwidth
@@ -494,10 +581,10 @@ holds 100 mV DC differential. The -3 dB point is taken against the gain at
 ===============================  ======  ======  ======
 Path                             tt      ss      ff
 ===============================  ======  ======  ======
-Full-rate, received input        1321    1095    1466
-Full-rate, template input        760     640     879
-Low-power, received input        588     458     747
-Low-power, template input        314     258     385
+Full-rate, received input        1190    981     1348
+Full-rate, template input        743     617     876
+Low-power, received input        537     428     674
+Low-power, template input        317     262     388
 ===============================  ======  ======  ======
 
 The template input is the slower path in both modes, and it sets
@@ -521,11 +608,11 @@ reference are listed below.
 ====================================================  ======  ======  ======  ==========
 Figure                                                tt      ss      ff      Source
 ====================================================  ======  ======  ======  ==========
-Supply power, full-rate, trim at code +15 (mW)        1.078                   extracted core
-Supply power, low-power, trim at code +15 (mW)        0.382                   extracted core
-CMFB phase margin, worst of mode and equaliser (deg)  83.4    82.3    83.1    extracted core
-CMFB unity gain, full-rate (MHz)                      15.1    13.3    18.1    extracted core
-CMFB unity gain, low-power (MHz)                      14.0    11.9    14.8    extracted core
+Supply power, full-rate, trim at code +15 (mW)        1.080                   extracted core
+Supply power, low-power, trim at code +15 (mW)        0.381                   extracted core
+CMFB phase margin, worst of mode and equaliser (deg)  77.9    78.1    77.5    extracted core
+CMFB unity gain, full-rate (MHz)                      20.4    17.9    24.3    extracted core
+CMFB unity gain, low-power (MHz)                      8.6     7.0     9.8     extracted core
 Reference start-up after a 1 us ramp (ns)             28.5    118.5   7.5     schematic
 ====================================================  ======  ======  ======  ==========
 
@@ -543,19 +630,20 @@ extracted core).
 ==========  =========  ===================  ===================  ====================
 Corner      Supply     Moved, full-rate     Moved, low-power     Code +15 / -15, fr
 ==========  =========  ===================  ===================  ====================
-tt          1.67 V     0.77 mV              0.10 mV              +31.5 / -32.2 mV
-tt          1.93 V     0.75 mV              0.13 mV              +32.0 / -32.8 mV
-ss          1.67 V     0.68 mV              0.08 mV              +22.2 / -23.1 mV
-ss          1.93 V     0.66 mV              0.07 mV              +22.5 / -23.5 mV
-ff          1.67 V     0.84 mV              0.21 mV              +46.5 / -46.7 mV
-ff          1.93 V     0.84 mV              0.17 mV              +47.3 / -47.7 mV
+tt          1.67 V     0.94 mV              0.07 mV              +31.9 / -31.9 mV
+tt          1.93 V     0.97 mV              0.08 mV              +32.1 / -32.5 mV
+ss          1.67 V     0.80 mV              0.06 mV              +23.2 / -23.1 mV
+ss          1.93 V     0.84 mV              0.08 mV              +23.2 / -23.4 mV
+ff          1.67 V     1.18 mV              0.01 mV              +46.6 / -46.4 mV
+ff          1.93 V     1.18 mV              0.09 mV              +47.4 / -47.5 mV
 ==========  =========  ===================  ===================  ====================
 
 The last column is the received-equivalent offset of each code on the
 flat supply, without mismatch. It doubles from ss to ff, because the trim
 current rises (ib_trim 3.9 uA at ss and 5.9 uA at ff in full-rate,
-bias_start bench) while the integrator differential for 20 mV received
-falls (21.4 mV at ss and 18.5 mV at ff, trim_ripple bench at 1.67 V).
+bias_start bench, schematic) while the integrator differential for 20 mV
+received falls (21.3 mV at ss and 18.7 mV at ff, trim_ripple bench at
+1.67 V).
 
 6 Trim
 ======
@@ -580,10 +668,10 @@ Settling after reset     fr       2                            none
 Flip at code 0           fr       7        +-64 mV             raw_flip_mv
 Code nearest zero flip   fr       5                            near_code
 Flip at that code        fr       5        +-16 mV             fr_near_flip_mv
-Settling                 lp       8                            none
+Settling                 lp       3                            none
 Flip at that code        lp       5        +-16 mV             lp_near_flip_mv, code
 Flip at the one code     lp       4        +-8 mV, predicted   lp_flip_mv
-Settling                 fr       18                           none
+Settling                 fr       8                            none
 Flip at the one code     fr       4        +-8 mV, predicted   fr_flip_mv
 =======================  =======  =======  ==================  =====================
 
@@ -597,47 +685,49 @@ that code. Otherwise both flips are read again at the one code, within
 +-8 mV of the flip predicted there. The mode pin changes one symbol ahead
 of each change, so that no symbol runs in the old mode.
 
-The trim bench gave the codes and flips below for the 20 seeds at tt
-(`signoff sim signoff/dhowpulse.toml trim --corner tt`, extracted core,
-counts of 2, 18 and 8 symbols). No search ended out of range.
+The trim bench gave the codes, flips and steps below for the 20 seeds at
+tt (extracted core). The step of each mode is read from the flips at the
+full-rate code and at the one code, so it is printed only where the code
+changes. No search ended out of range.
 
-====  ===================  ====  ====================  ====================
-Seed  Flip at code 0 (mV)  Code  Flip, full-rate (mV)  Flip, low-power (mV)
-====  ===================  ====  ====================  ====================
-1     -0.5                 -1    +1.5                  -3.5                
-2     +12.5                +5    -1.5                  +0.5                
-3     +13.5                +6    -2.5                  +1.5                
-4     +5.5                 +2    +1.5                  -1.5                
-5     -5.5                 -3    +1.5                  +0.5                
-6     -3.5                 -1    -1.5                  -1.5                
-7     +9.5                 +5    -3.0                  +1.0                
-8     +4.5                 +3    -4.0                  +4.0                
-9     -2.5                 +1    -6.0                  +3.0                
-10    -2.5                 -2    +1.5                  -4.5                
-11    +4.5                 +3    -1.5                  +2.5                
-12    +0.5                 +1    -1.5                  +2.5                
-13    -7.5                 -3    -0.5                  +2.5                
-14    +5.5                 +2    -0.5                  -0.5                
-15    +4.5                 +1    +2.5                  -1.5                
-16    +2.5                 0     +3.5                  -5.5                
-17    +8.5                 +4    -3.5                  -2.5                
-18    +7.5                 +3    +2.5                  -1.5                
-19    -4.5                 0     -5.0                  +3.0                
-20    +0.5                 0     +0.5                  +0.5                
-====  ===================  ====  ====================  ====================
+====  ===================  ====  ====================  ====================  ====================
+Seed  Flip at code 0 (mV)  Code  Flip, full-rate (mV)  Flip, low-power (mV)  Step, fr / lp (mV)
+====  ===================  ====  ====================  ====================  ====================
+1     -15.5                -5    -3.5                  +3.5                  2.0 / 3.0
+2     -2.5                 -1    +0.5                  -1.5                  code kept
+3     +9.5                 +5    -1.5                  +3.5                  2.0 / 2.0
+4     -2.5                 0     -2.5                  +0.5                  3.0 / 3.0
+5     -0.5                 -1    +2.5                  -1.5                  3.0 / 3.0
+6     -5.5                 -3    +2.5                  -0.5                  3.0 / 3.0
+7     -3.5                 -2    +0.5                  +0.5                  code kept
+8     +7.5                 +2    +1.5                  +0.5                  2.0 / 3.0
+9     -4.5                 -1    -2.5                  +0.5                  3.0 / 2.0
+10    +6.5                 +2    +1.5                  -1.5                  2.0 / 3.0
+11    +0.5                 +1    -1.5                  +0.5                  2.0 / 3.0
+12    +3.5                 0     +4.5                  -1.5                  3.0 / 3.0
+13    -7.5                 -4    +2.5                  -1.5                  3.0 / 3.0
+14    -4.5                 -1    -2.5                  +1.5                  3.0 / 3.0
+15    +13.5                +6    +1.5                  -2.5                  2.0 / 2.0
+16    +2.5                 +2    -1.5                  +0.5                  2.0 / 3.0
+17    -0.5                 -1    +1.5                  -1.5                  2.0 / 2.0
+18    -8.5                 -4    +0.5                  -0.5                  code kept
+19    -3.5                 -1    -0.5                  -0.5                  code kept
+20    -3.5                 -2    +0.5                  -1.5                  code kept
+====  ===================  ====  ====================  ====================  ====================
 
-Every flip after trim lies from -6.0 to +4.0 mV, against the
-specification's 8 mV. The worst full-rate flip is -6.0 mV (seed 9) and the
-worst low-power flip -5.5 mV (seed 16). Before trim the flip spreads by
-5.97 mV sigma (pretrim_spread), from -7.5 to +13.5 mV, and the codes run
-from -3 to +6. The one code differs from the code nearest the full-rate
-zero flip on 17 of 20 seeds, where the bench reads a step of 2.0 to
-4.0 mV in full-rate and 2.0 to 5.0 mV in low-power (fr_lsb_mv and
-lp_lsb_mv, from flips read to 1 mV over one to two codes). At that code
-the low-power flip lies -9.0 to +10.0 mV from the full-rate flip.
-Code +15 on the channel without mismatch shifts the flip by 31.5 mV in
-full-rate and by 36.9 mV in low-power (trim_ripple bench at tt and 1.67 V,
-flat supply), so the range covers more than 5 times the pre-trim sigma.
+Every flip after trim lies from -3.5 to +4.5 mV, against the
+specification's 8 mV. The worst full-rate flip is +4.5 mV (seed 12) and
+the worst low-power flip +3.5 mV (seeds 1 and 3). Before trim the flip
+spreads by 6.73 mV sigma (pretrim_spread), from -15.5 to +13.5 mV, and
+the codes run from -5 to +6. The one code differs from the code nearest
+the full-rate zero flip on 15 of 20 seeds, where the bench reads a step
+of 2.0 to 3.0 mV in both modes (fr_lsb_mv and lp_lsb_mv, from flips read
+to 1 mV over one or two codes), and each flip at the one code lies within
+1.5 mV of its prediction. At the one code the low-power flip lies -6.0 to
++7.0 mV from the full-rate flip. Code +15 on the channel without mismatch
+shifts the flip by 31.9 mV in full-rate and by 38.4 mV in low-power
+(trim_ripple bench at tt and 1.67 V, flat supply), so the range covers
+4.7 times the pre-trim sigma.
 
 .. figure:: dhp_trim.png
 
@@ -653,41 +743,66 @@ feeds the core as dhp_channel does, with dhp_bias and a dhp_gmint load,
 and drives the supply with the AC signal. The worst of 20 seeds at each
 corner is listed below.
 
-======  =========================  ============================  ============================  =================
-Corner  Worst (seed, mode)         Worst full-rate (seed, MHz)   Worst low-power (seed, MHz)   Seeds under 30 dB
-======  =========================  ============================  ============================  =================
-tt      33.3 dB (11, low-power)    35.5 dB (1, 1)                33.3 dB (11, 200)             0 of 20
-ss      31.9 dB (11, low-power)    33.7 dB (2, 1)                31.9 dB (11, 200)             0 of 20
-ff      33.3 dB (20, low-power)    34.4 dB (1, 1)                33.3 dB (20, 200)             0 of 20
-======  =========================  ============================  ============================  =================
+======  =========================  ============================  ============================  =================  =================
+Corner  Worst (seed, mode)         Worst full-rate (seed, MHz)   Worst low-power (seed, MHz)   Seeds under 32 dB  Seeds under 30 dB
+======  =========================  ============================  ============================  =================  =================
+tt      31.04 dB (3, full-rate)    31.04 dB (3, 1)               33.78 dB (12, 200)            2 of 20            0 of 20
+ss      30.18 dB (3, full-rate)    30.18 dB (3, 1)               30.99 dB (12, 200)            3 of 20            0 of 20
+ff      30.04 dB (3, full-rate)    30.04 dB (3, 1)               36.07 dB (12, 200)            2 of 20            0 of 20
+======  =========================  ============================  ============================  =================  =================
 
-The row is met at every corner (CI sign-off run of commit 33842ab,
-extracted core). Each triode load is two segments, one of them off in
-low-power, so the low-power load runs at nearly the full-rate overdrive,
-and the tails of dhp_mult hang on filtered lines that do not follow the
-supply. Mismatch still turns part of the outputs' common-mode response to
-the supply into a differential one, most of it through the loads and the
-CMFB, which nearly cancel each other (design notes 2.8). The common-mode
-gain from the supply stays flat, with no peak above -0.02 dB over the band
-on any seed. Every low-power worst lies at 200 MHz, the top of the band,
-and every full-rate worst at 1 MHz. The design target of 32 dB on the
-worst of 40 seeds was not run, and the worst of 20 at ss lies 0.1 dB
-under it.
+The row is met at every corner, with 0.04 dB to spare on ff seed 3. Each
+triode load is two segments, one of them off in low-power, so the
+low-power load runs at nearly the full-rate overdrive, and the tails of
+dhp_mult hang on filtered lines that do not follow the supply. Mismatch
+still turns part of the outputs' common-mode response to the supply into
+a differential one, most of it through the loads and the CMFB, which
+nearly cancel each other (doc/design_notes.rst 2.8 and 2.10). Every
+full-rate worst lies at 1 MHz, where the tail filters (about 465 kHz)
+attenuate little, and every low-power worst at 200 MHz, the top of the
+band. The common-mode gain from the supply has no peak above -0.03 dB
+over the band on any seed.
+
+The design target of 32 dB applies to the worst of 40 seeds at every corner,
+outside the sign-off (make psrr-40). Its figures on this core, from the
+psrr bench at tt, ss and ff with seeds 1 to 40 on commit c57e05a
+(extracted core with the settling changes, other blocks schematic), are
+listed below. Seeds 1 to 20 of that run are those of the sign-off.
+
+======  ========  ======  =========  =========  ================================
+Corner  Worst     Seed    Mode       Frequency  Other mode's worst seed
+======  ========  ======  =========  =========  ================================
+tt      30.48 dB  33      low-power  200 MHz    31.04 dB, full-rate, 3, 1 MHz
+ss      28.08 dB  33      low-power  200 MHz    30.18 dB, full-rate, 3, 1 MHz
+ff      30.04 dB  3       full-rate  1 MHz      32.09 dB, low-power, 33, 200 MHz
+======  ========  ======  =========  =========  ================================
+
+Nine of the 120 samples lie under 32 dB and one under 30 dB (ss seed 33),
+so the target is missed at every corner (Section 11).
+
+.. figure:: dhp_psrr.png
+
+   Supply rejection and common-mode gain from the supply on the worst
+   seed of the sign-off (psrr bench at ff, seed 3, extracted core).
 
 8 Layout of the core
 ====================
 
 dhp_mult and dhp_cmfb are drawn by a klayout.db script (layout/core.py).
 The subtractor, follower and squarer devices are placed as
-common-centroid quads, with poly dummies beside each diffusion. The
+common-centroid quads, with poly dummies beside each diffusion. The two
+segments of each triode load and their gate lines are drawn
+symmetrically, so that vdd couples nearly equal capacitance onto out_p
+and out_n. dhp_mult also holds the tail-line filters, their bypass
+timer, the kick capacitor and the b-segments' turn-off delay. The
 configuration signoff/dhowpulse_core.toml checks the drawn core alone, and
 its figures in the same CI run are listed below.
 
 ==========================================  ==========  ==========  ==========
 Figure                                      tt          ss          ff
 ==========================================  ==========  ==========  ==========
-core_bandwidth_fr, template input (MHz)     760         640         879
-Full-rate bandwidth, received input (MHz)   1321        1095        1466
+core_bandwidth_fr, template input (MHz)     743         617         876
+Full-rate bandwidth, received input (MHz)   1190        981         1348
 ==========================================  ==========  ==========  ==========
 
 The other checks of that configuration are listed below. It ends
@@ -700,10 +815,10 @@ DRC (KLayout and Magic rule decks)      pass, both cells, density and antenna ru
 LVS (Magic and netgen)                  pass, both cells
 Extraction                              capacitance only, both cells
 Planted layout fault                    caught by LVS (tests/faults/layout_subtractor_gate.patch)
-Area, dhp_mult                          6200 um2
-Area, dhp_cmfb                          2828 um2
-Extracted wiring capacitance, dhp_mult  412 fF
-Extracted wiring capacitance, dhp_cmfb  100 fF
+Area, dhp_mult                          17665 um2
+Area, dhp_cmfb                          2864 um2
+Extracted wiring capacitance, dhp_mult  970 fF
+Extracted wiring capacitance, dhp_cmfb  99 fF
 ======================================  ==============================================
 
 .. figure:: dhp_core.png
@@ -740,18 +855,18 @@ the whole channel and the model on the same symbols, and compares the
 correlation peak (the integrated differential at the strobe for a 20 mV
 pulse at zero shift, half the difference of a +20 mV and a -20 mV symbol).
 The channel run scores its pairs only after the symbols that the valid
-flag skips, after reset and after the change to low-power. Its figures
-from the model bench alone on this revision (`signoff sim
-signoff/dhowpulse.toml model` at each corner, no mismatch) are listed
-below.
+flag skips, RESET_SETTLE full-rate symbols after reset and LP_SETTLE
+low-power symbols after the change to low-power. The extraction decks
+hold their mode from the operating point on. The bench's figures (no
+mismatch, model against the extracted core) are listed below.
 
 ================================  ========  ========  ========
 Figure                            tt        ss        ff
 ================================  ========  ========  ========
-peak_error_pct (%)                4.60      3.05      5.53
-Full-rate peak, transistors (mV)  20.27     21.17     18.91
+peak_error_pct (%)                4.39      2.86      5.27
+Full-rate peak, transistors (mV)  20.31     21.21     18.96
 Full-rate peak, model (mV)        21.21     21.81     19.96
-Low-power peak, transistors (mV)  16.42     16.26     15.76
+Low-power peak, transistors (mV)  16.60     16.63     15.84
 Low-power peak, model (mV)        16.89     16.55     16.43
 K_m, full-rate (1/V)              11.11     15.46     7.96
 K_m, low-power (1/V)              10.82     14.24     7.78
@@ -775,13 +890,15 @@ Latch offset V_os (mV)            0.05      0.05      0.05
 A pure product does not hold at 20 mV by 200 mV, so the model has the
 compression term c. The template path is slower than the received path,
 so the template has its own pole. K_m and c are fitted to the integral of
-the multiplier output over the integrate phase. The model reads 2 to 6%
+the multiplier output over the integrate phase, which is what the Gm
+stage passes to the integrator. The model reads from 0.5% below to 5.3%
 above the transistors, and the part of that not explained by the product
 fit has not been traced (doc/design_notes.rst 7.8).
 
-The long records below come from `make records` at commit c3c64ee, which
-runs the model bench at tt (with the parameters of the run of Section 1.1)
-and then the model alone. The noise is an estimate from a
+The long records below come from `make records` at commit c3c64ee, on the
+core before the load segments and the settling changes. That target runs
+the model bench at tt and then the model alone, and it was not run on
+this revision. The noise is an estimate from a
 .noise run of the front end at 100 mV of template DC, because ngspice has
 no periodic noise analysis and its devices make no noise in a transient
 run.
@@ -808,14 +925,15 @@ so mismatch and the trim residue, not noise, limit the decisions at
 dhp_decision takes dec into the decision register on the clock edge that
 ends each strobe phase and drives data and valid. The SR latch has held
 dec since the first cycle of the strobe, so dec needs no synchroniser. The
-settling counts are parameters, listed below.
+settling counts are parameters of rtl/dhp_settle_pkg.sv, listed below
+(Section 3.2 gives their margin).
 
 ============  =====  ================================================
 Parameter     Value  Symbols held invalid
 ============  =====  ================================================
-FR_SETTLE     18     after a change to full-rate
-LP_SETTLE     8      after a change to low-power
-RESET_SETTLE  2      after reset, until the first change of mode
+FR_SETTLE     8      after a change to full-rate
+LP_SETTLE     3      after a change to low-power
+RESET_SETTLE  2      after reset
 ============  =====  ================================================
 
 The Icarus bench (benches/logic/dhp_logic_tb.sv) drives dhp_logic and the
@@ -824,87 +942,109 @@ template. It checks every phase length in both modes, that the mode is
 taken only at a symbol boundary (including a mode change in mid-symbol and
 a three-cycle pulse on the mode pin), valid after reset and after each
 mode change, data on every valid symbol, and that no output is unknown
-from the first clock edge after reset.
+from the first clock edge after reset. Its plan has 124 symbols, so that
+every run of a mode outlasts its count.
 
 The flow (flow/run_flow.sh) takes dhp_logic through Yosys and the stock
 OpenROAD flow on sky130hd with the slow (ss_100C_1v60) and fast
 (ff_n40C_1v95) libraries, a 500 MHz clock and a 5% derate, and times the
-routed netlist at each. Its figures from make logic_bench and make
-logic_flow with the counts above are listed below.
+routed netlist at each. Its figures with the counts above are listed
+below (logic_bench and logic_flow of the run of Section 1.1).
 
 ================================================  ===============
 Figure                                            Value
 ================================================  ===============
 Failures of the logic bench                       0
 Routing, DRC, antenna and electrical violations   0
-Setup slack, slow library                         0.0028 ns
-Hold slack, fast library                          0.031 ns
-Standard cells                                    201
+Setup slack, slow library                         0.0111 ns
+Hold slack, fast library                          0.1017 ns
+Standard cells                                    173
 ================================================  ===============
 
 Note that the slow library is 30 C above the specification's range. With
-the colder ss_n40C_1v60 library, 30 C below it, the same routed netlist
-shows -0.253 ns of setup slack, and the kit has no slow library at
--10 C, so the cold end of the range is not shown to close at 500 MHz
-(doc/design_notes.rst 8.2).
+the colder ss_n40C_1v60 library, 30 C below it, an earlier routed netlist
+of this logic showed -0.253 ns of setup slack, and the kit has no slow
+library at -10 C, so the cold end of the range is not shown to close at
+500 MHz (doc/design_notes.rst 8.2).
 
 11 Known limitations
 ====================
 
-The channel configuration is open on the row below, which signoff/pending
-lists with its figure in the run of Section 1.1.
+Every row of both configurations is met in the run of Section 1.1. The
+project keeps four open items of its own in signoff/pending, which CI
+prints, and three stretch rows are missed or carry no limit.
 
-11.1 Missed rows
-----------------
+11.1 Open items
+---------------
 
-supply_rejection is missed at every corner. The worst of 20 seeds is
-25.5 dB at tt, 22.6 dB at ss and 26.6 dB at ff against the
-specification's 30 dB, and 20 of the 60 seeds lie under 30 dB (Section 7).
-The cause is mismatch of the loads and squarers, which turns the common-mode supply
-response of the outputs into a differential one. Four attempts at the row
-are recorded in doc/design_notes.rst (2.3, 2.4 and 4.2). Note that the
-row is read at the multiplier output. The decisions behind it hold under
-the 100 mV ripple of decisions_ripple at every corner, and the ripple
-moves the trim charge by 0.84 mV at most.
+The open items are listed below with their figures.
+
+* psrr-target. The design target of 32 dB on the worst of 40 seeds is
+  missed at every corner: 30.48 dB at tt (seed 33, low-power, 200 MHz),
+  28.08 dB at ss (seed 33, low-power, 200 MHz) and 30.04 dB at ff (seed 3,
+  full-rate, 1 MHz), with 9 of 120 samples under 32 dB and one under
+  30 dB (make psrr-40 on commit c57e05a, seeds 1 to 40, extracted core).
+  On the sign-off's 20 seeds the binding row reads 31.04, 30.18 and
+  30.04 dB at tt, ss and ff, all on seed 3 in full-rate at 1 MHz
+  (Section 7). On ss seed 33 the shares of the loads and of dhp_cmfb
+  cancel to 0.049 V/V at 200 MHz and set the figure, so the next change
+  of the low-power output starts from the balance of the loads against
+  dhp_cmfb near the low-power output pole (doc/design_notes.rst 2.10).
+* crossing-cmfb. At the crossing of ss transistors at -10 C and 1.62 V
+  with low resistors and capacitors (ss_rc_low), the common-mode loop runs
+  out of range in full-rate. vgl reads 0.082 V with 4.9 dB of loop gain,
+  while the low-power load gate stays in range at 0.154 V. Every bench
+  run there holds its row (bandwidth, cmfb_loop and oppoint at ss_rc_low,
+  schematic). Wider loads restore the loop, but in three attempts each
+  cost the bandwidth, the trimmed flip or the supply rejection
+  (doc/design_notes.rst 6.1).
+* tails-share. The full-rate supply share of the tails reads 0.041 V/V on
+  ss seed 3 and 0.023 V/V on ff seed 3 at 1 MHz, against a budget of
+  0.01 V/V (tools/psrr_shares.py, extracted core). The core before the
+  settling changes read 0.0138 V/V on its own worst full-rate seed, so
+  the budget was missed before them too. The tail filters' corner near
+  465 kHz leaves little attenuation at 1 MHz (doc/design_notes.rst 2.9).
+* settle-target. The design target of about 6 full-rate symbols of
+  settling after a change to full-rate at ss reads 7 on seed 1 and 4 on
+  seed 2 (Section 3.2).
+  The valid flag waits 8. The b-segments still turn on ahead of the
+  squarer tail current, which is the lever left (doc/design_notes.rst
+  2.9).
+
+11.2 Stretch rows
+-----------------
 
 Three stretch rows are printed and gate nothing:
 
-* bandwidth_1ghz reads 760 MHz at tt against 1000 MHz. The template input
-  sets it, while the received input reaches 1321 MHz.
-* shift_correlation reads 0.48 at tt against 0.1. The template reaches
-  the squarers about 0.16 ns later than the received pulse, because its
-  path through the subtractor current is slower. The autocorrelation of
-  the pulse is sharp, so this skew moves the normalised curve by up to
-  0.48 and makes it lopsided. With the template advanced by 0.16 ns at the
-  source the row reads 0.040 (shift bench at tt outside the sign-off,
-  doc/design_notes.rst 4.5). For the correlation peak the template must
-  therefore lead the received pulse at the pins by about 0.16 ns in
-  full-rate.
-* pretrim_spread reads 5.97 mV sigma over 20 seeds at tt and has no limit.
+* bandwidth_1ghz reads 743 MHz at tt against 1000 MHz. The template input
+  sets it, while the received input reaches 1190 MHz.
+* shift_correlation reads 0.51 at tt against 0.1. The template reaches
+  the squarers later than the received pulse, because its path through
+  the subtractor current is slower. The autocorrelation of the pulse is
+  sharp, so this skew moves the normalised curve a long way and makes it
+  lopsided. On an earlier core the skew was about 0.16 ns, and with the
+  template advanced by that much at the source the row read 0.040 (shift
+  bench at tt outside the sign-off, doc/design_notes.rst 4.5). For the
+  correlation peak the template must therefore lead the received pulse at
+  the pins in full-rate.
+* pretrim_spread reads 6.73 mV sigma over 20 seeds at tt and has no limit.
 
 .. figure:: dhp_shift.png
 
    Normalised correlation against template shift, measured and ideal
    (shift bench at tt, extracted core).
 
-11.2 Other limitations
+11.3 Other limitations
 ----------------------
 
-* At the crossing of ss transistors at -10 C and 1.62 V with low resistors
-  and capacitors, the common-mode loop runs out of range in full-rate. vgl
-  reaches 0.085 V, the output common mode settles 30 mV under vcm_ref and
-  the loop gain falls to 3.8 dB. Every row still holds there (`make
-  crossings`, doc/design_notes.rst 6.1, with an earlier trim unit of
-  ib_trim/15). Wider loads restore the loop, but in three attempts each
-  cost the bandwidth, the trimmed flip or the supply rejection, so the
-  case is listed in signoff/pending (doc/design_notes.rst 6.1).
-* The settling times after a mode change (Section 3.2) and the start-up
-  after 10 ns and 1 ms supply ramps come from runs outside the sign-off.
-  After a 10 ns ramp every bias current is within 2% of its final value
-  234 ns (tt), 285 ns (ss) and 202 ns (ff) after the ramp ends, and during
-  a 1 ms ramp the reference follows the supply (`make ramps`, schematic).
+* Start-up after 10 ns and 1 ms supply ramps comes from runs outside the
+  sign-off. After a 10 ns ramp every bias current is within 2% of its
+  final value 234 ns (tt), 285 ns (ss) and 202 ns (ff) after the ramp
+  ends, and during a 1 ms ramp the reference follows the supply (`make
+  ramps`, schematic).
 * The operating point of Section 4 comes from the schematic without wire
   loads, because the oppoint bench reads device probes that the extracted
   netlist renumbers.
+* The long records of Section 9 come from an earlier core.
 * The logic's setup slack is shown at the flow's slow library only, which
   lies above the specification's temperature range (Section 10).
