@@ -177,9 +177,10 @@ StrongARM latch resolves the difference and the SR latch takes its
 result, and at the same time the equaliser shorts the Gm gates and two
 PMOS switches return both gates to v_az. These switches open when strobe
 falls, at the symbol boundary, and each C_az then holds the static level
-of its multiplier output. dec holds its value for the following symbol. The benches read it
-0.8 ns after the strobe phase ends, and count a decision only when the
-StrongARM outputs have split 50 ps before strobe falls.
+of its multiplier output. dec holds its value for the following symbol.
+The benches read it 0.8 ns after the strobe phase ends, and count a
+decision only when the StrongARM outputs have split 50 ps before strobe
+falls.
 
 The figure below shows four full-rate symbols of the channel bench at tt.
 The integrator differential builds up through each window, holds during
@@ -197,8 +198,8 @@ output falls in each strobe phase.
 dhp_seq samples the mode pin through two flip-flops and changes mode_q
 only at the start of a reset phase, so no window runs with the bias of
 the other mode. The benches move the mode pin 5.05 ns ahead of the
-boundary at which the change is wanted. mode_q is high while reset is
-held, so reset is no change of mode.
+boundary at which the change is wanted. mode_q is high (full-rate) while
+reset is held, so reset is no change of mode.
 
 At a change every bias current of dhp_mult moves by a factor of four.
 Four parts of dhp_mult and dhp_gmint bring the channel to its new level:
@@ -210,9 +211,11 @@ Four parts of dhp_mult and dhp_gmint bring the channel to its new level:
 * A 65 fF capacitor from quick_b onto ib_mult moves the tail line by about
   its step between the modes. quick_b switches about 2 ns after mode_q,
   once the bypass has closed.
-* The b-segments of the triode loads turn off about 25 ns after mode_f
-  falls (a NOR of mode_f and an RC-delayed copy), once the squarer tail
-  current has fallen, and turn on with mode_f.
+* The b-segments of the triode loads turn off about 25 ns after the
+  internal full-rate line mode_f falls (a NOR of mode_f and an RC-delayed
+  copy), so that the outputs' common mode does not collapse while the
+  squarer tail still carries its full-rate current. They turn on with
+  mode_f.
 * Both Gm gates return to v_az in every strobe, so the step of the
   multiplier outputs' common mode is gone from the Gm input after one
   strobe.
@@ -243,8 +246,8 @@ The valid flag of dhp_decision is low for the first LP_SETTLE = 3
 low-power symbols after a change to low-power and the first
 FR_SETTLE = 8 full-rate symbols after a change to full-rate. Each count
 lies one symbol over the worst settling measured above, 2 low-power
-symbols (seed 1 at every corner) and 7 full-rate symbols (ss seed 1, set
-by the correlation). The rows lp_settle and fr_settle hold the measured
+symbols (seed 1 at every corner and ff seed 2) and 7 full-rate symbols
+(ss seed 1, set by the correlation). The rows lp_settle and fr_settle hold the measured
 settling to these counts.
 
 The channel bench prints the differential at the strobe of the first
@@ -722,8 +725,8 @@ spreads by 6.73 mV sigma (pretrim_spread), from -15.5 to +13.5 mV, and
 the codes run from -5 to +6. The one code differs from the code nearest
 the full-rate zero flip on 15 of 20 seeds, where the bench reads a step
 of 2.0 to 3.0 mV in both modes (fr_lsb_mv and lp_lsb_mv, from flips read
-to 1 mV over one or two codes), and each flip at the one code lies within
-1.5 mV of its prediction. At the one code the low-power flip lies -6.0 to
+to 1 mV one code apart), and each flip at the one code lies within 1.5 mV
+of its prediction. At the one code the low-power flip lies -6.0 to
 +7.0 mV from the full-rate flip. Code +15 on the channel without mismatch
 shifts the flip by 31.9 mV in full-rate and by 38.4 mV in low-power
 (trim_ripple bench at tt and 1.67 V, flat supply), so the range covers
@@ -763,11 +766,12 @@ attenuate little, and every low-power worst at 200 MHz, the top of the
 band. The common-mode gain from the supply has no peak above -0.03 dB
 over the band on any seed.
 
-The design target of 32 dB applies to the worst of 40 seeds at every corner,
-outside the sign-off (make psrr-40). Its figures on this core, from the
-psrr bench at tt, ss and ff with seeds 1 to 40 on commit c57e05a
-(extracted core with the settling changes, other blocks schematic), are
-listed below. Seeds 1 to 20 of that run are those of the sign-off.
+The design target of 32 dB applies to the worst of 40 seeds at every
+corner and is run outside the sign-off (make psrr-40). Its figures on
+this core are listed below, from the psrr bench at tt, ss and ff with
+seeds 1 to 40 on commit c57e05a (extracted core with the settling
+changes, other blocks schematic). Seeds 1 to 20 of that run are those of
+the sign-off.
 
 ======  ========  ======  =========  =========  ================================
 Corner  Worst     Seed    Mode       Frequency  Other mode's worst seed
