@@ -247,8 +247,8 @@ low-power symbols after a change to low-power and the first
 FR_SETTLE = 8 full-rate symbols after a change to full-rate. Each count
 lies one symbol over the worst settling measured above, 2 low-power
 symbols (seed 1 at every corner and ff seed 2) and 7 full-rate symbols
-(ss seed 1, set by the correlation). The rows lp_settle and fr_settle hold the measured
-settling to these counts.
+(ss seed 1, set by the correlation). The rows lp_settle and fr_settle
+hold the measured settling to these counts.
 
 The channel bench prints the differential at the strobe of the first
 symbol after reset, after the change to low-power and after the return to
@@ -902,10 +902,9 @@ fit has not been traced (doc/design_notes.rst 7.8).
 The long records below come from `make records` at commit c3c64ee, on the
 core before the load segments and the settling changes. That target runs
 the model bench at tt and then the model alone, and it was not run on
-this revision. The noise is an estimate from a
-.noise run of the front end at 100 mV of template DC, because ngspice has
-no periodic noise analysis and its devices make no noise in a transient
-run.
+this revision. The noise is an estimate from a .noise run of the front
+end at 100 mV of template DC, because ngspice has no periodic noise
+analysis and its devices make no noise in a transient run.
 
 ========================================================  ================  ================
 Record (model at tt)                                      Full-rate         Low-power
