@@ -116,9 +116,9 @@ psrr-shares: all
 	$(PYTHON) tools/psrr_shares.py $(SHARES_DIR) --spice-init $(SHARES_RUN)/spice \
 	    $(if $(MODE),--mode $(MODE)) --out $(BUILD)/psrr-shares/$(CORNER)_sample_$(SAMPLE)
 
-# Channel settling after each mode change, two seeds at ss
+# Channel settling after each mode change, two seeds at every corner
 mode-settle: all
-	signoff sim $(CONFIG) mode_settle --corner ss --samples 2 $(SCHEMATIC) \
+	signoff sim $(CONFIG) mode_settle --corner tt,ss,ff --samples 2 $(SCHEMATIC) -j 6 \
 	    --out $(BUILD)/mode-settle
 
 ramps: all

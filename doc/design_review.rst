@@ -317,7 +317,7 @@ plan, and are listed here with their own cases.
        slow path: low-power power read 0.488 mW 480 ns after the change.
      - power_lp, decisions after a mode change
      - A retriggerable 400 ns timer shorts both filter resistors after
-       every edge of mode_q, and the valid flag waits 18 full-rate or 8
+       every edge of mode_q, and the valid flag waited 18 full-rate or 8
        low-power symbols.
      - power at tt (0.387 mW before the loop, schematic), mode_settle at
        ss, logic_bench

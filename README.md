@@ -207,7 +207,11 @@ against shift, flip against trim code), and `make records` runs all three.
 Their results are in doc/datasheet.rst, Section 9, and
 doc/design_notes.rst, Section 7. `make logic_bench` and `make logic_flow` run
 the logic's Icarus bench and its flow alone, and `make plots RUN=...` draws
-the datasheet's plots from a sign-off run. CI runs
+the datasheet's plots from a sign-off run. `make mode-settle` runs the
+settling bench at tt, ss and ff, `make psrr-40` the supply rejection on
+40 seeds at every corner against the 32 dB design target, and `make
+psrr-shares CORNER=ss SAMPLE=33 MODE=lp SHARES_RUN=build/psrr-40` the
+supply shares of one of its samples (doc/design_notes.rst 2.9 and 2.10). CI runs
 `.ci/run`, which builds everything, runs both sign-off configurations,
 prints signoff/pending, the analysis time of every bench run and the
 operating point, and then runs `make test`.
