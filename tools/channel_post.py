@@ -112,6 +112,14 @@ def strobe_edges_ns(waves):
     return waves["time"][rising] * 1e9, waves["time"][falling] * 1e9
 
 
+def strobe_of(rising, symbol):
+    """Time in ns of the rising strobe edge that belongs to a symbol."""
+    near = rising[np.abs(rising - symbol["strobe_ns"]) <= STROBE_SEARCH_NS]
+    if near.size == 0:
+        raise InputError(f"symbol {symbol['index']} has no strobe near {symbol['strobe_ns']:.2f} ns")
+    return float(near[0])
+
+
 def level(value, supply):
     """1 or 0 within VALID_FRACTION of a rail, None between."""
     if value > (1 - VALID_FRACTION) * supply:

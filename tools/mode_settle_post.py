@@ -17,7 +17,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from channel_post import InputError, read_plan, read_waveforms, strobe_edges_ns, value_at  # noqa: E402
+from channel_post import InputError, read_plan, read_waveforms, strobe_edges_ns, strobe_of, value_at  # noqa: E402
 
 COLUMNS = {
     "int_p": "v(xdut.int_p)",
@@ -30,7 +30,6 @@ COLUMNS = {
 
 CORRELATION_BAND = 0.10        # share of the settled correlation
 OFFSET_BAND_MV = 0.5
-STROBE_SEARCH_NS = 1.0         # allowed distance of a strobe edge from plan
 BOUNDARY_LEAD_NS = 0.05        # offset read this long before the symbol ends
 
 # Symbols of each new mode and the symbols that give its settled levels
@@ -49,10 +48,7 @@ def readings(waves, symbols):
     rising, _ = strobe_edges_ns(waves)
     rows = []
     for symbol in symbols:
-        near = rising[np.abs(rising - symbol["strobe_ns"]) <= STROBE_SEARCH_NS]
-        if near.size == 0:
-            raise InputError(f"symbol {symbol['index']} has no strobe near {symbol['strobe_ns']:.2f} ns")
-        strobe_ns = near[0]
+        strobe_ns = strobe_of(rising, symbol)
         correlation = value_at(waves, "int_p", strobe_ns) - value_at(waves, "int_n", strobe_ns)
         boundary_ns = symbol["end_ns"] - BOUNDARY_LEAD_NS
         offset = value_at(waves, "out_p", boundary_ns) - value_at(waves, "out_n", boundary_ns)

@@ -17,7 +17,7 @@ from pathlib import Path
 
 import numpy as np
 
-from channel_post import STROBE_SEARCH_NS, InputError, read_plan, read_waveforms, strobe_edges_ns, value_at
+from channel_post import InputError, read_plan, read_waveforms, strobe_edges_ns, strobe_of, value_at
 
 COLUMNS = {
     "flat_p": "v(xdut.int_p)",
@@ -39,13 +39,11 @@ def differentials(waves, symbols):
     rising, _ = strobe_edges_ns(waves)
     rows = []
     for symbol in symbols:
-        near = rising[np.abs(rising - symbol["strobe_ns"]) <= STROBE_SEARCH_NS]
-        if near.size == 0:
-            raise InputError(f"symbol {symbol['index']} has no strobe")
+        strobe_ns = strobe_of(rising, symbol)
         rows.append({
             **symbol,
-            "flat_mv": 1e3 * (value_at(waves, "flat_p", near[0]) - value_at(waves, "flat_n", near[0])),
-            "ripple_mv": 1e3 * (value_at(waves, "ripple_p", near[0]) - value_at(waves, "ripple_n", near[0])),
+            "flat_mv": 1e3 * (value_at(waves, "flat_p", strobe_ns) - value_at(waves, "flat_n", strobe_ns)),
+            "ripple_mv": 1e3 * (value_at(waves, "ripple_p", strobe_ns) - value_at(waves, "ripple_n", strobe_ns)),
         })
     return rows
 
