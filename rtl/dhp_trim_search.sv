@@ -144,6 +144,16 @@ module dhp_trim_search #(
     return d ? millivolts(lo, at) : millivolts(at, hi);
   endfunction
 
+  // A flip of the trimmed code, one of the figures that the row reads
+  task automatic report_flip(string name, logic valid, real flip);
+    if (valid) begin
+      $display("%s_flip_mv = %.2f", name, flip);
+      $display("flip_mv = %.2f", flip);
+    end else begin
+      $display("%s_flip: out of range", name);
+    end
+  endtask
+
   task automatic start_search(logic signed [9:0] centre, int range);
     count     <= '0;
     origin    <= centre;
@@ -290,18 +300,8 @@ module dhp_trim_search #(
             final_code <= chosen;
             trim       <= encode(chosen);
             if (chosen == near_code) begin
-              if (valid) begin
-                $display("lp_flip_mv = %.2f", flip);
-                $display("flip_mv = %.2f", flip);
-              end else begin
-                $display("lp_flip: out of range");
-              end
-              if (near_valid) begin
-                $display("fr_flip_mv = %.2f", near_fr);
-                $display("flip_mv = %.2f", near_fr);
-              end else begin
-                $display("fr_flip: out of range");
-              end
+              report_flip("lp", valid, flip);
+              report_flip("fr", near_valid, near_fr);
               amplitude <= '0;
               state     <= DONE;
               done      <= 1'b1;
@@ -321,12 +321,7 @@ module dhp_trim_search #(
           if (count == 6'(FINAL_STEPS - 1)) begin
             final_lp       <= found(low, high, amplitude, dec);
             final_lp_valid <= in_range(low, high, amplitude, dec);
-            if (in_range(low, high, amplitude, dec)) begin
-              $display("lp_flip_mv = %.2f", found(low, high, amplitude, dec));
-              $display("flip_mv = %.2f", found(low, high, amplitude, dec));
-            end else begin
-              $display("lp_flip: out of range");
-            end
+            report_flip("lp", in_range(low, high, amplitude, dec), found(low, high, amplitude, dec));
             if (FR_SETTLE == 0) begin
               state <= FINAL_FR;
               start_search(predicted(near_fr, final_code, near_code, LSB_FR), FINAL_RANGE);
@@ -357,17 +352,13 @@ module dhp_trim_search #(
           if (count == 6'(FINAL_STEPS - 1)) begin
             real flip;
             flip = found(low, high, amplitude, dec);
-            if (in_range(low, high, amplitude, dec)) begin
-              $display("fr_flip_mv = %.2f", flip);
-              $display("flip_mv = %.2f", flip);
-              // steps measured between the two codes
-              if (near_valid) begin
-                $display("fr_lsb_mv = %.2f", (near_fr - flip) / real'(final_code - near_code));
-                if (final_lp_valid)
-                  $display("lp_lsb_mv = %.2f", (near_lp - final_lp) / real'(final_code - near_code));
-              end
-            end else begin
-              $display("fr_flip: out of range");
+            report_flip("fr", in_range(low, high, amplitude, dec), flip);
+
+            // steps measured between the two codes
+            if (in_range(low, high, amplitude, dec) && near_valid) begin
+              $display("fr_lsb_mv = %.2f", (near_fr - flip) / real'(final_code - near_code));
+              if (final_lp_valid)
+                $display("lp_lsb_mv = %.2f", (near_lp - final_lp) / real'(final_code - near_code));
             end
             amplitude <= '0;
             state     <= DONE;
