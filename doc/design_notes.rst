@@ -1570,6 +1570,31 @@ bench run there holds its row (bandwidth 1112 and 549 MHz, CMFB phase
 margin 97 deg). The case stays listed. Runs: bandwidth, cmfb_loop and
 oppoint at ss_rc_low, schematic.
 
+After the settling changes of 2.9 the crossings were run again with the
+valid counts of 8 and 3 (make crossings on commit 6be6f05, extracted core,
+the other blocks on the schematic, no mismatch). Every row holds at the
+three crossings, and the figures are below.
+
+====================================  ===========  ===========  ===========
+Figure                                ss_rc_low    ff_rc_high   ff_low_vdd
+====================================  ===========  ===========  ===========
+bandwidth, full-rate (MHz)            827          629          791
+bandwidth, low-power (MHz)            362          283          346
+CMFB phase margin, worst mode (deg)   94.6         75.4         77.2
+CMFB loop gain, full-rate (dB)        5.0          30.4         25.6
+bias start-up, 1 us ramp (ns)         56.5         26.5         7.5
+trim charge under ripple (mV)         1.09         0.90         1.18
+wrong decisions, channel              0            0            0
+smallest full-rate differential (mV)  25.9         16.3         18.3
+smallest low-power differential (mV)  20.5         5.9          11.4
+first full-rate symbol after return   9.6          4.4          8.0
+====================================  ===========  ===========  ===========
+
+The smallest low-power differential at ff_rc_high is the first low-power
+symbol, which the valid flag skips. The settled low-power symbols there
+read 10.8 to 11.4 mV. The common-mode loop at ss_rc_low still has only
+5.0 dB of gain in full-rate, so the case stays listed (crossing-cmfb).
+
 6.2 Supply ramps
 ----------------
 
