@@ -169,7 +169,10 @@ of its deck runs sum to 60.2 minutes, and the command benches (model,
 logic_bench, logic_flow) took 7.9 minutes more, from the table that
 .ci/run prints. The trim bench's 20 seeds took 22.4 minutes of it, and
 the planted faults' reruns, which the table does not count, 338 s of
-wall time. The decks run with KLU and a 100 ps step limit, and the
+wall time. The CI run of commit 6be6f05, whose changes after 1af9b6c touch
+documents, the post scripts' strobe lookup and the trim search's
+printing, gave every figure again to the last digit in 14 minutes 50 s
+(52.5 analysis minutes). The decks run with KLU and a 100 ps step limit, and the
 trim search waits the short counts above, which took the run from
 52.8 minutes and about 300 analysis minutes for commit fc6283a
 (doc/design_notes.rst 4.8).
