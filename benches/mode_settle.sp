@@ -18,7 +18,8 @@ vcode2 t2 0 0
 vcode1 t1 0 0
 vcode0 t0 0 0
 
-* The channel bench's 50 ps step limit
+* Sparse and a 50 ps step limit, with which the settling rows were set.
+* The channel bench has moved to KLU and 100 ps; this deck was not rerun so.
 .tran 50p {tstop} 0 50p
 
 .control
