@@ -26,7 +26,7 @@ vtpl_p tpl_p  tpls_p dc 0.05
 vtpl_n tpl_n  tpls_n dc -0.05
 
 xmult  vdd 0 rx_p rx_n tpl_p tpl_n out_p out_n gate ib_mult nb mode dhp_mult
-xcmfb  vdd 0 out_p out_n vcm_ref amp ib_cmfb dhp_cmfb
+xcmfb  vdd 0 out_p out_n vcm_ref amp ib_cmfb mode dhp_cmfb
 lbreak amp  gate 1e9
 cbreak gate inj  1
 vinj   inj  0    dc 0 ac 1

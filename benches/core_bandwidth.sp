@@ -37,10 +37,10 @@ vorx_p  vcm_rx  brx_p  dc {-rx_dc/2}
 vorx_n  vcm_rx  brx_n  dc {rx_dc/2}
 votpl_p vcm_tpl btpl_p dc {-tpl_dc/2}
 votpl_n vcm_tpl btpl_n dc {tpl_dc/2}
-xrrx_p  rxi_p  brx_p  0 sky130_fd_pr__res_high_po w=0.35 l=100
-xrrx_n  rxi_n  brx_n  0 sky130_fd_pr__res_high_po w=0.35 l=100
-xrtpl_p tpli_p btpl_p 0 sky130_fd_pr__res_high_po w=0.35 l=100
-xrtpl_n tpli_n btpl_n 0 sky130_fd_pr__res_high_po w=0.35 l=100
+xrrx_p  rxi_p  brx_p  0 sky130_fd_pr__res_high_po w=0.35 l=300
+xrrx_n  rxi_n  brx_n  0 sky130_fd_pr__res_high_po w=0.35 l=300
+xrtpl_p tpli_p btpl_p 0 sky130_fd_pr__res_high_po w=0.35 l=300
+xrtpl_n tpli_n btpl_n 0 sky130_fd_pr__res_high_po w=0.35 l=300
 
 xcore  vdd 0 rxi_p rxi_n tpli_p tpli_n out_p out_n vcm_ref ib_mult ib_cmfb 0 vdd dhp_core
 
@@ -54,7 +54,7 @@ xgm    vdd 0 out_p out_n int_d int_d vpre 0 vdd 0 vdd ib_gm dhp_gmint
 xrx  vdd path rx_ac=1 tpl_ac=0 rx_dc=0   tpl_dc=0.1
 xtpl vdd path rx_ac=0 tpl_ac=1 rx_dc=0.1 tpl_dc=0
 
-* The sweep starts in the passband, above the 0.9 MHz input high-pass corner.
+* The sweep starts in the passband, above the 0.3 MHz input high-pass corner.
 .ac dec 40 20meg 20g
 
 .control

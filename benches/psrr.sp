@@ -29,8 +29,8 @@ rsrx_p  rxs_p  rx_p   50
 rsrx_n  rxs_n  rx_n   50
 xcrx_p  rx_p   rxi_p  sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 xcrx_n  rx_n   rxi_n  sky130_fd_pr__cap_mim_m3_1 w=31 l=31
-xrrx_p  rxi_p  vcm_rx 0 sky130_fd_pr__res_high_po w=0.35 l=100
-xrrx_n  rxi_n  vcm_rx 0 sky130_fd_pr__res_high_po w=0.35 l=100
+xrrx_p  rxi_p  vcm_rx 0 sky130_fd_pr__res_high_po w=0.35 l=300
+xrrx_n  rxi_n  vcm_rx 0 sky130_fd_pr__res_high_po w=0.35 l=300
 
 * Template input
 rstpl_p 0      tpl_p  50
@@ -39,8 +39,8 @@ xctpl_p tpl_p  tpli_p sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 xctpl_n tpl_n  tpli_n sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 vtpl_p  tplr_p vcm_tpl dc 0.05
 vtpl_n  tplr_n vcm_tpl dc -0.05
-xrtpl_p tpli_p tplr_p 0 sky130_fd_pr__res_high_po w=0.35 l=100
-xrtpl_n tpli_n tplr_n 0 sky130_fd_pr__res_high_po w=0.35 l=100
+xrtpl_p tpli_p tplr_p 0 sky130_fd_pr__res_high_po w=0.35 l=300
+xrtpl_n tpli_n tplr_n 0 sky130_fd_pr__res_high_po w=0.35 l=300
 
 xcore  vdd 0 rxi_p rxi_n tpli_p tpli_n out_p out_n vcm_ref ib_mult ib_cmfb 0 mode dhp_core
 

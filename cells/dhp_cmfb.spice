@@ -2,7 +2,7 @@
 * dhp_cmfb.spice     common-mode feedback on the multiplier loads
 * ============================================================================
 
-.subckt dhp_cmfb vdd vss out_p out_n vcm_ref vgl ib_cmfb
+.subckt dhp_cmfb vdd vss out_p out_n vcm_ref vgl ib_cmfb mode_q
 
 * ----------------------------------------------------------------------------
 * Common-mode sense
@@ -44,6 +44,17 @@ xmnb  vgl     da      vss     vss     sky130_fd_pr__nfet_01v8 w=4   l=1    ad=1.
 * gates follow the supply above the loop bandwidth. In low-power a mismatch
 * seed can bring one load near saturation, which raises the loop gain and
 * lowers the output pole, so the capacitor keeps the unity gain near 20 MHz.
-xcc   vdd     vgl     sky130_fd_pr__cap_mim_m3_1 w=13 l=13                                                   $ 0.35 pF, no common-mode peak in low-power
+xcc   vdd     vgc     sky130_fd_pr__cap_mim_m3_1 w=13 l=13                                                   $ 0.35 pF, no common-mode peak in low-power
+
+* ----------------------------------------------------------------------------
+* Low-power gate lag
+* ----------------------------------------------------------------------------
+* Near the low-power output pole the outputs lag the supply, and a load
+* whose V_SD differs from its twin's by the output offset then carries a
+* supply current of its own unless its gate lags by as much. xry sets that
+* lag with the capacitance of vgl, and xsry shorts it in full-rate, where
+* the outputs lag far less.
+xry   vgl     vgc     vss     sky130_fd_pr__res_high_po w=0.35 l=7                                               $ about 8 kohm
+xsry  vgl     mode_q  vgc     vss     sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58        $ under 1 kohm with vgl near 0.3 V
 
 .ends dhp_cmfb

@@ -21,12 +21,14 @@ xmnt  vt      nbq     vss     vss     sky130_fd_pr__nfet_01v8 w=5   l=0.5  ad=1.
 * Each tail hangs on a line filtered from its diode, so ibq follows vdd and
 * nbq stays at its DC level over the band. The capacitors return to the
 * tail's own rail and outweigh the tail's gate-drain capacitance, which
-* would otherwise pull the line towards vs or vt. nb stays the diode node for
-* the offset loop's own filter.
+* would otherwise pull the line towards vs or vt. The nbq filter has three
+* times the resistance, because the squarer tail current is what dhp_cmfb
+* has to correct at the bottom of the band, and any load offset turns that
+* correction into a differential output.
 xrfp  ib_mult ibq     vdd     sky130_fd_pr__res_high_po w=0.35 l=200                                         $ about 190 kohm, corner near 400 kHz
 xcib1 vdd     ibq     vdd     vdd     sky130_fd_pr__pfet_01v8 w=12  l=6    ad=3.48  as=3.48  pd=24.58 ps=24.58       $ 0.6 pF gate capacitor
 xcib2 vdd     ibq     vdd     vdd     sky130_fd_pr__pfet_01v8 w=12  l=6    ad=3.48  as=3.48  pd=24.58 ps=24.58       $ 0.6 pF gate capacitor
-xrfn  nb      nbq     vss     sky130_fd_pr__res_high_po w=0.35 l=200                                         $ about 190 kohm, corner near 400 kHz
+xrfn  nb      nbq     vss     sky130_fd_pr__res_high_po w=0.35 l=600                                         $ about 600 kohm, corner near 150 kHz
 xcnb1 vss     nbq     vss     vss     sky130_fd_pr__nfet_01v8 w=12  l=6    ad=3.48  as=3.48  pd=24.58 ps=24.58       $ 0.6 pF gate capacitor
 xcnb2 vss     nbq     vss     vss     sky130_fd_pr__nfet_01v8 w=12  l=6    ad=3.48  as=3.48  pd=24.58 ps=24.58       $ 0.6 pF gate capacitor
 

@@ -1,5 +1,5 @@
 # ============================================================================
-# core.py               layout of dhp_mult, dhp_cmfb and dhp_offset
+# core.py               layout of dhp_mult and dhp_cmfb
 # ============================================================================
 
 import sys
@@ -23,7 +23,8 @@ NTAIL_M   = 24              # xmnt
 NDIODE_M  = 2               # xmnd
 GATECAP   = (12, 6)         # xcib1-2, xcnb1-2, two fingers each; xcd1-2 and xcsl one each
 VS_CAP    = 30              # xcvs, side of the square
-FILTER    = (0.35, 200)     # xrfp, xrfn
+FILTER    = (0.35, 200)     # xrfp
+FILTER_N  = (0.35, 600)     # xrfn
 TIMER     = (0.35, 300)     # xrd
 QUICK     = (0.35, 20)      # xrq
 QUICK_CAP = (4, 4)          # xcq
@@ -46,6 +47,8 @@ CLEVEL    = (0.5, 2)        # xmla, xmlb, one finger each
 CPAIR     = (6, 0.3)        # xmpa, xmpb, two units each
 CMIRROR   = (4, 1)          # xmna, xmnb, two units each
 CC_CAP    = 13              # xcc, side of the square
+LAG       = (0.35, 7)       # xry
+LAG_SW    = (2, 0.15)       # xsry
 
 # ----------------------------------------------------------------------------
 # Layers and rules
@@ -630,7 +633,7 @@ def mult(layout):
         # Tail filters, bypass timer and the two delays of mode_f
         [lambda cell, x, y: cell.folded(x, y, FILTER[0], SEGMENT, [
             ('ib_mult', 'ibq', FILTER[1] // SEGMENT, 'left', 'up'),
-            ('nb', 'nbq', FILTER[1] // SEGMENT, 'right', 'up'),
+            ('nb', 'nbq', FILTER_N[1] // SEGMENT, 'right', 'up'),
             ('vdd', 'timer', TIMER[1] // SEGMENT, 'left', 'up'),
             ('mode_f', 'quick_a', 1, 'left', 'up', QUICK[1]),
             ('mode_f', 'slow', SLOW[1] // SEGMENT, 'left', 'up')]),
@@ -658,8 +661,8 @@ def mult(layout):
          fingers('n', 'vss', SWITCH, ['vgl', 'seg_on', 'vglb']),
          fingers('p', 'vdd', SWITCH, ['vgl', 'seg_off', 'vglb', 'seg_on', 'vdd'])],
     ]
-    assert FILTER[1] % SEGMENT == 0 and TIMER[1] % SEGMENT == 0
-    assert TIMER[0] == FILTER[0] == QUICK[0] == SLOW[0] and SLOW[1] % SEGMENT == 0
+    assert FILTER[1] % SEGMENT == 0 and FILTER_N[1] % SEGMENT == 0 and TIMER[1] % SEGMENT == 0
+    assert TIMER[0] == FILTER[0] == FILTER_N[0] == QUICK[0] == SLOW[0] and SLOW[1] % SEGMENT == 0
     ports = 'vdd vss rx_p rx_n tpl_p tpl_n out_p out_n vgl ib_mult nb mode_q'.split()
 
     # The V_Z tracks lie beyond the supply and bias tracks of their channel,
@@ -725,12 +728,14 @@ def cmfb(layout):
         [device('n', 'vss', (2 * CLEVEL[0], CLEVEL[1]), 1, level),
          device('n', 'vss', CSINK, 1, sinks),
          device('n', 'vss', CMIRROR, 2, nmirror)],
-        [lambda cell, x, y: cell.resistors(x, y, RSENSE[0], RSENSE[1], ('cm', 'out_p'), ('cm', 'out_n'))],
+        [lambda cell, x, y: cell.resistors(x, y, RSENSE[0], RSENSE[1], ('cm', 'out_p'), ('cm', 'out_n')),
+         lambda cell, x, y: cell.folded(x, y, LAG[0], LAG[1], [('vgl', 'vgc', 1, 'left', 'up')]),
+         fingers('n', 'vss', LAG_SW, ['vgl', 'mode_q', 'vgc'])],
     ]
-    ports = 'vdd vss out_p out_n vcm_ref vgl ib_cmfb'.split()
-    order = ['vss', 'vgl', 'vdd', 'da', 'ct', 'cms', 'nc', 'refs', 'ib_cmfb', 'cm', 'vcm_ref']
-    quiet = ['vss', 'vdd', 'ct', 'nc', 'ib_cmfb', 'vcm_ref']
-    return build(layout, 'dhp_cmfb', ports, order, quiet, rows, [(1, 'vdd', 'vgl', CC_CAP)])
+    ports = 'vdd vss out_p out_n vcm_ref vgl ib_cmfb mode_q'.split()
+    order = ['vss', 'vgl', 'vgc', 'vdd', 'da', 'ct', 'cms', 'nc', 'refs', 'ib_cmfb', 'cm', 'vcm_ref', 'mode_q']
+    quiet = ['vss', 'vdd', 'ct', 'nc', 'ib_cmfb', 'vcm_ref', 'mode_q']
+    return build(layout, 'dhp_cmfb', ports, order, quiet, rows, [(1, 'vdd', 'vgc', CC_CAP)])
 
 
 if __name__ == '__main__':
