@@ -36,9 +36,10 @@ rrrx_n  rx_src_n  r_rx_n  50
 xrip vdd_rip 0 r_rx_p r_rx_n r_tpl_p r_tpl_n rst_int integ strobe mode_q t4 t3 t2 t1 t0
 + r_dec dhp_channel
 
-* KLU and a 100 ps step limit: the levels at the strobe agree with Sparse
-* and a 50 ps limit to 0.1 mV (channel at ss), in half the time.
-.options klu
+* Sparse and a 100 ps step limit. KLU stopped at the first step at ff with
+* high resistors and capacitors, 1.67 V (make crossings); at ff Sparse gives
+* the moved charge of KLU to 0.002 mV, in about three quarters of its time.
+.options sparse
 .tran 100p {tstop} 0 100p
 
 .control

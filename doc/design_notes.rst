@@ -565,8 +565,8 @@ supply ripple onto the quiet squarer tail line.
 ---------------------------------
 
 The design target of 32 dB on the worst of 40 seeds at every corner
-(benches/psrr_target.toml, make psrr-40) is missed at every corner on the
-present core. The worst samples are given below, from the psrr bench at
+(benches/psrr_target.toml, make psrr-40) was missed at every corner on
+the core of commit c57e05a; 2.11 gives the change that meets it. The worst samples are given below, from the psrr bench at
 tt, ss and ff with seeds 1 to 40 on commit c57e05a (extracted core with
 the settling changes of 2.9, the other blocks from their schematics).
 
@@ -612,7 +612,7 @@ quadrature part and add 0.045 V/V in phase, which leaves 0.049 V/V in
 all. Both large shares act through the loads' gate
 transconductance, as on ss sample 11 in 2.8, so the next change of the
 low-power output starts from the balance of the loads against dhp_cmfb
-near the low-power output pole (psrr-target in signoff/pending).
+near the low-power output pole (2.11).
 
 On the core before the settling changes (commit 1e041da, the same 40
 seeds) the worst figures were 32.95 dB at tt, 31.54 dB at ss and
@@ -620,6 +620,128 @@ seeds) the worst figures were 32.95 dB at tt, 31.54 dB at ss and
 32 dB and none under 30 dB. The devices added in 2.9 redraw the mismatch
 of every seed, so the two runs compare as distributions. The 40-seed run
 takes about 1 minute of wall time with -j 8.
+
+2.11 Lagged load gates and a quieter full-rate path
+---------------------------------------------------
+
+Failure. Supply rejection under the specification's 30 dB beyond the
+sign-off's samples 1 to 20: 28.08 dB on ss sample 33 (low-power,
+200 MHz), and at the crossings of 1.62 and 1.98 V with -10 and 70 C
+29.36 dB (ff with low resistors and capacitors at 1.62 V and -10 C,
+sample 11) and 28.76 dB (ff, 1.62 V, 70 C, sample 3), both in full-rate
+at 1 MHz, with 9 of 480 crossing values under 30 dB. The rows
+supply_rejection_seeds and supply_rejection_crossings of
+signoff/dhowpulse.toml hold the psrr figure to 30 dB on samples 1 to 40
+at tt, ss and ff and at each crossing. Runs: psrr with those rows on
+commit 1560aad, extracted core.
+
+Cause. Mismatch leaves a static differential offset at the multiplier
+output, about 34 mV rms in full-rate and 19 mV in low-power over the 40
+samples, so the two triode loads run at different drops and their gate
+transconductances differ. In low-power near 200 MHz the outputs lag the
+supply through their pole while the load gates follow vdd through the
+CMFB capacitor (xcc, 0.35 pF to vdd on vgl), and the unequal gate
+transconductances turn that common-mode difference into a differential
+one. With the static offset nulled by an ideal DC-only source and nbq
+kept quiet, ss sample 33 read 43.5 dB in full-rate and 35.3 dB in
+low-power, so the offset carries most of it. In full-rate near 1 MHz two
+things add: the squarer tail line nbq is filtered with a corner near
+465 kHz, so it follows vdd at 1 MHz, and the received gain has already
+fallen under the input high-pass corner (93 kohm on 2 pF, 0.9 MHz), which
+cost 2.6 dB of gain at 1 MHz on the worst full-rate sample. In the drawn
+core nbq couples to vgl (19 fF), ib_mult (15 fF) and vglb (5 fF).
+
+Attempt A (not kept). xcc 1.35 pF with a mode-switched series resistor
+(2 kohm full-rate, 8 kohm low-power), nbq shielded with its filter
+resistor five times longer, and 1 pF on vcm_ref: 33.7 dB or more at every
+crossing, but the larger capacitor slows the common-mode loop after a
+mode change. xcc four times larger alone took fr_settle to 12 and
+lp_settle to 5 (0.7 pF: 8 and 4), against 8 and 3. Runs: psrr at ss and
+the crossings, seeds 1 to 40, mode_settle at ss seed 1, extracted core.
+
+Attempt B (not kept). xcc kept, nbq shielded in the layout: full-rate fell
+to 23 to 24 dB at 45 to 50 MHz, where the coupling from nbq had been
+cancelling part of the loads' share. Run: psrr at ss, seeds 1 to 40,
+extracted core.
+
+Attempt C (not kept). A 1 pF capacitor switched in for full-rate only, and
+the CMFB tail 1.75 times larger: fr_settle 10 on seed 1. A boost of the
+CMFB current during the 400 ns bypass window instead gave 12 to 14
+full-rate symbols. Runs: mode_settle at ss seed 1, extracted core.
+
+Fix (commit 3edf982). Three changes, with the core redrawn and extracted:
+
+- dhp_cmfb: xcc keeps 0.35 pF, and its bottom plate vgc returns to vgl
+  through an 8 kohm res_high_po (xry). An nfet (xsry, gate mode_q)
+  shorts xry in full-rate, so the full-rate loop and its settling are
+  as before. In low-power the series resistor lets the load gates lag
+  the supply above about 57 MHz, as the outputs do, so the two follow
+  vdd alike. dhp_cmfb gets the port mode_q.
+- dhp_mult: the nb to nbq filter resistor xrfn goes from about 200 to
+  about 600 kohm (corner near 150 kHz).
+- The input bias resistors go from 93 to about 300 kohm (high-pass corner
+  near 0.3 MHz) in dhp_channel and in every bench that copies the
+  coupling network (psrr, bandwidth, core_bandwidth, the model bench).
+  This raises the received gain at 1 MHz by about 2.2 dB on the worst
+  full-rate sample and leaves the supply path as it was.
+
+Result. CI run of commit CIRUN on a clean clone: every row met and every
+planted fault caught, supply rejection 33.26 dB on samples 1 to 20, on
+samples 1 to 40 and at every crossing, all on ss sample 8 in full-rate at
+1 MHz. Low-power reads 37.1 dB or more at every corner and crossing.
+bandwidth_fr 616.2 MHz, bandwidth_lp 261.3 MHz, cmfb_stability
+78.7 deg, power_lp 0.380 mW, trimmed_flip -4.5 mV, fr_settle 7,
+lp_settle 2. The worst samples of seeds 1 to 40 at the three corners are
+below (psrr with the seeds row, extracted core).
+
+======  ========  ======  =========  =========
+Corner  Worst     Sample  Mode       Frequency
+======  ========  ======  =========  =========
+tt      36.47 dB  17      full-rate  1 MHz
+ss      33.26 dB  8       full-rate  1 MHz
+ff      35.30 dB  28      full-rate  100 MHz
+======  ========  ======  =========  =========
+
+The full-rate shares of ss sample 8 at 1 MHz, from make psrr-shares
+CORNER=ss SAMPLE=8 MODE=fr (extracted core, received-input gain 1.185),
+are below in V/V. The split now gives the control pins that the bench
+ties to vdd (mode in full-rate, integ) a group of their own: they
+follow the supply in the whole run, and the gate of xsry is one of them,
+so without that group the shares no longer added up to the whole.
+
+====================================================  ==================
+Group driven alone                                    1 MHz
+====================================================  ==================
+triode loads of dhp_mult                              +0.2392 -0.0389j
+dhp_cmfb                                              +0.0022 +0.0135j
+bias mirrors and gate capacitors of dhp_mult          -0.0060 +0.0041j
+dhp_bias                                              -0.2588 +0.0302j
+wiring capacitance to vdd in the core                 -0.0005 +0.0002j
+dhp_gmint and trim mirror                             +0.0001 +0.0004j
+control pins tied to vdd                              +0.0000 +0.0001j
+sum and whole run                                     -0.0239 +0.0097j
+====================================================  ==================
+
+At 1 MHz the loads and dhp_bias (through vcm_rx, vcm_tpl and vcm_ref)
+carry the large shares and cancel to 0.026 V/V. The tails' share is
+0.0073 V/V, within the 0.01 V/V budget, on this sample, which is the
+worst of 40 at every corner; on tt sample 17, the worst at tt, it reads
+0.0138 V/V (tails-share in signoff/pending).
+
+Other draws. signoff sim psrr with --seed 2 (the crossings only), 3, 4
+and 5, 40 samples each at every corner and crossing, extracted core:
+158 of the 160 samples read 31.6 dB or more at every condition. Sample
+40014 reads 27.92 dB (ff, 1.62 V, -10 C, full-rate, 100 MHz) and under
+30 dB at five more conditions (ff at 70 C and 1.62 V, ff at -10 C and
+1.98 V, tt at -10 C and 1.62 V among them); sample 50017 reads 29.75 dB
+(ss, and ss at -10 C and 1.62 V, full-rate, 1 MHz). Five changes were
+tried on sample 40014 in full-rate: a series resistor on xcc in
+full-rate too, more capacitance on vgl in full-rate, vgl routed away from
+nbq, a cascode on the squarer tail, and 0.3 pF on vcm_ref. None was kept:
+none gave 30 dB on that sample and kept the other samples and rows where
+they were. An ideal emulation of a CMFB driven from the tails read
+21.5 dB in full-rate. The case is listed in signoff/pending
+(supply-rejection-draws).
 
 3 Integrator, latch and trim
 ============================
@@ -1594,6 +1716,36 @@ The smallest low-power differential at ff_rc_high is the first low-power
 symbol, which the valid flag skips. The settled low-power symbols there
 read 10.8 to 11.4 mV. The common-mode loop at ss_rc_low still has only
 5.0 dB of gain in full-rate, so the case stays listed (crossing-cmfb).
+
+After the lagged load gates of 2.11 the crossings were run again (make
+crossings, extracted core, the other blocks on the schematic, no
+mismatch). The trim_ripple deck stopped with "timestep too small" at its
+first step at ff_rc_high and 1.67 V under KLU; it now runs with Sparse,
+which at ff gives the moved charge of KLU to 0.002 mV (1.2090 and
+1.2113 mV against 1.2095 and 1.2097 mV at 1.67 and 1.93 V) in about three
+quarters of the time. Every row holds at the three crossings, and the
+figures are below.
+
+====================================  ===========  ===========  ===========
+Figure                                ss_rc_low    ff_rc_high   ff_low_vdd
+====================================  ===========  ===========  ===========
+bandwidth, full-rate (MHz)            824          628          789
+bandwidth, low-power (MHz)            361          283          345
+CMFB phase margin, worst mode (deg)   100.5        77.1         78.5
+CMFB loop gain, full-rate (dB)        5.0          30.4         25.6
+bias start-up, 1 us ramp (ns)         56.5         26.5         7.5
+trim charge under ripple (mV)         1.11         0.93         1.21
+wrong decisions, channel              0            0            0
+smallest full-rate differential (mV)  25.8         16.2         18.3
+smallest low-power differential (mV)  20.4         6.3          11.2
+first full-rate symbol after return   9.8          4.6          8.2
+====================================  ===========  ===========  ===========
+
+The smallest low-power differential at ff_rc_high is again the first
+low-power symbol, which the valid flag skips; the settled low-power
+symbols there read 10.8 to 11.4 mV. The common-mode loop at ss_rc_low
+has 5.0 dB of gain in full-rate, so the case stays listed
+(crossing-cmfb).
 
 6.2 Supply ramps
 ----------------

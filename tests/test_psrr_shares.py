@@ -41,6 +41,45 @@ def test_each_device_moves_to_its_group():
     assert used == {"loads", "tails", "wiring", "cmfb", "bias", "rest", "gmint"}
 
 
+CHAIN = """.subckt chain vdd mode out_p
+xsw out_p mode vg vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+xld out_p vg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
+.ends
+xfr vdd vdd fr_p chain
+xlp vdd lp lp_p chain
+"""
+
+
+def test_control_pin_on_vdd_moves_to_its_own_group():
+    text, used = psrr_shares.split_supply(CHAIN)
+    # the supply port stays on the bench's vdd, the mode pin held high moves
+    assert line_of(text, "xfr").split()[1:3] == ["vdd", "vdd_pins"]
+    assert line_of(text, "xlp").split()[1:3] == ["vdd", "lp"]
+    # the gate of the mode switch is not a supply terminal
+    assert line_of(text, "xsw").split()[1:5] == ["out_p", "mode", "vg", "vss"]
+    # a leaf device of the bench's chain counts with dhp_gmint and the trim mirror
+    assert used == {"pins", "gmint"}
+
+
+def test_ports_come_from_the_cells_text():
+    cells = ".subckt dhp_gmint vdd vss integ\n.ends\n"
+    deck = "xgm vdd 0 vdd dhp_gmint\n"
+    ports = psrr_shares.subckt_ports(cells, deck)
+    text, used = psrr_shares.split_supply(deck, ports)
+    assert line_of(text, "xgm").split()[1:4] == ["vdd", "0", "vdd_pins"]
+    assert used == {"pins"}
+
+
+def test_instance_of_unknown_cell_on_vdd_fails():
+    with pytest.raises(psrr_shares.SharesError):
+        psrr_shares.split_supply("xgm vdd 0 vdd dhp_gmint\n")
+
+
+def test_instance_with_wrong_node_count_fails():
+    with pytest.raises(psrr_shares.SharesError):
+        psrr_shares.split_supply(CHAIN + "xbad vdd vdd chain\n")
+
+
 def test_deck_without_control_fails():
     with pytest.raises(psrr_shares.SharesError):
         psrr_shares.control_split("title\nvdd vdd 0 {vdd}\n.end\n", ["loads"])

@@ -20,6 +20,7 @@ GROUPS = [
     ("bias",    "dhp_bias"),
     ("wiring",  "wiring capacitance to vdd in the core"),
     ("gmint",   "dhp_gmint and trim mirror"),
+    ("pins",    "control pins tied to vdd (mode in full-rate, integ)"),
     ("rest",    "other devices on vdd"),
 ]
 LABELS = dict(GROUPS)
@@ -83,13 +84,50 @@ def group_of(cell, tokens, nodes):
     return "rest"
 
 
+def subckt_ports(*texts):
+    """Port names of every .subckt defined in the texts."""
+    ports = {}
+    for text in texts:
+        for line in join_lines(text):
+            tokens = line.split()
+            if len(tokens) >= 2 and tokens[0].lower() == ".subckt":
+                ports[tokens[1].lower()] = [t.lower() for t in tokens[2:] if "=" not in t]
+    return ports
+
+
+def instance_pins(tokens, ports):
+    """Positions of a subcircuit instance's nodes that tie a control pin to vdd.
+
+    A node on vdd at a port that is not the cell's own supply is a control pin
+    held high (a mode pin in full-rate); it follows the supply in the whole
+    run, so it gets a group of its own."""
+    names = [token for token in tokens[1:] if "=" not in token]
+    if not names:
+        raise SharesError(f"instance {tokens[0]} names no cell")
+    cell, nodes = names[-1].lower(), names[:-1]
+    if not any(node.lower() == SUPPLY for node in nodes):
+        return []
+    if cell not in ports:
+        raise SharesError(f"instance {tokens[0]} of {cell}: ports unknown, "
+                          "so its vdd nodes cannot be split")
+    if len(ports[cell]) != len(nodes):
+        raise SharesError(f"instance {tokens[0]} has {len(nodes)} nodes, "
+                          f"{cell} has {len(ports[cell])} ports")
+    return [index + 1 for index, (node, port) in enumerate(zip(nodes, ports[cell]))
+            if node.lower() == SUPPLY and port != SUPPLY]
+
+
 # ----------------------------------------------------------------------------
 # Netlist split
 # ----------------------------------------------------------------------------
-def split_supply(text):
-    """Move every leaf element's vdd terminal onto a net of its group.
+def split_supply(text, ports=None):
+    """Move every leaf element's vdd terminal onto a net of its group, and
+    every control pin that a subcircuit instance ties to vdd onto vdd_pins.
 
+    ports maps each cell to its port names (default: the cells of text).
     Returns the new text and the set of groups that got devices."""
+    if ports is None:
+        ports = subckt_ports(text)
     cell = None
     used = set()
     out = []
@@ -111,6 +149,13 @@ def split_supply(text):
                 if tokens[index].lower() == SUPPLY:
                     tokens[index] = f"{SUPPLY}_{group}"
             line = " ".join(tokens)
+        elif nodes is None and head.startswith("x"):
+            pins = instance_pins(tokens, ports)
+            if pins:
+                used.add("pins")
+                for index in pins:
+                    tokens[index] = f"{SUPPLY}_pins"
+                line = " ".join(tokens)
         out.append(line)
     return "\n".join(out) + "\n", used
 
@@ -345,8 +390,9 @@ def main(argv=None):
         print(f"psrr_shares: {error}", file=sys.stderr)
         return 1
     try:
-        cells, used_cells = split_supply(cells)
-        deck, used_deck = split_supply(deck)
+        ports = subckt_ports(cells, deck)
+        cells, used_cells = split_supply(cells, ports)
+        deck, used_deck = split_supply(deck, ports)
         groups = [g for g, _ in GROUPS if g in used_cells | used_deck]
         frequencies = args.frequency or list(FREQUENCIES)
         deck = control_split(deck, groups, frequencies)
