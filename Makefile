@@ -194,7 +194,7 @@ plots:
 	$(PYTHON) doc/plots.py $(RUN) --curves $(CURVES) --label "$(LABEL)" \
 	    --curves-label "$(CURVES_LABEL)" --out doc
 
-# The psrr row is missed, so signoff sim exits 1 and the failure is ignored
+# signoff sim exits 1 when a row of the two benches misses, which is ignored
 # here. plots.py checks each curve that it uses against the sign-off run.
 plot-curves: all
 	-signoff sim $(CONFIG) bandwidth psrr -j 2 --out $(BUILD)/plots

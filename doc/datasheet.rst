@@ -27,7 +27,10 @@ Three features set the design apart.
   and PMOS source followers on the received input drive four NMOS squaring
   devices into two triode PMOS loads, whose gates a continuous-time
   common-mode feedback loop (dhp_cmfb) holds. Each load is two segments,
-  and one of them is off in low-power. Only the sign of the
+  and one of them is off in low-power. In low-power the loop's
+  compensation capacitor reaches the load gates through an 8 kohm
+  resistor, so that the gates lag the supply near the top of the band as
+  the outputs do. Only the sign of the
   integrated product matters, so the multiplier trades linearity for
   bandwidth and power.
 * The static output offset of the multiplier is stored at the input of
@@ -47,7 +50,7 @@ dhp_core) is drawn and extracted, and the other blocks are schematics.
 Block         Contents                                                      View
 ============  ============================================================  ==========
 dhp_mult      subtractors, followers, squarers, two-segment triode loads    layout
-dhp_cmfb      res_high_po averaging resistors and error amplifier           layout
+dhp_cmfb      res_high_po averaging resistors, error amplifier, gate lag    layout
 dhp_gmint     C_az with equaliser, degenerated Gm pair, 2 x 0.5 pF C_int    schematic
 dhp_latch     StrongARM latch with strobe driver and SR output latch        schematic
 dhp_bias      beta-multiplier reference, start-up, mode switch, replicas    schematic
@@ -60,12 +63,12 @@ dhp_seq       reset, integrate and strobe sequencer (SystemVerilog)         RTL
 -------------------------
 
 Every figure in this datasheet comes from the CI sign-off run of commit
-1af9b6c on a clean clone, unless its text names another run. That run
+0edf240 on a clean clone, unless its text names another run. That run
 built the clone, ran `signoff run` on signoff/dhowpulse_core.toml and
 signoff/dhowpulse.toml and then `make oppoint`. Both configurations end
-SIGNOFF PASS. The run took 16 minutes 5 s of wall time on 8 cores, of
-which the channel configuration took 922 s, and its ngspice decks took
-60.2 CPU minutes of analysis (the model and logic commands not included).
+SIGNOFF PASS. The run took 23 minutes 33 s of wall time on 8 cores, of
+which the channel configuration took 1359 s, and its ngspice decks took
+90.8 CPU minutes of analysis (the model and logic commands not included).
 
 In every channel bench of that run the core is simulated from its
 extracted layout (capacitance only) and the other blocks from their
@@ -111,8 +114,9 @@ dec                out  decision of the last symbol, 1 when int_p ends above int
 =================  ===  ===================================================================
 
 Each input pin is coupled by a 2 pF cap_mim_m3_1 capacitor and biased by
-a 93 kohm res_high_po resistor, to vcm_rx for the received input and to
-vcm_tpl for the template. The high-pass corner is near 0.9 MHz. The
+a res_high_po resistor of about 300 kohm, to vcm_rx for the received input
+and to vcm_tpl for the template. The high-pass corner is near 0.3 MHz,
+under the bottom of the supply-rejection band. The
 benches drive every input through 50 ohm with finite edges.
 
 2.2 Logic
@@ -235,19 +239,19 @@ extracted core).
 Corner  Seed  Low-power: total (correlation, offset)  Full-rate: total (correlation, offset)
 ======  ====  ======================================  ======================================
 tt      1     2 (2, 2)                                6 (5, 6)
-tt      2     1 (0, 1)                                4 (4, 3)
+tt      2     2 (2, 1)                                6 (5, 6)
 ss      1     2 (2, 2)                                7 (7, 6)
-ss      2     1 (0, 1)                                4 (4, 1)
+ss      2     2 (2, 1)                                6 (6, 6)
 ff      1     2 (2, 2)                                5 (5, 5)
-ff      2     2 (2, 1)                                4 (3, 4)
+ff      2     2 (2, 1)                                5 (5, 5)
 ======  ====  ======================================  ======================================
 
 The valid flag of dhp_decision is low for the first LP_SETTLE = 3
 low-power symbols after a change to low-power and the first
 FR_SETTLE = 8 full-rate symbols after a change to full-rate. Each count
 lies one symbol over the worst settling measured above, 2 low-power
-symbols (seed 1 at every corner and ff seed 2) and 7 full-rate symbols
-(ss seed 1, set by the correlation). The rows lp_settle and fr_settle
+symbols (every corner and seed) and 7 full-rate symbols (ss seed 1, set
+by the correlation). The rows lp_settle and fr_settle
 hold the measured settling to these counts.
 
 The channel bench prints the differential at the strobe of the first
@@ -259,16 +263,16 @@ the low-power ones from the fourth on (channel bench, extracted core).
 ======  ===========  ===========  ===========  =================  =================
 Corner  After reset  First lp     First fr     Settled fr         Settled lp
 ======  ===========  ===========  ===========  =================  =================
-tt      20.88 mV     11.52 mV     6.99 mV      20.03 to 21.72 mV  16.37 to 17.89 mV
-ss      21.81 mV     9.19 mV      3.70 mV      20.78 to 22.03 mV  16.56 to 17.46 mV
-ff      19.85 mV     16.06 mV     11.22 mV     18.71 to 20.98 mV  15.58 to 17.58 mV
+tt      20.82 mV     12.16 mV     7.23 mV      19.99 to 21.66 mV  16.29 to 17.84 mV
+ss      21.55 mV     9.46 mV      3.83 mV      20.73 to 21.96 mV  16.49 to 17.39 mV
+ff      19.80 mV     18.98 mV     11.66 mV     18.66 to 20.94 mV  15.50 to 17.55 mV
 ======  ===========  ===========  ===========  =================  =================
 
 The first symbol after reset reads within the settled full-rate range at
 every corner, so the valid flag waits RESET_SETTLE = 2 symbols after
-reset. The first low-power symbol reads 9.19 to 16.06 mV and the first
-full-rate symbol after the return 3.70 to 11.22 mV. The next full-rate
-symbols overshoot (up to 73.74 mV at tt) before they settle, inside the
+reset. The first low-power symbol reads 9.46 to 18.98 mV and the first
+full-rate symbol after the return 3.83 to 11.66 mV. The next full-rate
+symbols overshoot (up to 75.83 mV at tt) before they settle, inside the
 symbols that the valid flag skips. Every symbol after the warm-up, the
 skipped ones included, is decided correctly at every corner.
 
@@ -364,7 +368,7 @@ are printed and gate nothing.
      - Multiplier -3 dB bandwidth from either input, full-rate
      - >= 600 MHz
      - tt, ss, ff
-     - 617 MHz
+     - 616 MHz
      - ss
      - extracted core
      - met
@@ -372,7 +376,7 @@ are printed and gate nothing.
      - Multiplier -3 dB bandwidth from either input, low-power
      - >= 200 MHz
      - tt, ss, ff
-     - 262 MHz
+     - 261 MHz
      - ss
      - extracted core
      - met
@@ -380,7 +384,7 @@ are printed and gate nothing.
      - Bandwidth of the drawn core alone, full-rate bias
      - >= 600 MHz
      - tt, ss, ff
-     - 617 MHz
+     - 616 MHz
      - ss
      - extracted core
      - met
@@ -388,16 +392,32 @@ are printed and gate nothing.
      - Supply rejection at the multiplier output against the received-input gain, 1 to 200 MHz, worst of 20 seeds
      - >= 30 dB
      - tt, ss, ff
-     - 30.04 dB
-     - ff seed 3, full-rate, 1 MHz
+     - 33.26 dB
+     - ss seed 8, full-rate, 1 MHz
+     - extracted core
+     - met
+   * - supply_rejection_seeds
+     - Supply rejection as above, worst of 40 seeds (project row)
+     - >= 30 dB
+     - tt, ss, ff
+     - 33.26 dB
+     - ss seed 8, full-rate, 1 MHz
+     - extracted core
+     - met
+   * - supply_rejection_crossings
+     - Supply rejection as above, worst of 40 seeds at 1.62 and 1.98 V with -10 and 70 C (project row)
+     - >= 30 dB
+     - tt, ss, ff at each crossing
+     - 33.26 dB
+     - ss at 1.62 V and -10 C, seed 8
      - extracted core
      - met
    * - trimmed_flip
      - Flip amplitude after a one-code trim, both modes, 20 seeds
      - -8 to +8 mV
      - tt
-     - +4.5 mV
-     - seed 12, full-rate
+     - -4.5 mV
+     - seed 2, low-power
      - extracted core
      - met
    * - power_fr
@@ -412,7 +432,7 @@ are printed and gate nothing.
      - Analog supply power, trim at full scale, sequencer excluded, low-power
      - <= 0.4 mW
      - tt
-     - 0.381 mW
+     - 0.380 mW
      - tt
      - extracted core
      - met
@@ -420,7 +440,7 @@ are printed and gate nothing.
      - Model correlation peak against the transistors
      - <= 10%
      - tt, ss, ff
-     - 5.27%
+     - 5.20%
      - ff
      - model and extracted core
      - met
@@ -428,7 +448,7 @@ are printed and gate nothing.
      - Common-mode loop phase margin, both modes, equaliser open and closed
      - >= 60 deg
      - tt, ss, ff
-     - 77.5 deg
+     - 78.7 deg
      - ff
      - extracted core
      - met
@@ -476,7 +496,7 @@ are printed and gate nothing.
      - Trim charge moved by 100 mV p-p 37 MHz ripple, codes +15 and -15, both modes (project row)
      - <= 2 mV
      - tt, ss, ff at 1.67 and 1.93 V
-     - 1.18 mV
+     - 1.21 mV
      - ff, 1.93 V, full-rate
      - extracted core
      - met
@@ -508,7 +528,7 @@ are printed and gate nothing.
      - Flip spread before trim, full-rate, 20 seeds (stretch)
      - none
      - tt
-     - 6.73 mV sigma
+     - 5.68 mV sigma
      - tt
      - extracted core
      - printed
@@ -516,7 +536,7 @@ are printed and gate nothing.
      - Full-rate bandwidth, typical (stretch)
      - >= 1000 MHz
      - tt
-     - 743 MHz
+     - 741 MHz
      - tt
      - extracted core
      - missed
@@ -542,8 +562,8 @@ below.
 Fault                   Row that fails    Figure on the patched copy
 ======================  ================  ===========================================
 logic_valid_kept        logic_bench       85 failures
-cmfb_no_compensation    cmfb_stability    -9.13 deg at ss
-tail_kick_wrong_phase   fr_settle         12 symbols at ss seed 1, 3 of 6 samples over 8
+cmfb_no_compensation    cmfb_stability    5.76 deg at tt
+tail_kick_wrong_phase   fr_settle         12 symbols at ss seed 1, 4 of 6 samples over 8
 gm_short_degeneration   gm_degeneration   0.223 at ss
 ======================  ================  ===========================================
 
@@ -562,15 +582,15 @@ integrator common mode from vpre.
 ================  ======  ==================  ==================  ============  ============
 Run               Errors  Smallest diff. fr   Smallest diff. lp   Droop fr      Droop lp
 ================  ======  ==================  ==================  ============  ============
-channel, tt       0       20.03 mV            11.52 mV            0.255 V       0.336 V
-channel, ss       0       20.78 mV            9.19 mV             0.179 V       0.251 V
-channel, ff       0       18.71 mV            15.07 mV            0.375 V       0.474 V
-ripple, tt 1.67   0       19.20 mV            13.33 mV            0.350 V       0.351 V
-ripple, tt 1.93   0       19.68 mV            12.09 mV            0.364 V       0.364 V
-ripple, ss 1.67   0       20.04 mV            9.77 mV             0.284 V       0.284 V
-ripple, ss 1.93   0       20.75 mV            9.56 mV             0.295 V       0.294 V
-ripple, ff 1.67   0       18.06 mV            10.51 mV            0.455 V       0.459 V
-ripple, ff 1.93   0       18.29 mV            13.95 mV            0.474 V       0.478 V
+channel, tt       0       19.99 mV            12.16 mV            0.255 V       0.336 V
+channel, ss       0       20.73 mV            9.46 mV             0.179 V       0.251 V
+channel, ff       0       18.66 mV            14.88 mV            0.375 V       0.474 V
+ripple, tt 1.67   0       19.22 mV            13.52 mV            0.350 V       0.351 V
+ripple, tt 1.93   0       19.66 mV            12.55 mV            0.364 V       0.364 V
+ripple, ss 1.67   0       20.07 mV            10.07 mV            0.284 V       0.284 V
+ripple, ss 1.93   0       20.72 mV            10.13 mV            0.295 V       0.294 V
+ripple, ff 1.67   0       17.70 mV            10.52 mV            0.455 V       0.459 V
+ripple, ff 1.93   0       17.93 mV            13.86 mV            0.475 V       0.478 V
 ================  ======  ==================  ==================  ============  ============
 
 5.3 Multiplier bandwidth
@@ -584,10 +604,10 @@ holds 100 mV DC differential. The -3 dB point is taken against the gain at
 ===============================  ======  ======  ======
 Path                             tt      ss      ff
 ===============================  ======  ======  ======
-Full-rate, received input        1190    981     1348
-Full-rate, template input        743     617     876
-Low-power, received input        537     428     674
-Low-power, template input        317     262     388
+Full-rate, received input        1187    979     1345
+Full-rate, template input        741     616     873
+Low-power, received input        537     427     673
+Low-power, template input        316     261     387
 ===============================  ======  ======  ======
 
 The template input is the slower path in both modes, and it sets
@@ -612,10 +632,10 @@ reference are listed below.
 Figure                                                tt      ss      ff      Source
 ====================================================  ======  ======  ======  ==========
 Supply power, full-rate, trim at code +15 (mW)        1.080                   extracted core
-Supply power, low-power, trim at code +15 (mW)        0.381                   extracted core
-CMFB phase margin, worst of mode and equaliser (deg)  77.9    78.1    77.5    extracted core
-CMFB unity gain, full-rate (MHz)                      20.4    17.9    24.3    extracted core
-CMFB unity gain, low-power (MHz)                      8.6     7.0     9.8     extracted core
+Supply power, low-power, trim at code +15 (mW)        0.380                   extracted core
+CMFB phase margin, worst of mode and equaliser (deg)  79.0    79.2    78.7    extracted core
+CMFB unity gain, full-rate (MHz)                      19.9    17.5    23.7    extracted core
+CMFB unity gain, low-power (MHz)                      8.5     7.0     9.6     extracted core
 Reference start-up after a 1 us ramp (ns)             28.5    118.5   7.5     schematic
 ====================================================  ======  ======  ======  ==========
 
@@ -633,19 +653,19 @@ extracted core).
 ==========  =========  ===================  ===================  ====================
 Corner      Supply     Moved, full-rate     Moved, low-power     Code +15 / -15, fr
 ==========  =========  ===================  ===================  ====================
-tt          1.67 V     0.94 mV              0.07 mV              +31.9 / -31.9 mV
-tt          1.93 V     0.97 mV              0.08 mV              +32.1 / -32.5 mV
-ss          1.67 V     0.80 mV              0.06 mV              +23.2 / -23.1 mV
-ss          1.93 V     0.84 mV              0.08 mV              +23.2 / -23.4 mV
-ff          1.67 V     1.18 mV              0.01 mV              +46.6 / -46.4 mV
-ff          1.93 V     1.18 mV              0.09 mV              +47.4 / -47.5 mV
+tt          1.67 V     0.97 mV              0.08 mV              +32.0 / -32.0 mV
+tt          1.93 V     0.99 mV              0.09 mV              +32.2 / -32.6 mV
+ss          1.67 V     0.81 mV              0.07 mV              +23.3 / -23.2 mV
+ss          1.93 V     0.86 mV              0.09 mV              +23.3 / -23.5 mV
+ff          1.67 V     1.21 mV              0.03 mV              +46.7 / -46.5 mV
+ff          1.93 V     1.21 mV              0.10 mV              +47.6 / -47.6 mV
 ==========  =========  ===================  ===================  ====================
 
 The last column is the received-equivalent offset of each code on the
 flat supply, without mismatch. It doubles from ss to ff, because the trim
 current rises (ib_trim 3.9 uA at ss and 5.9 uA at ff in full-rate,
 bias_start bench, schematic) while the integrator differential for 20 mV
-received falls (21.3 mV at ss and 18.7 mV at ff, trim_ripple bench at
+received falls (21.3 mV at ss and 18.6 mV at ff, trim_ripple bench at
 1.67 V).
 
 6 Trim
@@ -696,41 +716,41 @@ changes. No search ended out of range.
 ====  ===================  ====  ====================  ====================  ====================
 Seed  Flip at code 0 (mV)  Code  Flip, full-rate (mV)  Flip, low-power (mV)  Step, fr / lp (mV)
 ====  ===================  ====  ====================  ====================  ====================
-1     -15.5                -5    -3.5                  +3.5                  2.0 / 3.0
-2     -2.5                 -1    +0.5                  -1.5                  code kept
-3     +9.5                 +5    -1.5                  +3.5                  2.0 / 2.0
-4     -2.5                 0     -2.5                  +0.5                  3.0 / 3.0
-5     -0.5                 -1    +2.5                  -1.5                  3.0 / 3.0
-6     -5.5                 -3    +2.5                  -0.5                  3.0 / 3.0
-7     -3.5                 -2    +0.5                  +0.5                  code kept
-8     +7.5                 +2    +1.5                  +0.5                  2.0 / 3.0
-9     -4.5                 -1    -2.5                  +0.5                  3.0 / 2.0
-10    +6.5                 +2    +1.5                  -1.5                  2.0 / 3.0
-11    +0.5                 +1    -1.5                  +0.5                  2.0 / 3.0
-12    +3.5                 0     +4.5                  -1.5                  3.0 / 3.0
-13    -7.5                 -4    +2.5                  -1.5                  3.0 / 3.0
-14    -4.5                 -1    -2.5                  +1.5                  3.0 / 3.0
-15    +13.5                +6    +1.5                  -2.5                  2.0 / 2.0
-16    +2.5                 +2    -1.5                  +0.5                  2.0 / 3.0
-17    -0.5                 -1    +1.5                  -1.5                  2.0 / 2.0
-18    -8.5                 -4    +0.5                  -0.5                  code kept
-19    -3.5                 -1    -0.5                  -0.5                  code kept
-20    -3.5                 -2    +0.5                  -1.5                  code kept
+1     -5.5                 -2    -0.5                  -1.5                  code kept
+2     +5.5                 +2    +1.5                  -4.5                  2.00 / 3.00
+3     +6.5                 +3    -0.5                  -1.5                  code kept
+4     +7.5                 +2    +1.5                  -2.5                  2.00 / 3.00
+5     +9.5                 +5    -4.0                  +2.0                  2.25 / 3.25
+6     +7.5                 +2    +2.5                  -1.5                  2.00 / 3.00
+7     +12.5                +5    +1.5                  -1.5                  2.00 / 3.00
+8     +7.5                 +2    +2.5                  -2.5                  2.00 / 2.00
+9     -1.5                 0     -1.5                  -1.5                  code kept
+10    -3.5                 0     -3.5                  +1.5                  2.00 / 3.00
+11    +2.5                 +1    -0.5                  +0.5                  code kept
+12    -3.5                 -2    +0.5                  -2.5                  code kept
+13    +0.5                 +1    -2.5                  +3.5                  3.00 / 3.00
+14    +1.5                 -1    +4.5                  -2.5                  3.00 / 3.00
+15    -6.5                 -4    +2.5                  -3.5                  2.00 / 5.00
+16    +9.5                 +5    -2.5                  +1.5                  3.00 / 2.00
+17    +7.5                 +3    +0.5                  +0.5                  code kept
+18    -1.5                 -2    +4.0                  -2.0                  2.75 / 3.75
+19    +3.5                 +3    -4.0                  +2.0                  2.75 / 3.25
+20    -3.5                 -2    -0.5                  -1.5                  code kept
 ====  ===================  ====  ====================  ====================  ====================
 
-Every flip after trim lies from -3.5 to +4.5 mV, against the
-specification's 8 mV. The worst full-rate flip is +4.5 mV (seed 12) and
-the worst low-power flip +3.5 mV (seeds 1 and 3). Before trim the flip
-spreads by 6.73 mV sigma (pretrim_spread), from -15.5 to +13.5 mV, and
-the codes run from -5 to +6. The one code differs from the code nearest
-the full-rate zero flip on 15 of 20 seeds, where the bench reads a step
-of 2.0 to 3.0 mV in both modes (fr_lsb_mv and lp_lsb_mv, from flips read
-to 1 mV one code apart), and each flip at the one code lies within 1.5 mV
-of its prediction. At the one code the low-power flip lies -6.0 to
-+7.0 mV from the full-rate flip. Code +15 on the channel without mismatch
-shifts the flip by 31.9 mV in full-rate and by 38.4 mV in low-power
-(trim_ripple bench at tt and 1.67 V, flat supply), so the range covers
-4.7 times the pre-trim sigma.
+Every flip after trim lies from -4.5 to +4.5 mV, against the
+specification's 8 mV. The worst full-rate flip is +4.5 mV (seed 14) and
+the worst low-power flip -4.5 mV (seed 2). Before trim the flip spreads
+by 5.68 mV sigma (pretrim_spread), from -6.5 to +12.5 mV, and the codes
+run from -4 to +5. The one code differs from the code nearest the
+full-rate zero flip on 13 of 20 seeds. There the bench reads a step of
+2.0 to 3.0 mV in full-rate and 2.0 to 5.0 mV in low-power (fr_lsb_mv and
+lp_lsb_mv, from flips read to 1 mV at codes one or two apart), and each
+flip at the one code lies within 1.5 mV of its prediction. At the one
+code the low-power flip lies -7.0 to +6.0 mV from the full-rate flip.
+Code +15 on the channel without mismatch shifts the flip by 32.0 mV in
+full-rate and by 38.6 mV in low-power (trim_ripple bench at tt and
+1.67 V, flat supply), so the range covers 5.6 times the pre-trim sigma.
 
 .. figure:: dhp_trim.png
 
@@ -749,45 +769,53 @@ corner is listed below.
 ======  =========================  ============================  ============================  =================  =================
 Corner  Worst (seed, mode)         Worst full-rate (seed, MHz)   Worst low-power (seed, MHz)   Seeds under 32 dB  Seeds under 30 dB
 ======  =========================  ============================  ============================  =================  =================
-tt      31.04 dB (3, full-rate)    31.04 dB (3, 1)               33.78 dB (12, 200)            2 of 20            0 of 20
-ss      30.18 dB (3, full-rate)    30.18 dB (3, 1)               30.99 dB (12, 200)            3 of 20            0 of 20
-ff      30.04 dB (3, full-rate)    30.04 dB (3, 1)               36.07 dB (12, 200)            2 of 20            0 of 20
+tt      36.47 dB (17, full-rate)   36.47 dB (17, 1)              38.78 dB (8, 200)             0 of 20            0 of 20
+ss      33.26 dB (8, full-rate)    33.26 dB (8, 1)               37.60 dB (8, 200)             0 of 20            0 of 20
+ff      35.67 dB (1, full-rate)    35.67 dB (1, 100)             38.42 dB (18, 11)             0 of 20            0 of 20
 ======  =========================  ============================  ============================  =================  =================
 
-The row is met at every corner, with 0.04 dB to spare on ff seed 3. Each
-triode load is two segments, one of them off in low-power, so the
+The row is met at every corner, with 3.26 dB to spare on ss seed 8.
+Each triode load is two segments, one of them off in low-power, so the
 low-power load runs at nearly the full-rate overdrive, and the tails of
 dhp_mult hang on filtered lines that do not follow the supply. Mismatch
 still turns part of the outputs' common-mode response to the supply into
-a differential one, most of it through the loads and the CMFB, which
-nearly cancel each other (doc/design_notes.rst 2.8 and 2.10). Every
-full-rate worst lies at 1 MHz, where the tail filters (about 465 kHz)
-attenuate little, and every low-power worst at 200 MHz, the top of the
-band. The common-mode gain from the supply has no peak above -0.03 dB
-over the band on any seed.
+a differential one, most of it through the loads, dhp_cmfb and dhp_bias,
+which nearly cancel each other (doc/design_notes.rst 2.8, 2.10 and
+2.11). In low-power the CMFB capacitor reaches the load gates through
+8 kohm, so that near the top of the band the gates lag the supply as the
+outputs do. The full-rate worst lies at 1 MHz at tt and ss, where the
+tail filters attenuate little, and at 100 MHz at ff. The common-mode
+gain from the supply peaks at 0.27 dB at most over the band (ss).
 
-The design target of 32 dB applies to the worst of 40 seeds at every
-corner and is run outside the sign-off (make psrr-40). Its figures on
-this core are listed below, from the psrr bench at tt, ss and ff with
-seeds 1 to 40 on commit c57e05a (extracted core with the settling
-changes, other blocks schematic). Seeds 1 to 20 of that run are those of
-the sign-off.
+The project's rows supply_rejection_seeds and supply_rejection_crossings
+hold the same figure to 30 dB on seeds 1 to 40, at the three corners and
+at each crossing of 1.62 and 1.98 V with -10 and 70 C. The worst of each
+corner on 40 seeds is listed below, with seeds 1 to 20 those of the
+table above.
 
 ======  ========  ======  =========  =========  ================================
 Corner  Worst     Seed    Mode       Frequency  Other mode's worst seed
 ======  ========  ======  =========  =========  ================================
-tt      30.48 dB  33      low-power  200 MHz    31.04 dB, full-rate, 3, 1 MHz
-ss      28.08 dB  33      low-power  200 MHz    30.18 dB, full-rate, 3, 1 MHz
-ff      30.04 dB  3       full-rate  1 MHz      32.09 dB, low-power, 33, 200 MHz
+tt      36.47 dB  17      full-rate  1 MHz      38.42 dB, low-power, 31, 200 MHz
+ss      33.26 dB  8       full-rate  1 MHz      37.60 dB, low-power, 8, 200 MHz
+ff      35.30 dB  28      full-rate  100 MHz    37.54 dB, low-power, 29, 16 MHz
 ======  ========  ======  =========  =========  ================================
 
-Nine of the 120 samples lie under 32 dB and one under 30 dB (ss seed 33),
-so the target is missed at every corner (Section 11).
+At the crossings the worst is 33.26 dB (ss transistors at 1.62 V and
+-10 C, which is the ss corner itself), followed by 33.43 dB (ff at 1.62 V
+and -10 C, seed 28, full-rate, 100 MHz). Low-power reads 37.10 dB or more
+on every sample at every corner and crossing, and no sample reads under
+32 dB, which meets the design target of 32 dB on 40 seeds (make
+psrr-40). On four further draws of 40 samples (`signoff sim` with
+`--seed 2` to `5`, 160 samples), two samples read under 30 dB: 27.92 dB
+(ff at 1.62 V and -10 C, full-rate, 100 MHz) and 29.75 dB (ss, full-rate,
+1 MHz). The other 158 read 31.6 dB or more, so the row is not shown to
+hold on every draw (Section 11).
 
 .. figure:: dhp_psrr.png
 
    Supply rejection and common-mode gain from the supply on the worst
-   seed of the sign-off (psrr bench at ff, seed 3, extracted core).
+   seed of the sign-off (psrr bench at ss, seed 8, extracted core).
 
 8 Layout of the core
 ====================
@@ -798,15 +826,17 @@ common-centroid quads, with poly dummies beside each diffusion. The two
 segments of each triode load and their gate lines are drawn
 symmetrically, so that vdd couples nearly equal capacitance onto out_p
 and out_n. dhp_mult also holds the tail-line filters, their bypass
-timer, the kick capacitor and the b-segments' turn-off delay. The
+timer, the kick capacitor and the b-segments' turn-off delay, and
+dhp_cmfb the low-power series resistor of its compensation capacitor
+with the switch that shorts it in full-rate. The
 configuration signoff/dhowpulse_core.toml checks the drawn core alone, and
 its figures in the same CI run are listed below.
 
 ==========================================  ==========  ==========  ==========
 Figure                                      tt          ss          ff
 ==========================================  ==========  ==========  ==========
-core_bandwidth_fr, template input (MHz)     743         617         876
-Full-rate bandwidth, received input (MHz)   1190        981         1348
+core_bandwidth_fr, template input (MHz)     741         616         873
+Full-rate bandwidth, received input (MHz)   1187        979         1345
 ==========================================  ==========  ==========  ==========
 
 The other checks of that configuration are listed below. It ends
@@ -819,10 +849,10 @@ DRC (KLayout and Magic rule decks)      pass, both cells, density and antenna ru
 LVS (Magic and netgen)                  pass, both cells
 Extraction                              capacitance only, both cells
 Planted layout fault                    caught by LVS (tests/faults/layout_subtractor_gate.patch)
-Area, dhp_mult                          17665 um2
-Area, dhp_cmfb                          2864 um2
-Extracted wiring capacitance, dhp_mult  970 fF
-Extracted wiring capacitance, dhp_cmfb  99 fF
+Area, dhp_mult                          19703 um2
+Area, dhp_cmfb                          4135 um2
+Extracted wiring capacitance, dhp_mult  1011 fF
+Extracted wiring capacitance, dhp_cmfb  111 fF
 ======================================  ==============================================
 
 .. figure:: dhp_core.png
@@ -867,27 +897,27 @@ mismatch, model against the extracted core) are listed below.
 ================================  ========  ========  ========
 Figure                            tt        ss        ff
 ================================  ========  ========  ========
-peak_error_pct (%)                4.39      2.86      5.27
-Full-rate peak, transistors (mV)  20.31     21.21     18.96
-Full-rate peak, model (mV)        21.21     21.81     19.96
-Low-power peak, transistors (mV)  16.60     16.63     15.84
-Low-power peak, model (mV)        16.89     16.55     16.43
-K_m, full-rate (1/V)              11.11     15.46     7.96
-K_m, low-power (1/V)              10.82     14.24     7.78
-c, full-rate (1/V^2)              5.97      9.12      3.46
-c, low-power (1/V^2)              10.79     13.81     7.54
-f_m, full-rate (MHz)              1186      978       1343
-f_m, low-power (MHz)              537       428       674
-f_t, full-rate (MHz)              1787      1330      2757
-f_t, low-power (MHz)              650       525       850
+peak_error_pct (%)                4.34      2.84      5.20
+Full-rate peak, transistors (mV)  20.26     21.14     18.92
+Full-rate peak, model (mV)        21.14     21.74     19.90
+Low-power peak, transistors (mV)  16.53     16.55     15.79
+Low-power peak, model (mV)        16.84     16.50     16.38
+K_m, full-rate (1/V)              11.07     15.40     7.94
+K_m, low-power (1/V)              10.78     14.19     7.76
+c, full-rate (1/V^2)              5.95      9.09      3.45
+c, low-power (1/V^2)              10.78     13.79     7.53
+f_m, full-rate (MHz)              1183      977       1340
+f_m, low-power (MHz)              536       427       672
+f_t, full-rate (MHz)              1782      1327      2747
+f_t, low-power (MHz)              649       524       847
 Gm, full-rate (uS)                283.6     243.5     323.6
 Gm, low-power (uS)                68.3      58.5      79.3
 gm x R_s, full-rate               0.271     0.269     0.277
 a_az, full-rate                   0.842     0.874     0.805
 tau_az, full-rate (ns)            192       231       156
 C_int (fF)                        518       561       468
-Trim step, full-rate (mV a code)  2.22      1.75      2.99
-Trim step, low-power (mV a code)  2.29      1.81      3.20
+Trim step, full-rate (mV a code)  2.23      1.75      3.00
+Trim step, low-power (mV a code)  2.30      1.81      3.21
 Latch offset V_os (mV)            0.05      0.05      0.05
 ================================  ========  ========  ========
 
@@ -895,7 +925,7 @@ A pure product does not hold at 20 mV by 200 mV, so the model has the
 compression term c. The template path is slower than the received path,
 so the template has its own pole. K_m and c are fitted to the integral of
 the multiplier output over the integrate phase, which is what the Gm
-stage passes to the integrator. The model reads from 0.5% below to 5.3%
+stage passes to the integrator. The model reads from 0.3% below to 5.2%
 above the transistors, and the part of that not explained by the product
 fit has not been traced (doc/design_notes.rst 7.8).
 
@@ -982,17 +1012,15 @@ prints, and three stretch rows are missed or carry no limit.
 
 The open items are listed below with their figures.
 
-* psrr-target. The design target of 32 dB on the worst of 40 seeds is
-  missed at every corner: 30.48 dB at tt (seed 33, low-power, 200 MHz),
-  28.08 dB at ss (seed 33, low-power, 200 MHz) and 30.04 dB at ff (seed 3,
-  full-rate, 1 MHz), with 9 of 120 samples under 32 dB and one under
-  30 dB (make psrr-40 on commit c57e05a, seeds 1 to 40, extracted core).
-  On the sign-off's 20 seeds the binding row reads 31.04, 30.18 and
-  30.04 dB at tt, ss and ff, all on seed 3 in full-rate at 1 MHz
-  (Section 7). On ss seed 33 the shares of the loads and of dhp_cmfb
-  cancel to 0.049 V/V at 200 MHz and set the figure, so the next change
-  of the low-power output starts from the balance of the loads against
-  dhp_cmfb near the low-power output pole (doc/design_notes.rst 2.10).
+* supply-rejection-draws. The binding supply-rejection row reads
+  33.26 dB at worst on the sign-off's seeds 1 to 40 at every corner and
+  every crossing of supply and temperature (Section 7). On four further
+  draws of 40 samples (`signoff sim` with `--seed 2` to `5`, 160
+  samples, extracted core) two samples read under 30 dB: 27.92 dB
+  (sample 40014, ff at 1.62 V and -10 C, full-rate, 100 MHz) and
+  29.75 dB (sample 50017, ss, full-rate, 1 MHz). Five changes tried on
+  the first did not mend it without a cost elsewhere, so the row is not
+  shown to hold on every draw of 20 samples (doc/design_notes.rst 2.11).
 * crossing-cmfb. At the crossing of ss transistors at -10 C and 1.62 V
   with low resistors and capacitors (ss_rc_low), the common-mode loop runs
   out of range in full-rate. vgl reads 0.082 V with 4.9 dB of loop gain,
@@ -1001,14 +1029,14 @@ The open items are listed below with their figures.
   schematic). Wider loads restore the loop, but in three attempts each
   cost the bandwidth, the trimmed flip or the supply rejection
   (doc/design_notes.rst 6.1).
-* tails-share. The full-rate supply share of the tails reads 0.041 V/V on
-  ss seed 3 and 0.023 V/V on ff seed 3 at 1 MHz, against a budget of
-  0.01 V/V (tools/psrr_shares.py, extracted core). The core before the
-  settling changes read 0.0138 V/V on its own worst full-rate seed, so
-  the budget was missed before them too. The tail filters' corner near
-  465 kHz leaves little attenuation at 1 MHz (doc/design_notes.rst 2.9).
+* tails-share. The full-rate supply share of the tails at 1 MHz reads
+  0.0073 V/V on ss seed 8, the worst of 40 seeds at every corner, within
+  the budget of 0.01 V/V, but 0.0138 V/V on tt seed 17, the worst seed at
+  tt (make psrr-shares, extracted core). The subtractor tail's filter
+  corner near 400 kHz leaves little attenuation at 1 MHz
+  (doc/design_notes.rst 2.11).
 * settle-target. The design target of about 6 full-rate symbols of
-  settling after a change to full-rate at ss reads 7 on seed 1 and 4 on
+  settling after a change to full-rate at ss reads 7 on seed 1 and 6 on
   seed 2 (Section 3.2).
   The valid flag waits 8. The b-segments still turn on ahead of the
   squarer tail current, which is the lever left (doc/design_notes.rst
@@ -1019,8 +1047,8 @@ The open items are listed below with their figures.
 
 Three stretch rows are printed and gate nothing:
 
-* bandwidth_1ghz reads 743 MHz at tt against 1000 MHz. The template input
-  sets it, while the received input reaches 1190 MHz.
+* bandwidth_1ghz reads 741 MHz at tt against 1000 MHz. The template input
+  sets it, while the received input reaches 1187 MHz.
 * shift_correlation reads 0.51 at tt against 0.1. The template reaches
   the squarers later than the received pulse, because its path through
   the subtractor current is slower. The autocorrelation of the pulse is
@@ -1030,7 +1058,7 @@ Three stretch rows are printed and gate nothing:
   bench at tt outside the sign-off, doc/design_notes.rst 4.5). For the
   correlation peak the template must therefore lead the received pulse at
   the pins in full-rate.
-* pretrim_spread reads 6.73 mV sigma over 20 seeds at tt and has no limit.
+* pretrim_spread reads 5.68 mV sigma over 20 seeds at tt and has no limit.
 
 .. figure:: dhp_shift.png
 

@@ -674,9 +674,10 @@ Fix (commit 3edf982). Three changes, with the core redrawn and extracted:
 - dhp_cmfb: xcc keeps 0.35 pF, and its bottom plate vgc returns to vgl
   through an 8 kohm res_high_po (xry). An nfet (xsry, gate mode_q)
   shorts xry in full-rate, so the full-rate loop and its settling are
-  as before. In low-power the series resistor lets the load gates lag
-  the supply above about 57 MHz, as the outputs do, so the two follow
-  vdd alike. dhp_cmfb gets the port mode_q.
+  as before. In low-power the series resistor and the capacitance of
+  vgl let the load gates lag the supply near the top of the band, as the
+  outputs do, so the two follow vdd alike. dhp_cmfb gets the port
+  mode_q.
 - dhp_mult: the nb to nbq filter resistor xrfn goes from about 200 to
   about 600 kohm (corner near 150 kHz).
 - The input bias resistors go from 93 to about 300 kohm (high-pass corner
@@ -685,13 +686,13 @@ Fix (commit 3edf982). Three changes, with the core redrawn and extracted:
   This raises the received gain at 1 MHz by about 2.2 dB on the worst
   full-rate sample and leaves the supply path as it was.
 
-Result. CI run of commit CIRUN on a clean clone: every row met and every
+Result. CI run of commit 0edf240 on a clean clone: every row met and every
 planted fault caught, supply rejection 33.26 dB on samples 1 to 20, on
 samples 1 to 40 and at every crossing, all on ss sample 8 in full-rate at
 1 MHz. Low-power reads 37.1 dB or more at every corner and crossing.
 bandwidth_fr 616.2 MHz, bandwidth_lp 261.3 MHz, cmfb_stability
-78.7 deg, power_lp 0.380 mW, trimmed_flip -4.5 mV, fr_settle 7,
-lp_settle 2. The worst samples of seeds 1 to 40 at the three corners are
+78.7 deg, power_lp 0.380 mW, trimmed_flip -4.5 mV, model_peak 5.20%,
+fr_settle 7, lp_settle 2. The worst samples of seeds 1 to 40 at the three corners are
 below (psrr with the seeds row, extracted core).
 
 ======  ========  ======  =========  =========

@@ -385,7 +385,7 @@ it.
        30, 100 and 200 MHz on the worst low-power sample of make
        psrr-40.
      - make psrr-40 at tt, ss and ff and the shares of ss sample 33
-       (design notes 2.10); psrr-target in signoff/pending
+       (design notes 2.10); the target is met since G1 (Section 6)
    * - F3
      - The low-power segment also conducts in full-rate and keeps its
        drain on the output. Scaling it 1.6 times for the 4 dB that even
@@ -424,4 +424,28 @@ it.
        recorded but were not kept (design notes 2.9).
      - psrr shares of the tails' group (design notes 2.9): 0.041 V/V on ss
        sample 3 at 1 MHz, over its 0.01 V/V budget before and after the
-       change (tails-share in signoff/pending)
+       change; since G1 (Section 6) 0.0073 V/V on ss sample 8 and
+       0.0138 V/V on tt sample 17 (tails-share in signoff/pending)
+
+6 Findings after sign-off
+=========================
+
+Faults found in the signed-off channel are listed below with their fixes.
+
+.. list-table:: Findings after sign-off
+   :header-rows: 1
+   :widths: 5 35 14 26 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - Supply rejection under 30 dB beyond samples 1 to 20 and at the
+       crossings (28.08 dB).
+     - supply_rejection
+     - Lagged low-power load gates, a slower nbq filter and 300 kohm
+       input bias.
+     - supply_rejection_seeds and _crossings, 33.26 dB (design notes
+       2.11)

@@ -5,10 +5,8 @@
 # This script generated doc/dhp_decision.png, dhp_bandwidth.png, dhp_psrr.png,
 # dhp_trim.png, dhp_shift.png and dhp_core.png (which frames
 # dhp_core_layout.png):
-#   make plot-curves
-#   make plots RUN=<CI clone>/build/signoff/dhowpulse CURVES=build/plots \
-#       LABEL="CI sign-off run of commit 81d9820" \
-#       CURVES_LABEL="signoff sim of bandwidth and psrr with curves, commit 81d9820"
+#   make plots RUN=<CI clone>/build/signoff/dhowpulse \
+#       LABEL="CI sign-off run of commit 0edf240"
 """Draws the datasheet figures from the bench folders of a sign-off run.
 
 RUN is the folder that `signoff run` or `signoff sim` wrote (it holds

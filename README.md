@@ -19,10 +19,10 @@ offsets behind it are left for the trim code.
 
 ```
  rx_p/n ---||--+                        +--------- dhp_core (drawn) ---------+
- (93 k to       |                        |  dhp_mult  -> out_p/out_n          |
+ (300 k to      |                        |  dhp_mult  -> out_p/out_n          |
   vcm_rx)       +--> subtractors -> squarers -> triode loads                  |
  tpl_p/n ---||--+                        |  dhp_cmfb  -> load gates           |
- (93 k to vcm_tpl)                       +------------------------------------+
+ (300 k to vcm_tpl)                      +------------------------------------+
                                                       |
                                          dhp_gmint: C_az 2 x 0.2 pF, gates equalised during strobe,
                                                     Gm + 2 x 0.5 pF, precharge to vpre
@@ -39,7 +39,10 @@ level of its multiplier output and the Gm pair sees only the change since
 the boundary. Both Gm gates also return to v_az while strobe is high. In
 low-power every bias current falls to 1/4, except that of the CMFB
 amplifier, which keeps its full-rate current so that the common-mode loop
-settles quickly after a mode change. Each triode load is two matched
+settles quickly after a mode change. Its compensation capacitor returns
+to the load gates through an 8 kohm resistor in low-power, which a switch
+shorts in full-rate, so that near the top of the band the load gates lag
+the supply as the outputs do. Each triode load is two matched
 segments, and in low-power one of them is turned off, so the other runs
 at nearly the full-rate overdrive. The tails of dhp_mult hang on lines
 filtered from their mirror diodes, so they do not follow the supply, and
@@ -69,7 +72,7 @@ read only the symbols that the valid flag passes.
 
 The table below gives every row of the specification and the project's
 own rows with the worst figure over their corners, from the CI sign-off
-run of commit 1af9b6c on a clean clone (`.ci/run`, which runs `signoff
+run of commit 0edf240 on a clean clone (`.ci/run`, which runs `signoff
 run` on both configurations). The core (dhp_mult and dhp_cmfb) is
 simulated from its extracted layout in every bench, and the other blocks
 from their schematics. The model's figures come from the real-number
@@ -83,39 +86,41 @@ The datasheet is doc/datasheet.rst.
 | function_tt: wrong or missing decisions, typical | 0 | 0 | tt | extracted core | met |
 | decisions_extracted: wrong decisions, 32 full-rate symbols | 0 | 0 | every corner | extracted core | met |
 | decisions_ripple: wrong decisions, 100 mV p-p 37 MHz ripple | 0 | 0 | every corner, 1.67 and 1.93 V | extracted core | met |
-| bandwidth_fr: multiplier -3 dB bandwidth, full-rate | >= 600 MHz | 617.3 MHz | ss | extracted core | met |
-| bandwidth_lp: multiplier -3 dB bandwidth, low-power | >= 200 MHz | 261.6 MHz | ss | extracted core | met |
-| core_bandwidth_fr: drawn core alone, full-rate | >= 600 MHz | 617.3 MHz | ss | extracted core | met |
-| supply_rejection: worst of 20 seeds, 1 to 200 MHz | >= 30 dB | 30.04 dB | ff seed 3, full-rate, 1 MHz | extracted core | met |
-| trimmed_flip: flip after a one-code trim, both modes | +-8 mV | +4.5 mV | tt seed 12, full-rate | extracted core | met |
+| bandwidth_fr: multiplier -3 dB bandwidth, full-rate | >= 600 MHz | 616.2 MHz | ss | extracted core | met |
+| bandwidth_lp: multiplier -3 dB bandwidth, low-power | >= 200 MHz | 261.3 MHz | ss | extracted core | met |
+| core_bandwidth_fr: drawn core alone, full-rate | >= 600 MHz | 616.2 MHz | ss | extracted core | met |
+| supply_rejection: worst of 20 seeds, 1 to 200 MHz | >= 30 dB | 33.26 dB | ss seed 8, full-rate, 1 MHz | extracted core | met |
+| supply_rejection_seeds: worst of 40 seeds (project row) | >= 30 dB | 33.26 dB | ss seed 8, full-rate, 1 MHz | extracted core | met |
+| supply_rejection_crossings: 40 seeds at 1.62 and 1.98 V, -10 and 70 C (project row) | >= 30 dB | 33.26 dB | ss at 1.62 V and -10 C, seed 8 | extracted core | met |
+| trimmed_flip: flip after a one-code trim, both modes | +-8 mV | -4.5 mV | tt seed 2, low-power | extracted core | met |
 | power_fr: supply power, full-rate, trim at full scale | <= 1.2 mW | 1.080 mW | tt | extracted core | met |
-| power_lp: supply power, low-power, trim at full scale | <= 0.4 mW | 0.381 mW | tt | extracted core | met |
-| model_peak: model against transistors | <= 10% | 5.27% | ff | model and extracted core | met |
-| cmfb_stability: common-mode loop phase margin, equaliser open and closed | >= 60 deg | 77.5 deg | ff | extracted core | met |
+| power_lp: supply power, low-power, trim at full scale | <= 0.4 mW | 0.380 mW | tt | extracted core | met |
+| model_peak: model against transistors | <= 10% | 5.20% | ff | model and extracted core | met |
+| cmfb_stability: common-mode loop phase margin, equaliser open and closed | >= 60 deg | 78.7 deg | ff | extracted core | met |
 | bias_startup: reference start-up after a 1 us ramp | <= 1000 ns | 118.5 ns | ss | schematic | met |
 | logic_bench: logic bench failures around the model | 0 | 0 | no corner | RTL and model | met |
 | flow_violations: routing, DRC, antenna and electrical violations | 0 | 0 | slow and fast Liberty | routed netlist | met |
 | flow_setup: worst setup slack, 500 MHz, 5% derate | >= 0 ns | 0.0111 ns | ss_100C_1v60 | routed netlist | met |
 | flow_hold: worst hold slack, 5% derate | >= 0 ns | 0.1017 ns | ff_n40C_1v95 | routed netlist | met |
-| trim_ripple: trim charge moved by ripple, codes +-15 (project row) | <= 2 mV | 1.18 mV | ff, 1.93 V | extracted core | met |
+| trim_ripple: trim charge moved by ripple, codes +-15 (project row) | <= 2 mV | 1.21 mV | ff, 1.93 V | extracted core | met |
 | gm_degeneration: Gm pair gm x R_s, full-rate (project row) | >= 0.25 | 0.269 | ss | schematic | met |
 | fr_settle: full-rate symbols to settle after a change (project row) | <= 8 | 7 | ss seed 1 | extracted core | met |
 | lp_settle: low-power symbols to settle after a change (project row) | <= 3 | 2 | every corner | extracted core | met |
-| pretrim_spread (stretch): flip spread before trim | | 6.73 mV sigma | tt, 20 seeds | extracted core | printed |
-| bandwidth_1ghz (stretch): full-rate bandwidth, typical | >= 1000 MHz | 742.7 MHz | tt | extracted core | missed |
-| shift_correlation (stretch): correlation over template shifts | <= 0.1 | 0.509 | tt | extracted core | missed |
+| pretrim_spread (stretch): flip spread before trim | | 5.68 mV sigma | tt, 20 seeds | extracted core | printed |
+| bandwidth_1ghz (stretch): full-rate bandwidth, typical | >= 1000 MHz | 741.1 MHz | tt | extracted core | missed |
+| shift_correlation (stretch): correlation over template shifts | <= 0.1 | 0.508 | tt | extracted core | missed |
 
-The settling changes of doc/design_notes.rst 2.9 added devices to dhp_mult,
-which redraw the mismatch of every seed. The supply rejection on the
-sign-off's 20 seeds fell from 33.3, 31.9 and 33.3 dB at tt, ss and ff to
-31.04, 30.18 and 30.04 dB, every one on seed 3 in full-rate at 1 MHz, so
-the row holds with 0.04 dB to spare at ff. On 40 seeds (make psrr-40,
-extracted core, commit c57e05a, the same circuit) the worst reads
-30.48 dB at tt, 28.08 dB at ss and 30.04 dB at ff, against the design
-target of 32 dB (doc/design_notes.rst 2.10, psrr-target in
+The supply rejection holds 30 dB at every corner on the sign-off's 20
+seeds, on 40 seeds and at each crossing of 1.62 and 1.98 V with -10 and
+70 C, with 33.26 dB at worst (ss seed 8, full-rate, 1 MHz). Low-power
+reads 37.10 dB or more on every one of those samples. On further draws
+of 40 samples (`signoff sim` with `--seed 2` to `5`, 160 samples), two
+samples read under 30 dB, 27.92 dB (ff at 1.62 V and -10 C, full-rate,
+100 MHz) and 29.75 dB (ss, full-rate, 1 MHz), so the row is not shown to
+hold on every draw (doc/design_notes.rst 2.11, supply-rejection-draws in
 signoff/pending). The trim search and the model bench read only the
 symbols that the valid flag passes, and every flip after trim lies from
--3.5 to +4.5 mV on the 20 seeds at tt (doc/design_notes.rst 4.12). The
+-4.5 to +4.5 mV on the 20 seeds at tt (doc/design_notes.rst 4.12). The
 shift row misses because the template reaches the squarers about 0.16 ns
 later than the received pulse. With the template advanced by that much at
 the source the row read 0.040 (doc/design_notes.rst 4.5). The drawn core
@@ -126,11 +131,12 @@ slow library (-40 C), which lies outside the specification's range
 (doc/design_notes.rst 8.2).
 
 signoff/pending lists four open items of the project's own, which gate no
-row: the 32 dB design target on 40 seeds (psrr-target), the common-mode
-loop out of range at the ss crossing with low resistors and capacitors
+row: two of 160 samples of further mismatch draws under the supply
+rejection's 30 dB (supply-rejection-draws), the common-mode loop out of
+range at the ss crossing with low resistors and capacitors
 (crossing-cmfb), the tails' full-rate supply share over its 0.01 V/V
-budget (tails-share), and the full-rate settling target of about 6
-symbols at ss (settle-target).
+budget on tt sample 17 (tails-share), and the full-rate settling target
+of about 6 symbols at ss (settle-target).
 
 The operating point of the core follows, from `make oppoint` in the same
 CI run (the oppoint bench at each corner on the schematic, without wire
@@ -163,19 +169,17 @@ with 0.19 V across it in full-rate. At the crossing of ss transistors
 with low resistors the common-mode loop runs out of range in full-rate
 (doc/design_notes.rst 6.1).
 
-The CI run of commit 1af9b6c took 16 minutes 5 s of wall time on 8 cores,
-of which the channel configuration took 922 s. The ngspice analysis times
-of its deck runs sum to 60.2 minutes, and the command benches (model,
-logic_bench, logic_flow) took 7.9 minutes more, from the table that
-.ci/run prints. The trim bench's 20 seeds took 22.4 minutes of it, and
-the planted faults' reruns, which the table does not count, 338 s of
-wall time. The CI run of commit 6be6f05, whose changes after 1af9b6c touch
-documents, the post scripts' strobe lookup and the trim search's
-printing, gave every figure again to the last digit in 14 minutes 50 s
-(52.5 analysis minutes). The decks run with KLU and a 100 ps step limit, and the
-trim search waits the short counts above, which took the run from
-52.8 minutes and about 300 analysis minutes for commit fc6283a
-(doc/design_notes.rst 4.8).
+The CI run of commit 0edf240 took 23 minutes 33 s of wall time on 8
+cores, of which the channel configuration took 1359 s; another job ran
+up to two ngspice processes beside it in its last ten minutes. The
+ngspice analysis times of its deck runs sum to 90.8 minutes, and the
+command benches (model, logic_bench, logic_flow) took 8.3 minutes more,
+from the table that .ci/run prints. The psrr bench's 600 runs (40 seeds
+at each corner and crossing) took 20.3 minutes of it, the trim bench's
+20 seeds 20.3 minutes, and the planted faults' reruns, which the table
+does not count, 414 s of wall time. The decks run with KLU and a 100 ps
+step limit, except trim_ripple, which runs with Sparse, and mode_settle,
+which keeps Sparse and a 50 ps limit (doc/design_notes.rst 4.8 and 6.1).
 
 ## 3 Tools and set-up
 
@@ -213,8 +217,8 @@ the logic's Icarus bench and its flow alone, and `make plots RUN=...` draws
 the datasheet's plots from a sign-off run. `make mode-settle` runs the
 settling bench at tt, ss and ff, `make psrr-40` the supply rejection on
 40 seeds at every corner against the 32 dB design target, and `make
-psrr-shares CORNER=ss SAMPLE=33 MODE=lp SHARES_RUN=build/psrr-40` the
-supply shares of one of its samples (doc/design_notes.rst 2.9 and 2.10). CI runs
+psrr-shares CORNER=ss SAMPLE=8 MODE=fr SHARES_RUN=build/psrr-40` the
+supply shares of one of its samples (doc/design_notes.rst 2.10 and 2.11). CI runs
 `.ci/run`, which builds everything, runs both sign-off configurations,
 prints signoff/pending, the analysis time of every bench run and the
 operating point, and then runs `make test`.
