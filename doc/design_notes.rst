@@ -742,7 +742,10 @@ nbq, a cascode on the squarer tail, and 0.3 pF on vcm_ref. None was kept:
 none gave 30 dB on that sample and kept the other samples and rows where
 they were. An ideal emulation of a CMFB driven from the tails read
 21.5 dB in full-rate. The case is listed in signoff/pending
-(supply-rejection-draws).
+(supply-rejection-draws). Every figure above comes from the psrr bench
+(core, dhp_bias, coupling network and a dhp_gmint load). The channel as
+dhp_channel wires it, with every block on the AC supply and the gain read
+at the multiplier's received input nodes, has not been run on this core.
 
 3 Integrator, latch and trim
 ============================
