@@ -39,9 +39,11 @@ Three features set the design apart.
   released at the symbol boundary, where both pulses sit at their far
   tails. During the window the Gm pair sees only the change since the
   boundary.
-* One 5-bit trim code serves both modes. In low-power the bias currents
-  fall to a quarter for a window four times longer, so the offset charge
-  and the trim charge per symbol are the same in both modes.
+* One 5-bit trim code serves both modes when it is chosen from the flips
+  of both modes (Section 6). The trim charge per symbol is the same in
+  both modes, but the offsets differ by several mV, so a code found in one
+  mode alone can leave the other mode's flip outside the specification's
+  8 mV.
 
 The blocks are listed below. The core (dhp_mult with dhp_cmfb, named
 dhp_core) is drawn and extracted, and the other blocks are schematics.
@@ -675,8 +677,8 @@ The trim DAC steers PMOS sources of 8, 4, 2 and 1 units into int_p
 (t4 = 0) or int_n (t4 = 1). An unselected source is dumped to vss, so the
 supply current does not depend on the code. The unit is ib_trim/20, about
 0.24 uA in full-rate at tt, and follows the mode like every other current.
-The code is a static pin, and the specification's trim is made at the
-typical corner.
+The code is a static pin. It is chosen at the typical corner from the
+flips in both modes, as the search below does.
 
 The trim bench finds the code of each seed in one transient, under a
 search controller in d_cosim (rtl/dhp_trim_search.sv) that reads dec and
@@ -761,7 +763,8 @@ full-rate and by 38.6 mV in low-power (trim_ripple bench at tt and
 ==================
 
 Supply rejection is read at the multiplier differential output, relative
-to the received-input gain, from 1 to 200 MHz in both modes. The bench
+to the received-input gain with the template at 100 mV DC, from 1 to
+200 MHz in both modes. The bench
 feeds the core as dhp_channel does, with dhp_bias and a dhp_gmint load,
 and drives the supply with the AC signal. The worst of 20 seeds at each
 corner is listed below.
