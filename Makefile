@@ -11,9 +11,9 @@ CONFIG  := signoff/dhowpulse.toml
 
 SEQ_RTL    := rtl/dhp_seq.sv rtl/dhp_seq_cosim.sv
 SEARCH_RTL := rtl/dhp_settle_pkg.sv rtl/dhp_seq.sv rtl/dhp_trim_search.sv rtl/dhp_trim_search_cosim.sv
-PLANS      := channel trim power shift trim_ripple mode_settle
+PLANS      := channel trim power shift trim_ripple mode_settle reset_hold
 
-.PHONY: all cosim stim layout channel oppoint crossings ramps test signoff clean \
+.PHONY: all cosim stim layout channel oppoint crossings ramps reset-hold test signoff clean \
         psrr-40 psrr-shares mode-settle
 
 all: cosim stim layout
@@ -126,6 +126,17 @@ ramps: all
 	    signoff sim $(CONFIG) bias_start --corner tt,ss,ff --at tramp=$$ramp \
 	        --out $(BUILD)/ramps/$$ramp || status=1; \
 	done; exit $$status
+
+# Channel symbols after reset is released at each hold past a 10 ns supply
+# ramp, and the shortest settled hold of each corner (about 110 CPU minutes)
+RESET_HOLDS := 0.1u,0.3u,0.6u,1u,1.5u,2u,3u,4u,6u,8u,10u
+
+reset-hold: all
+	status=0; \
+	signoff sim benches/reset_hold.toml reset_hold --corner tt,ss,ff --at thold=$(RESET_HOLDS) \
+	    -j 6 --out $(BUILD)/reset-hold || status=1; \
+	$(PYTHON) tools/reset_hold_post.py --grid $(BUILD)/reset-hold || status=1; \
+	exit $$status
 
 # ----------------------------------------------------------------------------
 # Logic

@@ -285,6 +285,35 @@ settling, so a reset asserted in low-power must be held for at least 8
 full-rate symbols (80 ns). The trim search of Section 6 and the model
 bench of Section 9 skip the same symbols as the valid flag.
 
+After power-up, reset must be held for at least 6 us once the supply has
+reached its range. The bias currents settle in about 0.3 us
+(Section 11.3), but the inputs' common levels follow vcm_rx and vcm_tpl
+through the 300 kohm resistors onto the 2 pF couplings and take several
+microseconds. While they are low the multiplier runs off its operating
+point, and its correlation differs from the settled one. The reset_hold
+bench (`make reset-hold`) powers the channel from 0 V by a 10 ns ramp,
+holds reset for a swept time after the ramp, and then compares each of
+the 18 full-rate symbols that valid passes (20 mV, code 0) with the same
+symbol of the channel started with the supply up. The shortest hold on
+its grid (0.1, 0.3, 0.6, 1, 1.5, 2, 3, 4, 6, 8 and 10 us) after which
+every valid symbol lies within 10% of its settled correlation is listed
+below. The other columns give, at the two shortest holds, the wrong
+decisions among the 18 valid symbols and the valid symbols more than 10%
+off their settled correlation (extracted core).
+
+======  =============  =====================  =====================
+Corner  Shortest hold  0.1 us: wrong, off     0.3 us: wrong, off
+======  =============  =====================  =====================
+tt      2 us           1, 18                  0, 18
+ss      6 us           11, 18                 8, 18
+ff      0.6 us         0, 16                  0, 9
+======  =============  =====================  =====================
+
+A reset released earlier therefore lets valid pass unsettled and even
+wrong decisions. At ss the template input's common level still lies
+94 mV under its operating point 2 us after the ramp, and between 1.5 and
+4 us every valid symbol reads 1.2 to 3 times its settled correlation.
+
 4 Operating point
 =================
 
@@ -1075,7 +1104,8 @@ Three stretch rows are printed and gate nothing:
   sign-off. After a 10 ns ramp every bias current is within 2% of its
   final value 234 ns (tt), 285 ns (ss) and 202 ns (ff) after the ramp
   ends, and during a 1 ms ramp the reference follows the supply (`make
-  ramps`, schematic).
+  ramps`, schematic). Reset must be held longer, 6 us, for the channel to
+  settle (Section 3.2).
 * The operating point of Section 4 comes from the schematic without wire
   loads, because the oppoint bench reads device probes that the extracted
   netlist renumbers.

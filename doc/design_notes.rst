@@ -1761,6 +1761,65 @@ the ramp ends. During a 1 ms ramp the reference follows the supply and is
 settled when the ramp ends at every corner, in both modes. Runs:
 bias_start with tramp of 10 ns and 1 ms at tt, ss and ff, schematic.
 
+6.3 Reset hold after power-up
+-----------------------------
+
+The channel benches solve the operating point with the supply up, so no
+bench showed how long reset must be held after power-up. The reset_hold
+bench (benches/reset_hold.sp, benches/reset_hold.toml, `make reset-hold`)
+runs the channel bench's set-up from 0 V with a 10 ns supply ramp, holds
+rst_n low for thold after the ramp and then runs 2 skipped and 18 valid
+full-rate symbols (20 mV, code 0). In the same deck, alterparam and reset
+run the same symbols again with the supply up at the operating point,
+which gives each symbol's settled correlation. The stimulus waits by
+whole clock periods (plan_delay in tools/stimulus.py), so one include
+serves every hold, and tools/reset_hold_post.py scores both runs and, with
+--grid, gives the shortest hold of each corner after which every later
+hold of the grid is settled. The sequencer's bridges drive the constant
+{vdd} from time zero, so the phase pins stand at their levels while the
+supply ramps.
+
+=====  ===========================  ===========================  ===========================
+Hold   tt: wrong, off, worst ratio  ss: wrong, off, worst ratio  ff: wrong, off, worst ratio
+=====  ===========================  ===========================  ===========================
+0.1    1, 18, 0.000                 11, 18, -0.211               0, 16, 0.823
+0.3    0, 18, 0.426                 8, 18, -0.050                0, 9, 0.875
+0.6    0, 18, 0.612                 1, 18, -0.006                0, 0, 0.929
+1      0, 18, 0.761                 0, 13, 0.544                 0, 0, 0.936
+1.5    0, 18, 0.858                 0, 18, 3.032                 0, 0, 0.947
+2      0, 0, 0.911                  0, 18, 2.916                 0, 0, 0.963
+3      0, 0, 0.964                  0, 18, 1.553                 0, 0, 0.985
+4      0, 0, 0.986                  0, 18, 1.190                 0, 0, 0.994
+6      0, 0, 0.998                  0, 0, 1.030                  0, 0, 0.999
+8      0, 0, 0.999                  0, 0, 1.005                  0, 0, 0.999
+10     0, 0, 1.000                  0, 0, 1.001                  0, 0, 1.000
+=====  ===========================  ===========================  ===========================
+
+The hold is in us after the ramp, "wrong" counts wrong decisions among
+the 18 valid symbols, "off" the valid symbols more than 10% from their
+settled correlation, and the ratio is the worst valid symbol's
+correlation over its settled value. The shortest settled hold is 2 us at
+tt, 6 us at ss and 0.6 us at ff, so the datasheet asks for 6 us. At ss it
+lies between 4 and 6 us, and no run at 5 us was made. The tt margin at
+2 us is small (worst ratio 0.911). At tt after a 0.1 us hold the
+integrator does not move in the first valid window and reads 0 mV, which
+is the one wrong decision there.
+
+Cause. A run of ss with thold = 2 us that saved the inputs' nodes shows
+the template input's common level at 0.373 V and the received input's at
+0.219 V 2 us after the ramp, against 0.467 and 0.251 V settled, and
+vcm_tpl itself at 0.427 V against 0.467 V. Both common levels charge the
+2 pF couplings through the 300 kohm resistors from bias lines of high
+output resistance. The load gates stand at 0.47 V against 0.20 V
+settled, and while the template's level is low the correlation at ss
+reads up to three times its settled value before it decays. The bias
+currents are within 2% 285 ns after the ramp at ss (6.2), so they are
+not what sets the hold.
+
+Runs: reset_hold at tt, ss and ff with thold 0.1 to 10 us (33 runs,
+about 108 CPU minutes; the 10 us runs take about 9 minutes each), the ss
+run at 2 us again by hand with the input nodes saved, extracted core.
+
 7 Model
 =======
 

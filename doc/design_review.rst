@@ -449,3 +449,9 @@ Faults found in the signed-off channel are listed below with their fixes.
        input bias.
      - supply_rejection_seeds and _crossings, 33.26 dB (design notes
        2.11)
+   * - G2
+     - Reset hold after power-up, trim-code choice and template level of
+       the supply figures unstated.
+     - datasheet
+     - A measured 6 us hold, the code from both modes, 100 mV DC stated.
+     - reset_hold at tt, ss and ff (design notes 6.3)

@@ -84,3 +84,29 @@ def test_shifted_plan_drives_the_template_by_expression():
     line = next(line for line in text.splitlines() if line.startswith("btpl_p"))
     assert line.startswith("btpl_p tpl_src_p 0 v = 0.1000*(")
     assert "pwl" not in line
+
+
+def test_reset_hold_plan_follows_the_channel_plan():
+    hold = stimulus.plan(stimulus.PLANS["reset_hold"])
+    channel = stimulus.plan(stimulus.PLANS["channel"])
+    assert [s.bit for s in hold] == [s.bit for s in channel[:len(hold)]]
+    assert [s.strobe_ns for s in hold] == [s.strobe_ns for s in channel[:len(hold)]]
+    assert all(s.mode == "fr" for s in hold)
+    skipped = stimulus.SETTLE_SYMBOLS["reset"]
+    assert [s.group for s in hold[:skipped + 1]] == ["reset"] * skipped + ["valid"]
+    assert 16 <= sum(s.group == "valid" for s in hold) <= 24
+
+
+def test_delayed_plan_moves_every_source_but_the_clock():
+    symbols = stimulus.plan(stimulus.PLANS["reset_hold"])
+    plain = stimulus.include_text(symbols)
+    moved = stimulus.include_text(symbols, release_after="release_earliest")
+    assert "plan_delay" not in plain
+    lines = {line.split()[0]: line for line in moved.splitlines() if line[:1] in ("v", "b")}
+    assert "plan_delay" not in lines["vclk"]
+    for name in ("vrst", "vmode", "vbits"):
+        assert lines[name].endswith(" td={plan_delay}")
+    for name in ("btpl_p", "brx_p"):
+        assert "time" not in lines[name].replace("(time-{plan_delay})", "")
+    assert "release_earliest-5.1n" in moved
+    assert ".param tstop={207.5n+plan_delay}" in moved

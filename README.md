@@ -63,7 +63,13 @@ symbols after a change to low-power and for the first 8 full-rate symbols
 after a change to full-rate. The channel runs in full-rate while reset is
 held, so reset is no change of mode, and valid stays low for the first 2
 symbols after it. A reset asserted in low-power switches to full-rate at
-once, so it must then be held for at least 80 ns. The counts are set once
+once, so it must then be held for at least 80 ns. After power-up, reset
+must be held for at least 6 us once the supply has reached its range
+(2 us at tt, 0.6 us at ff, 6 us at ss), because the input bias and the
+channel's operating point settle over microseconds while the bias
+currents settle in about 0.3 us. A reset released earlier lets valid
+pass unsettled and even wrong decisions (`make reset-hold`, extracted
+core, doc/datasheet.rst 3.2). The counts are set once
 in rtl/dhp_settle_pkg.sv and once, for the bench plans, in
 tools/stimulus.py (SETTLE_SYMBOLS). The trim search and the model bench
 read only the symbols that the valid flag passes.
@@ -206,8 +212,10 @@ make test       # the project's own tests (installs pytest when it is missing)
 signoff/dhowpulse.toml (every row of the channel). `make layout` writes the
 core's GDS into build/gds, and `make oppoint` prints the operating point of
 the core at each corner. `make crossings` and `make ramps` run the corner
-crossings and the 10 ns and 1 ms supply ramps, which take longer than CI
-allows. Their results are in doc/design_notes.rst, Section 6. `make
+crossings and the 10 ns and 1 ms supply ramps, and `make reset-hold` the
+channel after reset held for a swept time past a 10 ns supply ramp. They
+take longer than CI allows, and their results are in
+doc/design_notes.rst, Section 6. `make
 records-error`, `make records-shift` and `make records-trim` run the long
 records of the channel model (error rate against amplitude, correlation
 against shift, flip against trim code), and `make records` runs all three.
