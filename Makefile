@@ -14,7 +14,7 @@ SEARCH_RTL := rtl/dhp_settle_pkg.sv rtl/dhp_seq.sv rtl/dhp_trim_search.sv rtl/dh
 PLANS      := channel trim power shift trim_ripple mode_settle reset_hold
 
 .PHONY: all cosim stim layout channel oppoint crossings ramps reset-hold test signoff clean \
-        psrr-40 psrr-shares mode-settle
+        psrr-40 psrr-channel psrr-shares mode-settle
 
 all: cosim stim layout
 
@@ -96,6 +96,12 @@ crossings: all
 psrr-40: all
 	signoff sim benches/psrr_target.toml psrr --corner tt,ss,ff --samples 40 -j 2 \
 	    --out $(BUILD)/psrr-40
+
+# The same rows on the channel as dhp_channel wires it, every block on the AC
+# supply and the gain also read at rxi (about 45 CPU minutes)
+psrr-channel: all
+	signoff sim benches/psrr_channel.toml psrr_channel --corner tt,ss,ff --samples 40 -j 4 \
+	    --out $(BUILD)/psrr-channel
 
 # Supply shares of one psrr sample, each device group driven alone, at the
 # sample's worst point and at 30, 100 and 200 MHz. The psrr run is made

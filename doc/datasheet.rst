@@ -844,6 +844,15 @@ psrr-40). On four further draws of 40 samples (`signoff sim` with
 1 MHz). The other 158 read 31.6 dB or more, so the row is not shown to
 hold on every draw (Section 11).
 
+The same figure on the channel as dhp_channel wires it, with every block
+on the AC supply and dhp_trim and dhp_latch on the integrator (make
+psrr-channel), reads 35.66 dB at worst on its 40 samples at the three
+corners and the 12 crossings (ff at 1.62 V and -10 C, full-rate,
+126 MHz). Its devices draw their mismatch in another order, so these are
+other draws than those above. With the psrr bench's draw kept, the wiring
+moves the figure by -1.0 to +0.3 dB on ss samples 1 to 8
+(doc/design_notes.rst 2.11).
+
 .. figure:: dhp_psrr.png
 
    Supply rejection and common-mode gain from the supply on the worst

@@ -742,10 +742,29 @@ nbq, a cascode on the squarer tail, and 0.3 pF on vcm_ref. None was kept:
 none gave 30 dB on that sample and kept the other samples and rows where
 they were. An ideal emulation of a CMFB driven from the tails read
 21.5 dB in full-rate. The case is listed in signoff/pending
-(supply-rejection-draws). Every figure above comes from the psrr bench
-(core, dhp_bias, coupling network and a dhp_gmint load). The channel as
-dhp_channel wires it, with every block on the AC supply and the gain read
-at the multiplier's received input nodes, has not been run on this core.
+(supply-rejection-draws).
+
+Channel as wired. The figures above come from the psrr bench (core,
+dhp_bias, coupling network and a dhp_gmint load). benches/psrr_channel.sp
+(make psrr-channel) reads the channel as dhp_channel wires it: every
+block on the AC supply, dhp_trim and dhp_latch on the integrator, trim
+code 0, integ high, the integrator held 0.3 V under vpre by a DC-only
+source, the template's 100 mV DC in series with its bias resistors, and
+the gain read both from the received source and at rxi. Its extra
+devices draw the mismatch in another order, so its samples are other
+draws than the psrr bench's. On 40 samples at tt, ss and ff and at the
+12 crossings it reads 35.66 dB at worst (ff at 1.62 V and -10 C,
+sample 20, full-rate, 126 MHz), with no value under 32 dB, and the gain
+read at rxi adds 0.1 to 0.3 dB. The worst of each corner is 36.58 dB at
+tt (sample 23, full-rate, 8 MHz), 35.82 dB at ss (sample 35, low-power,
+200 MHz) and 36.22 dB at ff (sample 13, full-rate, 9 MHz). With the
+psrr bench's own draw kept (its sample 8 deck with the integrator on the
+DC-only hold and dhp_trim and dhp_latch added), ss sample 8 reads 33.26
+and 37.42 dB against 33.26 and 37.60 dB, and across ss samples 1 to 8 the
+channel wiring moves the figures by -1.0 to +0.3 dB. Runs: psrr_channel
+at tt, ss, ff and the crossings on 40 samples (600 runs, about 45 CPU
+minutes), and hand runs of the psrr decks of ss samples 1 to 8, extracted
+core.
 
 3 Integrator, latch and trim
 ============================

@@ -124,7 +124,9 @@ of 40 samples (`signoff sim` with `--seed 2` to `5`, 160 samples), two
 samples read under 30 dB, 27.92 dB (ff at 1.62 V and -10 C, full-rate,
 100 MHz) and 29.75 dB (ss, full-rate, 1 MHz), so the row is not shown to
 hold on every draw (doc/design_notes.rst 2.11, supply-rejection-draws in
-signoff/pending). The trim search and the model bench read only the
+signoff/pending). The channel as dhp_channel wires it, every block on the
+AC supply, reads 35.66 dB at worst on 40 samples at every corner and
+crossing (`make psrr-channel`). The trim search and the model bench read only the
 symbols that the valid flag passes, and every flip after trim lies from
 -4.5 to +4.5 mV on the 20 seeds at tt (doc/design_notes.rst 4.12). The
 shift row misses because the template reaches the squarers about 0.16 ns
@@ -224,7 +226,9 @@ doc/design_notes.rst, Section 7. `make logic_bench` and `make logic_flow` run
 the logic's Icarus bench and its flow alone, and `make plots RUN=...` draws
 the datasheet's plots from a sign-off run. `make mode-settle` runs the
 settling bench at tt, ss and ff, `make psrr-40` the supply rejection on
-40 seeds at every corner against the 32 dB design target, and `make
+40 seeds at every corner against the 32 dB design target, `make
+psrr-channel` that of the channel as dhp_channel wires it on 40 seeds at
+every corner and crossing, and `make
 psrr-shares CORNER=ss SAMPLE=8 MODE=fr SHARES_RUN=build/psrr-40` the
 supply shares of one of its samples (doc/design_notes.rst 2.10 and 2.11). CI runs
 `.ci/run`, which builds everything, runs both sign-off configurations,
