@@ -185,7 +185,11 @@ command benches (model, logic_bench, logic_flow) took 8.3 minutes more,
 from the table that .ci/run prints. The psrr bench's 600 runs (40 seeds
 at each corner and crossing) took 20.3 minutes of it, the trim bench's
 20 seeds 20.3 minutes, and the planted faults' reruns, which the table
-does not count, 414 s of wall time. The decks run with KLU and a 100 ps
+does not count, 414 s of wall time. The CI run of commit c2610a4, whose
+changes after 0edf240 touch documents, the reset-hold and channel-wired
+benches that run outside CI and their tests, gave every row's figure
+again to the last digit in 26 minutes 3 s (100.0 analysis minutes). The
+decks run with KLU and a 100 ps
 step limit, except trim_ripple, which runs with Sparse, and mode_settle,
 which keeps Sparse and a 50 ps limit (doc/design_notes.rst 4.8 and 6.1).
 
