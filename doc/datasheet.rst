@@ -311,8 +311,10 @@ ff      0.6 us         0, 16                  0, 9
 
 A reset released earlier therefore lets valid pass unsettled and even
 wrong decisions. At ss the template input's common level still lies
-94 mV under its operating point 2 us after the ramp, and between 1.5 and
-4 us every valid symbol reads 1.2 to 3 times its settled correlation.
+94 mV under its operating point 2 us after the ramp (the reset_hold deck
+of ss with a 2 us hold, rerun with the input nodes saved, extracted
+core), and between 1.5 and 4 us every valid symbol reads 1.2 to 3 times
+its settled correlation.
 
 4 Operating point
 =================
@@ -841,14 +843,14 @@ on every sample at every corner and crossing, and no sample reads under
 psrr-40). On four further draws of 40 samples (`signoff sim` with
 `--seed 2` to `5`, 160 samples), two samples read under 30 dB: 27.92 dB
 (ff at 1.62 V and -10 C, full-rate, 100 MHz) and 29.75 dB (ss, full-rate,
-1 MHz). The other 158 read 31.6 dB or more, so the row is not shown to
-hold on every draw (Section 11).
+1 MHz). The other 158 read 31.6 dB or more (psrr bench, extracted
+core), so the row is not shown to hold on every draw (Section 11).
 
 The same figure on the channel as dhp_channel wires it, with every block
 on the AC supply and dhp_trim and dhp_latch on the integrator (make
-psrr-channel), reads 35.66 dB at worst on its 40 samples at the three
-corners and the 12 crossings (ff at 1.62 V and -10 C, full-rate,
-126 MHz). Its devices draw their mismatch in another order, so these are
+psrr-channel on commit c2610a4, extracted core), reads 35.66 dB at
+worst on its 40 samples at the three corners and the 12 crossings (ff at
+1.62 V and -10 C, full-rate, 126 MHz). Its devices draw their mismatch in another order, so these are
 other draws than those above. With the psrr bench's draw kept, the wiring
 moves the figure by -1.0 to +0.3 dB on ss samples 1 to 8
 (doc/design_notes.rst 2.11).

@@ -649,7 +649,11 @@ things add: the squarer tail line nbq is filtered with a corner near
 465 kHz, so it follows vdd at 1 MHz, and the received gain has already
 fallen under the input high-pass corner (93 kohm on 2 pF, 0.9 MHz), which
 cost 2.6 dB of gain at 1 MHz on the worst full-rate sample. In the drawn
-core nbq couples to vgl (19 fF), ib_mult (15 fF) and vglb (5 fF).
+core nbq couples to vgl (19 fF), ib_mult (15 fF) and vglb (5 fF). Runs:
+psrr at ss on samples 1 to 40 of commit 1560aad with its operating points
+read for the offsets, the same deck of ss sample 33 by hand with the
+offset nulled and nbq held, and the coupling of nbq read from the
+extracted netlist of dhp_mult (tools/coupling.py), extracted core.
 
 Attempt A (not kept). xcc 1.35 pF with a mode-switched series resistor
 (2 kohm full-rate, 8 kohm low-power), nbq shielded with its filter

@@ -126,7 +126,7 @@ samples read under 30 dB, 27.92 dB (ff at 1.62 V and -10 C, full-rate,
 hold on every draw (doc/design_notes.rst 2.11, supply-rejection-draws in
 signoff/pending). The channel as dhp_channel wires it, every block on the
 AC supply, reads 35.66 dB at worst on 40 samples at every corner and
-crossing (`make psrr-channel`). The trim search and the model bench read only the
+crossing (`make psrr-channel` on commit c2610a4, extracted core). The trim search and the model bench read only the
 symbols that the valid flag passes, and every flip after trim lies from
 -4.5 to +4.5 mV on the 20 seeds at tt (doc/design_notes.rst 4.12). The
 shift row misses because the template reaches the squarers about 0.16 ns
