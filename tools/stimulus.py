@@ -281,6 +281,12 @@ SHIFT_BITS = [1] * 4 + [bit for _ in SHIFTS_NS for bit in (1, 0)]
 SHIFT_DELAYS = [0.0] * 4 + [shift for shift in SHIFTS_NS for _ in (1, 0)]
 PLANS["shift"] = [("fr", 4, "warmup"), ("fr", 2 * len(SHIFTS_NS), "shift")]
 
+# Reset held after power-up: the symbols wait for the deck's
+# release_earliest, and the valid flag skips the first SETTLE_SYMBOLS
+# ["reset"] of them as after any reset.
+PLANS["reset_hold"] = [("fr", SETTLE_SYMBOLS["reset"], "reset"), ("fr", 18, "valid")]
+RELEASED_AFTER = {"reset_hold": "release_earliest"}
+
 # Gain groups carry 20 mV pulses of both polarities at code 0. The code
 # groups carry no pulse at code +15 (pos) or -15 (neg). Node code_on is 1
 # at full-scale magnitude and node code_sign is 1 where the code is negative.
@@ -295,12 +301,6 @@ def trim_code_lines(symbols):
     magnitude = step_pwl(symbols, lambda s: 1 if s.group.endswith(("_pos", "_neg")) else 0)
     sign = step_pwl(symbols, lambda s: 1 if s.group.endswith("_neg") else 0)
     return f"vcode code_on 0 pwl({magnitude})\nvsign code_sign 0 pwl({sign})\n"
-
-
-# Reset held after power-up: the symbols wait for the deck's release_earliest,
-# and the valid flag skips the first of them as after any reset.
-PLANS["reset_hold"] = [("fr", SETTLE_SYMBOLS["reset"], "reset"), ("fr", 18, "valid")]
-RELEASED_AFTER = {"reset_hold": "release_earliest"}
 
 
 def main(argv=None):
