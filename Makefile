@@ -97,8 +97,8 @@ psrr-40: all
 	signoff sim benches/psrr_target.toml psrr --corner tt,ss,ff --samples 40 -j 2 \
 	    --out $(BUILD)/psrr-40
 
-# The same rows on the channel as dhp_channel wires it, every block on the AC
-# supply and the gain also read at rxi (about 45 CPU minutes)
+# Supply rejection of the channel as dhp_channel wires it, every block on the
+# AC supply, 40 seeds at every corner and crossing (about 45 CPU minutes)
 psrr-channel: all
 	signoff sim benches/psrr_channel.toml psrr_channel --corner tt,ss,ff --samples 40 -j 4 \
 	    --out $(BUILD)/psrr-channel
