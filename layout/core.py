@@ -187,7 +187,12 @@ class Cell:
             self.box('met1', x - 0.145, pad + 0.05, x + 0.145, pad + 0.28)
             self.terminal(gates[first], x, pad + 0.05, 'up', 0.145)
             first, level = k, 1 - level
-        self.box('npc', dx, dy + width + 0.135, dx + span, dy + width + pad_top - 0.25)
+
+        # Nitride cut over the pads, 0.135 above the diffusion (npc.4 asks
+        # 0.09 from the gates) and 0.1 beyond the highest pad's contact
+        # (licon.15)
+        highest = dy + width + 0.155 + 0.54 * (levels - 1) + 0.25
+        self.box('npc', dx, dy + width + 0.135, dx + span, highest + 0.1)
 
 
         # Guard ring and well
