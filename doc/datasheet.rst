@@ -71,6 +71,10 @@ signoff/dhowpulse.toml and then `make oppoint`. Both configurations end
 SIGNOFF PASS. The run took 23 minutes 33 s of wall time on 8 cores, of
 which the channel configuration took 1359 s, and its ngspice decks took
 90.8 CPU minutes of analysis (the model and logic commands not included).
+The CI run of commit bf31b06, whose change to the core after 0edf240 is
+the nitride poly cut of Section 8 (Magic extracts the same netlists),
+gave every figure of both configurations again to the last digit in 24
+minutes 47 s (91.2 analysis minutes), and the plots are drawn from it.
 
 In every channel bench of that run the core is simulated from its
 extracted layout (capacitance only) and the other blocks from their
@@ -897,6 +901,16 @@ Area, dhp_cmfb                          4135 um2
 Extracted wiring capacitance, dhp_mult  1011 fF
 Extracted wiring capacitance, dhp_cmfb  111 fF
 ======================================  ==============================================
+
+The sign-off's KLayout check runs the kit's deck sky130A_mr.drc, which
+has no rule for the nitride poly cut's enclosure of a poly contact
+outside the core area. That rule, licon.15 of the kit's other KLayout
+deck sky130A.lydrc (0.1 um), was run by hand on the GDS of commit
+bf31b06, with the deck's front-end rules switched on and one thread: it
+reports no licon.15 in either cell. The same run reports licon.7 on the
+54 contacts of the resistor heads, licon.12 on 6 gate-capacitor
+diffusions, and m3.3ab and m4.5ab at 3 places each on the capacitors'
+landings, which were not judged here.
 
 .. figure:: dhp_core.png
 

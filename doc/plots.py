@@ -6,7 +6,7 @@
 # dhp_trim.png, dhp_shift.png and dhp_core.png (which frames
 # dhp_core_layout.png):
 #   make plots RUN=<CI clone>/build/signoff/dhowpulse \
-#       LABEL="CI sign-off run of commit 0edf240"
+#       LABEL="CI sign-off run of commit bf31b06"
 """Draws the datasheet figures from the bench folders of a sign-off run.
 
 RUN is the folder that `signoff run` or `signoff sim` wrote (it holds

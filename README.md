@@ -188,7 +188,10 @@ at each corner and crossing) took 20.3 minutes of it, the trim bench's
 does not count, 414 s of wall time. The CI run of commit c2610a4, whose
 changes after 0edf240 touch documents, the reset-hold and channel-wired
 benches that run outside CI and their tests, gave every row's figure
-again to the last digit in 26 minutes 3 s (100.0 analysis minutes). The
+again to the last digit in 26 minutes 3 s (100.0 analysis minutes). So
+did the CI run of commit bf31b06, which moved only the core's nitride
+poly cut (doc/datasheet.rst, Section 8), in 24 minutes 47 s (91.2
+analysis minutes); the datasheet's plots are drawn from it. The
 decks run with KLU and a 100 ps
 step limit, except trim_ripple, which runs with Sparse, and mode_settle,
 which keeps Sparse and a 50 ps limit (doc/design_notes.rst 4.8 and 6.1).
