@@ -169,7 +169,7 @@ class Cell:
             self.even = False
 
         # Gates, one pad for each run of fingers on one net, pads staggered
-        first, level = 0, 0
+        first, level, highest = 0, 0, 0.0
         for k in range(1, fingers + 1):
             if k < fingers and gates[k] == gates[first]:
                 continue
@@ -182,6 +182,7 @@ class Cell:
                 self.box('poly', fx, dy - 0.13, fx + length, pad + 0.33)
             self.box('poly', min(left, x - 0.165), pad, max(end, x + 0.165), pad + 0.33)
             self.square('licon', x, pad + 0.165, 0.17)
+            highest = max(highest, pad + 0.25)
             self.box('li', x - 0.165, pad + 0.08, x + 0.165, pad + 0.25)
             self.square('mcon', x, pad + 0.165, 0.17)
             self.box('met1', x - 0.145, pad + 0.05, x + 0.145, pad + 0.28)
@@ -191,9 +192,7 @@ class Cell:
         # Nitride cut over the pads, 0.135 above the diffusion (npc.4 asks
         # 0.09 from the gates) and 0.1 beyond the highest pad's contact
         # (licon.15)
-        highest = dy + width + 0.155 + 0.54 * (levels - 1) + 0.25
         self.box('npc', dx, dy + width + 0.135, dx + span, highest + 0.1)
-
 
         # Guard ring and well
         self.sides, self.fence = sides, fence
