@@ -1626,6 +1626,20 @@ The segments were first sized 2.12/0.212 um, whose L is off the kit's
 moved from 619.6 to 617.3 MHz (core_bandwidth, extracted, without the
 offset loop).
 
+5.6 Nitride cut short of the highest gate contacts
+--------------------------------------------------
+
+The nitride poly cut over each group's gate pads ended 0.25 um below the
+guard ring, 0.03 um above the contacts of the highest row of pads, where
+licon.15 asks 0.1 um: 6 places in dhp_cmfb and 42 in dhp_mult. The
+sign-off's deck, sky130A_mr.drc, has no such rule outside the core area,
+so its DRC passed. The cut now ends 0.1 um beyond the highest pad's
+contact, 0.24 um from the ring's contacts (licon.13 asks 0.09 um). Magic
+extracts the same netlists as before. Run: the kit's sky130A.lydrc with
+its front-end rules on, by hand on the GDS of commit bf31b06 (no
+licon.15; its other findings are listed in doc/datasheet.rst, Section 8),
+and the CI sign-off run of bf31b06.
+
 6 Crossings and supply ramps
 ============================
 
